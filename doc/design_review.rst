@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan of the lane was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported faults with a failing case each. A second review of the plan added five cases (S1 to S5). Every fault is listed below with its severity, the fix that the design carries, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
+
+Figures quoted here come from schematic simulations (no block is extracted yet) and name their run. Runs are repeated with the make targets named.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Two trim codes set one PU/PD ratio, so levels +1 and +2 cannot both be placed (ratio 0.80 at tt after a PU-then-PD search).
+     - fatal
+     - ``trim_down`` on the legs of M_N sets level +1 alone, ``trim_up`` on the legs of M_P sets level +2 alone, H and L hold ``trim_fixed``. Two independent searches.
+     - The lane bench's own search sweeps both codes on the driver (see Results). Rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch`` need the trim bench and the C library, which are not built yet (pending).
+   * - R2
+     - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
+     - fatal
+     - The lane bench measures D against the code at its own corner (``phase`` run) and picks the code from it. 7-bit shunt-capacitor delay line (see S1).
+     - ``prbs_corners`` and the lane's printed sampling offset. Delay against code at tt, ss and ff: ``make delay``.
+   * - R3
+     - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
+     - serious
+     - Decision-valid with a time-out, failure when a polarity ends at a rail.
+     - Not built yet: the calibration comparator, the logic and the C library are pending.
+   * - R4
+     - The PRBS checker passes a dead lane and counts one error three times.
+     - serious
+     - Loss of signal on an all-zero word, a self-running checker, an rx_ck250 activity count.
+     - Not built yet (logic pending).
+   * - R5
+     - A binary code change in a tap-select line can cut a runt pulse and rotate the divider.
+     - serious
+     - Shunt-capacitor delay line with no tap multiplexer. The code moves one LSB a step, when every lane is idle.
+     - ``delay_step`` bench counts divider edges while the code steps, at tt, ss and ff (``make delay``). The idle rule is logic, pending.
+   * - R6
+     - The TX half-cycle handover from RTL fails setup at ss.
+     - serious
+     - The retimer captures ``tx_d16`` a full 250 MHz cycle after its launch edge.
+     - ``retimer`` bench at tt, ss and ff. Flow port budgets are pending.
+   * - R7
+     - StrongARM outputs return to zero before the demux captures them.
+     - serious
+     - An SR latch after every StrongARM, and phase k captured by phase k+2.
+     - ``demux`` bench at ss and ff with the slowest decision (``make demux-margins``).
+   * - R8
+     - Alignment has nothing to lock to, and divider start-up states are unknown.
+     - serious
+     - Framing word (eight symbols at level 0, eight at level 3), dividers reset on a known edge.
+     - The lane bench sends the framing word, finds it in the received stream and prints the alignment. The logic's matcher is pending.
+   * - R9
+     - Clock edges couple onto the neighbours' sampling instants.
+     - serious
+     - Grounded shields between the clock pair and the data lines in the channel model.
+     - ``channel_ac`` and ``channel_pulse`` benches (``make channel``). The model's 16 lanes are pending.
+   * - R10
+     - The timing budget was optimistic (outer eyes spread by 1.61 tau, slicer load, delay-line step).
+     - minor
+     - Budget each eye, count the 12 slicer inputs in the receive node, 25 ps step at ss.
+     - ``eye_width_ui`` from the lane at ss, and ``make delay``.
+   * - R11
+     - An offset target equal to the limit fails on half of all seeds.
+     - minor
+     - Design target 4.8 mV with input devices near 4 um2.
+     - ``strongarm_offset_sigma_mv`` needs the mismatch bench, which is pending.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A delay line of exactly 1 UI at ff cannot hold a whole eye plus drift: an eye centred at an end of the range leaves about 10 ps of margin, and re-trim cannot jump 1 UI.
+     - serious
+     - Range of at least 1.7 UI at ff with a 7-bit code, so the step at ss stays under 25 ps. Training on windows with both edges belongs to the C library.
+     - ``delay_line`` bench at tt, ss and ff (``make delay``). The training rule is pending with the C library.
+   * - S2
+     - A search whose one polarity flips inside the range and whose other ends at a rail is reported as trimmed.
+     - serious
+     - Failure when either polarity ends at a rail without a flip. Trim range sized for the level spread plus 3 sigma of comparator offset.
+     - Not built yet (C library and logic pending).
+   * - S3
+     - The fabric cannot tell when an idle window has ended, so data and re-trim collide.
+     - serious
+     - A ``tx_ready`` output per lane, low from the start of calibration until codes and data path are restored.
+     - Not built yet (logic pending).
+   * - S4
+     - ``rx_word`` has no defined clock at the fabric interface.
+     - serious
+     - A 125 MHz receive word clock from ``rx_ck250``, with ``rx_word`` and ``rx_valid`` synchronous to it and constrained in the flow.
+     - Not built yet (logic and flow pending).
+   * - S5
+     - Sixteen demux dividers can start in opposite states, halving the RTL's capture window.
+     - serious
+     - The demux divider has a reset shared by the module, released on a known edge.
+     - ``demux`` bench reset case. The module-level distribution and its skew in the ``rx_d24`` budget are pending with the flow.

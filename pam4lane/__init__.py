@@ -1,0 +1,1 @@
+"""Measurement helpers for the PAM4 die-to-die lane."""

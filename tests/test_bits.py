@@ -1,0 +1,98 @@
+import numpy as np
+import pytest
+
+from pam4lane.bits import compare, find_frame, words_to_levels
+from pam4lane.symbols import FRAMING, prbs7_symbols
+
+THERMOMETER = {0: (0, 0, 0), 1: (1, 0, 0), 2: (1, 1, 0), 3: (1, 1, 1)}
+
+
+def words_from(levels):
+    bits = [bit for level in levels for bit in THERMOMETER[level]]
+    return np.array(bits).reshape(-1, 24)
+
+
+# FRAMING
+
+@pytest.mark.parametrize("rotation", [0, 1, 40, 126])
+def test_find_frame_at_rotations(rotation):
+    payload = np.roll(prbs7_symbols(), rotation)
+    stream = np.concatenate(([1, 2], FRAMING, payload))
+    start = find_frame(stream)
+    assert start == 18
+    assert np.array_equal(stream[start:], payload)
+
+
+def test_find_frame_at_the_very_end():
+    stream = np.concatenate(([2, 1, 2], FRAMING))
+    assert find_frame(stream) == len(stream)
+
+
+def test_find_frame_absent():
+    with pytest.raises(ValueError, match="not found"):
+        find_frame(prbs7_symbols())
+    with pytest.raises(ValueError, match="not found"):
+        find_frame([0] * 8 + [3] * 7 + [2])
+    with pytest.raises(ValueError):
+        find_frame([0, 3])
+
+
+def test_find_frame_twice():
+    stream = np.concatenate((FRAMING, prbs7_symbols(), FRAMING))
+    with pytest.raises(ValueError, match="2 times"):
+        find_frame(stream)
+
+
+# BIT COMPARISON
+
+def test_compare_counts_gray_errors():
+    sent = prbs7_symbols()
+    assert compare(sent, sent) == (0, 254)
+
+    received = sent.copy()
+    received[5] = {0: 1, 1: 2, 2: 3, 3: 2}[int(sent[5])]     # neighbouring level, one bit
+    received[9] = {0: 2, 1: 3, 2: 0, 3: 1}[int(sent[9])]     # two levels away, both bits
+    assert compare(sent, received) == (3, 254)
+
+
+def test_compare_neighbour_versus_far_level():
+    assert compare([0], [1]) == (1, 2)
+    assert compare([0], [3]) == (1, 2)
+    assert compare([0], [2]) == (2, 2)
+    assert compare([3], [0]) == (1, 2)
+
+
+def test_compare_bubble_costs_both_bits():
+    assert compare([0, 1, 2, 3], [0, -1, 2, -1]) == (4, 8)
+
+
+def test_compare_rejects_bad_input():
+    with pytest.raises(ValueError):
+        compare([0, 1], [0])
+    with pytest.raises(ValueError):
+        compare([], [])
+    with pytest.raises(ValueError):
+        compare([0, 1], [0, 4])
+    with pytest.raises(ValueError):
+        compare([0, -1], [0, 1])
+
+
+# RECEIVED WORDS
+
+def test_words_to_levels_in_time_order():
+    levels = prbs7_symbols(128)
+    assert np.array_equal(words_to_levels(words_from(levels)), levels)
+
+
+def test_words_to_levels_column_order():
+    word = np.zeros((1, 24), dtype=int)
+    word[0, 0] = 1                      # symbol 0 low threshold only
+    word[0, 21:24] = 1                  # symbol 7 every threshold
+    word[0, 4] = 1                      # symbol 1 middle threshold alone
+    assert words_to_levels(word).tolist() == [1, -1, 0, 0, 0, 0, 0, 3]
+
+
+@pytest.mark.parametrize("words", [np.zeros((2, 23)), np.zeros(24), np.zeros((0, 24)), np.full((1, 24), 2)])
+def test_words_to_levels_rejects_bad_words(words):
+    with pytest.raises(ValueError):
+        words_to_levels(words)

@@ -1,0 +1,127 @@
+import argparse
+
+import numpy as np
+import pytest
+
+from pam4lane import lane
+
+UI = lane.UI
+
+
+# EDGES
+
+def test_edges_of_a_ramp_pulse():
+    t = np.linspace(0, 10e-9, 10001)
+    v = np.interp(t, [0, 2e-9, 3e-9, 6e-9, 7e-9, 10e-9], [0, 0, 1.8, 1.8, 0, 0])
+    assert lane.rising_edges(t, v, 0.9) == pytest.approx([2.5e-9], abs=1e-13)
+    assert lane.falling_edges(t, v, 0.9) == pytest.approx([6.5e-9], abs=1e-13)
+    # a threshold low on the slope moves the rising edge earlier and the falling edge later
+    assert lane.rising_edges(t, v, 0.45)[0] == pytest.approx(2.25e-9, abs=1e-13)
+    assert lane.falling_edges(t, v, 0.45)[0] == pytest.approx(6.75e-9, abs=1e-13)
+    assert list(lane.crossings(t, v, 0.9)) == pytest.approx([2.5e-9, 6.5e-9], abs=1e-13)
+
+
+def test_preceding_event():
+    events = np.array([1.0, 2.0, 4.0])
+    out = lane.preceding(events, np.array([0.5, 1.0, 3.9, 9.0]))
+    assert np.isnan(out[0])
+    assert list(out[1:]) == [1.0, 2.0, 4.0]
+
+
+# CLOCK PATH DELAY
+
+def synthetic_clock_path(line_delay, divider_delay, receiver_delay=80e-12, cycles=12):
+    period = 2 * UI
+    pad = np.sort(np.concatenate([np.arange(cycles) * period, np.arange(cycles) * period + UI])) + 1e-9
+    line_in_rise = pad[0::2] + receiver_delay
+    line_in_fall = pad[1::2] + receiver_delay
+    out_rise = line_in_rise + line_delay
+    out_fall = line_in_fall + line_delay
+    phases = np.sort(np.concatenate([out_rise, out_fall])) + divider_delay
+    return pad, (line_in_rise, line_in_fall), (out_rise, out_fall), phases
+
+
+@pytest.mark.parametrize("line_delay", [100e-12, 730e-12, 2400e-12])
+def test_clock_path_delay_known_answer(line_delay):
+    pad, line_in, line_out, phases = synthetic_clock_path(line_delay, 150e-12)
+    total = lane.clock_path_delay(pad, line_in, line_out, phases)
+    expected = 80e-12 + line_delay + 150e-12
+    assert np.nanmax(np.abs(total - expected)) < 1e-13
+
+
+def test_clock_path_delay_longer_than_a_period_is_not_folded():
+    # a delay of several UI must come back whole, not modulo the clock period
+    pad, line_in, line_out, phases = synthetic_clock_path(3 * UI + 40e-12, 100e-12)
+    total = lane.clock_path_delay(pad, line_in, line_out, phases)
+    assert np.nanmedian(total) == pytest.approx(80e-12 + 3 * UI + 40e-12 + 100e-12, abs=1e-13)
+
+
+def test_clock_path_delay_without_edges_fails():
+    with pytest.raises(lane.LaneError):
+        lane.clock_path_delay(np.array([0.0]), (np.array([]), np.array([])),
+                              (np.array([]), np.array([])), np.array([1e-9]))
+
+
+# SYMBOL TIMING
+
+def pam4_wave(levels, start, transition=100e-12, step=2e-12, vddq=0.6):
+    t = np.arange(0, start + (len(levels) + 4) * UI, step)
+    v = np.zeros_like(t)
+    value = np.asarray(levels) * vddq / 3
+    for n, level in enumerate(value):
+        before = value[n - 1] if n else 0.0
+        edge = start + n * UI
+        ramp = np.clip((t - edge + transition / 2) / transition, 0, 1)
+        v = np.where(t >= edge - transition / 2, before + (level - before) * ramp, v)
+    return t, v
+
+
+@pytest.mark.parametrize("start", [3.21e-9, 3.46e-9])
+def test_symbol_start_finds_the_delay(start):
+    levels = np.array([0, 3, 1, 2, 2, 0, 3, 3, 1, 0, 2, 1, 3, 0, 1, 2] * 4)
+    t, v = pam4_wave(levels, start)
+    found = lane.symbol_start(t, v, levels, UI, [0.1, 0.3, 0.5])
+    assert found == pytest.approx(start, abs=2e-12)
+
+
+def test_symbol_start_refuses_a_wrong_stream():
+    levels = np.array([0, 3, 1, 2, 2, 0, 3, 3, 1, 0, 2, 1, 3, 0, 1, 2] * 4)
+    t, v = pam4_wave(levels, 3e-9)
+    with pytest.raises(lane.LaneError):
+        lane.symbol_start(t, v, 3 - levels, UI, [0.1, 0.3, 0.5])
+
+
+# INPUT FILES
+
+def arguments(tmp_path, header_text, netlist_text):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    if header_text is not None:
+        header.write_text(header_text)
+    if netlist_text is not None:
+        netlist.write_text(netlist_text)
+    return argparse.Namespace(header=str(header), netlist=str(netlist), dir=str(tmp_path))
+
+
+GOOD_HEADER = ".include /x/sky130_fd_pr/models.spice\n.temp 27\n.param vdd=1.8\n.param vddq=0.6\n"
+GOOD_NETLIST = "".join(f".subckt {cell} a b\n.ends\n" for cell in lane.CELLS)
+
+
+def test_setup_reads_a_good_header(tmp_path, monkeypatch):
+    monkeypatch.chdir(lane.Path(__file__).resolve().parents[1])
+    setup = lane.read_setup(arguments(tmp_path, GOOD_HEADER, GOOD_NETLIST))
+    assert (setup["vdd"], setup["vddq"], setup["temp"]) == (1.8, 0.6, 27.0)
+
+
+@pytest.mark.parametrize("header,netlist,message", [
+    (None, GOOD_NETLIST, "header file is missing"),
+    (GOOD_HEADER, None, "netlist file is missing"),
+    (".temp 27\n.param vdd=1.8\n", GOOD_NETLIST, "garbled"),
+    (GOOD_HEADER.replace("vddq=0.6", "vddq=zero"), GOOD_NETLIST, "garbled"),
+    (GOOD_HEADER.replace("sky130_fd_pr", "nokit"), GOOD_NETLIST, "no SKY130"),
+    (GOOD_HEADER, GOOD_NETLIST.replace(".subckt demux", ".subckt demuxx"), "demux"),
+])
+def test_setup_refuses_bad_input(tmp_path, monkeypatch, header, netlist, message):
+    monkeypatch.chdir(lane.Path(__file__).resolve().parents[1])
+    with pytest.raises(lane.LaneError, match=message):
+        lane.read_setup(arguments(tmp_path, header, netlist))
