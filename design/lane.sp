@@ -3,10 +3,4 @@ Xtx x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 x15 tph0 tph90 tph180 tph2
 Xclock tph45 tph135 tph225 tph315 tf0 tf1 tf2 tf3 tf4 ckp_tx ckn_tx vdd vddq vss clock_forward
 Xchannel agg_a txd agg_b ckp_tx ckn_tx far_a rxd far_b ckp_rx ckn_rx vss channel
 Xrx rxd ckp_rx ckn_rx c0 c1 c2 c3 c4 c5 c6 rxrst r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18 r19 r20 r21 r22 r23 rxck250 vdd vddq vss rx_lane
-
-* aggressor pads, both ends
-Xpad_a_near agg_a vddq vss pad
-Xpad_b_near agg_b vddq vss pad
-Xpad_a_far far_a vddq vss pad
-Xpad_b_far far_b vddq vss pad
 .ends lane

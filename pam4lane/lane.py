@@ -10,6 +10,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,7 +20,7 @@ from . import bits, energy, eye, rawfile, symbols
 UI = 500e-12
 PHASE_PERIOD = 4 * UI
 EDGE = 50e-12
-T0 = 1e-9  # first rising edge of the transmit phase 0
+T0 = 0.5e-9  # first rising edge of the transmit phase 0
 CODE_BITS = 7
 TRIM_BITS = 5
 TRIM_FIXED = 16
@@ -30,10 +31,18 @@ CELLS = (
 )
 LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "lane.sp")
 
-PREAMBLE_SEED = 0x2A
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-PREAMBLE = 8
-TRAILER = 9
+LEAD = 4  # PRBS symbols sent ahead of a run's compared share, for its ISI
+TAIL = 4
+RUNS = 3  # lane runs side by side, one ngspice thread each
+
+# transmit start-up: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge
+TX_RELEASE = T0 + 2 * UI
+FIRST_CK250 = T0 + PHASE_PERIOD
+LAUNCH_DELAY = 0.8e-9
+TX_START = FIRST_CK250 + 2 * PHASE_PERIOD + PHASE_PERIOD / 2  # first symbol at the pad, roughly
+RX_RELEASE = T0 + 4 * UI + UI / 4
+RX_LATENCY = 10e-9
 
 
 class LaneError(RuntimeError):
@@ -74,7 +83,9 @@ def read_setup(args):
         raise LaneError(f"the header {header} is garbled: it must set .param vdd, .param vddq and .temp") from None
     if not (1.0 < vdd < 2.2 and 0.3 < vddq < 1.0):
         raise LaneError(f"the header {header} gives vdd = {vdd} V and vddq = {vddq} V, outside any corner of this lane")
-    if "sky130_fd_pr" not in header_text:
+    model_lines = [line for line in header_text.lower().splitlines()
+                   if line.startswith((".include", ".lib")) and "sky130" in line]
+    if not model_lines:
         raise LaneError(f"the header {header} loads no SKY130 device models")
 
     netlist_text = netlist.read_text(errors="replace").lower()
@@ -95,16 +106,17 @@ def read_setup(args):
 
 # NGSPICE
 
-def run_ngspice(setup, name, body, saves):
+def run_ngspice(setup, name, body, saves=(), control=None):
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     includes = [f".include {setup['header']}", f".include {setup['netlist']}"]
     includes += [f".include {setup['root'] / 'design' / name_above}" for name_above in LEVELS_ABOVE]
+    if control is None:
+        control = ["save " + " ".join(saves), "run", f"write {name}.raw"]
     deck = "\n".join([f"{name} of the PAM4 lane", *includes, body,
-                      ".control", "save " + " ".join(saves), "run",
-                      f"write {name}.raw", "quit", ".endc", ".end", ""])
+                      ".control", *control, "quit", ".endc", ".end", ""])
     (folder / f"{name}.sp").write_text(deck)
     started = time.time()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
@@ -115,11 +127,11 @@ def run_ngspice(setup, name, body, saves):
              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
              or "timestep too small" in line.lower()]
     raw_path = folder / f"{name}.raw"
-    if result.returncode != 0 or fatal or not raw_path.is_file():
+    if result.returncode != 0 or fatal or (saves and not raw_path.is_file()):
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise LaneError(f"ngspice failed in the {name} run: {detail}; see {folder / (name + '.log')}")
     print(f"# {name}: ngspice wall time {time.time() - started:.0f} s", flush=True)
-    return rawfile.read_raw(raw_path)
+    return rawfile.read_raw(raw_path) if saves else log
 
 
 def supplies(extra=""):
@@ -166,27 +178,37 @@ def trim_search(setup):
     """Every code of trim_down at level 1 and of trim_up at level 2, at DC, on predriver, driver and pad.
 
     Level 1 has only M_N of the trimmed legs on, and level 2 only M_P, so the two sweeps are
-    independent and one operating point serves both.
+    independent and one operating point per code serves both.
     """
-    lines = [supplies()]
-    fixed = [1 if (TRIM_FIXED >> i) & 1 else 0 for i in range(TRIM_BITS)]
-    for code in range(2 ** TRIM_BITS):
-        for level, (h, m, l) in ((1, ("vss", "vss", "vdd")), (2, ("vss", "vdd", "vdd"))):
-            trimmed = ["vdd" if (code >> i) & 1 else "vss" for i in range(TRIM_BITS)]
-            mid = ["vdd" if bit else "vss" for bit in fixed]
-            up = trimmed if level == 2 else mid
-            down = trimmed if level == 1 else mid
-            gates = " ".join(f"g{level}_{code}_{s}{k}{i}" for s in "hml" for k in "pn" for i in range(6))
-            lines.append(f"Xpre{level}_{code} {h} {m} {l} {' '.join(up)} {' '.join(down)} {' '.join(mid)} "
-                         f"{gates} vdd vss predriver")
-            lines.append(f"Xdrv{level}_{code} {gates} out{level}_{code} vddq vss driver")
-            lines.append(f"Xpad{level}_{code} out{level}_{code} vddq vss pad")
-    lines.append("Vss vss 0 0")
-    lines.append(".op")
-    saves = [f"v(out{level}_{code})" for level in (1, 2) for code in range(2 ** TRIM_BITS)]
-    data = run_ngspice(setup, "trim", "\n".join(lines), saves)
-    level1 = np.array([data[f"v(out1_{code})"][0] for code in range(2 ** TRIM_BITS)])
-    level2 = np.array([data[f"v(out2_{code})"][0] for code in range(2 ** TRIM_BITS)])
+    lines = [supplies(), "Vss vss 0 0"]
+    lines.append(".param " + " ".join(f"code{i}=0" for i in range(TRIM_BITS)))
+    lines += [f"V_code{i} code{i} 0 {{code{i}}}" for i in range(TRIM_BITS)]
+    lines += static_bits("tf", TRIM_FIXED, TRIM_BITS)
+    code = " ".join(f"code{i}" for i in range(TRIM_BITS))
+    mid = " ".join(f"tf{i}" for i in range(TRIM_BITS))
+    for level, (h, m, l) in ((1, ("vss", "vss", "vdd")), (2, ("vss", "vdd", "vdd"))):
+        up, down = (code, mid) if level == 2 else (mid, code)
+        gates = " ".join(f"g{level}_{s}{k}{i}" for s in "hml" for k in "pn" for i in range(6))
+        lines.append(f"Xpre{level} {h} {m} {l} {up} {down} {mid} {gates} vdd vss predriver")
+        lines.append(f"Xdrv{level} {gates} out{level} vddq vss driver")
+        lines.append(f"Xpad{level} out{level} vddq vss pad")
+
+    control = []
+    for value in range(2 ** TRIM_BITS):
+        for i in range(TRIM_BITS):
+            control.append(f"alterparam code{i}={setup['vdd'] if (value >> i) & 1 else 0}")
+        control += ["reset", "op", f"echo trim_point {value} $&v(out1) $&v(out2)"]
+    log = run_ngspice(setup, "trim", "\n".join(lines), control=control)
+
+    points = {}
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "trim_point":
+            points[int(words[1])] = (float(words[2]), float(words[3]))
+    if sorted(points) != list(range(2 ** TRIM_BITS)):
+        raise LaneError(f"the trim run gave {len(points)} of {2 ** TRIM_BITS} operating points")
+    level1 = np.array([points[value][0] for value in range(2 ** TRIM_BITS)])
+    level2 = np.array([points[value][1] for value in range(2 ** TRIM_BITS)])
     vddq = setup["vddq"]
     down = int(np.argmin(np.abs(level1 - vddq / 3)))
     up = int(np.argmin(np.abs(level2 - 2 * vddq / 3)))
@@ -194,6 +216,7 @@ def trim_search(setup):
         "trim_down": down, "trim_up": up,
         "level1_v": level1[down], "level2_v": level2[up],
         "level1_mid_v": level1[TRIM_FIXED], "level2_mid_v": level2[TRIM_FIXED],
+        "level1_all": level1, "level2_all": level2,
     }
 
 
@@ -250,44 +273,30 @@ def clock_path_delay(pad_cross, line_in, line_out, phase_edges):
     return total
 
 
-def phase_search(setup, trims):
-    """Clock path delay D against code, and where the data eye sits against the clock, in one run.
+def phase_search(setup):
+    """Clock path delay D against code, from the receive clock pads to the slicer clock pins.
 
-    Data and clock replicas toggle through their own predrivers, drivers, pads and the channel
-    into the receiver, the code steps through a coarse grid, and D is read for each step.
-    The code is then interpolated so that pad crossing plus D lands on the data eye's centre.
+    A bench clock with line-like edges drives the receive clock pads through 50 ohm, and the code
+    steps through a coarse grid while the clock runs. The twelve slicers and the ladder load the
+    divider. The demux clock pins are not in this run, so D reads a few ps short.
+    The forwarded clock leaves in quadrature with the data, so the eye centre is taken to sit on
+    the clock pad crossing, and the code whose D is nearest a whole number of UI is chosen.
     """
-    step_time = 6e-9
-    grid = list(range(0, 2 ** CODE_BITS, 16)) + [2 ** CODE_BITS - 1]
-    settle = 8e-9
+    step_time = 5e-9
+    grid = [0, 32, 64, 96, 2 ** CODE_BITS - 1]
+    settle = 4e-9
     stop = settle + step_time * len(grid)
-    vddq = setup["vddq"]
     lines = [supplies(), "Vss vss 0 0"]
 
-    # data toggles 0/3 at 2 GBd on phase 0 timing, the replicas on phase 45 timing
-    period = 2 * UI
-    for name, delay, invert in (("data", T0, False), ("clkp", T0 + UI / 2, False), ("clkn", T0 + UI / 2, True)):
-        low, high = ("{vdd}", "0") if not invert else ("0", "{vdd}")
-        lines.append(f"V_{name} {name}_b 0 pulse({low} {high} {delay - EDGE / 2:.4e} {EDGE:.1e} {EDGE:.1e} "
-                     f"{period / 2 - EDGE:.4e} {period:.4e})")
-        lines.append(inverter(name, f"{name}_b", f"{name}_in", wn=2.0, wp=4.0))
-    fixed = " ".join(f"tf{i}" for i in range(TRIM_BITS))
-    lines += static_bits("tu", trims["trim_up"], TRIM_BITS)
-    lines += static_bits("td", trims["trim_down"], TRIM_BITS)
-    lines += static_bits("tf", TRIM_FIXED, TRIM_BITS)
-    up = " ".join(f"tu{i}" for i in range(TRIM_BITS))
-    down = " ".join(f"td{i}" for i in range(TRIM_BITS))
-    for name, pad in (("data", "txd"), ("clkp", "ckp_tx"), ("clkn", "ckn_tx")):
-        gates = " ".join(f"{name}_{s}{k}{i}" for s in "hml" for k in "pn" for i in range(6))
-        codes = f"{up} {down} {fixed}" if name == "data" else f"{fixed} {fixed} {fixed}"
-        lines.append(f"Xpre_{name} {name}_in {name}_in {name}_in {codes} {gates} vdd vss predriver")
-        lines.append(f"Xdrv_{name} {gates} {pad} vddq vss driver")
-        lines.append(f"Xpad_{name} {pad} vddq vss pad")
-    lines.append("Xchannel 0 txd 0 ckp_tx ckn_tx far_a rxd far_b ckp_rx ckn_rx vss channel")
-    lines.append("Xpad_a far_a vddq vss pad")
-    lines.append("Xpad_b far_b vddq vss pad")
-
-    # code bits step while the clock runs
+    # forwarded clock: 1 GHz, 0 to VDDQ, 120 ps edges, through 50 ohm
+    edge = 120e-12
+    for name, start, high in (("p", T0, True), ("n", T0, False)):
+        v1, v2 = ("0", "{vddq}") if high else ("{vddq}", "0")
+        lines.append(f"V_ck{name} ck{name}_src 0 pulse({v1} {v2} {start:.4e} {edge:.3e} {edge:.3e} "
+                     f"{UI - edge:.4e} {2 * UI:.4e})")
+        lines.append(f"R_ck{name} ck{name}_src ck{name} 50")
+    lines.append("V_data data_src 0 {vddq/3}")
+    lines.append("R_data data_src rxd 50")
     for i in range(CODE_BITS):
         points = [(0.0, 0.0)]
         for n, code in enumerate(grid):
@@ -295,71 +304,78 @@ def phase_search(setup, trims):
             value = "{vdd}" if (code >> i) & 1 else "0"
             points += [(start, points[-1][1]), (start + EDGE, value)]
         lines.append(f"V_c{i} c{i} 0 {pwl(points)}")
-    lines.append(f"V_rst rst 0 pwl(0 {{vdd}} {T0 + 3 * UI:.4e} {{vdd}} {T0 + 3 * UI + EDGE:.4e} 0)")
-    lines.append("Xrx rxd ckp_rx ckn_rx " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " rst "
-                 + " ".join(f"r{i}" for i in range(24)) + " rxck250 vdd vddq vss rx_lane")
+    lines.append(f"V_rst rst 0 pwl(0 {{vdd}} {T0 + 1.5 * UI:.4e} {{vdd}} {T0 + 1.5 * UI + EDGE:.4e} 0)")
+    lines += [
+        "Xpad_d rxd vddq vss pad",
+        "Xpad_p ckp vddq vss pad",
+        "Xpad_n ckn vddq vss pad",
+        "Xclock_receiver ckp ckn ckr vdd vss clock_receiver",
+        "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
+        "Xiq_divider ckd rst ph0 ph90 ph180 ph270 vdd vss iq_divider",
+        "Xrx_ladder vref1 vref3 vref5 vddq vss rx_ladder",
+    ]
+    for k in range(4):
+        for threshold, ref in (("l", "vref1"), ("m", "vref3"), ("h", "vref5")):
+            lines.append(f"Xslicer_{k}{threshold} rxd {ref} ph{90 * k} s{k}{threshold} s{k}{threshold}b vdd vss strongarm")
     lines.append(f".tran 1p {stop:.4e} 0 5p")
-    saves = ["v(rxd)", "v(ckp_rx)", "v(ckn_rx)", "v(xrx.ckr)", "v(xrx.ckd)",
-             "v(xrx.ph0)", "v(xrx.ph90)", "v(xrx.ph180)", "v(xrx.ph270)"]
+    saves = ["v(ckp)", "v(ckn)", "v(ckr)", "v(ckd)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
     data = run_ngspice(setup, "phase", "\n".join(lines), saves)
 
     t = data["time"]
     vdd = setup["vdd"]
-    pad_cross = crossings(t, data["v(ckp_rx)"] - data["v(ckn_rx)"], 0.0)
-    line_in = (rising_edges(t, data["v(xrx.ckr)"], vdd / 2), falling_edges(t, data["v(xrx.ckr)"], vdd / 2))
-    line_out = (rising_edges(t, data["v(xrx.ckd)"], vdd / 2), falling_edges(t, data["v(xrx.ckd)"], vdd / 2))
-    phase_edges = np.sort(np.concatenate([rising_edges(t, data[f"v(xrx.ph{p})"], vdd / 2)
+    pad_cross = crossings(t, data["v(ckp)"] - data["v(ckn)"], 0.0)
+    line_in = (rising_edges(t, data["v(ckr)"], vdd / 2), falling_edges(t, data["v(ckr)"], vdd / 2))
+    line_out = (rising_edges(t, data["v(ckd)"], vdd / 2), falling_edges(t, data["v(ckd)"], vdd / 2))
+    phase_edges = np.sort(np.concatenate([rising_edges(t, data[f"v(ph{p})"], vdd / 2)
                                           for p in (0, 90, 180, 270)]))
     delay = clock_path_delay(pad_cross, line_in, line_out, phase_edges)
+    launch = phase_edges - delay
 
     delays = []
     for n, code in enumerate(grid):
-        # an edge launched before the step can arrive up to D later, so wait for the longest D
         start = settle + n * step_time
-        window = (phase_edges > start + 3.5e-9) & (phase_edges < start + step_time) & np.isfinite(delay)
-        if window.sum() < 4:
-            raise LaneError(f"too few slicer clock edges at code {code} in the phase run")
+        window = np.isfinite(delay) & (launch > start + 0.3e-9) & (phase_edges < start + step_time)
+        if not window.any():
+            raise LaneError(f"no slicer clock edge launched and arrived at code {code} in the phase run")
         delays.append(float(np.median(delay[window])))
     delays = np.array(delays)
     if np.any(np.diff(delays) < -10e-12):
-        raise LaneError("the clock path delay falls as the code rises: " + ", ".join(f"{d * 1e12:.0f}" for d in delays))
-
-    # data eye centre against the clock pad crossing
-    data_window = (t > settle) & (t < stop)
-    data_phase = eye.boundary_phase(t[data_window], data["v(rxd)"][data_window], vddq / 2, UI)
-    clock_phase = np.angle(np.mean(np.exp(2j * np.pi * (pad_cross[pad_cross > settle] % UI) / UI))) \
-        * UI / (2 * np.pi) % UI
-    centre_after_clock = (data_phase + UI / 2 - clock_phase) % UI
+        raise LaneError("the clock path delay falls as the code rises: "
+                        + ", ".join(f"{d * 1e12:.0f} ps" for d in delays))
 
     codes = np.arange(2 ** CODE_BITS)
     d_all = np.interp(codes, grid, delays)
-    miss = (d_all - centre_after_clock + UI / 2) % UI - UI / 2
+    miss = (d_all + UI / 2) % UI - UI / 2
     code = int(codes[np.argmin(np.abs(miss))])
-    return {
-        "phase_code": code, "grid": grid, "delays": delays,
-        "centre_after_clock": centre_after_clock, "predicted_offset": float(miss[code]),
-    }
+    return {"phase_code": code, "grid": grid, "delays": delays, "predicted_offset": float(miss[code])}
 
 
 # WHOLE LANE
 
-def lane_run(setup, trims, phase):
-    vdd, vddq = setup["vdd"], setup["vddq"]
-    prbs = symbols.prbs7_symbols(127)
-    preamble = symbols.prbs7_symbols(PREAMBLE, seed=PREAMBLE_SEED)
-    trailer = prbs[:TRAILER]
-    sent = np.concatenate([preamble, symbols.FRAMING, prbs, trailer]).astype(int)
-    if len(sent) % 8:
-        raise LaneError("the symbol stream must fill whole 250 MHz words")
-    words = len(sent) // 8
+def segments(count):
+    """Splits the 127 compared symbols into count runs that ngspice can take side by side.
 
-    # transmit word clock: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge
-    release = T0 + 2 * UI + PHASE_PERIOD
-    first_ck250 = T0 + 2 * PHASE_PERIOD
-    launch_delay = 0.8e-9
+    Each run sends the framing word, LEAD symbols of the PRBS that precede its share, its share,
+    and TAIL symbols after it, so every compared symbol has its true neighbours for ISI.
+    """
+    prbs = symbols.prbs7_symbols(127)
+    bounds = np.linspace(0, 127, count + 1).round().astype(int)
+    runs = []
+    for first, last in zip(bounds[:-1], bounds[1:]):
+        body = [prbs[(first + n) % 127] for n in range(-LEAD, last - first + TAIL)]
+        stream = list(symbols.FRAMING) + body
+        stream += [prbs[(last + TAIL + n) % 127] for n in range(-len(stream) % 8)]
+        runs.append({"first": int(first), "compared": prbs[first:last],
+                     "offset": len(symbols.FRAMING) + LEAD, "sent": np.array(stream, dtype=int)})
+    return runs
+
+
+def lane_deck(setup, trims, phase, sent):
+    vddq = setup["vddq"]
+    words = len(sent) // 8
     lines = [supplies(), "Vss vss 0 0"]
     lines += phase_sources()
-    lines.append(f"V_txrst txrst 0 pwl(0 {{vdd}} {release:.4e} {{vdd}} {release + EDGE:.4e} 0)")
+    lines.append(f"V_txrst txrst 0 pwl(0 {{vdd}} {TX_RELEASE:.4e} {{vdd}} {TX_RELEASE + EDGE:.4e} 0)")
 
     # tx_d16 from the fabric, launched after each ck250 edge, through bench inverters
     for bit in range(16):
@@ -368,7 +384,7 @@ def lane_run(setup, trims, phase):
         for w in range(words):
             b1, b0 = symbols.level_to_binary(int(sent[8 * w + symbol]))
             value = b0 if weight == 0 else b1
-            start = first_ck250 + w * 2 * PHASE_PERIOD + launch_delay
+            start = FIRST_CK250 + w * 2 * PHASE_PERIOD + LAUNCH_DELAY
             points += [(start, points[-1][1]), (start + EDGE, "0" if value else "{vdd}")]
         lines.append(f"V_x{bit} x{bit}_b 0 {pwl(points)}")
         lines.append(inverter(f"x{bit}", f"x{bit}_b", f"x{bit}"))
@@ -377,20 +393,19 @@ def lane_run(setup, trims, phase):
     lines += static_bits("td", trims["trim_down"], TRIM_BITS)
     lines += static_bits("tf", TRIM_FIXED, TRIM_BITS)
     lines += static_bits("c", phase["phase_code"], CODE_BITS)
-    rx_release = T0 + 8 * UI + UI / 4
-    lines.append(f"V_rxrst rxrst 0 pwl(0 {{vdd}} {rx_release:.4e} {{vdd}} {rx_release + EDGE:.4e} 0)")
+    lines.append(f"V_rxrst rxrst 0 pwl(0 {{vdd}} {RX_RELEASE:.4e} {{vdd}} {RX_RELEASE + EDGE:.4e} 0)")
 
     # data neighbours: bench PAM4 aggressors with their own PRBS through 50 ohm
-    tx_start = first_ck250 + 3 * PHASE_PERIOD
     for name, seed in zip(("a", "b"), AGGRESSOR_SEEDS):
         levels = symbols.prbs7_symbols(len(sent), seed=seed)
         points = [(0.0, 0.0)]
         for n, level in enumerate(levels):
-            start = tx_start + n * UI
+            start = TX_START + n * UI
             points += [(start, points[-1][1]), (start + 1.2 * EDGE, level * vddq / 3)]
         lines.append(f"V_agg_{name} agg_{name}_src 0 {pwl(points)}")
         lines.append(f"R_agg_{name} agg_{name}_src agg_{name} 50")
-        lines.append(f"C_far_{name} far_{name} 0 0.3p")
+        lines.append(f"C_near_{name} agg_{name} 0 200f")
+        lines.append(f"C_far_{name} far_{name} 0 500f")
 
     ports = ([f"x{i}" for i in range(16)]
              + ["tph0", "tph45", "tph90", "tph135", "tph180", "tph225", "tph270", "tph315", "txrst"]
@@ -401,21 +416,32 @@ def lane_run(setup, trims, phase):
     lines.append("Xlane " + " ".join(ports) + " lane")
     for i in range(24):
         lines.append(f"C_r{i} r{i} 0 5f")
-    stop = tx_start + (len(sent) + 28) * UI
+    stop = TX_START + len(sent) * UI + RX_LATENCY
+    lines.append(".options method=gear")
     lines.append(f".tran 1p {stop:.4e} 0 5p")
-    saves = (["v(xlane.rxd)", "v(xlane.txd)", "v(rxck250)", "v(txck250)", "i(vdd)", "i(vddq)"]
-             + [f"v(r{i})" for i in range(24)]
-             + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
-             + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
-    data = run_ngspice(setup, "lane", "\n".join(lines), saves)
-    return sent, data
+    return "\n".join(lines)
 
 
-def evaluate(setup, sent, data):
-    vdd, vddq = setup["vdd"], setup["vddq"]
+LANE_SAVES = (["v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" for i in range(24)]
+              + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
+              + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
+
+
+def lane_runs(setup, trims, phase, count):
+    runs = segments(count)
+    with ThreadPoolExecutor(max_workers=count) as pool:
+        futures = [pool.submit(run_ngspice, setup, f"lane{n}", lane_deck(setup, trims, phase, run["sent"]),
+                               LANE_SAVES) for n, run in enumerate(runs)]
+        for run, future in zip(runs, futures):
+            run["data"] = future.result()
+    return runs
+
+
+def evaluate_run(setup, run):
+    vdd = setup["vdd"]
+    data = run["data"]
     t = data["time"]
-    frame_start = PREAMBLE + len(symbols.FRAMING)
-    prbs = sent[frame_start:frame_start + 127]
+    sent, compared = run["sent"], run["compared"]
 
     # received words at the falling edges of rx_ck250
     samples = falling_edges(t, data["v(rxck250)"], vdd / 2)
@@ -425,33 +451,61 @@ def evaluate(setup, sent, data):
                           for s in samples])
     received = bits.words_to_levels(word_bits)
     try:
-        start = bits.find_frame(received)
+        after_frame = bits.find_frame(received)
     except ValueError as error:
         raise LaneError(f"no framing word in the received stream: {error}") from None
-    if start + 127 > len(received):
-        raise LaneError("the run ended before 127 symbols after the framing word were received")
-    bit_errors, compared = bits.compare(prbs, received[start:start + 127])
+    start = after_frame + LEAD
+    if start + len(compared) > len(received):
+        raise LaneError("the run ended before every compared symbol was received")
+    bit_errors, bits_compared = bits.compare(compared, received[start:start + len(compared)])
 
-    # eye at the slicer input
+    # slicer-input waveform over the compared symbols
     thresholds = [float(np.median(data[f"v(xlane.xrx.vref{k})"])) for k in (1, 3, 5)]
     rxd = data["v(xlane.rxd)"]
     t_start = symbol_start(t, rxd, sent, UI, thresholds)
-    first = t_start + frame_start * UI
-    metrics = eye.eye_metrics(t, rxd, prbs, first, UI, thresholds)
+    first = t_start + run["offset"] * UI
+    last = first + len(compared) * UI
+    window = (t >= first - UI) & (t <= last + UI)
 
-    # slicer clock edges against the middle eye's centre
     edges = np.concatenate([rising_edges(t, data[f"v(xlane.xrx.ph{p})"], vdd / 2) for p in (0, 90, 180, 270)])
-    edges = edges[(edges > first) & (edges < first + 127 * UI)]
-    if len(edges) < 8:
+    edges = edges[(edges > first) & (edges < last)]
+    if len(edges) < 4:
         raise LaneError("the slicer clocks did not run during the compared symbols")
-    phase = np.angle(np.mean(np.exp(2j * np.pi * ((edges - first) % UI) / UI))) * UI / (2 * np.pi) % UI
-    offset = eye.sampling_offset(phase, metrics["middle"]["centre_phase_s"], UI)
-
-    # energy over the compared symbols
-    joules = energy.energy_per_bit(t, [(vdd, data["i(vdd)"]), (vddq, data["i(vddq)"])],
-                                   first, first + 127 * UI, 254)
+    joules = energy.energy_per_bit(t, [(vdd, data["i(vdd)"]), (setup["vddq"], data["i(vddq)"])],
+                                   first, last, 2 * len(compared))
     return {
-        "bit_errors": bit_errors, "bits_compared": compared,
+        "bit_errors": bit_errors, "bits_compared": bits_compared, "frame": int(after_frame),
+        "t": t[window] - first, "v": rxd[window], "thresholds": thresholds,
+        "sample_phases": (edges - first) % UI, "energy_j": joules * 2 * len(compared),
+    }
+
+
+def evaluate(setup, runs):
+    results = [evaluate_run(setup, run) for run in runs]
+
+    # one eye over every compared symbol: the runs' windows laid end to end
+    times, values, levels = [], [], []
+    offset = 0.0
+    for run, result in zip(runs, results):
+        span = len(run["compared"]) * UI
+        keep = (result["t"] >= 0) & (result["t"] <= span)
+        times.append(result["t"][keep] + offset + (1e-15 if offset else 0.0))
+        values.append(result["v"][keep])
+        levels.extend(run["compared"])
+        offset += span
+    t = np.concatenate(times)
+    v = np.concatenate(values)
+    thresholds = list(np.mean([result["thresholds"] for result in results], axis=0))
+    metrics = eye.eye_metrics(t, v, np.array(levels), 0.0, UI, thresholds)
+
+    phases = np.concatenate([result["sample_phases"] for result in results])
+    phase = np.angle(np.mean(np.exp(2j * np.pi * phases / UI))) * UI / (2 * np.pi) % UI
+    offset = eye.sampling_offset(phase, metrics["middle"]["centre_phase_s"], UI)
+    bits_compared = sum(result["bits_compared"] for result in results)
+    frames = sorted({result["frame"] for result in results})
+    return {
+        "bit_errors": sum(result["bit_errors"] for result in results),
+        "bits_compared": bits_compared,
         "eye_lower_mv": metrics["lower"]["height"] * 1e3,
         "eye_middle_mv": metrics["middle"]["height"] * 1e3,
         "eye_upper_mv": metrics["upper"]["height"] * 1e3,
@@ -459,9 +513,8 @@ def evaluate(setup, sent, data):
         "eye_lower_width_ui": metrics["lower"]["width_ui"],
         "eye_middle_width_ui": metrics["middle"]["width_ui"],
         "eye_upper_width_ui": metrics["upper"]["width_ui"],
-        "energy_pj_per_bit": joules * 1e12,
-        "alignment_symbols": int(start - frame_start) % 8,
-        "frame_index": int(start),
+        "energy_pj_per_bit": sum(result["energy_j"] for result in results) / bits_compared * 1e12,
+        "alignment_symbols": frames[0] % 8 if len(frames) == 1 else -1,
         "sampling_offset_ps": offset * 1e12,
         "thresholds": thresholds,
     }
@@ -502,6 +555,7 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--phase-code", type=int, help="skip the phase search and use this code")
+    parser.add_argument("--runs", type=int, default=RUNS, help="lane runs side by side (default %(default)s)")
     args = parser.parse_args(argv)
     started = time.time()
     try:
@@ -516,15 +570,17 @@ def main(argv=None):
         print(f"level1_mv = {trims['level1_v'] * 1e3:.1f}")
         print(f"level2_mv = {trims['level2_v'] * 1e3:.1f}", flush=True)
         if args.phase_code is None:
-            phase = phase_search(setup, trims)
+            phase = phase_search(setup)
             print("# clock path delay at codes " + ", ".join(
                 f"{code}: {d * 1e12:.0f} ps" for code, d in zip(phase["grid"], phase["delays"])))
             print(f"predicted_offset_ps = {phase['predicted_offset'] * 1e12:.1f}")
         else:
             phase = {"phase_code": args.phase_code}
         print(f"phase_code = {phase['phase_code']}", flush=True)
-        sent, data = lane_run(setup, trims, phase)
-        result = evaluate(setup, sent, data)
+        if not 1 <= args.runs <= 8:
+            raise LaneError("--runs takes 1 to 8")
+        runs = lane_runs(setup, trims, phase, args.runs)
+        result = evaluate(setup, runs)
     except (LaneError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1

@@ -103,7 +103,7 @@ def arguments(tmp_path, header_text, netlist_text):
     return argparse.Namespace(header=str(header), netlist=str(netlist), dir=str(tmp_path))
 
 
-GOOD_HEADER = ".include /x/sky130_fd_pr/models.spice\n.temp 27\n.param vdd=1.8\n.param vddq=0.6\n"
+GOOD_HEADER = ".include /pdk/sky130A/libs.tech/combined/models_fet.spice\n.temp 27\n.param vdd=1.8\n.param vddq=0.6\n"
 GOOD_NETLIST = "".join(f".subckt {cell} a b\n.ends\n" for cell in lane.CELLS)
 
 
@@ -118,10 +118,29 @@ def test_setup_reads_a_good_header(tmp_path, monkeypatch):
     (GOOD_HEADER, None, "netlist file is missing"),
     (".temp 27\n.param vdd=1.8\n", GOOD_NETLIST, "garbled"),
     (GOOD_HEADER.replace("vddq=0.6", "vddq=zero"), GOOD_NETLIST, "garbled"),
-    (GOOD_HEADER.replace("sky130_fd_pr", "nokit"), GOOD_NETLIST, "no SKY130"),
+    (GOOD_HEADER.replace("sky130A", "nokit"), GOOD_NETLIST, "no SKY130"),
     (GOOD_HEADER, GOOD_NETLIST.replace(".subckt demux", ".subckt demuxx"), "demux"),
 ])
 def test_setup_refuses_bad_input(tmp_path, monkeypatch, header, netlist, message):
     monkeypatch.chdir(lane.Path(__file__).resolve().parents[1])
     with pytest.raises(lane.LaneError, match=message):
         lane.read_setup(arguments(tmp_path, header, netlist))
+
+
+# LANE RUNS
+
+@pytest.mark.parametrize("count", [1, 3, 4])
+def test_runs_cover_the_period_once(count):
+    prbs = lane.symbols.prbs7_symbols(127)
+    runs = lane.segments(count)
+    compared = np.concatenate([run["compared"] for run in runs])
+    assert list(compared) == list(prbs)
+    for run in runs:
+        sent = run["sent"]
+        assert len(sent) % 8 == 0
+        assert list(sent[:16]) == list(lane.symbols.FRAMING)
+        share = sent[run["offset"]:run["offset"] + len(run["compared"])]
+        assert list(share) == list(run["compared"])
+        # the lead is the cyclic PRBS ahead of the share
+        ahead = [prbs[(run["first"] - n) % 127] for n in range(lane.LEAD, 0, -1)]
+        assert list(sent[16:16 + lane.LEAD]) == ahead
