@@ -43,6 +43,10 @@ review: channel delay demux-margins
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel_ac --corner tt
 	$(SIGNOFF) sim $(CONFIG) channel_pulse --corner tt
+	$(PYTHON) -m pam4lane.channel --plot doc/channel_loss.png
+
+design/channel.sp: scripts/make_channel.py
+	$(PYTHON) scripts/make_channel.py --out $@
 
 delay:
 	@for corner in $(CORNERS); do \
