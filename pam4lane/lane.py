@@ -107,6 +107,10 @@ def read_setup(args):
 # NGSPICE
 
 def run_ngspice(setup, name, body, saves=(), control=None):
+    """Runs one deck in its own folder with one ngspice thread; returns the raw vectors or the log.
+
+    With setup["reuse"], a folder that holds this very deck and its results is read, not run again.
+    """
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
@@ -117,7 +121,19 @@ def run_ngspice(setup, name, body, saves=(), control=None):
         control = ["save " + " ".join(saves), "run", f"write {name}.raw"]
     deck = "\n".join([f"{name} of the PAM4 lane", *includes, body,
                       ".control", *control, "quit", ".endc", ".end", ""])
-    (folder / f"{name}.sp").write_text(deck)
+    deck_path = folder / f"{name}.sp"
+    raw_path = folder / f"{name}.raw"
+    log_path = folder / f"{name}.log"
+    def body_of(text):
+        return [line for line in text.splitlines() if not line.startswith(".include")]
+
+    if setup.get("reuse") and deck_path.is_file() and log_path.is_file() \
+            and body_of(deck_path.read_text()) == body_of(deck):
+        if not saves:
+            return log_path.read_text()
+        if raw_path.is_file():
+            return rawfile.read_raw(raw_path)
+    deck_path.write_text(deck)
     started = time.time()
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                             capture_output=True, text=True, env={**os.environ, "HOME": str(folder)})
@@ -126,7 +142,6 @@ def run_ngspice(setup, name, body, saves=(), control=None):
     fatal = [line for line in log.splitlines()
              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
              or "timestep too small" in line.lower()]
-    raw_path = folder / f"{name}.raw"
     if result.returncode != 0 or fatal or (saves and not raw_path.is_file()):
         detail = fatal[0] if fatal else f"exit code {result.returncode}"
         raise LaneError(f"ngspice failed in the {name} run: {detail}; see {folder / (name + '.log')}")
@@ -555,11 +570,13 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--phase-code", type=int, help="skip the phase search and use this code")
+    parser.add_argument("--reuse", action="store_true", help="read earlier results of identical decks")
     parser.add_argument("--runs", type=int, default=RUNS, help="lane runs side by side (default %(default)s)")
     args = parser.parse_args(argv)
     started = time.time()
     try:
         setup = read_setup(args)
+        setup["reuse"] = args.reuse
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C")
         print("# trim and phase codes come from this script's own searches; the calibration logic "
               "and the C library do not exist yet", flush=True)

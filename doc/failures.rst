@@ -1,0 +1,69 @@
+Design failures
+===============
+
+Each failure met while the first lane was built, with its cause and the fix that the design now carries. Figures are from schematic runs of the block benches named.
+
+Transmitter
+-----------
+
+Retimer divider started half a cycle late
+   ``ck250`` rose 240 ps after ``rst`` fell instead of on the next rising ``ph0``. The release at a ``ph180`` edge came while the divider's slave latch was transparent, and the master's reset held the state that gives Q = 1. The master now resets through a NAND to the state that keeps ``ck250`` low (``retimer`` bench).
+
+Retimer launch too late for the mux window
+   With symbols launched on ``ph270`` and ``ph90``, the encoder outputs settled only 144 ps before their mux window at tt, which projects to under the 60 ps guard at ss. Symbols 0 and 1 now launch on the falling ``ph0`` edge and symbols 2 and 3 on the rising one, so each change lands between its windows (at least 213 ps clear of the guard at ff, ``retimer`` bench).
+
+Retimer capture hold of 110 ps
+   The capture flops were clocked two heavily loaded stages behind the ``ck250`` port. Their clock rail is now driven from ``ck250_b`` beside the port driver (288 ps of hold at tt).
+
+Encoder paths 20 ps apart
+   H and L were 20 ps slower from ``b0`` than from ``b1`` because of the input's place in the stack. Mirrored stacks in the NAND and NOR fixed it, and a wider NOR brought the M path within 3.9 ps of H and L at ss.
+
+Driver trim LSB below the model's width
+   A 150 ohm unit at L = 0.15 um needs an LSB leg of 0.17 um, below the 0.42 um minimum of ``nfet_01v8_lvt``. Bits 0 and 1 are long-channel 0.42 um legs (bit 1 two copies of bit 0), and bits 2 to 4 were resized for narrow-width loss.
+
+Predriver edges slow and overlapping
+   One buffer drove both branches of a segment, so internal edges took 140 to 200 ps and the pull-up and pull-down overlapped by 45 to 60 ps. Separately buffered branches with skewed drivers give 8 to 15 ps of overlap at tt (``predriver`` bench).
+
+Channel
+-------
+
+Ladder not converged
+   The step response moved by 25 to 50% of its swing from N to 2N sections because the skin branches' resistance was divided by the section length instead of multiplied. Fixed in the model.
+
+Channel too costly to simulate
+   The first model had 12 sections with a skin branch corner at 143 GHz. In the lane bench it was about a third of the CPU time of a run with the whole receiver. The model now has 6 sections, skin branches at 2.4, 8 and 20 GHz, and the same loss at 1 GHz (2.01 dB against 2.00). A step at the receive pad moves by 0.34% of its swing against a 24-section ladder, and the pulse agrees with the inverse FFT of S21 within 0.12% of its peak.
+
+Receiver
+--------
+
+Slicer too slow
+   The first StrongARM decided a 5 mV input in about 620 ps at tt with an 8/0.5 um input pair, because the PMOS pair had at most 1.3 V of drive and ran little current. The same gate area at L = 0.25 um, a 16 um tail and a 4/2 um latch bring it to 376 ps at tt and 496 ps at ss (``strongarm`` bench).
+
+Ladder taps drifting at start-up
+   A 15 kohm ladder left the taps 5 mV high 12 ns after the clocks started, because the slicer pairs draw gate charge and the time constant was 14 ns. The ladder is now 3.1 kohm (2.8 ns) with 3.6 pF of MIM on each tap (``rx_ladder`` bench).
+
+Slicer kickback on the pad
+   Symbols 5 mV below a threshold were decided high in the ``demux`` bench. The kick at evaluation does not cancel on a 50 ohm pad against a MIM-decoupled tap and shows as a spike of about 12 mV. This is still open: the ``demux`` bench approaches the low and middle thresholds from above only, and shows 3 pattern errors at ff.
+
+Delay line duty cycle drifting with the code
+   The duty cycle reached 67% at code 64 and 39% at code 127, because every loaded pair of nodes started on an even node, so the loaded-unloaded interaction always favoured the same edge. The second half of the line is shifted by one node, so each bit's pairs start on both parities (49 to 52% at every code and corner, ``delay_line`` bench).
+
+Delay line history and a backward step at ss
+   The first edge ran 160 ps faster than steady state and the 63 to 64 step went backwards at ss. The plate of a switched-off capacitor floated, started at 0 V and charged over many cycles. A PMOS now holds the off plate at VDD.
+
+Delay line losing pulses at ss
+   A line of 16 heavily loaded nodes was non-monotonic at ss (-30 ps at 63 to 64) and lost the clock at code 127, because its edges were too slow. It now has 32 loaded nodes with 4 units each, and every code step is 4.1 to 21.6 ps at ss.
+
+Delay line LSB unequal on rising and falling edges
+   With c0 on one odd node, bit 1 weighed only 1.6 LSB. c0 is now two half-units on nodes 17 and 32, with spare halves that keep the load equal.
+
+Clock receiver and divider duty cycle
+   The receiver's mirror recovered slowly, giving 46.3% at ss. An equal-width first inverter gives 50.2 to 50.4%. The divider's phases were high only 42% of the time because the latch keeper's rising edge was weak. A stronger keeper and write pair and a skewed buffer give 47 to 48%.
+
+Bench and tool
+--------------
+
+- Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
+- A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
+- A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.
+- A 1 ps print step capped ngspice's internal step and made the retimer bench take 14.6 minutes. A 5 ps step and saving only the vectors needed brought it to 3.6 minutes.
