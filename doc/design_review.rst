@@ -21,12 +21,12 @@ First review
      - Two trim codes set one PU/PD ratio, so levels +1 and +2 cannot both be placed (ratio 0.80 at tt after a PU-then-PD search).
      - fatal
      - ``trim_down`` on the legs of M_N sets level +1 alone, ``trim_up`` on the legs of M_P sets level +2 alone, H and L hold ``trim_fixed``. Two independent searches.
-     - The lane bench's own search sweeps both codes on the driver (see Results). Rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch`` need the trim bench and the C library, which are not built yet (pending).
+     - ``driver`` bench: both trims are monotonic at every corner, and the codes nearest VDDQ/3 and 2 VDDQ/3 give a ratio of 0.998 (tt), 0.978 (ss) and 0.991 (ff), against 0.83, 0.93 and 0.68 at mid code. The lane bench's own search sweeps both codes at its corner. Rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch`` need the trim bench and the C library, which are not built yet (pending).
    * - R2
      - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
      - fatal
      - The lane bench measures D against the code at its own corner (``phase`` run) and picks the code from it. 7-bit shunt-capacitor delay line (see S1).
-     - ``prbs_corners`` and the lane's printed sampling offset. Delay against code at tt, ss and ff: ``make delay``.
+     - The lane bench's phase run gives D from 2065 to 3401 ps over the code at tt, 2665 to 4368 ps at ss and 1633 to 2699 ps at ff, and picks the code at each corner. ``prbs_corners`` and the printed sampling offset cover the result. ``make delay`` repeats the delay-line runs.
    * - R3
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
@@ -41,17 +41,17 @@ First review
      - A binary code change in a tap-select line can cut a runt pulse and rotate the divider.
      - serious
      - Shunt-capacitor delay line with no tap multiplexer. The code moves one LSB a step, when every lane is idle.
-     - ``delay_step`` bench counts divider edges while the code steps, at tt, ss and ff (``make delay``). The idle rule is logic, pending.
+     - ``delay_step`` bench: the code walks 0 to 127 and back one LSB at a time, across the 63 to 64 carry, while the clock runs. 282 of 282 divider edges were counted and no pulse was shorter than 300 ps, at tt, ss and ff (``make delay``). The idle rule is logic, pending.
    * - R6
      - The TX half-cycle handover from RTL fails setup at ss.
      - serious
      - The retimer captures ``tx_d16`` a full 250 MHz cycle after its launch edge.
-     - ``retimer`` bench at tt, ss and ff. Flow port budgets are pending.
+     - ``retimer`` bench: 2509 ps of setup and 288 ps of hold on the capture at tt, and every symbol clear of its mux window's 60 ps guard at tt, ss and ff. Flow port budgets are pending.
    * - R7
      - StrongARM outputs return to zero before the demux captures them.
      - serious
      - An SR latch after every StrongARM, and phase k captured by phase k+2.
-     - ``demux`` bench at ss and ff with the slowest decision (``make demux-margins``).
+     - ``demux`` bench with twelve real slicers and a 5 mV decision (``make demux-margins``): 489 ps of setup and 1313 ps of hold at ss, 690 and 1201 ps at ff. The bench reads every word correctly at tt and ss. At ff three high-threshold decisions 5 mV above the threshold come out low, a slicer kickback fault that stays open (see the design failures).
    * - R8
      - Alignment has nothing to lock to, and divider start-up states are unknown.
      - serious
@@ -61,12 +61,12 @@ First review
      - Clock edges couple onto the neighbours' sampling instants.
      - serious
      - Grounded shields between the clock pair and the data lines in the channel model.
-     - ``channel_ac`` and ``channel_pulse`` benches (``make channel``). The model's 16 lanes are pending.
+     - ``channel_ac`` and ``channel_pulse`` benches (``make channel``): 2.01 dB at 1 GHz, crosstalk from a data neighbour of -35.9 dB near end and -36.1 dB far end at 1 GHz, no coupling from the clock pair to the data lines, and the pulse within 0.12% of the inverse FFT of S21. The model's 16 lanes are pending.
    * - R10
      - The timing budget was optimistic (outer eyes spread by 1.61 tau, slicer load, delay-line step).
      - minor
      - Budget each eye, count the 12 slicer inputs in the receive node, 25 ps step at ss.
-     - ``eye_width_ui`` from the lane at ss, and ``make delay``.
+     - ``eye_width_ui`` from the lane at ss. ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
    * - R11
      - An offset target equal to the limit fails on half of all seeds.
      - minor
@@ -89,7 +89,7 @@ Second review
      - A delay line of exactly 1 UI at ff cannot hold a whole eye plus drift: an eye centred at an end of the range leaves about 10 ps of margin, and re-trim cannot jump 1 UI.
      - serious
      - Range of at least 1.7 UI at ff with a 7-bit code, so the step at ss stays under 25 ps. Training on windows with both edges belongs to the C library.
-     - ``delay_line`` bench at tt, ss and ff (``make delay``). The training rule is pending with the C library.
+     - ``delay_line`` bench: range 1334 ps at tt, 1699 ps at ss and 1060 ps (2.1 UI) at ff, largest step 21.6 ps at ss, monotonic at every corner (``make delay``). The training rule is pending with the C library.
    * - S2
      - A search whose one polarity flips inside the range and whose other ends at a rail is reported as trimmed.
      - serious

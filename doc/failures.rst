@@ -42,8 +42,14 @@ Slicer too slow
 Ladder taps drifting at start-up
    A 15 kohm ladder left the taps 5 mV high 12 ns after the clocks started, because the slicer pairs draw gate charge and the time constant was 14 ns. The ladder is now 3.1 kohm (2.8 ns) with 3.6 pF of MIM on each tap (``rx_ladder`` bench).
 
+Demux too costly to simulate
+   The first demux held 57 static master-slave flip-flops (970 transistors), almost a third of the lane, and the whole-lane run did not finish in 30 minutes. It is now 433 transistors of C2MOS and TSPC flip-flops and dynamic word latches, with the same ports, order and latency. The droop of a word latch over its 3.5 ns hold is 24 mV at ss (``demux`` bench).
+
+Demux word window too narrow
+   The first slim demux gated its word latches with ``ck250``, which rose about 300 ps after ``ph270``, so the window was only 145 ps wide and 29 bits were wrong at tt. The window is now timed from the buffered ``ph270`` and ``ph180`` with the divider's master node as the 250 MHz select.
+
 Slicer kickback on the pad
-   Symbols 5 mV below a threshold were decided high in the ``demux`` bench. The kick at evaluation does not cancel on a 50 ohm pad against a MIM-decoupled tap and shows as a spike of about 12 mV. This is still open: the ``demux`` bench approaches the low and middle thresholds from above only, and shows 3 pattern errors at ff.
+   Symbols 5 mV below a threshold were decided high in the ``demux`` bench. The kick at evaluation does not cancel on a 50 ohm pad against a MIM-decoupled tap and shows as a spike of about 12 mV. This is still open: the ``demux`` bench approaches the low and middle thresholds from above only, and shows 3 pattern errors at ff. The three are high-threshold symbols 5 mV above the threshold that the slicer decided low, and the capture flops had 690 ps of setup on each.
 
 Delay line duty cycle drifting with the code
    The duty cycle reached 67% at code 64 and 39% at code 127, because every loaded pair of nodes started on an even node, so the loaded-unloaded interaction always favoured the same edge. The second half of the line is shifted by one node, so each bit's pairs start on both parities (49 to 52% at every code and corner, ``delay_line`` bench).
