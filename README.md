@@ -16,11 +16,37 @@ moulin-four is the data slice of a die-to-die PHY for an interposer, designed at
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the calibration logic and the C library do not exist yet.
+Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the calibration logic and the C library do not exist yet. The phase search takes the data eye's centre to sit on the forwarded clock's pad crossing, which the quadrature launch intends but no run has measured yet.
 
-| Figure | tt | ss | ff | Limit | Run |
-| --- | --- | --- | --- | --- | --- |
-| Bit errors, one PRBS7 period (254 bits) | | | | 0 | `make lane`, lane bench |
+The whole transistor lane has not finished a run yet. Each of its runs needs more than 85 CPU minutes, and the bench's budget stops it (see `doc/attempts/`), so the lane rows stand in `signoff/pending`. The searches that precede it do finish:
+
+| Lane bench step | tt | ss | ff |
+| --- | --- | --- | --- |
+| Trim codes (down, up), levels 1 and 2 | 11, 11: 199.7, 399.9 mV | | |
+| Clock path delay, code 0 to 127 (ps) | 2065 to 3401 | 2665 to 4368 | 1633 to 2699 |
+| Phase code chosen | 43 | 26 | 46 |
+
+Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.toml BENCH --corner C`):
+
+| Block | Figure | tt | ss | ff |
+| --- | --- | --- | --- | --- |
+| driver | levels at mid code (mV) | 0, 187, 413, 600 | 0, 184, 382, 570 | 0, 187, 451, 630 |
+| driver | level-mismatch ratio, mid code / trimmed | 0.83 / 0.998 | 0.93 / 0.978 | 0.68 / 0.991 |
+| driver | output resistance, levels 0 to 3 (ohm) | 44, 59, 63, 59 | 68, 82, 89, 99 | 32, 45, 49, 37 |
+| driver | pad 10-90% rise / fall into the line and receiver (ps) | 230 / 214 | 347 / 314 | 172 / 165 |
+| pad | capacitance at 0.3 V (fF) | 200 | 209 | 192 |
+| channel | loss at 1 GHz, 50 ohm ports (dB) | 2.01 | | |
+| channel | pulse against inverse FFT of S21 (% of peak) | 0.12 | | |
+| retimer | every symbol clear of its mux window guard | yes | yes | yes |
+| mux4 | phase to output delay (ps) | 213 | 276 | 172 |
+| delay_line | range (ps), largest step (ps) | 1334, 18.5 | 1699, 21.6 | 1060, 15.6 |
+| delay_step | divider edges counted / expected, runt pulses | 282 / 282, 0 | 282 / 282, 0 | 282 / 282, 0 |
+| strongarm | decision with 5 mV in, worst common mode (ps) | 419 | 496 | 337 |
+| rx_ladder | worst tap error at the sampling edges (mV) | 1.1 | 1.3 | 0.9 |
+| demux | setup / hold margin of the capture (ps) | 582 / 1251 | 489 / 1313 | 690 / 1201 |
+| demux | pattern errors of 144 bits | 0 | 0 | 3 |
+
+The three demux errors at ff are slicer decisions 5 mV above the high threshold, caused by kickback on the pad (see `doc/failures.rst`).
 
 Definitions used by the lane bench:
 
