@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss ff
 
-.PHONY: all test pytest signoff pending lane lane-ss lane-ff blocks review channel delay demux-margins clean
+.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long blocks review channel delay demux-margins clean
 
 all: test
 
@@ -30,6 +30,16 @@ lane-ss:
 
 lane-ff:
 	$(SIGNOFF) sim $(CONFIG) lane --corner ff
+
+# the whole lane at tt with no time budget, outside the sign-off tool (several CPU hours)
+LEAF := retimer encoder mux4 predriver driver pad channel clock_receiver delay_line iq_divider strongarm rx_ladder demux
+lane-long:
+	mkdir -p build/lane-long
+	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n.param vddq=0.6\n' \
+	  "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/lane-long/header.spice
+	cat $(addprefix design/,$(addsuffix .sp,$(LEAF))) > build/lane-long/cells.spice
+	$(PYTHON) -m pam4lane.lane --header build/lane-long/header.spice \
+	  --netlist build/lane-long/cells.spice --dir build/lane-long
 
 # BLOCK BENCHES
 BENCHES := retimer encoder mux4 predriver driver pad clock_receiver delay_line delay_step iq_divider strongarm rx_ladder demux channel_ac channel_pulse

@@ -79,6 +79,8 @@ Set up and pass the tests, which is what CI runs through `.ci/run`:
 python3 -m pip install -r requirements.txt && make test
 ```
 
+`make lane` runs the lane bench through the sign-off tool, whose 30-minute budget stops the transistor lane today. `make lane-long` runs the same bench at tt with no budget, which takes several CPU hours.
+
 `make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets: `make blocks` runs every block bench at tt, `make channel`, `make delay` and `make demux-margins` repeat the runs that answer the design review, and `make lane-ss` and `make lane-ff` run the lane at the other corners.
 
 ## Layout
