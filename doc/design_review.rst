@@ -26,7 +26,7 @@ First review
      - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
      - fatal
      - The lane bench measures D against the code at its own corner (``phase`` run) and picks the code from it. 7-bit shunt-capacitor delay line (see S1).
-     - The lane bench's phase run gives D from 2065 to 3401 ps over the code at tt, 2665 to 4368 ps at ss and 1633 to 2699 ps at ff, and picks the code at each corner. ``prbs_corners`` and the printed sampling offset cover the result. ``make delay`` repeats the delay-line runs.
+     - The lane bench's phase run gives D from 2065 to 3401 ps over the code at tt, 2665 to 4368 ps at ss and 1633 to 2699 ps at ff, and picks the code at each corner. ``prbs_corners`` and the printed sampling offset are to cover the result, but the lane has not finished a run yet (pending, see the lane attempts). ``make delay`` repeats the delay-line runs.
    * - R3
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
@@ -56,7 +56,7 @@ First review
      - Alignment has nothing to lock to, and divider start-up states are unknown.
      - serious
      - Framing word (eight symbols at level 0, eight at level 3), dividers reset on a known edge.
-     - The lane bench sends the framing word, finds it in the received stream and prints the alignment. The logic's matcher is pending.
+     - The lane bench sends the framing word, finds it in the received stream and prints the alignment, once a lane run finishes (pending). The logic's matcher is pending.
    * - R9
      - Clock edges couple onto the neighbours' sampling instants.
      - serious
@@ -66,7 +66,7 @@ First review
      - The timing budget was optimistic (outer eyes spread by 1.61 tau, slicer load, delay-line step).
      - minor
      - Budget each eye, count the 12 slicer inputs in the receive node, 25 ps step at ss.
-     - ``eye_width_ui`` from the lane at ss. ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
+     - ``eye_width_ui`` from the lane at ss, not measured yet (pending). ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
    * - R11
      - An offset target equal to the limit fails on half of all seeds.
      - minor
