@@ -149,13 +149,8 @@ def run_ngspice(setup, name, body, saves=(), control=None):
     return rawfile.read_raw(raw_path) if saves else log
 
 
-def supplies(extra=""):
-    return "\n".join([
-        "Vdd vdd 0 {vdd}",
-        "Vddq vddq 0 {vddq}",
-        "Vbench vbench 0 {vdd}",
-        extra,
-    ])
+def supplies():
+    return "\n".join(["Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vbench vbench 0 {vdd}"])
 
 
 def inverter(name, a, y, wn=1.0, wp=2.0):
