@@ -18,6 +18,6 @@ Cw_ph270 ph270 vss 8f
 Cw_h h vss 4f
 Cw_m m vss 4f
 Cw_l l vss 4f
-* driver to bump
+* route from the driver's edge to the bump, about 50 um; the drains' own bus is in the driver
 Cw_pad pad vss 10f
 .ends tx_lane

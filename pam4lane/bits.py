@@ -1,6 +1,6 @@
 import numpy as np
 
-from pam4lane.symbols import FRAMING, levels_to_bits
+from pam4lane.symbols import levels_to_bits
 
 WORD_BITS = 24
 THRESHOLDS = 3
@@ -9,21 +9,30 @@ THRESHOLDS = 3
 CODE_TO_LEVEL = np.array([0, 1, -1, 2, -1, -1, -1, 3], dtype=np.int8)  # indexed by low + 2*mid + 4*high
 
 
-def find_frame(levels, framing=FRAMING):
-    received = np.asarray(levels)
-    pattern = np.asarray(framing)
-    if received.ndim != 1 or pattern.ndim != 1 or pattern.size == 0:
-        raise ValueError("levels and framing must be flat, non-empty sequences")
-    if received.size < pattern.size:
-        raise ValueError("framing word not found: too few symbols received")
+def find_offset(received_levels, known_levels, least_match=0.9):
+    """Position in the received stream at which the known sequence begins.
 
-    windows = np.lib.stride_tricks.sliding_window_view(received, pattern.size)
-    starts = np.flatnonzero((windows == pattern).all(axis=1))
-    if starts.size == 0:
-        raise ValueError("framing word not found")
-    if starts.size > 1:
-        raise ValueError(f"framing word found {starts.size} times, at {starts.tolist()}")
-    return int(starts[0]) + pattern.size
+    Every placement of the known sequence inside the received one is scored by the share of
+    symbols that agree; the best must reach least_match and beat every other placement by
+    at least a quarter of the sequence, so a short or periodic pattern cannot be placed twice.
+    """
+    received = np.asarray(received_levels)
+    known = np.asarray(known_levels)
+    if received.ndim != 1 or known.ndim != 1 or known.size == 0:
+        raise ValueError("levels must be flat, non-empty sequences")
+    if received.size < known.size:
+        raise ValueError(f"known sequence not found: {received.size} symbols received, {known.size} known")
+
+    windows = np.lib.stride_tricks.sliding_window_view(received, known.size)
+    score = (windows == known).mean(axis=1)
+    best = int(np.argmax(score))
+    if score[best] < least_match:
+        raise ValueError(f"known sequence not found: {score[best]:.0%} of symbols agree at best")
+    others = np.delete(score, best)
+    if others.size and others.max() > score[best] - 0.25:
+        second = int(np.flatnonzero(score == others.max())[0])
+        raise ValueError(f"known sequence fits at {best} and nearly as well at {second}")
+    return best
 
 
 def compare(sent_levels, received_levels):

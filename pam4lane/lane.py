@@ -32,17 +32,25 @@ CELLS = (
 LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "lane.sp")
 
 AGGRESSOR_SEEDS = (0x15, 0x6A)
-LEAD = 4  # PRBS symbols sent ahead of a run's compared share, for its ISI
-TAIL = 4
+LEAD = 8  # PRBS symbols ahead of a run's compared share: its ISI, and the receiver's start-up
+TAIL = 2
 RUNS = 3  # lane runs side by side, one ngspice thread each
 
-# transmit start-up: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge
+# transmit start-up: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge.
+# The first word stands on tx_d16 from the start, as if launched before the release, so the
+# first ck250 edge captures it and no simulated time is spent on an empty pipeline.
 TX_RELEASE = T0 + 2 * UI
 FIRST_CK250 = T0 + PHASE_PERIOD
 LAUNCH_DELAY = 0.8e-9
-TX_START = FIRST_CK250 + 2 * PHASE_PERIOD + PHASE_PERIOD / 2  # first symbol at the pad, roughly
-RX_RELEASE = T0 + 4 * UI + UI / 4
-RX_LATENCY = 10e-9
+TX_START = FIRST_CK250 + PHASE_PERIOD / 2  # first symbol at the pad, roughly
+RX_RELEASE = T0 + 2 * UI
+RX_LATENCY = 7e-9  # slicer, capture at phase k+2 and the longest wait for an rx_ck250 word
+
+# solver of the lane runs (make lane-options shows they change no result)
+LANE_OPTIONS = ".options klu bypass=1 method=trap"
+LANE_MAX_STEP = 20e-12
+LANDED_OPTIONS = ".options method=gear"
+LANDED_MAX_STEP = 5e-12
 
 
 class LaneError(RuntimeError):
@@ -100,17 +108,14 @@ def read_setup(args):
     return {
         "header": header.resolve(), "netlist": netlist.resolve(), "dir": folder.resolve(),
         "vdd": vdd, "vddq": vddq, "temp": temp, "root": root,
-        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"), "usage": {},
     }
 
 
 # NGSPICE
 
 def run_ngspice(setup, name, body, saves=(), control=None):
-    """Runs one deck in its own folder with one ngspice thread; returns the raw vectors or the log.
-
-    With setup["reuse"], a folder that holds this very deck and its results is read, not run again.
-    """
+    """Runs one deck in its own folder with one ngspice thread; returns the raw vectors or the log."""
     folder = setup["dir"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(
@@ -123,29 +128,27 @@ def run_ngspice(setup, name, body, saves=(), control=None):
                       ".control", *control, "quit", ".endc", ".end", ""])
     deck_path = folder / f"{name}.sp"
     raw_path = folder / f"{name}.raw"
-    log_path = folder / f"{name}.log"
-    def body_of(text):
-        return [line for line in text.splitlines() if not line.startswith(".include")]
-
-    if setup.get("reuse") and deck_path.is_file() and log_path.is_file() \
-            and body_of(deck_path.read_text()) == body_of(deck):
-        if not saves:
-            return log_path.read_text()
-        if raw_path.is_file():
-            return rawfile.read_raw(raw_path)
+    if raw_path.exists():
+        raw_path.unlink()
     deck_path.write_text(deck)
     started = time.time()
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                            capture_output=True, text=True, env={**os.environ, "HOME": str(folder)})
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    log_path = folder / f"{name}.log"
+    with open(log_path, "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log_file,
+                                   stderr=subprocess.STDOUT, env={**os.environ, "HOME": str(folder)})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    setup["usage"][name] = {"cpu_s": usage.ru_utime + usage.ru_stime,
+                                           "rss_mb": usage.ru_maxrss / 1024}
+    log = log_path.read_text(errors="replace")
     fatal = [line for line in log.splitlines()
              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
              or "timestep too small" in line.lower()]
-    if result.returncode != 0 or fatal or (saves and not raw_path.is_file()):
-        detail = fatal[0] if fatal else f"exit code {result.returncode}"
-        raise LaneError(f"ngspice failed in the {name} run: {detail}; see {folder / (name + '.log')}")
-    print(f"# {name}: ngspice wall time {time.time() - started:.0f} s", flush=True)
+    if process.returncode != 0 or fatal or (saves and not raw_path.is_file()):
+        detail = fatal[0] if fatal else f"exit code {process.returncode}"
+        raise LaneError(f"ngspice failed in the {name} run: {detail}; see {log_path}")
+    print(f"# {name}: ngspice wall time {time.time() - started:.0f} s, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} CPU s, {usage.ru_maxrss / 1024:.0f} MB", flush=True)
     return rawfile.read_raw(raw_path) if saves else log
 
 
@@ -362,40 +365,59 @@ def phase_search(setup):
 
 # WHOLE LANE
 
-def segments(count):
+def segments(count, share=None):
     """Splits the 127 compared symbols into count runs that ngspice can take side by side.
 
-    Each run sends the framing word, LEAD symbols of the PRBS that precede its share, its share,
-    and TAIL symbols after it, so every compared symbol has its true neighbours for ISI.
+    Each run sends LEAD symbols of the PRBS that precede its share, its share, and TAIL symbols
+    after it, padded to whole words, so every compared symbol has its true neighbours for ISI.
+    With share, a single run compares only the first share symbols.
     """
     prbs = symbols.prbs7_symbols(127)
-    bounds = np.linspace(0, 127, count + 1).round().astype(int)
+    if share is None:
+        bounds = np.linspace(0, 127, count + 1).round().astype(int)
+    elif count == 1 and 8 <= share <= 127:
+        bounds = np.array([0, share])
+    else:
+        raise LaneError(f"a share of {share} symbols needs one run of 8 to 127 symbols")
     runs = []
     for first, last in zip(bounds[:-1], bounds[1:]):
-        body = [prbs[(first + n) % 127] for n in range(-LEAD, last - first + TAIL)]
-        stream = list(symbols.FRAMING) + body
+        stream = [prbs[(first + n) % 127] for n in range(-LEAD, last - first + TAIL)]
         stream += [prbs[(last + TAIL + n) % 127] for n in range(-len(stream) % 8)]
         runs.append({"first": int(first), "compared": prbs[first:last],
-                     "offset": len(symbols.FRAMING) + LEAD, "sent": np.array(stream, dtype=int)})
+                     "offset": LEAD, "sent": np.array(stream, dtype=int)})
     return runs
 
 
-def lane_deck(setup, trims, phase, sent):
+def latch_states(vdd):
+    """Initial conditions that set every slicer's SR latch low before the first clock.
+
+    The cross-coupled latch has two stable operating points, and ngspice would otherwise pick
+    either one from run to run.
+    """
+    nodes = [f"xlane.xrx.s{k}{threshold}" for k in range(4) for threshold in "lmh"]
+    return ".ic " + " ".join(f"v({node})=0 v({node}b)={vdd}" for node in nodes)
+
+
+def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, stop=None):
     vddq = setup["vddq"]
     words = len(sent) // 8
     lines = [supplies(), "Vss vss 0 0"]
     lines += phase_sources()
     lines.append(f"V_txrst txrst 0 pwl(0 {{vdd}} {TX_RELEASE:.4e} {{vdd}} {TX_RELEASE + EDGE:.4e} 0)")
 
-    # tx_d16 from the fabric, launched after each ck250 edge, through bench inverters
+    # tx_d16 from the fabric through bench inverters, each word launched after the ck250 edge
+    # that captures the word before it
     for bit in range(16):
         symbol, weight = divmod(bit, 2)
-        points = [(0.0, "{vdd}")]
+        points = []
         for w in range(words):
             b1, b0 = symbols.level_to_binary(int(sent[8 * w + symbol]))
-            value = b0 if weight == 0 else b1
-            start = FIRST_CK250 + w * 2 * PHASE_PERIOD + LAUNCH_DELAY
-            points += [(start, points[-1][1]), (start + EDGE, "0" if value else "{vdd}")]
+            value = "0" if (b0 if weight == 0 else b1) else "{vdd}"
+            if not points:
+                points = [(0.0, value)]
+                continue
+            start = FIRST_CK250 + (w - 1) * 2 * PHASE_PERIOD + LAUNCH_DELAY
+            points += [(start, points[-1][1]), (start + EDGE, value)]
         lines.append(f"V_x{bit} x{bit}_b 0 {pwl(points)}")
         lines.append(inverter(f"x{bit}", f"x{bit}_b", f"x{bit}"))
 
@@ -426,9 +448,11 @@ def lane_deck(setup, trims, phase, sent):
     lines.append("Xlane " + " ".join(ports) + " lane")
     for i in range(24):
         lines.append(f"C_r{i} r{i} 0 5f")
-    stop = TX_START + len(sent) * UI + RX_LATENCY
-    lines.append(".options method=gear")
-    lines.append(f".tran 1p {stop:.4e} 0 5p")
+    lines.append(latch_states(setup["vdd"]))
+    if stop is None:
+        stop = TX_START + len(sent) * UI + RX_LATENCY
+    lines.append(options)
+    lines.append(f".tran 1p {stop:.4e} 0 {max_step:.1e}")
     return "\n".join(lines)
 
 
@@ -436,14 +460,46 @@ LANE_SAVES = (["v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" 
               + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
               + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
 
+SHORT_SHARE = 24  # symbols compared by the solver options check
 
-def lane_runs(setup, trims, phase, count):
-    runs = segments(count)
+RUSAGE = {"Transient timepoints": "time_points", "Transient iterations": "newton_iterations",
+          "Transient analysis time": "analysis_s",
+          "Circuit Equations": "equations"}
+
+
+def run_statistics(log):
+    """Time points, Newton iterations and analysis time from the `rusage all` lines of a log."""
+    found = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition(" = ")
+        if equals and key.strip() in RUSAGE:
+            try:
+                found[RUSAGE[key.strip()]] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise LaneError(f"garbled rusage line in the lane log: {line!r}") from None
+    missing = sorted(set(RUSAGE.values()) - set(found))
+    if missing:
+        raise LaneError("the lane log lacks the rusage figures " + ", ".join(missing))
+    return found
+
+
+def lane_runs(setup, trims, phase, count, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, prefix="lane",
+              share=None):
+    runs = segments(count, share)
+    control = ["save " + " ".join(LANE_SAVES), "run", "rusage all"]
     with ThreadPoolExecutor(max_workers=count) as pool:
-        futures = [pool.submit(run_ngspice, setup, f"lane{n}", lane_deck(setup, trims, phase, run["sent"]),
-                               LANE_SAVES) for n, run in enumerate(runs)]
-        for run, future in zip(runs, futures):
-            run["data"] = future.result()
+        futures = []
+        for n, run in enumerate(runs):
+            name = f"{prefix}{n}"
+            deck = lane_deck(setup, trims, phase, run["sent"], options, max_step)
+            futures.append(pool.submit(run_ngspice, setup, name, deck,
+                                       control=control + [f"write {name}.raw"]))
+        for n, (run, future) in enumerate(zip(runs, futures)):
+            log = future.result()
+            name = f"{prefix}{n}"
+            run["data"] = rawfile.read_raw(setup["dir"] / name / f"{name}.raw")
+            run["statistics"] = run_statistics(log)
+            run["statistics"]["simulated_ns"] = float(run["data"]["time"][-1]) * 1e9
     return runs
 
 
@@ -461,13 +517,11 @@ def evaluate_run(setup, run):
                           for s in samples])
     received = bits.words_to_levels(word_bits)
     try:
-        after_frame = bits.find_frame(received)
+        start = bits.find_offset(received, compared)
     except ValueError as error:
-        raise LaneError(f"no framing word in the received stream: {error}") from None
-    start = after_frame + LEAD
-    if start + len(compared) > len(received):
-        raise LaneError("the run ended before every compared symbol was received")
-    bit_errors, bits_compared = bits.compare(compared, received[start:start + len(compared)])
+        raise LaneError(f"the compared symbols were not received: {error}") from None
+    received = received[start:start + len(compared)]
+    bit_errors, bits_compared = bits.compare(compared, received)
 
     # slicer-input waveform over the compared symbols
     thresholds = [float(np.median(data[f"v(xlane.xrx.vref{k})"])) for k in (1, 3, 5)]
@@ -484,7 +538,8 @@ def evaluate_run(setup, run):
     joules = energy.energy_per_bit(t, [(vdd, data["i(vdd)"]), (setup["vddq"], data["i(vddq)"])],
                                    first, last, 2 * len(compared))
     return {
-        "bit_errors": bit_errors, "bits_compared": bits_compared, "frame": int(after_frame),
+        "bit_errors": bit_errors, "bits_compared": bits_compared, "position": int(start),
+        "received": [int(level) for level in received],
         "t": t[window] - first, "v": rxd[window], "thresholds": thresholds,
         "sample_phases": (edges - first) % UI, "energy_j": joules * 2 * len(compared),
     }
@@ -512,7 +567,7 @@ def evaluate(setup, runs):
     phase = np.angle(np.mean(np.exp(2j * np.pi * phases / UI))) * UI / (2 * np.pi) % UI
     offset = eye.sampling_offset(phase, metrics["middle"]["centre_phase_s"], UI)
     bits_compared = sum(result["bits_compared"] for result in results)
-    frames = sorted({result["frame"] for result in results})
+    positions = sorted({result["position"] % 8 for result in results})
     return {
         "bit_errors": sum(result["bit_errors"] for result in results),
         "bits_compared": bits_compared,
@@ -524,9 +579,10 @@ def evaluate(setup, runs):
         "eye_middle_width_ui": metrics["middle"]["width_ui"],
         "eye_upper_width_ui": metrics["upper"]["width_ui"],
         "energy_pj_per_bit": sum(result["energy_j"] for result in results) / bits_compared * 1e12,
-        "alignment_symbols": frames[0] % 8 if len(frames) == 1 else -1,
+        "alignment_symbols": positions[0] if len(positions) == 1 else -1,
         "sampling_offset_ps": offset * 1e12,
         "thresholds": thresholds,
+        "received": [level for result in results for level in result["received"]],
     }
 
 
@@ -557,6 +613,29 @@ def symbol_start(t, v, sent, ui, thresholds, step=5e-12):
     return best + shift
 
 
+# OPTIONS CHECK
+
+def compare_options(setup, trims, phase):
+    """One short lane run with the lane's solver options and one as the lane first landed.
+
+    The two must give the same bits and every eye height within 2 mV.
+    """
+    results = {}
+    for label, options, max_step in (("fast", LANE_OPTIONS, LANE_MAX_STEP),
+                                     ("landed", LANDED_OPTIONS, LANDED_MAX_STEP)):
+        runs = lane_runs(setup, trims, phase, 1, options, max_step, prefix=f"options_{label}", share=SHORT_SHARE)
+        results[label] = evaluate(setup, runs)
+        for name in ("bit_errors", "bits_compared", "eye_lower_mv", "eye_middle_mv", "eye_upper_mv"):
+            print(f"# {label}: {name} {results[label][name]:.4g}")
+    fast, landed = results["fast"], results["landed"]
+    worst = max(abs(fast[name] - landed[name]) for name in ("eye_lower_mv", "eye_middle_mv", "eye_upper_mv"))
+    same_bits = fast["bit_errors"] == landed["bit_errors"] and fast["bits_compared"] == landed["bits_compared"]
+    same_bits = same_bits and fast["received"] == landed["received"]
+    print(f"options_eye_difference_mv = {worst:.2f}")
+    print(f"options_same_bits = {int(same_bits)}")
+    return same_bits and worst <= 2.0
+
+
 # MAIN
 
 def main(argv=None):
@@ -565,13 +644,15 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--phase-code", type=int, help="skip the phase search and use this code")
-    parser.add_argument("--reuse", action="store_true", help="read earlier results of identical decks")
     parser.add_argument("--runs", type=int, default=RUNS, help="lane runs side by side (default %(default)s)")
+    parser.add_argument("--compare-options", action="store_true",
+                        help="a short run with the lane's solver options and one without them, compared")
     args = parser.parse_args(argv)
     started = time.time()
     try:
+        if not 1 <= args.runs <= 8:
+            raise LaneError("--runs takes 1 to 8")
         setup = read_setup(args)
-        setup["reuse"] = args.reuse
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C")
         print("# trim and phase codes come from this script's own searches; the calibration logic "
               "and the C library do not exist yet", flush=True)
@@ -589,20 +670,37 @@ def main(argv=None):
         else:
             phase = {"phase_code": args.phase_code}
         print(f"phase_code = {phase['phase_code']}", flush=True)
-        if not 1 <= args.runs <= 8:
-            raise LaneError("--runs takes 1 to 8")
+        if args.compare_options:
+            passed = compare_options(setup, trims, phase)
+            print_usage(setup, started)
+            return 0 if passed else 1
         runs = lane_runs(setup, trims, phase, args.runs)
         result = evaluate(setup, runs)
     except (LaneError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
+    result.pop("received")
     print("# thresholds " + ", ".join(f"{v * 1e3:.1f} mV" for v in result.pop("thresholds")))
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"# wall time {time.time() - started:.0f} s")
+    for n, run in enumerate(runs):
+        figures = run["statistics"]
+        print(f"run{n}_simulated_ns = {figures['simulated_ns']:.1f}")
+        print(f"run{n}_time_points = {figures['time_points']:.0f}")
+        print(f"run{n}_newton_iterations = {figures['newton_iterations']:.0f}")
+        print(f"run{n}_cpu_s = {setup['usage'][f'lane{n}']['cpu_s']:.0f}")
+    print(f"# {runs[0]['statistics']['equations']:.0f} circuit equations a lane run")
+    print_usage(setup, started)
     return 0
+
+
+def print_usage(setup, started):
+    usage = setup["usage"]
+    for name, figures in usage.items():
+        print(f"# {name}: {figures['cpu_s']:.0f} CPU s, {figures['rss_mb']:.0f} MB")
+    print(f"cpu_s = {sum(figures['cpu_s'] for figures in usage.values()):.0f}")
+    print(f"max_rss_mb = {max(figures['rss_mb'] for figures in usage.values()):.0f}")
+    print(f"# wall time {time.time() - started:.0f} s")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from pam4lane.bits import compare, find_frame, words_to_levels
-from pam4lane.symbols import FRAMING, prbs7_symbols
+from pam4lane import bits
+from pam4lane.bits import compare, words_to_levels
+from pam4lane.symbols import prbs7_symbols
 
 THERMOMETER = {0: (0, 0, 0), 1: (1, 0, 0), 2: (1, 1, 0), 3: (1, 1, 1)}
 
@@ -12,38 +13,7 @@ def words_from(levels):
     return np.array(bits).reshape(-1, 24)
 
 
-# FRAMING
-
-@pytest.mark.parametrize("rotation", [0, 1, 40, 126])
-def test_find_frame_at_rotations(rotation):
-    payload = np.roll(prbs7_symbols(), rotation)
-    stream = np.concatenate(([1, 2], FRAMING, payload))
-    start = find_frame(stream)
-    assert start == 18
-    assert np.array_equal(stream[start:], payload)
-
-
-def test_find_frame_at_the_very_end():
-    stream = np.concatenate(([2, 1, 2], FRAMING))
-    assert find_frame(stream) == len(stream)
-
-
-def test_find_frame_absent():
-    with pytest.raises(ValueError, match="not found"):
-        find_frame(prbs7_symbols())
-    with pytest.raises(ValueError, match="not found"):
-        find_frame([0] * 8 + [3] * 7 + [2])
-    with pytest.raises(ValueError):
-        find_frame([0, 3])
-
-
-def test_find_frame_twice():
-    stream = np.concatenate((FRAMING, prbs7_symbols(), FRAMING))
-    with pytest.raises(ValueError, match="2 times"):
-        find_frame(stream)
-
-
-# BIT COMPARISON
+# COMPARISON
 
 def test_compare_counts_gray_errors():
     sent = prbs7_symbols()
@@ -96,3 +66,41 @@ def test_words_to_levels_column_order():
 def test_words_to_levels_rejects_bad_words(words):
     with pytest.raises(ValueError):
         words_to_levels(words)
+
+
+# ALIGNMENT BY CORRELATION
+
+def test_find_offset_known_rotation():
+    known = prbs7_symbols(40)
+    received = np.concatenate([[3, 3, 0, 1, 2], known, [0, 0]])
+    assert bits.find_offset(received, known) == 5
+
+
+def test_find_offset_tolerates_a_few_errors():
+    known = prbs7_symbols(40)
+    received = np.concatenate([[0] * 9, known, [1]])
+    received[12] = 3 - received[12]
+    received[30] = 3 - received[30]
+    assert bits.find_offset(received, known) == 9
+
+
+@pytest.mark.parametrize("first, second", [(2, 11), (11, 2)])
+def test_find_offset_refuses_two_placements(first, second):
+    known = np.array([0, 3, 1, 2, 2, 1, 3, 0])
+    received = np.zeros(24, dtype=int) + 1
+    received[first:first + 8] = known
+    received[second:second + 8] = known
+    with pytest.raises(ValueError, match="nearly as well"):
+        bits.find_offset(received, known)
+
+
+def test_find_offset_refuses_a_poor_match():
+    known = prbs7_symbols(40)
+    with pytest.raises(ValueError, match="agree at best"):
+        bits.find_offset(np.concatenate([[0] * 4, 3 - known]), known)
+
+
+@pytest.mark.parametrize("received, known", [([0, 1], [0, 1, 2]), ([[0, 1]], [0]), ([0, 1, 2], [])])
+def test_find_offset_rejects_bad_input(received, known):
+    with pytest.raises(ValueError):
+        bits.find_offset(received, known)

@@ -138,9 +138,49 @@ def test_runs_cover_the_period_once(count):
     for run in runs:
         sent = run["sent"]
         assert len(sent) % 8 == 0
-        assert list(sent[:16]) == list(lane.symbols.FRAMING)
         share = sent[run["offset"]:run["offset"] + len(run["compared"])]
         assert list(share) == list(run["compared"])
         # the lead is the cyclic PRBS ahead of the share
         ahead = [prbs[(run["first"] - n) % 127] for n in range(lane.LEAD, 0, -1)]
-        assert list(sent[16:16 + lane.LEAD]) == ahead
+        assert list(sent[:lane.LEAD]) == ahead
+        assert run["offset"] == lane.LEAD
+
+
+def test_latches_start_low():
+    line = lane.latch_states(1.8)
+    assert line.startswith(".ic ")
+    assert "v(xlane.xrx.s0l)=0 v(xlane.xrx.s0lb)=1.8" in line
+    assert line.count("=0 ") + line.endswith("=0") == 12 and line.count("=1.8") == 12
+
+
+RUSAGE_LOG = """Total iterations = 100
+Transient iterations = 98765
+Transient timepoints = 12345
+Transient analysis time = 612.5
+Circuit Equations = 14953
+"""
+
+
+def test_run_statistics_known_answer():
+    figures = lane.run_statistics(RUSAGE_LOG)
+    assert figures == {"newton_iterations": 98765, "time_points": 12345, "analysis_s": 612.5,
+                       "equations": 14953}
+
+
+@pytest.mark.parametrize("log", [RUSAGE_LOG.replace("Transient timepoints = 12345\n", ""),
+                                 RUSAGE_LOG.replace("98765", "many"), ""])
+def test_run_statistics_refuses_a_missing_or_garbled_figure(log):
+    with pytest.raises(lane.LaneError):
+        lane.run_statistics(log)
+
+
+def test_first_word_stands_from_the_start():
+    setup = {"vddq": 0.6, "vdd": 1.8}
+    sent = np.array([3] * 8 + [0] * 8)
+    deck = lane.lane_deck(setup, {"trim_up": 1, "trim_down": 2}, {"phase_code": 3}, sent)
+    # level 3 is Gray 10, so the msb of symbol 0 (bit 1) is high, through an inverter
+    source = next(line for line in deck.splitlines() if line.startswith("V_x1 "))
+    assert source.startswith("V_x1 x1_b 0 pwl(0.0000e+00 0 ")
+    launch = lane.FIRST_CK250 + lane.LAUNCH_DELAY
+    assert f"{launch:.4e} 0 {launch + lane.EDGE:.4e} {{vdd}}" in source
+    assert deck.count(".tran ") == 1 and lane.LANE_OPTIONS in deck
