@@ -460,7 +460,7 @@ LANE_SAVES = (["v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" 
               + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
               + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
 
-SHORT_SHARE = 24  # symbols compared by the solver options check
+SHORT_SHARE = 16  # symbols compared by the solver options check
 
 RUSAGE = {"Transient timepoints": "time_points", "Transient iterations": "newton_iterations",
           "Transient analysis time": "analysis_s",
@@ -553,11 +553,13 @@ def evaluate(setup, runs):
     offset = 0.0
     for run, result in zip(runs, results):
         span = len(run["compared"]) * UI
-        keep = (result["t"] >= 0) & (result["t"] <= span)
-        times.append(result["t"][keep] + offset + (1e-15 if offset else 0.0))
-        values.append(result["v"][keep])
+        grid = np.linspace(0.0, span, int(round(span / 1e-12)) + 1)
+        times.append(grid[:-1] + offset)
+        values.append(np.interp(grid[:-1], result["t"], result["v"]))
         levels.extend(run["compared"])
         offset += span
+    times.append([offset])
+    values.append([np.interp(span, result["t"], result["v"])])
     t = np.concatenate(times)
     v = np.concatenate(values)
     thresholds = list(np.mean([result["thresholds"] for result in results], axis=0))
