@@ -4,47 +4,71 @@ Vddq vddq 0 {vddq}
 .csparam supply = {vdd}
 
 * CLOCK AND RESET DRIVERS
-* rst falls in the middle of a ck low phase (15.75 ns), rises again, and falls in the middle of
-* a ck high phase (36.25 ns), so both release cases are seen.
+* ck is high from about 0.55 ns to 1.05 ns of every nanosecond. rst falls in the middle of a high
+* phase (15.75 ns), rises again, and falls in the middle of a low phase (36.25 ns), so both
+* release cases are seen.
 Vck ckpre 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
 XMNCK ck ckpre 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPCK ck ckpre vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=0.15 nf=1 ad=1.276 as=1.276 pd=9.38 ps=9.38
+Cw_ck ck 0 20f
 Vrst rstpre 0 pwl(0 0 15.725n 0 15.775n {vdd} 30n {vdd} 30.05n 0 36.225n 0 36.275n {vdd})
 XMNR rst rstpre 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPR rst rstpre vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Cw_rst rst 0 30f
 
 XDUT ck rst ph0 ph90 ph180 ph270 vdd 0 iq_divider
 
 * LOADS
-* Three slicers on each phase and the demux, which puts one inverter on each phase.
-Vin din 0 0.35
-Vref dref 0 0.3
-XS0L din dref ph0 s0l s0lb vdd 0 strongarm
-XS0M din dref ph0 s0m s0mb vdd 0 strongarm
-XS0H din dref ph0 s0h s0hb vdd 0 strongarm
-XS1L din dref ph90 s1l s1lb vdd 0 strongarm
-XS1M din dref ph90 s1m s1mb vdd 0 strongarm
-XS1H din dref ph90 s1h s1hb vdd 0 strongarm
-XS2L din dref ph180 s2l s2lb vdd 0 strongarm
-XS2M din dref ph180 s2m s2mb vdd 0 strongarm
-XS2H din dref ph180 s2h s2hb vdd 0 strongarm
-XS3L din dref ph270 s3l s3lb vdd 0 strongarm
-XS3M din dref ph270 s3m s3mb vdd 0 strongarm
-XS3H din dref ph270 s3h s3hb vdd 0 strongarm
-XDMX s0l s0m s0h s1l s1m s1h s2l s2m s2h s3l s3m s3h ph0 ph90 ph180 ph270 rst
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 ck250 vdd 0 demux
+* On each phase, the clock inverters of three slicers merged into one of three times the width,
+* loaded by their tail and reset gates, and the demux's first clock inverter. The demux's reset
+* inverter, loaded by the gates it drives, and 30 fF of wire load rst.
+XMPSC0 slicer_ckb0 ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNSC0 slicer_ckb0 ph0 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPST0 vdd slicer_ckb0 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMNSR0 0 slicer_ckb0 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMPB0 ph0_b ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB0 ph0_b ph0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ph0_b ph0_b 0 15f
+XMPSC90 slicer_ckb90 ph90 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNSC90 slicer_ckb90 ph90 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPST90 vdd slicer_ckb90 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMNSR90 0 slicer_ckb90 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMPB90 ph90_b ph90 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB90 ph90_b ph90 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ph90_b ph90_b 0 15f
+XMPSC180 slicer_ckb180 ph180 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNSC180 slicer_ckb180 ph180 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPST180 vdd slicer_ckb180 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMNSR180 0 slicer_ckb180 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMPB180 ph180_b ph180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB180 ph180_b ph180 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ph180_b ph180_b 0 15f
+XMPSC270 slicer_ckb270 ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNSC270 slicer_ckb270 ph270 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPST270 vdd slicer_ckb270 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58
+XMNSR270 0 slicer_ckb270 0 0 sky130_fd_pr__nfet_01v8 w=5.04 l=0.15 nf=1 ad=1.4616 as=1.4616 pd=10.66 ps=10.66
+XMPB270 ph270_b ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB270 ph270_b ph270 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cw_ph270_b ph270_b 0 15f
+XMPDR demux_rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNDR demux_rstb rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPDG vdd demux_rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNDG 0 demux_rstb 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw_demux_rstb demux_rstb 0 5f
 
 .tran 5p 40n
 
 .control
 set nomoremode
 run
+write nodes.raw
 let half = 0.5*supply
 let lo = 0.2*supply
 let hi = 0.8*supply
 
 * RESET RELEASE
 * The first ck rise after each release must be followed by the first ph0 rise, within 1 ns.
+* The first release is in a ck high phase, the second in a low phase.
 meas tran tck1 when v(ck)=$&half rise=1 from=15.75n
 meas tran tph1 when v(ph0)=$&half rise=1 from=15.75n
 meas tran tck2 when v(ck)=$&half rise=1 from=36.25n
@@ -52,10 +76,10 @@ meas tran tph2 when v(ph0)=$&half rise=1 from=36.25n
 let lag1 = tph1 - tck1
 let lag2 = tph2 - tck2
 let reset_ok = (lag1 gt 0) * (lag1 lt 1e-9) * (lag2 gt 0) * (lag2 lt 1e-9)
-let reset_ck_low_ps = lag1*1e12
-let reset_ck_high_ps = lag2*1e12
-echo "reset_ck_low_ps = $&reset_ck_low_ps"
+let reset_ck_high_ps = lag1*1e12
+let reset_ck_low_ps = lag2*1e12
 echo "reset_ck_high_ps = $&reset_ck_high_ps"
+echo "reset_ck_low_ps = $&reset_ck_low_ps"
 echo "reset_ok = $&reset_ok"
 
 * PHASE SPACING
@@ -82,8 +106,10 @@ foreach phase 0 90 180 270
   meas tran tr when v(ph$phase)=$&half rise=1 from=24n
   meas tran tf when v(ph$phase)=$&half fall=1 from=$&tr
   meas tran tn when v(ph$phase)=$&half rise=1 from=$&tf
-  meas tran trise trig v(ph$phase) val=$&lo rise=1 from=24n targ v(ph$phase) val=$&hi rise=1 from=24n
-  meas tran tfall trig v(ph$phase) val=$&hi fall=1 from=24n targ v(ph$phase) val=$&lo fall=1 from=24n
+  let rise_from = tr - 150p
+  let fall_from = tf - 150p
+  meas tran trise trig v(ph$phase) val=$&lo rise=1 from=$&rise_from targ v(ph$phase) val=$&hi rise=1 from=$&rise_from
+  meas tran tfall trig v(ph$phase) val=$&hi fall=1 from=$&fall_from targ v(ph$phase) val=$&lo fall=1 from=$&fall_from
   let duty = 100*(tf - tr)/(tn - tr)
   let rise_ps = trise*1e12
   let fall_ps = tfall*1e12
@@ -99,5 +125,6 @@ let ph0_high_v = vmax
 let ph0_low_v = vmin
 echo "ph0_high_v = $&ph0_high_v"
 echo "ph0_low_v = $&ph0_low_v"
+rusage all
 .endc
 .end

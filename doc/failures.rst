@@ -66,10 +66,20 @@ Delay line LSB unequal on rising and falling edges
 Clock receiver and divider duty cycle
    The receiver's mirror recovered slowly, giving 46.3% at ss. An equal-width first inverter gives 50.2 to 50.4%. The divider's phases were high only 42% of the time because the latch keeper's rising edge was weak. A stronger keeper and write pair and a skewed buffer give 47 to 48%.
 
+Lane
+----
+
+Pad ESD diodes stalling Newton
+   The whole lane needed 6.1 to 6.6 Newton iterations a time point, against 3.5 with the pad diodes replaced by their capacitance. On a single pad driven 0.1 V beyond both rails through 50 ohm, the pull-up diode alone took 5.6 iterations a time point with 560 rejected points, both diodes together stopped with "timestep too small" on the VDDQ branch, the pull-down diode alone behaved (2.0), and the kit's ESD diode models took 2.2 with none rejected. The kit's plain ``diode_pd2nw_05v5`` model carries a series resistance of 600e-12 that ngspice divides by the instance area, so a 25 um2 diode has 24 pOhm between its anode and an internal node. With the anode on the pad, the pad and that node are tied by 4e10 S, and we read the stall as the pad current becoming the difference of two nearly equal node voltages times that conductance, which cannot meet the current tolerance once the diode conducts. The pull-down diode has its resistance on the VSS side, which a source holds. The unterminated receiver rings above VDDQ on every rising edge, so the pull-up diode conducts on every edge. The pads now use the kit's ESD diode models (``diode_pd2nw_05v5_esd`` and ``diode_pw2nd_05v5_esd``), which set the internal resistance to zero and put a real 1.1 ohm resistor in series. The lane runs at 3.8 to 3.9 Newton iterations a time point at tt and ss, and the bump capacitor is 128 fF so the pad stays at 200 fF at 0.3 V (``pad`` bench, tt).
+
+Lane evaluation never exercised
+   The first lane run to finish stopped in its own evaluation: each run's window of the slicer input was cut at the time points inside it, so the joined waveform began 0.5 fs after the first compared symbol and the eye measurement refused it. No lane run had finished before, so this code had never run. Each run's window is now resampled on a 1 ps grid that starts and ends exactly on its symbols.
+
 Bench and tool
 --------------
 
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.
+- ngspice expands the lane's 2,600 kit devices in 35 s with ``ngbehavior=hsa`` and in 321 s without it, so the lane keeps hsa.
 - A 1 ps print step capped ngspice's internal step and made the retimer bench take 14.6 minutes. A 5 ps step and saving only the vectors needed brought it to 3.6 minutes.

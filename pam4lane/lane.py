@@ -27,7 +27,7 @@ TRIM_FIXED = 16
 
 CELLS = (
     "retimer", "encoder", "mux4", "predriver", "driver", "pad", "channel",
-    "clock_receiver", "delay_line", "iq_divider", "strongarm", "rx_ladder", "demux",
+    "clock_receiver", "delay_line", "reset_retimer", "iq_divider", "strongarm", "rx_ladder", "demux",
 )
 LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "lane.sp")
 
@@ -324,7 +324,8 @@ def phase_search(setup):
         "Xpad_n ckn vddq vss pad",
         "Xclock_receiver ckp ckn ckr vdd vss clock_receiver",
         "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
-        "Xiq_divider ckd rst ph0 ph90 ph180 ph270 vdd vss iq_divider",
+        "Xreset_retimer rst ckd rst_ck vdd vss reset_retimer",
+        "Xiq_divider ckd rst_ck ph0 ph90 ph180 ph270 vdd vss iq_divider",
         "Xrx_ladder vref1 vref3 vref5 vddq vss rx_ladder",
     ]
     for k in range(4):
@@ -622,13 +623,15 @@ def compare_options(setup, trims, phase):
 
     The two must give the same bits and every eye height within 2 mV.
     """
-    results = {}
-    for label, options, max_step in (("fast", LANE_OPTIONS, LANE_MAX_STEP),
-                                     ("landed", LANDED_OPTIONS, LANDED_MAX_STEP)):
-        runs = lane_runs(setup, trims, phase, 1, options, max_step, prefix=f"options_{label}", share=SHORT_SHARE)
-        results[label] = evaluate(setup, runs)
+    settings = {"fast": (LANE_OPTIONS, LANE_MAX_STEP), "landed": (LANDED_OPTIONS, LANDED_MAX_STEP)}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {label: pool.submit(lane_runs, setup, trims, phase, 1, options, max_step,
+                                      prefix=f"options_{label}", share=SHORT_SHARE)
+                   for label, (options, max_step) in settings.items()}
+        results = {label: evaluate(setup, future.result()) for label, future in futures.items()}
+    for label, result in results.items():
         for name in ("bit_errors", "bits_compared", "eye_lower_mv", "eye_middle_mv", "eye_upper_mv"):
-            print(f"# {label}: {name} {results[label][name]:.4g}")
+            print(f"# {label}: {name} {result[name]:.4g}")
     fast, landed = results["fast"], results["landed"]
     worst = max(abs(fast[name] - landed[name]) for name in ("eye_lower_mv", "eye_middle_mv", "eye_upper_mv"))
     same_bits = fast["bit_errors"] == landed["bit_errors"] and fast["bits_compared"] == landed["bits_compared"]
