@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss ff
 
-.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long blocks review channel delay demux-margins clean
+.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks review channel delay drift demux-margins clean
 
 all: test
 
@@ -31,24 +31,36 @@ lane-ss:
 lane-ff:
 	$(SIGNOFF) sim $(CONFIG) lane --corner ff
 
-# the whole lane at tt with no time budget, outside the sign-off tool (several CPU hours)
-LEAF := retimer encoder mux4 predriver driver pad channel clock_receiver delay_line iq_divider strongarm rx_ladder demux
-lane-long:
-	mkdir -p build/lane-long
+# the lane at tt outside the sign-off tool, with no time budget
+LEAF := retimer encoder mux4 predriver driver pad channel clock_receiver delay_line iq_divider reset_retimer strongarm rx_ladder demux
+
+build/tt/header.spice:
+	mkdir -p $(@D)
 	printf '.lib %s tt\n.temp 27\n.param vdd=1.8\n.param vddq=0.6\n' \
-	  "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > build/lane-long/header.spice
-	cat $(addprefix design/,$(addsuffix .sp,$(LEAF))) > build/lane-long/cells.spice
-	$(PYTHON) -m pam4lane.lane --header build/lane-long/header.spice \
-	  --netlist build/lane-long/cells.spice --dir build/lane-long
+	  "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" > $@
+
+build/tt/cells.spice: $(addprefix design/,$(addsuffix .sp,$(LEAF)))
+	mkdir -p $(@D)
+	cat $^ > $@
+
+lane-long: build/tt/header.spice build/tt/cells.spice
+	mkdir -p build/lane-long
+	$(PYTHON) -m pam4lane.lane --header build/tt/header.spice --netlist build/tt/cells.spice --dir build/lane-long
+
+# one short run with the lane's solver options and one as the lane first landed: same bits, eyes within 2 mV
+lane-options: build/tt/header.spice build/tt/cells.spice
+	mkdir -p build/lane-options
+	set -o pipefail; $(PYTHON) -m pam4lane.lane --compare-options --header build/tt/header.spice --netlist build/tt/cells.spice \
+	  --dir build/lane-options | tee build/lane-options/result.txt
 
 # BLOCK BENCHES
-BENCHES := retimer encoder mux4 predriver driver pad clock_receiver delay_line delay_step iq_divider strongarm rx_ladder demux channel_ac channel_pulse
+BENCHES := retimer encoder mux4 predriver driver pad clock_receiver delay_line delay_step iq_divider reset_retimer strongarm rx_ladder demux channel_ac channel_pulse clock_path
 
 blocks:
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 # DESIGN REVIEW RUNS
-review: channel delay demux-margins
+review: channel delay drift demux-margins
 
 channel:
 	$(SIGNOFF) sim $(CONFIG) channel_ac --corner tt
@@ -62,6 +74,12 @@ delay:
 	@for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) delay_line --corner $$corner | grep -E 'range_ps|step_ps|monotonic' || exit 1; \
 	  $(SIGNOFF) sim $(CONFIG) delay_step --corner $$corner || exit 1; \
+	done
+
+# clock path delay at codes 0, 64 and 127 over temperature, at each process corner
+drift:
+	@for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) clock_path --corner $$corner --at temp=-40,27,125 || exit 1; \
 	done
 
 demux-margins:
