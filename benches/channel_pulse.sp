@@ -22,6 +22,7 @@ rcn_out cn_out 0 50
 set wr_singlescale
 set wr_vecnames
 run
+write nodes.raw
 
 * The peak time is taken as the mean time of the samples at the maximum.
 let vout = v(d_out)

@@ -32,6 +32,7 @@ Ccap2 capo2 0 5f
 .control
 set nomoremode
 run
+write nodes.raw
 let half = 0.5*supply
 let lo = 0.2*supply
 let hi = 0.8*supply

@@ -45,6 +45,7 @@ Xdiv out rst ph0 ph90 ph180 ph270 vdd 0 iq_divider
 .control
 set nomoremode
 run
+write nodes.raw
 rusage time
 let half = 0.5*supply
 

@@ -267,6 +267,7 @@ CL270_3 l270_3 0 10f
 .control
 set nomoremode
 run
+write nodes.raw
 rusage time
 let half = 0.5*supply
 let vdiff = v(inp) - v(inn)

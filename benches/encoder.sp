@@ -6,13 +6,14 @@ Vss vss 0 0
 * INPUTS
 * Each symbol holds one bit and toggles the other, so every output follows a single input.
 * The sources are inverted by kit inverters of the retimer's output size.
+* Every source ramps in 100 ps. Faster ramps push the bench inverters' outputs past the rails.
 Vsrc_q0 src_q0 0 0
-Vsrc_q1 src_q1 0 PWL(0 {vdd} 1.975n {vdd} 2.025n 0 2.975n 0 3.025n {vdd} 3.975n {vdd} 4.025n 0 4.975n 0 5.025n {vdd})
+Vsrc_q1 src_q1 0 PWL(0 {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd})
 Vsrc_q2 src_q2 0 {vdd}
-Vsrc_q3 src_q3 0 PWL(0 {vdd} 1.975n {vdd} 2.025n 0 2.975n 0 3.025n {vdd} 3.975n {vdd} 4.025n 0 4.975n 0 5.025n {vdd})
-Vsrc_q4 src_q4 0 PWL(0 {vdd} 1.975n {vdd} 2.025n 0 2.975n 0 3.025n {vdd} 3.975n {vdd} 4.025n 0 4.975n 0 5.025n {vdd})
+Vsrc_q3 src_q3 0 PWL(0 {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd})
+Vsrc_q4 src_q4 0 PWL(0 {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd})
 Vsrc_q5 src_q5 0 0
-Vsrc_q6 src_q6 0 PWL(0 {vdd} 1.975n {vdd} 2.025n 0 2.975n 0 3.025n {vdd} 3.975n {vdd} 4.025n 0 4.975n 0 5.025n {vdd})
+Vsrc_q6 src_q6 0 PWL(0 {vdd} 1.95n {vdd} 2.05n 0 2.95n 0 3.05n {vdd} 3.95n {vdd} 4.05n 0 4.95n 0 5.05n {vdd})
 Vsrc_q7 src_q7 0 {vdd}
 XDRVN_q0 q0 src_q0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDRVP_q0 q0 src_q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -32,10 +33,10 @@ XDRVN_q7 q7 src_q7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 
 XDRVP_q7 q7 src_q7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * PHASES FOR THE MUX4 LOADS
-Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.025n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.475n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.975n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.475n 0.05n 0.05n 0.950n 2n)
+Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.05n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.45n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.95n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.45n 0.1n 0.1n 0.9n 2n)
 XDRVN_ph0 ph0 src_ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDRVP_ph0 ph0 src_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDRVN_ph90 ph90 src_ph90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,6 +59,7 @@ Cload_l y_l vss 20f
 
 .control
 run
+write nodes.raw
 let half = v(vdd)[0] / 2
 
 * DELAYS

@@ -5,10 +5,11 @@ Vss vss 0 0
 
 * PHASES
 * Each source is inverted by its own kit inverter, so it runs high while the phase is low.
-Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.025n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.475n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.975n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.475n 0.05n 0.05n 0.950n 2n)
+* Every source ramps in 100 ps. Faster ramps push the bench inverters' outputs past the rails.
+Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.05n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.45n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.95n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.45n 0.1n 0.1n 0.9n 2n)
 XDRVN_ph0 ph0 src_ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDRVP_ph0 ph0 src_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDRVN_ph90 ph90 src_ph90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,10 +21,10 @@ XDRVP_ph270 ph270 src_ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 
 * DATA
 * d_k changes 750 ps before its window, well outside the window's guard band.
-Vsrc_d0 src_d0 0 PWL(0 {vdd} 3.250n {vdd} 3.300n 0 7.250n 0 7.300n {vdd} 9.250n {vdd} 9.300n 0 15.250n 0 15.300n {vdd})
-Vsrc_d1 src_d1 0 PWL(0 {vdd} 7.750n {vdd} 7.800n 0 15.750n 0 15.800n {vdd})
-Vsrc_d2 src_d2 0 PWL(0 {vdd} 4.250n {vdd} 4.300n 0 8.250n 0 8.300n {vdd} 10.250n {vdd} 10.300n 0 14.250n 0 14.300n {vdd})
-Vsrc_d3 src_d3 0 PWL(0 {vdd} 8.750n {vdd} 8.800n 0 16.750n 0 16.800n {vdd})
+Vsrc_d0 src_d0 0 PWL(0 {vdd} 3.225n {vdd} 3.325n 0 7.225n 0 7.325n {vdd} 9.225n {vdd} 9.325n 0 15.225n 0 15.325n {vdd})
+Vsrc_d1 src_d1 0 PWL(0 {vdd} 7.725n {vdd} 7.825n 0 15.725n 0 15.825n {vdd})
+Vsrc_d2 src_d2 0 PWL(0 {vdd} 4.225n {vdd} 4.325n 0 8.225n 0 8.325n {vdd} 10.225n {vdd} 10.325n 0 14.225n 0 14.325n {vdd})
+Vsrc_d3 src_d3 0 PWL(0 {vdd} 8.725n {vdd} 8.825n 0 16.725n 0 16.825n {vdd})
 XDRVN_d0 d0 src_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDRVP_d0 d0 src_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XDRVN_d1 d1 src_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -38,11 +39,13 @@ Xdut d0 d1 d2 d3 ph0 ph90 ph180 ph270 y vdd vss mux4
 * Predriver input stand-in, about 20 fF of gate
 XLOADN load_out y vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOADP load_out y vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cload_out load_out vss 25f  $ the predriver's two branch buffers behind its input stage
 
 .tran 1p 19.0n
 
 .control
 run
+write nodes.raw
 let half = v(vdd)[0] / 2
 let lo = v(vdd)[0] * 0.1
 let hi = v(vdd)[0] * 0.9

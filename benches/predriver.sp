@@ -2,6 +2,8 @@ Predriver edges and pull-up/pull-down overlap into the driver gates
 .param tu=31 td=31 tf=31
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
+* own supply, so that its current is the predriver's alone
+Vdd_pre vdd_pre 0 {vdd}
 
 * TRIM CODES
 * every leg enabled, so every output switches
@@ -22,8 +24,11 @@ Vtf3 tf3 0 {vdd*(floor(tf/8)-2*floor(tf/16))}
 Vtf4 tf4 0 {vdd*(floor(tf/16)-2*floor(tf/32))}
 
 * SOURCE
-* a mux4-sized output inverter per stream, toggling every UI
-Vsrc src 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+* a mux4-sized output inverter per stream, toggling every UI, behind a shaping inverter
+* that gives its input a gate's edge rather than the source's
+Vsrc src_in 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
+XS0N src src_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS0P src src_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN hs src 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP hs src vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vhsense hs h 0
@@ -37,7 +42,7 @@ Vlsense ls l 0
 * DEVICE UNDER TEST
 Xpre h m l tu0 tu1 tu2 tu3 tu4 td0 td1 td2 td3 td4 tf0 tf1 tf2 tf3 tf4
 + hp0 hp1 hp2 hp3 hp4 hp5 hn0 hn1 hn2 hn3 hn4 hn5 mp0 mp1 mp2 mp3 mp4 mp5 mn0 mn1 mn2 mn3 mn4 mn5
-+ lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 vdd 0 predriver
++ lp0 lp1 lp2 lp3 lp4 lp5 ln0 ln1 ln2 ln3 ln4 ln5 vdd_pre 0 predriver
 
 * LOAD
 Xdrv hp0 hp1 hp2 hp3 hp4 hp5 hn0 hn1 hn2 hn3 hn4 hn5 mp0 mp1 mp2 mp3 mp4 mp5 mn0 mn1 mn2 mn3 mn4 mn5
@@ -55,6 +60,7 @@ XSLICERS vdd rxd vdd vdd sky130_fd_pr__pfet_01v8 w=192 l=0.25 nf=1 ad=55.68 as=5
 
 .control
 tran 2p 3.2n
+write nodes.raw
 let lo = 0.1*v(vdd)[0]
 let hi = 0.9*v(vdd)[0]
 let half = 0.5*v(vdd)[0]
@@ -96,6 +102,12 @@ meas tran t_pd_on when v(hn0)=0.4 rise=2
 * INPUT CHARGE OF h over one rising edge
 meas tran q_h_rise integ i(vhsense) from=1.95n to=2.45n
 
+* SUPPLY POWER
+* Two whole periods, in which each of the three segments switches four times. The energy of
+* one segment edge scales the power to random symbols, where H, M and L switch in 3/8, 1/2
+* and 3/8 of the UI at 2 GBd. With every leg enabled here, both are upper bounds.
+meas tran i_pre avg i(vdd_pre) from=1n to=3n
+
 * FIGURES
 let ps = 1e12
 let hp0_rise = hp0_rise*ps
@@ -121,6 +133,9 @@ let skew_fall = (t_hn0_up - t_hp0_down)*ps
 let overlap_rise = (t_pd_off - t_pu_on)*ps
 let overlap_fall = (t_pu_off - t_pd_on)*ps
 let cin_h_ff = q_h_rise/v(vdd)[0]*1e15
+let power_mw = -i_pre*v(vdd)[0]*1e3
+let edge_pj = -i_pre*v(vdd)[0]*2e-9/12*1e12
+let random_mw = edge_pj*1.25*2e9*1e-9
 echo "hp0_rise_ps = $&hp0_rise"
 echo "hp0_fall_ps = $&hp0_fall"
 echo "hn0_rise_ps = $&hn0_rise"
@@ -144,5 +159,8 @@ echo "pn_skew_fall_ps = $&skew_fall"
 echo "overlap_rise_ps = $&overlap_rise"
 echo "overlap_fall_ps = $&overlap_fall"
 echo "cin_h_ff = $&cin_h_ff"
+echo "predriver_power_mw = $&power_mw"
+echo "predriver_energy_per_edge_pj = $&edge_pj"
+echo "predriver_power_random_mw = $&random_mw"
 .endc
 .end

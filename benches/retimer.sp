@@ -8,10 +8,11 @@ Vss vss 0 0
 
 * PHASES
 * Each source is inverted by its own kit inverter, so it runs high while the phase is low.
-Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.025n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.475n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.975n 0.05n 0.05n 0.950n 2n)
-Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.475n 0.05n 0.05n 0.950n 2n)
+* Every source ramps in 100 ps. Faster ramps push the bench inverters' outputs past the rails.
+Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.05n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.45n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.95n 0.1n 0.1n 0.9n 2n)
+Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.45n 0.1n 0.1n 0.9n 2n)
 XDRVN_ph0 ph0 src_ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDRVP_ph0 ph0 src_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDRVN_ph90 ph90 src_ph90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -23,29 +24,29 @@ XDRVP_ph270 ph270 src_ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0
 
 * RESET
 * Released on the ph180 rising edge at 5 ns.
-Vsrc_rst src_rst 0 PWL(0 0 4.975n 0 5.025n {vdd})
+Vsrc_rst src_rst 0 PWL(0 0 4.95n 0 5.05n {vdd})
 XDRVN_rst rst src_rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDRVP_rst rst src_rst vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * TX_D16
 * d0..d7 change 0.3 ns after each ck250 rising edge, the earliest the RTL allows (hold),
 * and d8..d15 change 1.5 ns after it, the latest (setup).
-Vsrc_d0 src_d0 0 PWL(0 0 0.275n 0 0.325n {vdd} 4.275n {vdd} 4.325n 0 12.275n 0 12.325n {vdd} 16.275n {vdd} 16.325n 0) td={tck}
-Vsrc_d1 src_d1 0 PWL(0 0 0.275n 0 0.325n {vdd} 4.275n {vdd} 4.325n 0 8.275n 0 8.325n {vdd}) td={tck}
-Vsrc_d2 src_d2 0 PWL(0 {vdd} 0.275n {vdd} 0.325n 0 4.275n 0 4.325n {vdd} 8.275n {vdd} 8.325n 0) td={tck}
-Vsrc_d3 src_d3 0 PWL(0 0 0.275n 0 0.325n {vdd} 12.275n {vdd} 12.325n 0 16.275n 0 16.325n {vdd}) td={tck}
-Vsrc_d4 src_d4 0 PWL(0 0 4.275n 0 4.325n {vdd} 8.275n {vdd} 8.325n 0 12.275n 0 12.325n {vdd} 16.275n {vdd} 16.325n 0) td={tck}
-Vsrc_d5 src_d5 0 PWL(0 {vdd} 0.275n {vdd} 0.325n 0 4.275n 0 4.325n {vdd} 12.275n {vdd} 12.325n 0 16.275n 0 16.325n {vdd}) td={tck}
-Vsrc_d6 src_d6 0 PWL(0 0 8.275n 0 8.325n {vdd} 16.275n {vdd} 16.325n 0) td={tck}
-Vsrc_d7 src_d7 0 PWL(0 0 0.275n 0 0.325n {vdd} 4.275n {vdd} 4.325n 0 8.275n 0 8.325n {vdd} 16.275n {vdd} 16.325n 0) td={tck}
-Vsrc_d8 src_d8 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 5.475n 0 5.525n {vdd} 9.475n {vdd} 9.525n 0 17.475n 0 17.525n {vdd}) td={tck}
-Vsrc_d9 src_d9 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 17.475n 0 17.525n {vdd}) td={tck}
-Vsrc_d10 src_d10 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 5.475n 0 5.525n {vdd}) td={tck}
-Vsrc_d11 src_d11 0 PWL(0 0 1.475n 0 1.525n {vdd} 13.475n {vdd} 13.525n 0) td={tck}
-Vsrc_d12 src_d12 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 5.475n 0 5.525n {vdd} 17.475n {vdd} 17.525n 0) td={tck}
-Vsrc_d13 src_d13 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 17.475n 0 17.525n {vdd}) td={tck}
-Vsrc_d14 src_d14 0 PWL(0 0 1.475n 0 1.525n {vdd} 5.475n {vdd} 5.525n 0 13.475n 0 13.525n {vdd} 17.475n {vdd} 17.525n 0) td={tck}
-Vsrc_d15 src_d15 0 PWL(0 {vdd} 1.475n {vdd} 1.525n 0 5.475n 0 5.525n {vdd} 9.475n {vdd} 9.525n 0 17.475n 0 17.525n {vdd}) td={tck}
+Vsrc_d0 src_d0 0 PWL(0 0 0.25n 0 0.35n {vdd} 4.25n {vdd} 4.35n 0 12.25n 0 12.35n {vdd} 16.25n {vdd} 16.35n 0) td={tck}
+Vsrc_d1 src_d1 0 PWL(0 0 0.25n 0 0.35n {vdd} 4.25n {vdd} 4.35n 0 8.25n 0 8.35n {vdd}) td={tck}
+Vsrc_d2 src_d2 0 PWL(0 {vdd} 0.25n {vdd} 0.35n 0 4.25n 0 4.35n {vdd} 8.25n {vdd} 8.35n 0) td={tck}
+Vsrc_d3 src_d3 0 PWL(0 0 0.25n 0 0.35n {vdd} 12.25n {vdd} 12.35n 0 16.25n 0 16.35n {vdd}) td={tck}
+Vsrc_d4 src_d4 0 PWL(0 0 4.25n 0 4.35n {vdd} 8.25n {vdd} 8.35n 0 12.25n 0 12.35n {vdd} 16.25n {vdd} 16.35n 0) td={tck}
+Vsrc_d5 src_d5 0 PWL(0 {vdd} 0.25n {vdd} 0.35n 0 4.25n 0 4.35n {vdd} 12.25n {vdd} 12.35n 0 16.25n 0 16.35n {vdd}) td={tck}
+Vsrc_d6 src_d6 0 PWL(0 0 8.25n 0 8.35n {vdd} 16.25n {vdd} 16.35n 0) td={tck}
+Vsrc_d7 src_d7 0 PWL(0 0 0.25n 0 0.35n {vdd} 4.25n {vdd} 4.35n 0 8.25n 0 8.35n {vdd} 16.25n {vdd} 16.35n 0) td={tck}
+Vsrc_d8 src_d8 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 5.45n 0 5.55n {vdd} 9.45n {vdd} 9.55n 0 17.45n 0 17.55n {vdd}) td={tck}
+Vsrc_d9 src_d9 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 17.45n 0 17.55n {vdd}) td={tck}
+Vsrc_d10 src_d10 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 5.45n 0 5.55n {vdd}) td={tck}
+Vsrc_d11 src_d11 0 PWL(0 0 1.45n 0 1.55n {vdd} 13.45n {vdd} 13.55n 0) td={tck}
+Vsrc_d12 src_d12 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 5.45n 0 5.55n {vdd} 17.45n {vdd} 17.55n 0) td={tck}
+Vsrc_d13 src_d13 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 17.45n 0 17.55n {vdd}) td={tck}
+Vsrc_d14 src_d14 0 PWL(0 0 1.45n 0 1.55n {vdd} 5.45n {vdd} 5.55n 0 13.45n 0 13.55n {vdd} 17.45n {vdd} 17.55n 0) td={tck}
+Vsrc_d15 src_d15 0 PWL(0 {vdd} 1.45n {vdd} 1.55n 0 5.45n 0 5.55n {vdd} 9.45n {vdd} 9.55n 0 17.45n 0 17.55n {vdd}) td={tck}
 XDRVN_d0 d0 src_d0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDRVP_d0 d0 src_d0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XDRVN_d1 d1 src_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -86,21 +87,23 @@ Xencoder q0 q1 q2 q3 q4 q5 q6 q7 h0 m0 l0 h1 m1 l1 h2 m2 l2 h3 m3 l3 vdd vss enc
 Xmux_h h0 h1 h2 h3 ph0 ph90 ph180 ph270 y_h vdd vss mux4
 XLOADN_h load_h y_h vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOADP_h load_h y_h vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cload_h load_h vss 25f  $ the predriver's two branch buffers
 Xmux_m m0 m1 m2 m3 ph0 ph90 ph180 ph270 y_m vdd vss mux4
 XLOADN_m load_m y_m vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOADP_m load_m y_m vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cload_m load_m vss 25f
 Xmux_l l0 l1 l2 l3 ph0 ph90 ph180 ph270 y_l vdd vss mux4
 XLOADN_l load_l y_l vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XLOADP_l load_l y_l vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Cload_l load_l vss 25f
 * RTL clock input, about 10 fF
 XCKLOADN ck250_load ck250 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCKLOADP ck250_load ck250 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cck250_load ck250_load vss 20f  $ the RTL clock tree behind it
 
 .tran 5p 33.0n
 
 .control
-save v(vdd) v(ck250) v(ph0) v(xdut.cap_ckp) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(d8) v(d9) v(d10) v(d11) v(d12) v(d13) v(d14) v(d15) v(h0) v(m0) v(l0) v(h1) v(m1) v(l1) v(h2) v(m2) v(l2) v(h3) v(m3) v(l3) v(y_h) v(y_m) v(y_l)
-
 * FIND THE CK250 EDGE, THEN LAUNCH THE WORDS FROM IT
 tran 5p 7.5n
 let half = v(vdd)[0] / 2
@@ -108,6 +111,7 @@ meas tran ck_edge when v(ck250)=$&half rise=1 td=5.0n
 alterparam tck = $&ck_edge
 reset
 tran 5p 33.0n
+write nodes.raw
 rusage trantime
 linearize
 let half = v(vdd)[0] / 2

@@ -82,6 +82,7 @@ Cw_s3h s3h 0 10f $ wire estimate
 
 .control
 run
+write nodes.raw
 let iladder = -i(vddq)
 let e1 = 1e3 * (v(vref1) - v(vddq) / 6)
 let e3 = 1e3 * (v(vref3) - v(vddq) / 2)

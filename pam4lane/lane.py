@@ -461,7 +461,7 @@ LANE_SAVES = (["v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" 
               + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
               + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
 
-SHORT_SHARE = 16  # symbols compared by the solver options check
+SHORT_SHARE = 30  # symbols compared by the solver options check, the first 30 hold every level
 
 RUSAGE = {"Transient timepoints": "time_points", "Transient iterations": "newton_iterations",
           "Transient analysis time": "analysis_s",
@@ -621,14 +621,16 @@ def symbol_start(t, v, sent, ui, thresholds, step=5e-12):
 def compare_options(setup, trims, phase):
     """One short lane run with the lane's solver options and one as the lane first landed.
 
-    The two must give the same bits and every eye height within 2 mV.
+    The two must give the same bits and every eye height within 2 mV. The largest and rms
+    difference of the slicer input over the compared symbols are printed beside them.
     """
     settings = {"fast": (LANE_OPTIONS, LANE_MAX_STEP), "landed": (LANDED_OPTIONS, LANDED_MAX_STEP)}
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {label: pool.submit(lane_runs, setup, trims, phase, 1, options, max_step,
                                       prefix=f"options_{label}", share=SHORT_SHARE)
                    for label, (options, max_step) in settings.items()}
-        results = {label: evaluate(setup, future.result()) for label, future in futures.items()}
+        runs = {label: future.result() for label, future in futures.items()}
+    results = {label: evaluate(setup, label_runs) for label, label_runs in runs.items()}
     for label, result in results.items():
         for name in ("bit_errors", "bits_compared", "eye_lower_mv", "eye_middle_mv", "eye_upper_mv"):
             print(f"# {label}: {name} {result[name]:.4g}")
@@ -637,6 +639,12 @@ def compare_options(setup, trims, phase):
     same_bits = fast["bit_errors"] == landed["bit_errors"] and fast["bits_compared"] == landed["bits_compared"]
     same_bits = same_bits and fast["received"] == landed["received"]
     print(f"options_eye_difference_mv = {worst:.2f}")
+    fast_data, landed_data = runs["fast"][0]["data"], runs["landed"][0]["data"]
+    grid = np.arange(TX_START, min(fast_data["time"][-1], landed_data["time"][-1]), 1e-12)
+    difference = (np.interp(grid, fast_data["time"], fast_data["v(xlane.rxd)"])
+                  - np.interp(grid, landed_data["time"], landed_data["v(xlane.rxd)"]))
+    print(f"options_slicer_input_max_mv = {np.abs(difference).max() * 1e3:.2f}")
+    print(f"options_slicer_input_rms_mv = {np.sqrt(np.mean(difference ** 2)) * 1e3:.2f}")
     print(f"options_same_bits = {int(same_bits)}")
     return same_bits and worst <= 2.0
 

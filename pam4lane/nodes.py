@@ -12,13 +12,15 @@ from pathlib import Path
 
 import numpy as np
 
-from .rawfile import read_raw
+from .rawfile import raw_extremes
 
 RAW_NAME = "nodes.raw"
 
 
 def node_range(vectors, vdd):
     """Returns (highest node, its voltage, lowest node, its voltage, excursion beyond the rails in V).
+
+    vectors maps each name to its samples, or to its (lowest, highest) pair.
 
     Only node voltages count: "time" and branch currents are left out. The excursion is the larger
     of the highest voltage above vdd and the lowest below ground, and is negative only when every
@@ -44,7 +46,7 @@ def main(argv=None):
     try:
         raw = Path(args.raw) if args.raw else Path(os.environ.get("SIGNOFF_DIR", "")) / RAW_NAME
         vdd = args.vdd if args.vdd is not None else float(os.environ["SIGNOFF_VDD"])
-        high_name, high, low_name, low, beyond = node_range(read_raw(raw), vdd)
+        high_name, high, low_name, low, beyond = node_range(raw_extremes(raw), vdd)
     except KeyError:
         print("nodes: SIGNOFF_VDD is not set and no --vdd was given", file=sys.stderr)
         return 1

@@ -15,23 +15,23 @@ def _header_fields(lines, path):
     return fields
 
 
-def read_raw(path):
-    """Read the vectors of a real ngspice transient raw file, binary or ascii.
-
-    Keys are the vector names as ngspice 45 writes them, in lower case: "time",
-    node voltages as "v(rx_pad)", nodes inside an instance as "v(xlane.rxd)",
-    and the branch current of a voltage source Vdd as "i(vdd)" (also when it
-    was saved as vdd#branch). A file holding more than one plot is refused
-    rather than read in part.
-    """
+def _read_header(path):
+    """Names, point count, data marker and data offset of a transient raw file."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"no raw file at {path}")
-    data = path.read_bytes()
+    size = 1 << 16
+    with open(path, "rb") as handle:
+        while True:
+            data = handle.read(size)
+            markers = [(data.find(marker), marker) for marker in (b"\nBinary:\n", b"\nValues:\n")]
+            markers = [(position, marker) for position, marker in markers if position >= 0]
+            if markers or len(data) < size:
+                break
+            handle.seek(0)
+            size *= 4
 
     # HEADER
-    markers = [(data.find(marker), marker) for marker in (b"\nBinary:\n", b"\nValues:\n")]
-    markers = [(position, marker) for position, marker in markers if position >= 0]
     if not markers:
         raise ValueError(f"{path}: no 'Binary:' or 'Values:' section, not an ngspice raw file")
     position, marker = min(markers)
@@ -67,6 +67,23 @@ def read_raw(path):
     if names[0] != "time":
         raise ValueError(f"{path}: first vector is '{names[0]}', not time, so this is no transient")
 
+    return names, points, count, marker, position + len(marker)
+
+
+def read_raw(path):
+    """Read the vectors of a real ngspice transient raw file, binary or ascii.
+
+    Keys are the vector names as ngspice 45 writes them, in lower case: "time",
+    node voltages as "v(rx_pad)", nodes inside an instance as "v(xlane.rxd)",
+    and the branch current of a voltage source Vdd as "i(vdd)" (also when it
+    was saved as vdd#branch). A file holding more than one plot is refused
+    rather than read in part.
+    """
+    path = Path(path)
+    names, points, count, marker, offset = _read_header(path)
+    data = path.read_bytes()
+    position = offset - len(marker)
+
     # VALUES
     body = data[position + len(marker):]
     if marker == b"\nBinary:\n":
@@ -98,3 +115,28 @@ def read_raw(path):
     if (np.diff(table[:, 0]) < 0).any():
         raise ValueError(f"{path}: time decreases, the data is garbled")
     return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
+def raw_extremes(path):
+    """Smallest and largest value of every vector of a binary transient raw file, read in place.
+
+    Returns {name: (lowest, highest)} without loading the file, for runs of hundreds of MB.
+    """
+    path = Path(path)
+    names, points, count, marker, offset = _read_header(path)
+    if marker != b"\nBinary:\n":
+        data = read_raw(path)
+        return {name: (float(values.min()), float(values.max())) for name, values in data.items()}
+    size = points * count * 8
+    if path.stat().st_size - offset < size:
+        raise ValueError(f"{path}: truncated, {path.stat().st_size - offset} of {size} data bytes")
+    table = np.memmap(path, dtype="<f8", mode="r", offset=offset, shape=(points, count))
+    lowest = np.full(count, np.inf)
+    highest = np.full(count, -np.inf)
+    for first in range(0, points, 20000):
+        block = np.asarray(table[first:first + 20000])
+        if not np.isfinite(block).all():
+            raise ValueError(f"{path}: non-finite values")
+        lowest = np.minimum(lowest, block.min(axis=0))
+        highest = np.maximum(highest, block.max(axis=0))
+    return {name: (float(lowest[column]), float(highest[column])) for column, name in enumerate(names)}

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from pam4lane import nodes
+from pam4lane import nodes, rawfile
 
 DECK = """node range known answer
 Vdd vdd 0 1.8
@@ -113,3 +113,29 @@ def test_ngspice_run_prints_the_excursion(tmp_path, capsys):
     assert float(figures["node_high_v"]) == pytest.approx(2.05, abs=0.01)
     assert float(figures["node_low_v"]) == pytest.approx(-0.12, abs=0.01)
     assert float(figures["beyond_rail_mv"]) == pytest.approx(250, abs=10)
+
+
+def test_extremes_read_in_place_match_the_whole_file(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "range.sp").write_text(DECK)
+    run = subprocess.run(["ngspice", "-b", "range.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         env=dict(os.environ, HOME=str(tmp_path)), timeout=60)
+    assert run.returncode == 0, run.stdout + run.stderr
+    whole = rawfile.read_raw(tmp_path / "nodes.raw")
+    extremes = rawfile.raw_extremes(tmp_path / "nodes.raw")
+    assert set(extremes) == set(whole)
+    for name, values in whole.items():
+        assert extremes[name] == (values.min(), values.max())
+
+
+def test_extremes_refuse_a_truncated_file(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    (tmp_path / "range.sp").write_text(DECK)
+    subprocess.run(["ngspice", "-b", "range.sp"], cwd=tmp_path, capture_output=True, text=True,
+                   env=dict(os.environ, HOME=str(tmp_path)), timeout=60)
+    data = (tmp_path / "nodes.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(data[:len(data) - 100])
+    with pytest.raises(ValueError, match="truncated"):
+        rawfile.raw_extremes(tmp_path / "cut.raw")
