@@ -56,7 +56,7 @@ First review
      - Alignment has nothing to lock to, and divider start-up states are unknown.
      - serious
      - Framing word (eight symbols at level 0, eight at level 3), dividers reset on a known edge.
-     - The lane bench sends the framing word, finds it in the received stream and prints the alignment, once a lane run finishes (pending). The logic's matcher is pending.
+     - The lane bench places the compared symbols in the received stream by correlation (the best placement must match 90% of the symbols and beat every other by a quarter), prints the alignment, and no longer spends 8 ns of every run on the framing word. The logic's framing matcher is pending. The receive dividers start on a known edge through ``reset_retimer`` (L8).
    * - R9
      - Clock edges couple onto the neighbours' sampling instants.
      - serious
@@ -110,3 +110,83 @@ Second review
      - serious
      - The demux divider has a reset shared by the module, released on a known edge.
      - ``demux`` bench reset case. The module-level distribution and its skew in the ``rx_d24`` budget are pending with the flow.
+
+Review of the landed lane
+-------------------------
+
+The landed blocks and the lane bench were read as netlists, and the lane deck was profiled in ngspice at tt. The findings L1 to L9 are those of the review; P1 to P4 were found while they were repaired. Figures come from schematic runs and name the bench and corner that made them. LANE_RESULTS_PLACEHOLDER
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
+     - fatal
+     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices.
+     - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. LANE_OPTIONS_PLACEHOLDER
+   * - L2
+     - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
+     - fatal
+     - Segments of L = 0.2 um fingers (12 main fingers and binary legs of 1 to 16) behind a shared 26 ohm ``res_high_po`` to the pad. The pad draws no DC current, so the resistor moves no level. The static current at levels 1 and 2 rose from 2.5 to 11.7 mA at tt.
+     - ``driver`` bench: 46.0 to 52.4 ohm at ss, and a level-to-level spread of 9.1% (tt), 14.0% (ss) and 10.3% (ff) at mid code. At the trimmed codes the spread is 16.2% at ss, over the 15% aim, which stands in ``signoff/pending``. ``eye_width_ui`` at ss from the lane.
+   * - L3
+     - At ff, code 0 of ``trim_up`` leaves level 2 only 8 mV below its target, so a comparator offset over 8 mV puts one polarity at the rail.
+     - serious
+     - At L = 0.2 um both middle levels err the same way over the corners, so one pull-up to pull-down ratio centres both trims. The main leg is 12 of 28 fingers.
+     - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 22.7 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.9 mV at ss. ``rlm_after_trim_mismatch`` waits for the trim bench (pending).
+   * - L4
+     - Slicer kickback of about 12 mV flips decisions near a threshold.
+     - serious
+     - SLICER_FIX_PLACEHOLDER
+     - SLICER_COVER_PLACEHOLDER
+   * - L5
+     - A demux divider node is over-stressed (2.1 to 2.24 V).
+     - serious
+     - DEMUX_FIX_PLACEHOLDER
+     - Every transient block bench writes its nodes and prints ``node_high_v``, ``node_low_v`` and ``beyond_rail_mv`` (``pam4lane.nodes``). NODE_COVER_PLACEHOLDER
+   * - L6
+     - A level re-trim decides on a live line.
+     - serious
+     - Majority of several decisions a step, clocked in the quiet part of the UI.
+     - Not built yet: the calibration comparator, the logic and the model case of 20 re-trims are pending.
+   * - L7
+     - The clock path delay drifts by 10 to 16 LSB from -40 to 125 C at tt, more than the 40 ps budgeted between trainings.
+     - serious
+     - D against code and temperature at every process corner goes into the model, and phase re-trim follows it (next stage).
+     - ``clock_path`` bench, ``make drift``: from -40 to 125 C, D moves by 77, 113 and 168 ps at codes 0, 64 and 127 at tt (7 to 16 LSB), 113 to 202 ps at ff (13 to 23 LSB) and -18 to 60 ps at ss. The model and re-trim are pending.
+   * - L8
+     - ``divider_reset`` released near a forwarded-clock edge can start the dividers on either of two edges 1 ns apart.
+     - serious
+     - ``reset_retimer``, two flops on the delayed forwarded clock with an asynchronous clear, once for the module, and a retiming latch in the IQ divider that is open while its clock is low. The demux retimes the reset again on its own phase.
+     - ``reset_retimer`` bench: 100 releases 10 ps apart over one clock period start ph0 on the same edge at tt, ss and ff (``distinct_start_edges = 1``), with 482 to 706 ps of setup to the divider.
+   * - L9
+     - The lane bench could read results of earlier runs (``--reuse``).
+     - minor
+     - Removed. Every run writes its deck and raw file anew.
+     - Nothing left to cover.
+   * - P1
+     - ``Cw_pad`` in ``tx_lane.sp`` might count the driver's own output wire twice.
+     - minor
+     - They are two wires: ``Cw_out`` in the driver is the bus joining the segments' drains (now on the internal node ``seg``), and ``Cw_pad`` is the route from the driver's edge to the bump.
+     - Comments beside both.
+   * - P2
+     - ``make channel`` fails on a fresh machine, because matplotlib is not installed.
+     - minor
+     - matplotlib is in ``requirements.txt``.
+     - ``.ci/run`` installs it.
+   * - P3
+     - The phase search assumes that the eye centre sits on the forwarded clock's pad crossing.
+     - serious
+     - The lane prints the sampling point's offset from the eye centre at every corner. A correction is needed only where it exceeds 0.1 UI.
+     - SAMPLING_PLACEHOLDER
+   * - P4
+     - Nodes of ordinary gates go 100 to 540 mV beyond the rails in the block benches.
+     - serious
+     - NODE_FIX_PLACEHOLDER
+     - Each block bench's ``beyond_rail_mv``. NODE_P4_PLACEHOLDER

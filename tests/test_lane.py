@@ -184,3 +184,69 @@ def test_first_word_stands_from_the_start():
     launch = lane.FIRST_CK250 + lane.LAUNCH_DELAY
     assert f"{launch:.4e} 0 {launch + lane.EDGE:.4e} {{vdd}}" in source
     assert deck.count(".tran ") == 1 and lane.LANE_OPTIONS in deck
+
+
+# EVALUATION OF A RUN
+
+def synthetic_run(flip=None, start=5e-9, skew=0.0):
+    """An ideal lane run: PAM4 at 200 mV a level with 50 ps ramps, slicer clocks at mid-symbol,
+    received words three symbols behind the stream, and 1 mA from VDD."""
+    run = lane.segments(1, share=30)[0]
+    sent = run["sent"]
+    t = np.arange(0.0, start + (len(sent) + 24) * UI, 1e-12)
+    symbol = np.floor((t - start) / UI).astype(int)
+    inside = (symbol >= 0) & (symbol < len(sent))
+    level = np.where(inside, sent[np.clip(symbol, 0, len(sent) - 1)], 0) * 0.2
+    ramp = np.clip((t - start - symbol * UI) / 50e-12, 0, 1)
+    previous = np.where((symbol >= 1) & inside, sent[np.clip(symbol - 1, 0, len(sent) - 1)] * 0.2, 0.0)
+    rxd = previous + (level - previous) * ramp
+
+    received = np.concatenate([[1, 2, 1], sent, [0] * 13])
+    if flip is not None:
+        received[3 + run["offset"] + flip] = {0: 1, 1: 0, 2: 3, 3: 2}[int(received[3 + run["offset"] + flip])]
+    words = received[:8 * (len(received) // 8)].reshape(-1, 8)
+    data = {"time": t, "v(xlane.rxd)": rxd, "i(vdd)": np.full(t.size, -1e-3), "i(vddq)": np.zeros(t.size)}
+    period = 4e-9
+    fall = 12e-9 + np.arange(len(words)) * period
+    data["v(rxck250)"] = np.where(((t - fall[0] + period / 2) % period) < period / 2, 1.8, 0.0)
+    word_index = np.clip(np.floor((t - fall[0] + period / 2) / period).astype(int), 0, len(words) - 1)
+    thermometer = np.array([[0, 0, 0], [1, 0, 0], [1, 1, 0], [1, 1, 1]])
+    for bit in range(24):
+        position, threshold = divmod(bit, 3)
+        data[f"v(r{bit})"] = thermometer[words[word_index, position], threshold] * 1.8
+    for k, name in enumerate((0, 90, 180, 270)):
+        edges = start + skew + (np.arange(k, len(sent), 4) + 0.5) * UI
+        data[f"v(xlane.xrx.ph{name})"] = np.where(np.any(np.abs(t[:, None] - edges - 0.2e-9) < 0.2e-9, axis=1),
+                                                   1.8, 0.0)
+    for k, value in zip((1, 3, 5), (0.1, 0.3, 0.5)):
+        data[f"v(xlane.xrx.vref{k})"] = np.full(t.size, value)
+    run["data"] = data
+    return run
+
+
+def test_evaluate_an_ideal_run():
+    result = lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [synthetic_run()])
+    assert result["bit_errors"] == 0 and result["bits_compared"] == 60
+    for name in ("eye_lower_mv", "eye_middle_mv", "eye_upper_mv"):
+        assert result[name] == pytest.approx(200, abs=1)
+    # 50 ps ramps close each eye by at most 0.1 UI
+    assert 0.9 <= result["eye_width_ui"] <= 0.95
+    # 1.8 mW over 30 symbols of 500 ps, shared by 60 bits
+    assert result["energy_pj_per_bit"] == pytest.approx(0.45, rel=0.01)
+    assert result["alignment_symbols"] == (3 + lane.LEAD) % 8
+    # the eye centre sits half a ramp after mid-symbol, so a clock at mid-symbol is 25 ps early
+    assert result["sampling_offset_ps"] == pytest.approx(-25, abs=2)
+
+
+def test_evaluate_counts_a_flipped_symbol_and_a_late_clock():
+    result = lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [synthetic_run(flip=7, skew=100e-12)])
+    assert result["bit_errors"] == 1
+    assert result["sampling_offset_ps"] == pytest.approx(75, abs=2)
+
+
+def test_evaluate_refuses_a_run_that_received_nothing():
+    run = synthetic_run()
+    for bit in range(24):
+        run["data"][f"v(r{bit})"] = np.zeros_like(run["data"]["time"])
+    with pytest.raises(lane.LaneError, match="not received"):
+        lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
