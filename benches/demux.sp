@@ -168,6 +168,7 @@ Cw_ck250 ck250 0 20f $ wire estimate
 
 .control
 run
+write nodes.raw
 let half = v(vdd)[0] / 2
 
 * SETUP AND HOLD AT THE CAPTURE

@@ -51,6 +51,7 @@ echo "cin_eval_ff = $&cin_eval_ff"
 echo "cin_avg_ff = $&cin_avg_ff"
 
 run
+write nodes.raw
 let half = v(vdd)[0] / 2
 let kick = v(inn) - v(srcn)
 
