@@ -114,7 +114,7 @@ Second review
 Review of the landed lane
 -------------------------
 
-The landed blocks and the lane bench were read as netlists, and the lane deck was profiled in ngspice at tt. The findings L1 to L9 are those of the review; P1 to P4 were found while they were repaired. Figures come from schematic runs and name the bench and corner that made them. LANE_RESULTS_PLACEHOLDER
+The landed blocks and the lane bench were read as netlists, and the lane deck was profiled in ngspice at tt. The findings L1 to L9 are those of the review; P1 to P4 were found while they were repaired. Figures come from schematic runs and name the bench and corner that made them. The lane's figures are those of the CI run of ``signoff run signoff/lane.toml`` on a clean clone, listed in the README.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
      - fatal
      - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices.
-     - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. LANE_OPTIONS_PLACEHOLDER
+     - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. A first check of 16 symbols with the blocks as they landed gave the same bits, eyes within 0.15 mV and the slicer input within 3.6 mV at its worst instant (0.46 mV rms), in 416 CPU s against 1488 CPU s for the landed options. The 16 symbols hold no level 1, so the check now compares 30.
    * - L2
      - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
      - fatal
@@ -143,13 +143,13 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L4
      - Slicer kickback of about 12 mV flips decisions near a threshold.
      - serious
-     - SLICER_FIX_PLACEHOLDER
-     - SLICER_COVER_PLACEHOLDER
+     - Not repaired yet. Cancelling the kick without raising the offset or the 5 mV decision time is still being worked at block level.
+     - ``demux`` bench: 3 pattern errors of 144 bits at ff remain (``slicer_kickback`` in ``signoff/pending``). The lane itself made no error at any corner.
    * - L5
      - A demux divider node is over-stressed (2.1 to 2.24 V).
      - serious
-     - DEMUX_FIX_PLACEHOLDER
-     - Every transient block bench writes its nodes and prints ``node_high_v``, ``node_low_v`` and ``beyond_rail_mv`` (``pam4lane.nodes``). NODE_COVER_PLACEHOLDER
+     - Not repaired yet (``demux_overstress`` in ``signoff/pending``).
+     - Every transient block bench writes its nodes and prints ``node_high_v``, ``node_low_v`` and ``beyond_rail_mv`` (``pam4lane.nodes``). The demux bench's figure is not measured yet.
    * - L6
      - A level re-trim decides on a live line.
      - serious
@@ -163,7 +163,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L8
      - ``divider_reset`` released near a forwarded-clock edge can start the dividers on either of two edges 1 ns apart.
      - serious
-     - ``reset_retimer``, two flops on the delayed forwarded clock with an asynchronous clear, once for the module, and a retiming latch in the IQ divider that is open while its clock is low. The demux retimes the reset again on its own phase.
+     - ``reset_retimer``, two flops on the delayed forwarded clock with an asynchronous clear, once for the module, and a retiming latch in the IQ divider that is open while its clock is low. The demux's own retiming on its phase clock is not built yet (``demux_reset`` in ``signoff/pending``).
      - ``reset_retimer`` bench: 100 releases 10 ps apart over one clock period start ph0 on the same edge at tt, ss and ff (``distinct_start_edges = 1``), with 482 to 706 ps of setup to the divider.
    * - L9
      - The lane bench could read results of earlier runs (``--reuse``).
@@ -184,9 +184,9 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - The phase search assumes that the eye centre sits on the forwarded clock's pad crossing.
      - serious
      - The lane prints the sampling point's offset from the eye centre at every corner. A correction is needed only where it exceeds 0.1 UI.
-     - SAMPLING_PLACEHOLDER
+     - The CI lane run: -5.2 ps at tt, +1.1 ps at ss and +1.6 ps at ff, all within 0.01 UI, so the search applies no correction.
    * - P4
      - Nodes of ordinary gates go 100 to 540 mV beyond the rails in the block benches.
      - serious
-     - NODE_FIX_PLACEHOLDER
-     - Each block bench's ``beyond_rail_mv``. NODE_P4_PLACEHOLDER
+     - Bench stimuli were mended where the bench itself overshot (50 ps ideal ramps into unloaded stand-ins). The predriver's NOR-gated legs, which lifted the pull-up gates 180 to 200 mV above VDD, became NAND and inverter, and the IQ divider's tails and gating were reworked (260 to 293 mV before, 84 to 99 mV after). Miller overshoot of lightly loaded gates, floating stack nodes of NAND and NOR gates, pass-gate storage nodes and the delay line's switched plates (0.54 V below ground at a code change) remain.
+     - Each block bench's ``beyond_rail_mv``. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46). Beyond it: retimer 251 to 341, encoder 203 to 259, mux4 208 to 247, clock_receiver 108 to 120, delay_line 461 to 543, delay_step 480 to 534, rx_ladder 259 to 301 (the slicers' x and xb nodes) and clock_path 235 to 300 mV (``node_range`` in ``signoff/pending``).

@@ -24,6 +24,21 @@ Driver trim LSB below the model's width
 Predriver edges slow and overlapping
    One buffer drove both branches of a segment, so internal edges took 140 to 200 ps and the pull-up and pull-down overlapped by 45 to 60 ps. Separately buffered branches with skewed drivers give 8 to 15 ps of overlap at tt (``predriver`` bench).
 
+Driver resistance and level spread
+   Identical L = 0.15 um segments gave 68 to 99 ohm at ss, because the pull-up loses overdrive and gains body effect at level 3 while velocity saturation raises the middle levels' resistance. No sizing of bare segments both flattened the resistance (28 to 40% spread at best) and kept the trims centred, and segments strong enough for 50 ohm left the far-end pad 120 mV below ground at ff. The segments are now L = 0.2 um fingers behind a shared 26 ohm ``res_high_po`` to the pad: 46.0 to 52.4 ohm at ss, 9.1 to 14.0% spread at mid code, and a far-end dip of 18 mV (``driver`` bench). The price is the static current at levels 1 and 2, 11.7 mA against 2.5 mA at tt.
+
+Trim range off centre at ff
+   At L = 0.15 um the two middle levels erred in opposite directions over the corners (-23 and +31 mV at ff), so one main leg could not centre both trims. At L = 0.2 um both err the same way, and a main leg of 12 of 28 fingers leaves at least 22.7 mV past each target at codes 0 and 31 over eleven conditions of corner, temperature and VDDQ.
+
+Predriver lifting the leg gates
+   The NOR that gated each leg with its trim bit injected its stacked PMOS's channel charge and lifted the pull-up gates 180 to 200 mV above VDD. Each leg is now a NAND of the branch and the trim bit followed by an inverter skewed towards the NMOS (73 to 83 mV at most, ``predriver`` bench).
+
+Kit bin picked by total width
+   A driver finger written as one device with ``nf=8`` (w = 4.56, L = 0.25 um) was evaluated in the 3 to 5 um bin with a 0.57 um finger and got a negative mobility at every corner. Fingers are separate devices with ``m=``.
+
+Retimer glitch on the first latch design
+   The 326-device retimer's first launch latches were written through two minimum pass gates from a minimum inverter, so a rising output took about 300 ps against 100 ps falling and the encoder's AND pulsed for 110 ps. Word-latch output inverters at twice the width and wider PMOS halves in the select and launch gates removed it (``retimer`` bench, tt, ss and ff).
+
 Channel
 -------
 
@@ -75,8 +90,21 @@ Pad ESD diodes stalling Newton
 Lane evaluation never exercised
    The first lane run to finish stopped in its own evaluation: each run's window of the slicer input was cut at the time points inside it, so the joined waveform began 0.5 fs after the first compared symbol and the eye measurement refused it. No lane run had finished before, so this code had never run. Each run's window is now resampled on a 1 ps grid that starts and ends exactly on its symbols.
 
+IQ divider beyond the rails
+   The divider's latch tails reached -260 mV, its latch nodes -190 mV and the gated clock +118 mV, and a node of the gating stack floated in reset. Tail charge and data-gate kicks on floating tails, and the gating NOR's PMOS charge, were the causes. Dummy switches on the tails driven by the opposite clock, stronger NMOS keepers, a resized gating stack and a holder for the floating node bring the divider to 84 to 99 mV (``iq_divider`` bench).
+
+Reset retimer overshoot
+   Early versions of ``reset_retimer`` went 110 to 280 mV beyond the rails through floating stack nodes in clocked-inverter keepers, skew between ck and its complement, and clears kicking the held inputs. Transmission-gate keepers, a matched local clock and clears applied on the latch nodes bring it to 82 to 91 mV.
+
+Delay line plates at a code change
+   While a code bit switches, a plate is held only by a half-on switch pair, and the line's edges drive it to the junction clamp (-0.54 V) and push line nodes to 2.13 V (tt) and 2.23 V (ff). Two repairs were tried and withdrawn: capacitors behind pass gates made the c0 LSB weigh 1.5 LSB (a 29.3 ps step at ss, over 25 ps), and capacitors grounded when clear made the 63 to 64 step go back by 13.8 ps at ss. The line is as it landed, and the over-stress stands in ``signoff/pending``.
+
 Bench and tool
 --------------
+
+- Block benches with 50 ps ideal ramps into unloaded stand-ins overshot the rails by 120 to 146 mV on their own. The benches ramp in 100 ps, with the same 50% crossings, and load their stand-ins.
+- The clock path bench read code 64 only 0.5 ns after the change, and one edge was 95 ps off, because bit c6 switches 64 capacitors. Each code is now read 2 ns after its change. Its divider edges are paired through the divider's own gated clocks, because pairing by the nearest earlier edge fails when the line's duty cycle is distorted.
+- Device bypass moved the clock path delay by 4 ps in the ``clock_path`` bench, so that bench runs KLU alone; the lane keeps bypass, which ``make lane-options`` checks on the lane's own figures.
 
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.

@@ -1,6 +1,6 @@
 # moulin-four: PAM4 die-to-die data slice in SKY130
 
-moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ with a constant output impedance of about 50 ohm. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
+moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, and reach the pad through a shared 26 ohm poly resistor, so the output resistance stays near 40 ohm in every level. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
 ```
  tx_d16 (250 MHz)                          VDDQ 0.6 V                      3 mm bundle, 2 dB at 1 GHz
@@ -12,50 +12,77 @@ moulin-four is the data slice of a die-to-die PHY for an interposer, designed at
  rx_d24, rx_ck250 <- demux 1:2 <- 12 StrongARMs + SR latches <- slicer input <--------------------+
                                   ^ ladder 1/6, 1/2, 5/6 VDDQ
                                   ^ 4 phases <- IQ divider <- delay line (7 bit) <- clock receiver <- clock pads
+                                               ^ divider_reset <- reset_retimer (on the delayed clock)
 ```
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the calibration logic and the C library do not exist yet. The phase search takes the data eye's centre to sit on the forwarded clock's pad crossing, which the quadrature launch intends but no run has measured yet.
+Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the calibration logic and the C library do not exist yet: a DC sweep of both trim codes on the predriver, driver and pad, and a run of the receive clock path that measures the delay D from the clock pads to the slicer clocks at five codes.
 
-The whole transistor lane has not finished a run yet. Each of its runs needs more than 85 CPU minutes, and the bench's budget stops it (see `doc/attempts/`), so the lane rows stand in `signoff/pending`. The searches that precede it do finish:
+### Lane
 
-| Lane bench step | tt | ss | ff |
+The whole transistor lane carries the 127 symbols of PRBS7 through the pads and the channel, beside two aggressor lanes with their own PRBS, at each corner of the specification. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone (bench `lane`, eight cores shared by the three corners).
+
+| Lane figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Trim codes (down, up), levels 1 and 2 | 11, 11: 199.7, 399.9 mV | | |
-| Clock path delay, code 0 to 127 (ps) | 2065 to 3401 | 2665 to 4368 | 1633 to 2699 |
-| Phase code chosen | 43 | 26 | 46 |
+| Bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 |
+| Eye height, lower / middle / upper (mV) | 195.2 / 189.5 / 191.5 | 176.6 / 173.6 / 173.7 | 186.4 / 180.2 / 184.6 |
+| Eye width, worst of the three (UI) | 0.804 | 0.672 | 0.842 |
+| Energy per bit (pJ) | 5.09 | 4.44 | 5.89 |
+| Sampling offset from the middle eye's centre (ps) | -5.2 | +1.1 | +1.6 |
+| Alignment (word position of the first compared symbol) | 1 | 0 | 4 |
+| Trim codes (down, up) and levels 1, 2 (mV) | 15, 11: 200.8, 399.6 | 17, 13: 189.0, 379.8 | 13, 8: 209.9, 421.0 |
+| Clock path delay D, code 0 to 127 (ps) | 2107 to 3447 | 2719 to 4420 | 1667 to 2733 |
+| Phase code chosen | 39 | 22 | 42 |
+| CPU time of the bench (min), of which lane runs | 33.7, 30.7 | 27.1, 24.2 | 45.1, 41.4 |
+| Largest memory of a run (MB) | 1978 | 1977 | 1979 |
+| Time points / Newton iterations of a lane run | 8,700 / 32,900 | 6,700 / 25,000 | 10,500 / 39,900 |
 
-Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.toml BENCH --corner C`):
+The CI run took 24 minutes on eight cores and 105 CPU minutes in all. Each corner runs a trim search (under a CPU minute), the phase run (about 2.5 CPU minutes) and three lane runs side by side, each of 38.5 simulated ns with 14,419 equations. The ff corner took 45 CPU minutes against an aim of 40, because its faster edges need 20% more time points than tt.
+
+![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
+
+The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 5.2 ps of the middle eye's centre at every corner (0.01 UI), so the search applies no correction.
+
+A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
+
+### Blocks
+
+Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.toml BENCH --corner C`). The sign-off run judges only the lane's rows, so these benches run by hand or through the make targets.
 
 | Block | Figure | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| driver | levels at mid code (mV) | 0, 187, 413, 600 | 0, 184, 382, 570 | 0, 187, 451, 630 |
-| driver | level-mismatch ratio, mid code / trimmed | 0.83 / 0.998 | 0.93 / 0.978 | 0.68 / 0.991 |
-| driver | output resistance, levels 0 to 3 (ohm) | 44, 59, 63, 59 | 68, 82, 89, 99 | 32, 45, 49, 37 |
-| driver | pad 10-90% rise / fall into the line and receiver (ps) | 230 / 214 | 347 / 314 | 172 / 165 |
-| pad | capacitance at 0.3 V (fF) | 200 | 209 | 192 |
+| driver | output resistance, levels 0 to 3 at mid code (ohm) | 35.9, 38.3, 39.1, 39.1 | 46.0, 48.7, 50.2, 52.4 | 28.9, 31.3, 31.9, 30.3 |
+| driver | resistance spread, mid code / trimmed codes | 9.1% / 11.0% | 14.0% / 16.2% | 10.3% / 12.9% |
+| driver | level 1 at trim codes 0 / 16 / 31 (mV) | 249.6 / 198.2 / 165.4 | 238.1 / 191.4 / 161.3 | 258.8 / 201.0 / 165.3 |
+| driver | level 2 at trim codes 0 / 16 / 31 (mV) | 363.5 / 412.7 / 443.7 | 341.8 / 386.8 / 415.4 | 390.0 / 445.6 / 479.4 |
+| driver | pad 10-90% rise / fall into the line and receiver (ps) | 171 / 169 | 216 / 209 | 148 / 149 |
+| predriver | supply power, every leg switching every UI (mW) | 5.67 | | |
+| pad | capacitance at 0.3 V (fF) | 200 | 214 | 188 |
 | channel | loss at 1 GHz, 50 ohm ports (dB) | 2.01 | | |
 | channel | pulse against inverse FFT of S21 (% of peak) | 0.12 | | |
-| retimer | every symbol clear of its mux window guard | yes | yes | yes |
-| mux4 | phase to output delay (ps) | 213 | 276 | 172 |
-| delay_line | range (ps), largest step (ps) | 1334, 18.5 | 1699, 21.6 | 1060, 15.6 |
+| retimer | every symbol clear of its mux window guard (326 devices) | yes | yes | yes |
+| mux4 | phase to output delay (ps) | 213 | 276 | 173 |
+| clock_path | D at codes 0 / 64 / 127 at 27 C (ps) | 2092 / 2737 / 3431 | 2696 / 3502 / 4358 | 1694 / 2220 / 2795 |
+| clock_path | drift of D from -40 to 125 C, codes 0 / 127 (ps) | 77 / 168 | -18 / 60 | 113 / 202 |
+| delay_line | range (ps), largest step (ps) | 1334, 18.5 | 1699, 21.5 | 1060, 15.6 |
 | delay_step | divider edges counted / expected, runt pulses | 282 / 282, 0 | 282 / 282, 0 | 282 / 282, 0 |
+| reset_retimer | distinct starting edges over 100 releases | 1 | 1 | 1 |
+| iq_divider | clock to ph0 (ps), duty of ph0 | 345, 47.3% | 440, 46.8% | 273, 47.7% |
 | strongarm | decision with 5 mV in, worst common mode (ps) | 419 | 496 | 337 |
 | rx_ladder | worst tap error at the sampling edges (mV) | 1.1 | 1.3 | 0.9 |
 | demux | setup / hold margin of the capture (ps) | 582 / 1251 | 489 / 1313 | 690 / 1201 |
 | demux | pattern errors of 144 bits | 0 | 0 | 3 |
 
-The three demux errors at ff are slicer decisions 5 mV above the high threshold, caused by kickback on the pad (see `doc/failures.rst`).
+Driver, pad, clock_path, reset_retimer and iq_divider figures come from the runs that closed those blocks' repairs; the others are unchanged blocks. The three demux errors at ff are slicer decisions 5 mV above the high threshold, caused by kickback on the pad, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`), and most of them still go more than 100 mV beyond a rail (`signoff/pending`).
 
-Definitions used by the lane bench:
+### Definitions
 
 - Eye height is the smallest vertical opening of each eye at its centre time over every symbol compared: the lowest sample of the symbols above the eye less the highest sample of the symbols below it.
 - Eye width is the horizontal opening at the eye's slicer threshold: the longest run of sampling phases in which every symbol above the eye stays above the threshold and every symbol below stays under it. Its centre time is the middle of that run.
 - Energy per bit is the energy drawn from the lane's VDD and VDDQ (transmitter, forwarded clock and receiver with its clock path) over the 127 compared symbols, divided by 254. The bench's phase generator, data sources and aggressors are not counted.
 - The sampling offset is the mean phase of the slicer clock edges against the centre of the middle eye, positive when late. The StrongARM's aperture is not added.
-
-A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
+- The alignment is the position, within the receive word, of the first compared symbol. The bench finds it by correlating the received symbols with the ones sent, where the best placement must agree on 90% of the symbols and beat every other placement by a quarter of them.
 
 ## Tools
 
@@ -63,7 +90,7 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
-- Python 3.11 with numpy and pytest (`requirements.txt`), and matplotlib for the plots.
+- Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
 
 ## Use
 
@@ -79,9 +106,16 @@ Set up and pass the tests, which is what CI runs through `.ci/run`:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make lane` runs the lane bench through the sign-off tool, whose 30-minute budget stops the transistor lane today. `make lane-long` runs the same bench at tt with no budget, which takes several CPU hours.
+`make lane` runs the lane bench at tt through the sign-off tool, whose budget is 50 minutes a corner so that a two-core machine can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the same bench at tt outside the tool.
 
-`make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets: `make blocks` runs every block bench at tt, `make channel`, `make delay` and `make demux-margins` repeat the runs that answer the design review, and `make lane-ss` and `make lane-ff` run the lane at the other corners.
+`make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets:
+
+| Target | What it runs |
+| --- | --- |
+| `make blocks` | every block bench at tt |
+| `make lane-options` | a 30-symbol lane run with the lane's solver options (KLU, device bypass, trapezoidal, 20 ps largest step) and one with the options as the lane first landed (Sparse, Gear, 5 ps); both must give the same bits and every eye within 2 mV |
+| `make drift` | the clock path delay at codes 0, 64 and 127 at -40, 27 and 125 C, at each process corner |
+| `make channel`, `make delay`, `make demux-margins` | the runs that answer the first design review |
 
 ## Layout
 
