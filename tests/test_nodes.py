@@ -100,14 +100,20 @@ def test_missing_rail_fails(tmp_path, capsys, monkeypatch):
 
 # NGSPICE RUN
 
-def test_ngspice_run_prints_the_excursion(tmp_path, capsys):
+@pytest.fixture(scope="module")
+def raw_path(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    (tmp_path / "range.sp").write_text(DECK)
-    run = subprocess.run(["ngspice", "-b", "range.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, HOME=str(tmp_path)), timeout=60)
+    folder = tmp_path_factory.mktemp("nodes")
+    (folder / "range.sp").write_text(DECK)
+    run = subprocess.run(["ngspice", "-b", "range.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, HOME=str(folder)), timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
-    assert nodes.main(["--raw", str(tmp_path / "nodes.raw"), "--vdd", "1.8"]) == 0
+    return folder / "nodes.raw"
+
+
+def test_ngspice_run_prints_the_excursion(raw_path, capsys):
+    assert nodes.main(["--raw", str(raw_path), "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
     figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
     assert float(figures["node_high_v"]) == pytest.approx(2.05, abs=0.01)
@@ -115,27 +121,16 @@ def test_ngspice_run_prints_the_excursion(tmp_path, capsys):
     assert float(figures["beyond_rail_mv"]) == pytest.approx(250, abs=10)
 
 
-def test_extremes_read_in_place_match_the_whole_file(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / "range.sp").write_text(DECK)
-    run = subprocess.run(["ngspice", "-b", "range.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, HOME=str(tmp_path)), timeout=60)
-    assert run.returncode == 0, run.stdout + run.stderr
-    whole = rawfile.read_raw(tmp_path / "nodes.raw")
-    extremes = rawfile.raw_extremes(tmp_path / "nodes.raw")
+def test_extremes_read_in_place_match_the_whole_file(raw_path):
+    whole = rawfile.read_raw(raw_path)
+    extremes = rawfile.raw_extremes(raw_path)
     assert set(extremes) == set(whole)
     for name, values in whole.items():
         assert extremes[name] == (values.min(), values.max())
 
 
-def test_extremes_refuse_a_truncated_file(tmp_path):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (tmp_path / "range.sp").write_text(DECK)
-    subprocess.run(["ngspice", "-b", "range.sp"], cwd=tmp_path, capture_output=True, text=True,
-                   env=dict(os.environ, HOME=str(tmp_path)), timeout=60)
-    data = (tmp_path / "nodes.raw").read_bytes()
+def test_extremes_refuse_a_truncated_file(raw_path, tmp_path):
+    data = raw_path.read_bytes()
     (tmp_path / "cut.raw").write_bytes(data[:len(data) - 100])
     with pytest.raises(ValueError, match="truncated"):
         rawfile.raw_extremes(tmp_path / "cut.raw")
