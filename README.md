@@ -1,6 +1,6 @@
 # moulin-four: PAM4 die-to-die data slice in SKY130
 
-moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, and reach the pad through a shared 26 ohm poly resistor, so the output resistance stays near 40 ohm in every level. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
+moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, and reach the pad through a shared 26 ohm poly resistor, which holds the output resistance at 36 to 39 ohm in every level at tt and at most 52 ohm at ss. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
 ```
  tx_d16 (250 MHz)                          VDDQ 0.6 V                      3 mm bundle, 2 dB at 1 GHz
@@ -106,7 +106,7 @@ Set up and pass the tests, which is what CI runs through `.ci/run`:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make lane` runs the lane bench at tt through the sign-off tool, whose budget is 50 minutes a corner so that a two-core machine can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the same bench at tt outside the tool.
+`make lane` runs the lane bench at tt through the sign-off tool, whose budget is 60 minutes a corner so that a two-core machine, where two corners share the cores, can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the same bench at tt outside the tool.
 
 `make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets:
 
