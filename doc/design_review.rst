@@ -129,7 +129,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
      - fatal
      - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices.
-     - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. A first check of 16 symbols with the blocks as they landed gave the same bits, eyes within 0.15 mV and the slicer input within 3.6 mV at its worst instant (0.46 mV rms), in 416 CPU s against 1488 CPU s for the landed options. The 16 symbols hold no level 1, so the check now compares 30.
+     - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. With the final blocks at tt the two runs gave the same 60 bits and eyes within 0.12 mV, and over the 30 compared symbols the slicer input differed by 4.3 mV at its worst instant (0.47 mV rms); the lane's options took 499 CPU s against 1374 CPU s. Before the first symbol reaches the receive pad the two start-ups differ by up to 0.45 V, so the comparison window starts at the first compared symbol. A first check of 16 symbols (no level 1 among them) gave the same bits and eyes within 0.15 mV.
    * - L2
      - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
      - fatal

@@ -640,7 +640,8 @@ def compare_options(setup, trims, phase):
     same_bits = same_bits and fast["received"] == landed["received"]
     print(f"options_eye_difference_mv = {worst:.2f}")
     fast_data, landed_data = runs["fast"][0]["data"], runs["landed"][0]["data"]
-    grid = np.arange(TX_START, min(fast_data["time"][-1], landed_data["time"][-1]), 1e-12)
+    first = TX_START + LEAD * UI
+    grid = np.arange(first, first + SHORT_SHARE * UI, 1e-12)
     difference = (np.interp(grid, fast_data["time"], fast_data["v(xlane.rxd)"])
                   - np.interp(grid, landed_data["time"], landed_data["v(xlane.rxd)"]))
     print(f"options_slicer_input_max_mv = {np.abs(difference).max() * 1e3:.2f}")
