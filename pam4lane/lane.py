@@ -6,7 +6,6 @@ or by hand with `python3 -m pam4lane.lane --header H --netlist N --dir D`.
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import time
