@@ -74,5 +74,6 @@ let cin_p_ff = abs(imag(i(Vcp)))/(2*pi*1e9)*1e15
 let cin_n_ff = abs(imag(i(Vcn)))/(2*pi*1e9)*1e15
 echo "cin_p_small_signal_ff = $&cin_p_ff"
 echo "cin_n_small_signal_ff = $&cin_n_ff"
+rusage time
 .endc
 .end

@@ -4,39 +4,41 @@ Vdd vdd 0 {vdd}
 Vddq vddq 0 {vddq}
 
 * PAD
-* Random PAM4 with some symbols 5 mV from a threshold, the slowest decisions.
-* Only the high threshold is approached from below: the kick of three slicers on the
-* 50 Ohm pad shifts the low and middle thresholds down by more than 5 mV.
+* Random PAM4 in which every threshold is approached from above and from below at 5 mV on every
+* phase (symbols 15 to 38), each time after a symbol on the other side of it, so these are the
+* slowest decisions.
 Vpad pad_src 0 PWL(
-+ 0 {vddq} 2255p {vddq} 2305p {vddq} 2755p {vddq} 2805p {vddq} 3255p {vddq}
-+ 3305p {vddq/3} 3755p {vddq/3} 3805p {vddq/3} 4255p {vddq/3} 4305p {vddq} 4755p {vddq}
-+ 4805p {vddq/3} 5255p {vddq/3} 5305p 0 5755p 0 5805p {vddq} 6255p {vddq}
-+ 6305p {2*vddq/3} 6755p {2*vddq/3} 6805p {vddq/3} 7255p {vddq/3} 7305p 0 7755p 0
-+ 7805p 0 8255p 0 8305p {vddq} 8755p {vddq} 8805p {vddq} 9255p {vddq}
-+ 9305p {vddq/3} 9755p {vddq/3} 9805p 0 10255p 0 10305p 0 10755p 0
-+ 10805p 0 11255p 0 11305p 0 11755p 0 11805p {vddq/3} 12255p {vddq/3}
-+ 12305p {vddq/3} 12755p {vddq/3} 12805p 0 13255p 0 13305p {vddq} 13755p {vddq}
-+ 13805p {2*vddq/3} 14255p {2*vddq/3} 14305p {5*vddq/6+0.005} 14755p {5*vddq/6+0.005} 14805p {vddq} 15255p {vddq}
-+ 15305p {vddq/3} 15755p {vddq/3} 15805p {2*vddq/3} 16255p {2*vddq/3} 16305p {vddq} 16755p {vddq}
-+ 16805p {5*vddq/6-0.005} 17255p {5*vddq/6-0.005} 17305p 0 17755p 0 17805p 0 18255p 0
-+ 18305p {2*vddq/3} 18755p {2*vddq/3} 18805p {vddq} 19255p {vddq} 19305p {5*vddq/6+0.005} 19755p {5*vddq/6+0.005}
-+ 19805p {vddq/2+0.005} 20255p {vddq/2+0.005} 20305p 0 20755p 0 20805p {vddq/3} 21255p {vddq/3}
-+ 21305p {vddq} 21755p {vddq} 21805p 0 22255p 0 22305p {vddq/6+0.005} 22755p {vddq/6+0.005}
-+ 22805p 0 23255p 0 23305p {5*vddq/6-0.005} 23755p {5*vddq/6-0.005} 23805p 0 24255p 0
-+ 24305p {2*vddq/3} 24755p {2*vddq/3} 24805p {vddq/2+0.005} 25255p {vddq/2+0.005} 25305p {vddq} 25755p {vddq}
-+ 25805p {vddq/6+0.005} 26255p {vddq/6+0.005} 26305p 0 26755p 0 26805p {5*vddq/6+0.005} 27255p {5*vddq/6+0.005}
-+ 27305p {5*vddq/6-0.005} 27755p {5*vddq/6-0.005} 27805p 0 28255p 0 28305p {vddq} 28755p {vddq}
-+ 28805p {vddq} 29255p {vddq} 29305p {vddq}
++ 0 {vddq} 2255p {vddq} 2305p {2*vddq/3} 2755p {2*vddq/3} 2805p {vddq/3} 3255p {vddq/3}
++ 3305p {vddq} 3755p {vddq} 3805p 0 4255p 0 4305p 0 4755p 0
++ 4805p 0 5255p 0 5305p {2*vddq/3} 5755p {2*vddq/3} 5805p 0 6255p 0
++ 6305p {vddq/3} 6755p {vddq/3} 6805p 0 7255p 0 7305p 0 7755p 0
++ 7805p {vddq/3} 8255p {vddq/3} 8305p {vddq} 8755p {vddq} 8805p {vddq/3} 9255p {vddq/3}
++ 9305p {vddq} 9755p {vddq} 9805p {5*vddq/6+0.005} 10255p {5*vddq/6+0.005} 10305p {vddq/2-0.005} 10755p {vddq/2-0.005}
++ 10805p {vddq/6-0.005} 11255p {vddq/6-0.005} 11305p {5*vddq/6-0.005} 11755p {5*vddq/6-0.005} 11805p {5*vddq/6-0.005} 12255p {5*vddq/6-0.005}
++ 12305p {vddq/2+0.005} 12755p {vddq/2+0.005} 12805p {vddq/6+0.005} 13255p {vddq/6+0.005} 13305p {vddq/2-0.005} 13755p {vddq/2-0.005}
++ 13805p {vddq/2-0.005} 14255p {vddq/2-0.005} 14305p {vddq/6-0.005} 14755p {vddq/6-0.005} 14805p {5*vddq/6+0.005} 15255p {5*vddq/6+0.005}
++ 15305p {vddq/2+0.005} 15755p {vddq/2+0.005} 15805p {vddq/2+0.005} 16255p {vddq/2+0.005} 16305p {vddq/6+0.005} 16755p {vddq/6+0.005}
++ 16805p {5*vddq/6-0.005} 17255p {5*vddq/6-0.005} 17305p {vddq/6-0.005} 17755p {vddq/6-0.005} 17805p {vddq/6-0.005} 18255p {vddq/6-0.005}
++ 18305p {5*vddq/6+0.005} 18755p {5*vddq/6+0.005} 18805p {vddq/2-0.005} 19255p {vddq/2-0.005} 19305p {vddq/6+0.005} 19755p {vddq/6+0.005}
++ 19805p {vddq/6+0.005} 20255p {vddq/6+0.005} 20305p {5*vddq/6-0.005} 20755p {5*vddq/6-0.005} 20805p {vddq/2+0.005} 21255p {vddq/2+0.005}
++ 21305p {5*vddq/6+0.005} 21755p {5*vddq/6+0.005} 21805p 0 22255p 0 22305p {vddq} 22755p {vddq}
++ 22805p 0 23255p 0 23305p 0 23755p 0 23805p {vddq/3} 24255p {vddq/3}
++ 24305p 0 24755p 0 24805p {vddq} 25255p {vddq} 25305p 0 25755p 0
++ 25805p {vddq/3} 26255p {vddq/3} 26305p 0 26755p 0 26805p {vddq/3} 27255p {vddq/3}
++ 27305p {2*vddq/3} 27755p {2*vddq/3} 27805p {vddq} 28255p {vddq} 28305p {vddq/3} 28755p {vddq/3}
++ 28805p 0 29255p 0
 + )
 Rpad pad_src pad 50
-Cw_pad pad 0 50f $ wire estimate
+Xpad_d pad vddq 0 pad $ the receive pad cell, which sits on this node in the lane
+Cw_pad pad 0 15f $ wire estimate: slicer input bus, about 80 um past twelve slicers
 
 * FOUR PHASES
 * Each 500 MHz source is inverted by a kit stage, so the sources run low while their phase is high.
+* The phases start as the IQ divider holds them in reset: ph0 and ph90 low, ph180 and ph270 high.
 Vph0 ph0_src 0 PULSE({vdd} 0 2n 50p 50p 0.95n 2n)
 Vph90 ph90_src 0 PULSE({vdd} 0 2.5n 50p 50p 0.95n 2n)
-Vph180 ph180_src 0 PULSE({vdd} 0 1n 50p 50p 0.95n 2n)
-Vph270 ph270_src 0 PULSE({vdd} 0 1.5n 50p 50p 0.95n 2n)
+Vph180 ph180_src 0 PULSE(0 {vdd} 2n 50p 50p 0.95n 2n)
+Vph270 ph270_src 0 PULSE(0 {vdd} 2.5n 50p 50p 0.95n 2n)
 XMPPH0 ph0 ph0_src vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNPH0 ph0 ph0_src 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_ph0 ph0 0 15f $ wire estimate
@@ -51,10 +53,16 @@ XMNPH270 ph270 ph270_src 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 Cw_ph270 ph270 0 15f $ wire estimate
 
 * RESET
-* Falls 700 ps before the ph270 edge at 9.5 ns, which starts ck250.
-Vrst rst_src 0 PWL(0 0 8.775n 0 8.825n {vdd})
+* Falls at 8.3 ns, while ph180 is low, so the demux leaves reset on the ph180 edge at 9 ns and
+* the ph270 edge at 9.5 ns starts ck250.
+Vrst rst_src 0 PWL(0 0 8.275n 0 8.325n {vdd})
 XMPRST rst rst_src vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNRST rst rst_src 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the IQ divider's reset pin and the wire to it, as in the lane
+XMPRIQ rst_iq rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNRIQ rst_iq rst 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNCIQ 0 rst 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cw_rst rst 0 8f $ wire estimate
 
 XLADDER vref1 vref3 vref5 vddq 0 rx_ladder
 
@@ -283,9 +291,12 @@ echo "capture_toggles = $&toggles"
 
 
 
-compose expected values 1 0 0 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0 1 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 0 1 0 0 0 0 0 1 1 1 1 1 0 1 1 1 1 1 1 1 0 0 1 1 0 1 1 1 1 1 0 0 0 0 0 0 0 1 1 0 1 1 1 1 1 1 1 1 0 0 0 0 1 0 0 1 1 1 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 1 0 1 1 0 1 1 1 1 0 0 0 0 0 1 1 1 1 1 0
+compose expected values 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 1 0 0 0 0 0 0 0 0 1 0 0 1 1 1 1 0 0 1 1 1 1 1 1 1 0 0 0 0 0 1 1 0 1 1 0 1 1 0 1 0 0 1 0 0 1 0 0 0 0 0 1 1 1 1 1 0 1 1 0 1 0 0 1 1 0 0 0 0 0 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 1 1 0 0 0 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 1 0 0 0 1 0 0 0 0 0 1 0 0 1 1 0
+* cases: 1 and 2 the low threshold from above and from below, 3 and 4 the middle, 5 and 6 the high
+compose cases values 0 0 0 0 0 0 0 0 0 0 0 0 5 4 2 6 6 3 1 4 4 2 5 3 3 1 6 2 2 5 4 1 1 6 3 5 0 0 0 0 0 0 0 0 0 0 0 0
 let errors = 0
 let compared = 0
+let symbol_errors = vector(48) * 0
 let tcq_max = 0
 let tcq_min = 1
 let w = 0
@@ -300,6 +311,8 @@ while w lt 6
     let bit = dv gt half
     let idx = 24 * w + i
     let errors = errors + (bit ne expected[idx])
+    let symbol = 8 * w + floor(i / 3)
+    let symbol_errors[symbol] = symbol_errors[symbol] + (bit ne expected[idx])
     let compared = compared + 1
     meas tran da FIND v($d) AT=$&trise > /dev/null
     meas tran dz FIND v($d) AT=$&tto > /dev/null
@@ -327,6 +340,68 @@ echo "valid_after_fall_ps = $&valid_after_fall_ps"
 echo "bits_compared = $&compared"
 echo "pattern_errors = $&errors"
 
+* THRESHOLD CASES
+* Each symbol 5 mV from a threshold is named with its phase if any of its bits is wrong.
+let cases_in_error = 0
+let cases_compared = 0
+let symbol = 0
+while symbol lt 48
+  if cases[symbol] gt 0
+    let cases_compared = cases_compared + 1
+    if symbol_errors[symbol] gt 0
+      let cases_in_error = cases_in_error + 1
+      let phase = 90 * (symbol - 4 * floor(symbol / 4))
+      let slot = symbol + 3
+      if cases[symbol] eq 1
+        echo "# error: symbol $&slot on phase $&phase, low threshold from above"
+      end
+      if cases[symbol] eq 2
+        echo "# error: symbol $&slot on phase $&phase, low threshold from below"
+      end
+      if cases[symbol] eq 3
+        echo "# error: symbol $&slot on phase $&phase, middle threshold from above"
+      end
+      if cases[symbol] eq 4
+        echo "# error: symbol $&slot on phase $&phase, middle threshold from below"
+      end
+      if cases[symbol] eq 5
+        echo "# error: symbol $&slot on phase $&phase, high threshold from above"
+      end
+      if cases[symbol] eq 6
+        echo "# error: symbol $&slot on phase $&phase, high threshold from below"
+      end
+    end
+  end
+  let symbol = symbol + 1
+end
+echo "threshold_cases = $&cases_compared"
+echo "threshold_case_errors = $&cases_in_error"
+
+* KICK AT THE SLICER INPUT
+* The pad against its source from 100 ps before to 100 ps after the clock edge of every compared
+* decision. The source is flat over that span and the pad has settled from its last step.
+let kick = v(pad) - v(pad_src)
+let kick_high = -1
+let kick_low = 1
+foreach p 0 90 180 270
+  let n = 0
+  while n lt 12
+    let tfrom = 3.8n + $p * 0.5n / 90 + 2n * n
+    meas tran tclock WHEN v(ph$p)=$&half RISE=1 FROM=$&tfrom > /dev/null
+    let ta = tclock - 0.1n
+    let tb = tclock + 0.1n
+    meas tran khigh MAX kick FROM=$&ta TO=$&tb > /dev/null
+    meas tran klow MIN kick FROM=$&ta TO=$&tb > /dev/null
+    let kick_high = (kick_high + khigh + abs(kick_high - khigh)) / 2
+    let kick_low = (kick_low + klow - abs(kick_low - klow)) / 2
+    let n = n + 1
+  end
+end
+let kick_high_mv = 1e3 * kick_high
+let kick_low_mv = 1e3 * kick_low
+echo "kick_high_mv = $&kick_high_mv"
+echo "kick_low_mv = $&kick_low_mv"
+
 * HOLD DROOP ON THE WORD LATCHES
 * Each latch node is read 800 ps after ck250 rises, once the latch has closed, and again
 * just before the next rise. Nothing drives it in between. The last word ends after the run.
@@ -347,6 +422,7 @@ while w lt 5
 end
 let word_droop_mv = 1e3 * droop
 echo "word_droop_mv = $&word_droop_mv"
+rusage all
 .endc
 
 .end

@@ -8,19 +8,25 @@ Vss vss 0 0
 
 * PHASES
 * Each source is inverted by its own kit inverter, so it runs high while the phase is low.
-* Every source ramps in 100 ps. Faster ramps push the bench inverters' outputs past the rails.
+* The sources ramp in 100 ps into inverters of 4 and 8 um, the lane bench's size. The weaker
+* drivers of 1 and 2 um let the channel charge of the mux stacks lift a phase 140 mV past VDD.
 Vsrc_ph0 src_ph0 0 PULSE({vdd} 0 -0.05n 0.1n 0.1n 0.9n 2n)
 Vsrc_ph90 src_ph90 0 PULSE({vdd} 0 0.45n 0.1n 0.1n 0.9n 2n)
 Vsrc_ph180 src_ph180 0 PULSE({vdd} 0 0.95n 0.1n 0.1n 0.9n 2n)
 Vsrc_ph270 src_ph270 0 PULSE({vdd} 0 1.45n 0.1n 0.1n 0.9n 2n)
-XDRVN_ph0 ph0 src_ph0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDRVP_ph0 ph0 src_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRVN_ph90 ph90 src_ph90 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDRVP_ph90 ph90 src_ph90 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRVN_ph180 ph180 src_ph180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDRVP_ph180 ph180 src_ph180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDRVN_ph270 ph270 src_ph270 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDRVP_ph270 ph270 src_ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDRVN_ph0 ph0 src_ph0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRVP_ph0 ph0 src_ph0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRVN_ph90 ph90 src_ph90 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRVP_ph90 ph90 src_ph90 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRVN_ph180 ph180 src_ph180 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRVP_ph180 ph180 src_ph180 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDRVN_ph270 ph270 src_ph270 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDRVP_ph270 ph270 src_ph270 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* phase wires across the retimer and the three muxes, about 60 um
+Cw_ph0 ph0 vss 8f
+Cw_ph90 ph90 vss 8f
+Cw_ph180 ph180 vss 8f
+Cw_ph270 ph270 vss 8f
 
 * RESET
 * Released on the ph180 rising edge at 5 ns.

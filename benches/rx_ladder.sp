@@ -29,7 +29,8 @@ Vpad pad_src 0 PWL(
 + 33305p 0
 + )
 Rpad pad_src pad 50
-Cw_pad pad 0 50f $ wire estimate
+Xpad_d pad vddq 0 pad $ the receive pad cell, which sits on this node in the lane
+Cw_pad pad 0 15f $ wire estimate: slicer input bus, about 80 um past twelve slicers
 
 * FOUR PHASES
 * Each 500 MHz source is inverted by a kit stage, so the sources run low while their phase is high.
@@ -77,6 +78,9 @@ Cw_s2h s2h 0 10f $ wire estimate
 Cw_s3l s3l 0 10f $ wire estimate
 Cw_s3m s3m 0 10f $ wire estimate
 Cw_s3h s3h 0 10f $ wire estimate
+
+* The SR latches have two stable states, so each output starts low rather than midway.
+.ic v(s0l)=0 v(s0m)=0 v(s0h)=0 v(s1l)=0 v(s1m)=0 v(s1h)=0 v(s2l)=0 v(s2m)=0 v(s2h)=0 v(s3l)=0 v(s3m)=0 v(s3h)=0
 
 .tran 5p 34n
 
@@ -135,6 +139,7 @@ echo "vref5_err_mv = $&worst5"
 echo "vref5_peak_mv = $&vref5_peak_mv"
 echo "iladder_ua = $&iladder_ua"
 echo "pladder_uw = $&pladder_uw"
+rusage time
 .endc
 
 .end

@@ -18,10 +18,10 @@ Cw_clk clk 0 10f $ wire estimate
 XDUT inp inn clk q qb vdd 0 strongarm
 
 * DEMUX CAPTURE INPUT ON Q
-XMLN q ckn mq 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLP q clk mq vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLI1 mqb mq vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMLI2 mqb mq 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The demux master stage loads q with the gates of its two input devices. They are tied to
+* their own rails here, because the stage's clocked inner nodes belong to the demux bench.
+XMLP vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMLN 0 q 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw_q q 0 10f $ wire estimate
 Cw_qb qb 0 2f $ wire estimate
 
@@ -38,6 +38,9 @@ Cw_qcr qcr 0 10f $ wire estimate
 Cw_qbcr qbcr 0 2f $ wire estimate
 Cw_qce qce 0 10f $ wire estimate
 Cw_qbce qbce 0 2f $ wire estimate
+
+* The SR latches have two stable states, so the outputs start low rather than midway.
+.ic v(q)=0 v(qcr)=0
 
 .tran 2p 27n
 
@@ -95,6 +98,9 @@ meas tran qv_50mv_hi_dn FIND v(q) AT=26.4n > /dev/null
 
 
 * KICKBACK ON INN
+* The drop across the 50 Ohm source of inn, both signs, over a window that spans the evaluation
+* edge, the decision and the reset edge. Both edges count, because in the lane a slicer's reset
+* edge falls on the evaluation edge of the opposite phase.
 meas tran kmax_lo MAX kick FROM=2.6n TO=4.4n > /dev/null
 meas tran kmin_lo MIN kick FROM=2.6n TO=4.4n > /dev/null
 meas tran kmax_mid MAX kick FROM=10.6n TO=12.4n > /dev/null
@@ -150,6 +156,7 @@ echo "kick_mid_mv = $&kick_mid_mv"
 let kick_hi_mv = 1e3 * (kmax_hi - kmin_hi + abs(kmax_hi + kmin_hi)) / 2
 echo "kick_hi_mv = $&kick_hi_mv"
 echo "decision_errors = $&errors"
+rusage time
 .endc
 
 .end

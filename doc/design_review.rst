@@ -128,28 +128,28 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L1
      - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
      - fatal
-     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices.
+     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices. Later, two runs a corner instead of three, every run but the last filling its words exactly, a stop 10 ns after the last compared symbol (the worst word latency seen was 9.2 ns, at ss), and KLU in the phase run (the same divider edges within 0.002 ps) brought ff from 45.1 to about 38 CPU minutes.
      - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. With the final blocks at tt the two runs gave the same 60 bits and eyes within 0.12 mV, and over the 30 compared symbols the slicer input differed by 4.3 mV at its worst instant (0.47 mV rms); the lane's options took 499 CPU s against 1374 CPU s. Before the first symbol reaches the receive pad the two start-ups differ by up to 0.45 V, so the comparison window starts at the first compared symbol. A first check of 16 symbols (no level 1 among them) gave the same bits and eyes within 0.15 mV.
    * - L2
      - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
      - fatal
-     - Segments of L = 0.2 um fingers (12 main fingers and binary legs of 1 to 16) behind a shared 26 ohm ``res_high_po`` to the pad. The pad draws no DC current, so the resistor moves no level. The static current at levels 1 and 2 rose from 2.5 to 11.7 mA at tt.
-     - ``driver`` bench: 46.0 to 52.4 ohm at ss, and a level-to-level spread of 9.1% (tt), 14.0% (ss) and 10.3% (ff) at mid code. At the trimmed codes the spread is 16.2% at ss, over the 15% aim, which stands in ``signoff/pending``. ``eye_width_ui`` at ss from the lane.
+     - Segments of L = 0.2 um fingers (12 main fingers and binary legs of 1 to 16), each finger with its own ``res_high_po`` at the pull-up source or the pull-down drain, behind a shared 18.3 ohm ``res_high_po`` to the pad. The finger resistor at the pull-up source takes gate drive only while static current flows (levels 1 and 2), which brings level 3 into line with level 0. The static current at levels 1 and 2 is 8.2 and 7.7 mA at tt (2.5 mA as landed, 11.7 mA with the first repair).
+     - ``driver`` bench: 43.3 to 48.8 ohm at ss, and a level-to-level spread of 7.9% (tt), 12.6% (ss) and 5.4% (ff) at mid code and 9.2%, 13.3% and 7.1% at the trimmed codes. The first repair (shared 26 ohm resistor only) gave 16.2% at ss at the trimmed codes. At ss with VDDQ at 0.63 V the spread is 20.2% at mid code (17.1% trimmed); the aim covers the three nominal corners. ``eye_width_ui`` at ss from the lane.
    * - L3
      - At ff, code 0 of ``trim_up`` leaves level 2 only 8 mV below its target, so a comparator offset over 8 mV puts one polarity at the rail.
      - serious
      - At L = 0.2 um both middle levels err the same way over the corners, so one pull-up to pull-down ratio centres both trims. The main leg is 12 of 28 fingers.
-     - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 22.7 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.9 mV at ss. ``rlm_after_trim_mismatch`` waits for the trim bench (pending).
+     - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 25.3 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.8 mV. ``rlm_after_trim_mismatch`` waits for the trim bench (pending).
    * - L4
      - Slicer kickback of about 12 mV flips decisions near a threshold.
      - serious
-     - Not repaired yet. Cancelling the kick without raising the offset or the 5 mV decision time is still being worked at block level.
-     - ``demux`` bench: 3 pattern errors of 144 bits at ff remain (``slicer_kickback`` in ``signoff/pending``). The lane itself made no error at any corner.
+     - Not repaired. Four attempts at block level (cross-coupled capacitors, complementary dummies, reshaped edges, a matched RC on the reference input) failed, because the kick is common-mode charge on a soft pad against a stiff tap (see the design failures). A preamplifier or a track-and-hold ahead of the slicers would change the architecture.
+     - ``demux`` bench, now approaching every threshold from above and below at 5 mV on every phase with the pad cell on the node and printing the kick: 8, 9 and 8 of 24 threshold cases wrong at tt, ss and ff, ``kick_high_mv`` 29.8, 26.7 and 30.5 (``slicer_kickback`` in ``signoff/pending``). The lane itself made no error at any corner.
    * - L5
      - A demux divider node is over-stressed (2.1 to 2.24 V).
      - serious
-     - Not repaired yet (``demux_overstress`` in ``signoff/pending``).
-     - Every transient block bench writes its nodes and prints ``node_high_v``, ``node_low_v`` and ``beyond_rail_mv`` (``pam4lane.nodes``). The demux bench's figure is not measured yet.
+     - The divider's master samples through a transmission gate with a weak feedback and drives ``dv_m`` from an inverter, the retimed reset sits at the bottom of the slave NAND, and the word gate is a NAND2 with a transmission gate and PMOS pull-ups.
+     - ``demux`` and ``demux_reset`` benches at tt, ss and ff: every divider, reset and word-gate node within 87 mV of the rails (``dv_m`` was 2.24 V). The demux's clocked-inverter capture latches still reach 225 to 364 mV beyond a rail (``node_range`` in ``signoff/pending``, see P4).
    * - L6
      - A level re-trim decides on a live line.
      - serious
@@ -163,8 +163,8 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L8
      - ``divider_reset`` released near a forwarded-clock edge can start the dividers on either of two edges 1 ns apart.
      - serious
-     - ``reset_retimer``, two flops on the delayed forwarded clock with an asynchronous clear, once for the module, and a retiming latch in the IQ divider that is open while its clock is low. The demux's own retiming on its phase clock is not built yet (``demux_reset`` in ``signoff/pending``).
-     - ``reset_retimer`` bench: 100 releases 10 ps apart over one clock period start ph0 on the same edge at tt, ss and ff (``distinct_start_edges = 1``), with 482 to 706 ps of setup to the divider.
+     - ``reset_retimer``, two flops on the delayed forwarded clock with an asynchronous clear, once for the module, a retiming latch in the IQ divider that is open while its clock is low, and in the demux a flop of transmission-gate latches on the rising ``ph180`` edge, cleared directly by the reset, ahead of the divider.
+     - ``reset_retimer`` bench: 100 releases 10 ps apart over one clock period start ph0 on the same edge at tt, ss and ff (``distinct_start_edges = 1``), with 482 to 706 ps of setup to the divider. ``demux_reset`` bench: 200 releases 10 ps apart over one 2 ns period start ``ck250`` on the same edge at ss and ff (``distinct_start_edges = 1``, no failed run), with 156 to 232 ps (ss) and 294 to 351 ps (ff) from the retimed release to the ``ph270`` edge.
    * - L9
      - The lane bench could read results of earlier runs (``--reuse``).
      - minor
@@ -188,5 +188,5 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - P4
      - Nodes of ordinary gates go 100 to 540 mV beyond the rails in the block benches.
      - serious
-     - Bench stimuli were mended where the bench itself overshot (50 ps ideal ramps into unloaded stand-ins). The predriver's NOR-gated legs, which lifted the pull-up gates 180 to 200 mV above VDD, became NAND and inverter, and the IQ divider's tails and gating were reworked (260 to 293 mV before, 84 to 99 mV after). Miller overshoot of lightly loaded gates, floating stack nodes of NAND and NOR gates, pass-gate storage nodes and the delay line's switched plates (0.54 V below ground at a code change) remain.
-     - Each block bench's ``beyond_rail_mv``. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46). Beyond it: retimer 251 to 341, encoder 203 to 259, mux4 208 to 247, clock_receiver 108 to 120, delay_line 461 to 543, delay_step 480 to 534, rx_ladder 259 to 301 (the slicers' x and xb nodes) and clock_path 235 to 300 mV (``node_range`` in ``signoff/pending``).
+     - Bench stimuli were mended where the bench itself overshot (50 ps ideal ramps into unloaded stand-ins, data changing inside the mux windows, a receive pad without its pad cell). The predriver's NOR-gated legs became NAND and inverter, and the IQ divider's tails and gating were reworked. The mux4 stacks were reordered with a hold on the bottom node, the encoder's H and L gates became stack-free pass gates with slow rising edges, the retimer's launch inverters were halved, the slicer got tail-to-drain capacitors for the pair's turn-on charge and holders on its SR latch stacks, and the clock receiver's output stage was made smaller. The delay line's plates, the demux's capture latches and the retimer's latches remain (see the design failures).
+     - Each block bench's ``beyond_rail_mv`` at tt, ss and ff. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46), mux4 (91 to 92), encoder (94 to 98), strongarm (87 to 88) and rx_ladder (92 to 98). Beyond it, each after three recorded attempts: delay_line 463 to 554, delay_step 479 to 535, clock_path 206 to 212, clock_receiver 105 to 119 (the line's plates as its load), demux 225 to 364, demux_reset 221 to 324 and retimer 153 to 165 mV (``node_range`` in ``signoff/pending``).

@@ -25,10 +25,16 @@ Predriver edges slow and overlapping
    One buffer drove both branches of a segment, so internal edges took 140 to 200 ps and the pull-up and pull-down overlapped by 45 to 60 ps. Separately buffered branches with skewed drivers give 8 to 15 ps of overlap at tt (``predriver`` bench).
 
 Driver resistance and level spread
-   Identical L = 0.15 um segments gave 68 to 99 ohm at ss, because the pull-up loses overdrive and gains body effect at level 3 while velocity saturation raises the middle levels' resistance. No sizing of bare segments both flattened the resistance (28 to 40% spread at best) and kept the trims centred, and segments strong enough for 50 ohm left the far-end pad 120 mV below ground at ff. The segments are now L = 0.2 um fingers behind a shared 26 ohm ``res_high_po`` to the pad: 46.0 to 52.4 ohm at ss, 9.1 to 14.0% spread at mid code, and a far-end dip of 18 mV (``driver`` bench). The price is the static current at levels 1 and 2, 11.7 mA against 2.5 mA at tt.
+   Identical L = 0.15 um segments gave 68 to 99 ohm at ss, because the pull-up loses overdrive and gains body effect at level 3 while velocity saturation raises the middle levels' resistance. No sizing of bare segments both flattened the resistance (28 to 40% spread at best) and kept the trims centred, and segments strong enough for 50 ohm left the far-end pad 120 mV below ground at ff. L = 0.2 um fingers behind a shared 26 ohm ``res_high_po`` gave 46.0 to 52.4 ohm at ss, but 16.2% spread at ss at the trimmed codes, because level 3's source followers had 1.48 times the transistor resistance of level 0 and the trims pick a weaker middle pull-up and a stronger middle pull-down there.
+
+Driver spread at ss
+   A poly resistor on the pull-down side alone flattened the resistance but moved the middle levels with the corner, because poly does not track the transistors, and at ff the codes ran to the rail (3.5 mV of margin). A resistor at the pull-up drain only dilutes the spread, and a larger shared resistor with wider segments reached 14.4% at ss only with 10% more static current. Each finger now has its own ``res_high_po`` (about 393 ohm), at the pull-up source and at the pull-down drain. At the pull-up source it takes gate drive away only while static current flows (levels 1 and 2), so the pull-ups are relatively stronger at level 3. The shared resistor is 18.3 ohm. The spread is 7.9, 12.6 and 5.4% at mid code and 9.2, 13.3 and 7.1% at the trimmed codes at tt, ss and ff, at most 48.8 ohm at ss, and the static current fell by 30% (``driver`` bench).
+
+Resistor multiplier dropped
+   ngspice ignores ``m=`` on the kit's fixed-width resistor wrappers (``sky130_fd_pr__res_high_po_2p85`` and the like), so a resistor written with m = 12 kept the value of one unit. The driver calls the base ``sky130_fd_pr__res_high_po`` with ``w``, ``l`` and ``m``, which divides by m. Units are at least 0.5 um long.
 
 Trim range off centre at ff
-   At L = 0.15 um the two middle levels erred in opposite directions over the corners (-23 and +31 mV at ff), so one main leg could not centre both trims. At L = 0.2 um both err the same way, and a main leg of 12 of 28 fingers leaves at least 22.7 mV past each target at codes 0 and 31 over eleven conditions of corner, temperature and VDDQ.
+   At L = 0.15 um the two middle levels erred in opposite directions over the corners (-23 and +31 mV at ff), so one main leg could not centre both trims. At L = 0.2 um both err the same way, and a main leg of 12 of 28 fingers left at least 22.7 mV past each target at codes 0 and 31 over eleven conditions of corner, temperature and VDDQ. With the finger resistors and 1.06 um pull-down fingers the margin is at least 25.3 mV (``driver`` bench).
 
 Predriver lifting the leg gates
    The NOR that gated each leg with its trim bit injected its stacked PMOS's channel charge and lifted the pull-up gates 180 to 200 mV above VDD. Each leg is now a NAND of the branch and the trim bit followed by an inverter skewed towards the NMOS (73 to 83 mV at most, ``predriver`` bench).
@@ -38,6 +44,12 @@ Kit bin picked by total width
 
 Retimer glitch on the first latch design
    The 326-device retimer's first launch latches were written through two minimum pass gates from a minimum inverter, so a rising output took about 300 ps against 100 ps falling and the encoder's AND pulsed for 110 ps. Word-latch output inverters at twice the width and wider PMOS halves in the select and launch gates removed it (``retimer`` bench, tt, ss and ff).
+
+Transmit gates beyond the rails
+   The mux4 window stacks left their lower node floating between two off devices, and the phase edges pulled it to -0.23 V. The encoder's NAND and NOR stacks did the same (-0.21 V and 2.02 V), and lightly loaded outputs overshot VDD by 105 to 146 mV with fast input edges. PMOS clamps on the stack nodes held them at VDD, where the clamp's own channel charge lifted them to 1.92 to 2.02 V. Cancelling devices gated by a late complement or by the raw bits switched a gate too late or too early and left -0.19 to -0.39 V. A mux4 canceller on the bottom node failed on the first edge at ff (-0.156 V). What worked: the mux4 stacks now take the late phase on top, d in the middle and the early phase at the bottom, with a 0.84 um NMOS on the opposite phase holding the bottom node near VDD - Vt, and the encoder's H NAND and L NOR are pass gates through the other bit inverted, with no series stack. Overshoot follows the input ramp (a 0.84/1.68 um inverter into 4 fF gave 138, 99 and 72 mV for 30, 60 and 100 ps ramps), so the retimer's launch inverters are 0.42/0.63 um and q rises slowly into the encoder. mux4 and encoder now stay within 92 and 98 mV (``mux4`` and ``encoder`` benches), at the cost of 13 to 46 ps of encoder delay, which the retimer windows absorb. The retimer's latch and keeper nodes still reach 153 to 165 mV.
+
+Encoder bench data inside the mux windows
+   The encoder bench changed its data inside the mux windows, which the lane never does, and the select nodes overshot. Its data now changes where the retimer launches it, and its phase drivers are the lane's 4/8 um with 8 fF of wire.
 
 Channel
 -------
@@ -64,7 +76,16 @@ Demux word window too narrow
    The first slim demux gated its word latches with ``ck250``, which rose about 300 ps after ``ph270``, so the window was only 145 ps wide and 29 bits were wrong at tt. The window is now timed from the buffered ``ph270`` and ``ph180`` with the divider's master node as the 250 MHz select.
 
 Slicer kickback on the pad
-   Symbols 5 mV below a threshold were decided high in the ``demux`` bench. The kick at evaluation does not cancel on a 50 ohm pad against a MIM-decoupled tap and shows as a spike of about 12 mV. This is still open: the ``demux`` bench approaches the low and middle thresholds from above only, and shows 3 pattern errors at ff. The three are high-threshold symbols 5 mV above the threshold that the slicer decided low, and the capture flops had 690 ps of setup on each.
+   Symbols 5 mV below the low and middle thresholds are decided high in the ``demux`` bench, which approaches every threshold from both sides at 5 mV on every phase (8, 9 and 8 of 24 cases wrong at tt, ss and ff). The pair's channel forms as the tail rises and draws about 22, 17 and 13 fC an edge at the low, middle and high thresholds, the same on both inputs within 1%. On the pad, which is soft (50 ohm and about 0.45 pF, with three slicers firing at once), this lifts the node by up to 27 to 31 mV about 70 ps after the edge, while the MIM-decoupled ladder tap hardly moves, so common-mode charge becomes a differential error. Cross-coupled capacitors cancel only the small differential part, complementary dummies cancel the charge but not its timing and double the input capacitance (7.8 to 9.1 mV at best), reshaped edges move the errors between thresholds, and a matched RC on the reference input fixes the low thresholds but fails the high one from above (4 of 24 at tt). This is still open (``slicer_kickback`` in ``signoff/pending``), and the lane made no error in 254 bits at any corner.
+
+Slicer drains below ground
+   When the resets let go of ``x`` and ``xb`` the pair's channel forms, and the model draws about 40% of that charge from the drains, which took them 0.25 to 0.27 V below ground at every corner. A delayed reset release fixed the drains but lifted the reset gate 110 to 165 mV above VDD. A 4.5 fF MIM capacitor from the rising tail to each drain now supplies the charge, for about 20 ps of decision time (87 to 98 mV at most, ``strongarm`` and ``rx_ladder`` benches).
+
+Slicer SR latch stack node
+   Once set, the inner node of an output stack floats between two off devices and the falling ``qb`` drove it 0.2 V below ground. Reordering the stack pushed ``qb`` 195 mV above VDD instead. A 0.42 um NMOS gated by ``y`` (``yb``) now holds it while the upper device is off.
+
+Demux divider over-stressed
+   The divider's master node ``dv_m`` floated and the word NAND kicked it to 2.24 V. A keeper with an NMOS half then stopped the master from writing a high at ff and -40 C (54 pattern errors). The master now samples through a transmission gate with a weak feedback and drives ``dv_m`` from an inverter. Moving the retimed reset to the bottom of the slave NAND stopped it being kicked to 2.24 V, a smaller transmission-gate NMOS stopped ``dv_s`` going to -0.11 V, and the word gate became a NAND2 with a transmission gate and PMOS pull-ups, because the three-high NAND left a node at -0.22 V. Every divider, retimer and word-gate node is within 87 mV of the rails (``demux`` and ``demux_reset`` benches). About 200 nodes of the clocked-inverter capture latches still go 225 to 364 mV beyond the rails.
 
 Delay line duty cycle drifting with the code
    The duty cycle reached 67% at code 64 and 39% at code 127, because every loaded pair of nodes started on an even node, so the loaded-unloaded interaction always favoured the same edge. The second half of the line is shifted by one node, so each bit's pairs start on both parities (49 to 52% at every code and corner, ``delay_line`` bench).
@@ -97,7 +118,10 @@ Reset retimer overshoot
    Early versions of ``reset_retimer`` went 110 to 280 mV beyond the rails through floating stack nodes in clocked-inverter keepers, skew between ck and its complement, and clears kicking the held inputs. Transmission-gate keepers, a matched local clock and clears applied on the latch nodes bring it to 82 to 91 mV.
 
 Delay line plates at a code change
-   While a code bit switches, a plate is held only by a half-on switch pair, and the line's edges drive it to the junction clamp (-0.54 V) and push line nodes to 2.13 V (tt) and 2.23 V (ff). Two repairs were tried and withdrawn: capacitors behind pass gates made the c0 LSB weigh 1.5 LSB (a 29.3 ps step at ss, over 25 ps), and capacitors grounded when clear made the 63 to 64 step go back by 13.8 ps at ss. The line is as it landed, and the over-stress stands in ``signoff/pending``.
+   While a code bit switches, a plate is held only by a half-on switch pair, and the line's edges drive it to the junction clamp (-0.54 V) and push line nodes to 2.13 V (tt) and 2.23 V (ff). Two repairs were tried and withdrawn: capacitors behind pass gates made the c0 LSB weigh 1.5 LSB (a 29.3 ps step at ss, over 25 ps), and capacitors grounded when clear made the 63 to 64 step go back by 13.8 ps at ss. Three more were tried and withdrawn. With the switch on the line side of a transmission gate every plate stayed inside the rails at a fixed code, but the bit weights went uneven (steps of 0.1 to 32.8 ps at tt) and a code change still kicked the small plates to about 155 mV. A 0.84 um park PMOS brought the clock receiver's bench within 100 mV but made the 63 to 64 step go back by 8.2 ps at tt. Between code changes, a set plate's 0.42 um switch lets the channel charge of its 20 fF capacitor drive the plate 0.4 to 0.55 V below ground on every edge. The line is as it landed, and the over-stress stands in ``signoff/pending``.
+
+Clock receiver edge lifting the line
+   The receiver's 25 ps output edges lifted the delay line's first node about 105 mV above VDD at tt. Its output stage is now 0.64/1.26 um, which keeps the receiver's delay within 1.3 ps and its duty within 0.4 points (``clock_receiver`` bench).
 
 Bench and tool
 --------------
@@ -106,6 +130,9 @@ Bench and tool
 - The clock path bench read code 64 only 0.5 ns after the change, and one edge was 95 ps off, because bit c6 switches 64 capacitors. Each code is now read 2 ns after its change. Its divider edges are paired through the divider's own gated clocks, because pairing by the nearest earlier edge fails when the line's duty cycle is distorted.
 - Device bypass moved the clock path delay by 4 ps in the ``clock_path`` bench, so that bench runs KLU alone; the lane keeps bypass, which ``make lane-options`` checks on the lane's own figures.
 
+- The receive benches drove the pad node through 50 ohm into 50 fF, without the pad cell that sits on the node in the lane, and the harsher edges put the slicers' ``xb`` 105 to 112 mV above VDD. The ``rx_ladder`` and ``demux`` benches now carry the pad cell and the lane's 15 fF of wire.
+- The demux bench started its phases all low, which put latch nodes 0.3 V past the rails, and its reset driver overshot to 1.93 V with no load. The phases start in the IQ divider's reset state and the reset driver carries the lane's load.
+- The demux reset sweep at ff ran past the sign-off tool's default 30 minutes at 159 of 200 releases. It runs with device bypass (the slack moved by under 0.4 ps over the 200 ss releases) and shorter runs, with a 45-minute budget.
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.

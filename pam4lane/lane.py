@@ -33,7 +33,7 @@ LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "lane.sp")
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LEAD = 8  # PRBS symbols ahead of a run's compared share: its ISI, and the receiver's start-up
 TAIL = 2
-RUNS = 3  # lane runs side by side, one ngspice thread each
+RUNS = 2  # lane runs side by side, one ngspice thread each; each run pays the start-up and the receive latency once
 
 # transmit start-up: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge.
 # The first word stands on tx_d16 from the start, as if launched before the release, so the
@@ -43,7 +43,10 @@ FIRST_CK250 = T0 + PHASE_PERIOD
 LAUNCH_DELAY = 0.8e-9
 TX_START = FIRST_CK250 + PHASE_PERIOD / 2  # first symbol at the pad, roughly
 RX_RELEASE = T0 + 2 * UI
-RX_LATENCY = 7e-9  # slicer, capture at phase k+2 and the longest wait for an rx_ck250 word
+# From the end of the last compared symbol at the transmit pad to the rx_ck250 edge that carries
+# its word: slicer, capture at phase k+2 and up to a whole word's wait, 9.2 ns at most in the
+# ss lane run when that symbol opens its word.
+RX_LATENCY = 10e-9
 
 # solver of the lane runs (make lane-options shows they change no result)
 LANE_OPTIONS = ".options klu bypass=1 method=trap"
@@ -330,6 +333,9 @@ def phase_search(setup):
     for k in range(4):
         for threshold, ref in (("l", "vref1"), ("m", "vref3"), ("h", "vref5")):
             lines.append(f"Xslicer_{k}{threshold} rxd {ref} ph{90 * k} s{k}{threshold} s{k}{threshold}b vdd vss strongarm")
+    # KLU gave the same divider edges within 0.002 ps at ff in 57% of the CPU time; bypass would
+    # move D by a few ps, so it stays off here
+    lines.append(".options klu")
     lines.append(f".tran 1p {stop:.4e} 0 5p")
     saves = ["v(ckp)", "v(ckn)", "v(ckr)", "v(ckd)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
     data = run_ngspice(setup, "phase", "\n".join(lines), saves)
@@ -370,11 +376,16 @@ def segments(count, share=None):
 
     Each run sends LEAD symbols of the PRBS that precede its share, its share, and TAIL symbols
     after it, padded to whole words, so every compared symbol has its true neighbours for ISI.
-    With share, a single run compares only the first share symbols.
+    Every run but the last takes the share that fills its words exactly, so no simulated time is
+    spent on padding; a large count may give fewer runs. With share, a single run compares only
+    the first share symbols.
     """
     prbs = symbols.prbs7_symbols(127)
     if share is None:
-        bounds = np.linspace(0, 127, count + 1).round().astype(int)
+        words = -(-(127 + count * (LEAD + TAIL)) // (8 * count))
+        full = 8 * words - LEAD - TAIL
+        bounds = np.unique(np.minimum(np.arange(count + 1) * full, 127))
+        bounds[-1] = 127
     elif count == 1 and 8 <= share <= 127:
         bounds = np.array([0, share])
     else:
@@ -398,7 +409,8 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})=0 v({node}b)={vdd}" for node in nodes)
 
 
-def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, stop=None):
+def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, stop=None,
+              compared_end=None):
     vddq = setup["vddq"]
     words = len(sent) // 8
     lines = [supplies(), "Vss vss 0 0"]
@@ -450,7 +462,8 @@ def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX
         lines.append(f"C_r{i} r{i} 0 5f")
     lines.append(latch_states(setup["vdd"]))
     if stop is None:
-        stop = TX_START + len(sent) * UI + RX_LATENCY
+        end = len(sent) if compared_end is None else compared_end
+        stop = TX_START + end * UI + RX_LATENCY
     lines.append(options)
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.1e}")
     return "\n".join(lines)
@@ -491,7 +504,8 @@ def lane_runs(setup, trims, phase, count, options=LANE_OPTIONS, max_step=LANE_MA
         futures = []
         for n, run in enumerate(runs):
             name = f"{prefix}{n}"
-            deck = lane_deck(setup, trims, phase, run["sent"], options, max_step)
+            deck = lane_deck(setup, trims, phase, run["sent"], options, max_step,
+                             compared_end=run["offset"] + len(run["compared"]))
             futures.append(pool.submit(run_ngspice, setup, name, deck,
                                        control=control + [f"write {name}.raw"]))
         for n, (run, future) in enumerate(zip(runs, futures)):

@@ -129,21 +129,29 @@ def test_setup_refuses_bad_input(tmp_path, monkeypatch, header, netlist, message
 
 # LANE RUNS
 
-@pytest.mark.parametrize("count", [1, 3, 4])
+@pytest.mark.parametrize("count", [1, 2, 3, 4, 8])
 def test_runs_cover_the_period_once(count):
     prbs = lane.symbols.prbs7_symbols(127)
     runs = lane.segments(count)
+    assert 1 <= len(runs) <= count
     compared = np.concatenate([run["compared"] for run in runs])
     assert list(compared) == list(prbs)
-    for run in runs:
+    for n, run in enumerate(runs):
         sent = run["sent"]
-        assert len(sent) % 8 == 0
+        assert len(sent) % 8 == 0 and len(run["compared"]) > 0
+        if n < len(runs) - 1:
+            assert len(sent) == lane.LEAD + len(run["compared"]) + lane.TAIL
         share = sent[run["offset"]:run["offset"] + len(run["compared"])]
         assert list(share) == list(run["compared"])
         # the lead is the cyclic PRBS ahead of the share
         ahead = [prbs[(run["first"] - n) % 127] for n in range(lane.LEAD, 0, -1)]
         assert list(sent[:lane.LEAD]) == ahead
         assert run["offset"] == lane.LEAD
+
+
+def test_two_runs_fill_their_words():
+    assert [len(run["compared"]) for run in lane.segments(2)] == [70, 57]
+    assert [len(run["sent"]) for run in lane.segments(2)] == [80, 72]
 
 
 def test_latches_start_low():
@@ -184,6 +192,16 @@ def test_first_word_stands_from_the_start():
     launch = lane.FIRST_CK250 + lane.LAUNCH_DELAY
     assert f"{launch:.4e} 0 {launch + lane.EDGE:.4e} {{vdd}}" in source
     assert deck.count(".tran ") == 1 and lane.LANE_OPTIONS in deck
+
+
+def test_run_stops_after_the_last_compared_word():
+    setup = {"vddq": 0.6, "vdd": 1.8}
+    sent = np.array([3] * 8 + [0] * 8)
+    codes = ({"trim_up": 1, "trim_down": 2}, {"phase_code": 3})
+    whole = lane.lane_deck(setup, *codes, sent)
+    early = lane.lane_deck(setup, *codes, sent, compared_end=12)
+    assert f".tran 1p {lane.TX_START + 16 * lane.UI + lane.RX_LATENCY:.4e} " in whole
+    assert f".tran 1p {lane.TX_START + 12 * lane.UI + lane.RX_LATENCY:.4e} " in early
 
 
 # EVALUATION OF A RUN

@@ -1,6 +1,6 @@
 # moulin-four: PAM4 die-to-die data slice in SKY130
 
-moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, and reach the pad through a shared 26 ohm poly resistor, which holds the output resistance at 36 to 39 ohm in every level at tt and at most 52 ohm at ss. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
+moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, with a poly resistor in every finger (at the pull-up sources and the pull-down drains) and a shared 18 ohm poly resistor to the pad, which hold the output resistance at 33 to 36 ohm in every level at tt and at most 49 ohm at ss. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
 ```
  tx_d16 (250 MHz)                          VDDQ 0.6 V                      3 mm bundle, 2 dB at 1 GHz
@@ -52,29 +52,32 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 
 | Block | Figure | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| driver | output resistance, levels 0 to 3 at mid code (ohm) | 35.9, 38.3, 39.1, 39.1 | 46.0, 48.7, 50.2, 52.4 | 28.9, 31.3, 31.9, 30.3 |
-| driver | resistance spread, mid code / trimmed codes | 9.1% / 11.0% | 14.0% / 16.2% | 10.3% / 12.9% |
-| driver | level 1 at trim codes 0 / 16 / 31 (mV) | 249.6 / 198.2 / 165.4 | 238.1 / 191.4 / 161.3 | 258.8 / 201.0 / 165.3 |
-| driver | level 2 at trim codes 0 / 16 / 31 (mV) | 363.5 / 412.7 / 443.7 | 341.8 / 386.8 / 415.4 | 390.0 / 445.6 / 479.4 |
-| driver | pad 10-90% rise / fall into the line and receiver (ps) | 171 / 169 | 216 / 209 | 148 / 149 |
-| predriver | supply power, every leg switching every UI (mW) | 5.67 | | |
+| driver | output resistance, levels 0 to 3 at mid code (ohm) | 33.5, 35.0, 35.8, 36.2 | 43.3, 45.3, 46.7, 48.8 | 26.9, 28.1, 28.4, 27.9 |
+| driver | resistance spread, mid code / trimmed codes | 7.9% / 9.2% | 12.6% / 13.3% | 5.4% / 7.1% |
+| driver | static current at level 1 / level 2 (mA) | 8.2 / 7.7 | 5.4 / 5.0 | 11.7 / 11.2 |
+| driver | level 1 at trim codes 0 / 16 / 31 (mV) | 247.7 / 199.3 / 168.3 | 236.4 / 190.8 / 161.5 | 261.6 / 209.8 / 176.6 |
+| driver | level 2 at trim codes 0 / 16 / 31 (mV) | 356.5 / 404.4 / 434.9 | 338.5 / 383.3 / 412.0 | 377.5 / 428.3 / 460.5 |
+| driver | pad 10-90% rise / fall into the line and receiver (ps) | 166 / 166 | 208 / 205 | 145 / 146 |
+| predriver | supply power, every leg switching every UI (mW) | 5.63 | | |
 | pad | capacitance at 0.3 V (fF) | 200 | 214 | 188 |
 | channel | loss at 1 GHz, 50 ohm ports (dB) | 2.01 | | |
 | channel | pulse against inverse FFT of S21 (% of peak) | 0.12 | | |
 | retimer | every symbol clear of its mux window guard (326 devices) | yes | yes | yes |
-| mux4 | phase to output delay (ps) | 213 | 276 | 173 |
+| mux4 | phase to output delay, rise / fall (ps) | 213 / 214 | 282 / 274 | 167 / 173 |
 | clock_path | D at codes 0 / 64 / 127 at 27 C (ps) | 2092 / 2737 / 3431 | 2696 / 3502 / 4358 | 1694 / 2220 / 2795 |
 | clock_path | drift of D from -40 to 125 C, codes 0 / 127 (ps) | 77 / 168 | -18 / 60 | 113 / 202 |
 | delay_line | range (ps), largest step (ps) | 1334, 18.5 | 1699, 21.5 | 1060, 15.6 |
 | delay_step | divider edges counted / expected, runt pulses | 282 / 282, 0 | 282 / 282, 0 | 282 / 282, 0 |
 | reset_retimer | distinct starting edges over 100 releases | 1 | 1 | 1 |
 | iq_divider | clock to ph0 (ps), duty of ph0 | 345, 47.3% | 440, 46.8% | 273, 47.7% |
-| strongarm | decision with 5 mV in, worst common mode (ps) | 419 | 496 | 337 |
-| rx_ladder | worst tap error at the sampling edges (mV) | 1.1 | 1.3 | 0.9 |
-| demux | setup / hold margin of the capture (ps) | 582 / 1251 | 489 / 1313 | 690 / 1201 |
-| demux | pattern errors of 144 bits | 0 | 0 | 3 |
+| strongarm | decision with 5 mV in, worst common mode (ps) | 444 | 527 | 357 |
+| strongarm | kick on a 50 ohm source, low / middle / high threshold (mV) | 17.5 / 15.0 / 10.5 | 14.2 / 12.4 / 9.4 | 22.1 / 18.7 / 12.4 |
+| rx_ladder | worst tap error at the sampling edges (mV) | 1.0 | 1.1 | 0.7 |
+| demux | setup / hold margin of the capture (ps) | 548 / 1259 | 482 / 1323 | 582 / 1206 |
+| demux | threshold cases wrong, of 24 at 5 mV from both sides | 8 | 9 | 8 |
+| demux_reset | distinct starting edges over 200 releases | | 1 | 1 |
 
-Driver, pad, clock_path, reset_retimer and iq_divider figures come from the runs that closed those blocks' repairs; the others are unchanged blocks. The three demux errors at ff are slicer decisions 5 mV above the high threshold, caused by kickback on the pad, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`), and most of them still go more than 100 mV beyond a rail (`signoff/pending`).
+Each figure comes from the last run of its bench at that corner with the blocks as committed; the pad, channel, clock_path, delay_line, delay_step, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
 
 ### Definitions
 
