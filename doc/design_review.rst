@@ -128,7 +128,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L1
      - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
      - fatal
-     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices. Later, two runs a corner instead of three, every run but the last filling its words exactly, a stop 10 ns after the last compared symbol (the worst word latency seen was 9.2 ns, at ss), and KLU in the phase run (the same divider edges within 0.002 ps) brought ff from 45.1 to about 38 CPU minutes.
+     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices. Later, two runs a corner instead of three, every run but the last filling its words exactly, a stop 10 ns after the last compared symbol (the worst word latency seen was 9.2 ns, at ss), and KLU in the phase run (the same divider edges within 0.002 ps) brought ff from 45.1 to 38.6 CPU minutes in the CI run (28.8 at tt, 23.7 at ss).
      - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. With the final blocks at tt the two runs gave the same 60 bits and eyes within 0.12 mV, and over the 30 compared symbols the slicer input differed by 4.3 mV at its worst instant (0.47 mV rms); the lane's options took 499 CPU s against 1374 CPU s. Before the first symbol reaches the receive pad the two start-ups differ by up to 0.45 V, so the comparison window starts at the first compared symbol. A first check of 16 symbols (no level 1 among them) gave the same bits and eyes within 0.15 mV.
    * - L2
      - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
@@ -141,7 +141,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - At L = 0.2 um both middle levels err the same way over the corners, so one pull-up to pull-down ratio centres both trims. The main leg is 12 of 28 fingers.
      - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 25.3 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.8 mV. ``rlm_after_trim_mismatch`` waits for the trim bench (pending).
    * - L4
-     - Slicer kickback of about 12 mV flips decisions near a threshold.
+     - Slicer kickback of about 12 mV flips decisions near a threshold. The voltage budget of the plan allows 10 mV for three slicers' kick, against 27 to 31 mV measured on the pad in the ``demux`` bench.
      - serious
      - Not repaired. Four attempts at block level (cross-coupled capacitors, complementary dummies, reshaped edges, a matched RC on the reference input) failed, because the kick is common-mode charge on a soft pad against a stiff tap (see the design failures). A preamplifier or a track-and-hold ahead of the slicers would change the architecture.
      - ``demux`` bench, now approaching every threshold from above and below at 5 mV on every phase with the pad cell on the node and printing the kick: 8, 9 and 8 of 24 threshold cases wrong at tt, ss and ff, ``kick_high_mv`` 29.8, 26.7 and 30.5 (``slicer_kickback`` in ``signoff/pending``). The lane itself made no error at any corner.
@@ -184,7 +184,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - The phase search assumes that the eye centre sits on the forwarded clock's pad crossing.
      - serious
      - The lane prints the sampling point's offset from the eye centre at every corner. A correction is needed only where it exceeds 0.1 UI.
-     - The CI lane run: -5.2 ps at tt, +1.1 ps at ss and +1.6 ps at ff, all within 0.01 UI, so the search applies no correction.
+     - The CI lane run: -9.7 ps at tt, +9.4 ps at ss and -7.4 ps at ff, all within 0.02 UI, so the search applies no correction.
    * - P4
      - Nodes of ordinary gates go 100 to 540 mV beyond the rails in the block benches.
      - serious

@@ -26,23 +26,23 @@ The whole transistor lane carries the 127 symbols of PRBS7 through the pads and 
 | Lane figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 |
-| Eye height, lower / middle / upper (mV) | 195.2 / 189.5 / 191.5 | 176.6 / 173.6 / 173.7 | 186.4 / 180.2 / 184.6 |
-| Eye width, worst of the three (UI) | 0.804 | 0.672 | 0.842 |
-| Energy per bit (pJ) | 5.09 | 4.44 | 5.89 |
-| Sampling offset from the middle eye's centre (ps) | -5.2 | +1.1 | +1.6 |
-| Alignment (word position of the first compared symbol) | 1 | 0 | 4 |
-| Trim codes (down, up) and levels 1, 2 (mV) | 15, 11: 200.8, 399.6 | 17, 13: 189.0, 379.8 | 13, 8: 209.9, 421.0 |
-| Clock path delay D, code 0 to 127 (ps) | 2107 to 3447 | 2719 to 4420 | 1667 to 2733 |
-| Phase code chosen | 39 | 22 | 42 |
-| CPU time of the bench (min), of which lane runs | 33.7, 30.7 | 27.1, 24.2 | 45.1, 41.4 |
-| Largest memory of a run (MB) | 1978 | 1977 | 1979 |
-| Time points / Newton iterations of a lane run | 8,700 / 32,900 | 6,700 / 25,000 | 10,500 / 39,900 |
+| Eye height, lower / middle / upper (mV) | 195.7 / 193.1 / 192.7 | 179.7 / 174.3 / 174.4 | 191.5 / 186.6 / 182.2 |
+| Eye width, worst of the three (UI) | 0.808 | 0.682 | 0.864 |
+| Energy per bit (pJ) | 5.01 | 4.45 | 5.71 |
+| Sampling offset from the middle eye's centre (ps) | -9.7 | +9.4 | -7.4 |
+| Alignment (word position of the first compared symbol) | 4 | 3 | 7 |
+| Trim codes (down, up) and levels 1, 2 (mV) | 16, 14: 199.3, 399.4 | 16, 15: 190.8, 381.0 | 16, 13: 209.8, 420.3 |
+| Clock path delay D, code 0 to 127 (ps) | 2111 to 3449 | 2721 to 4424 | 1668 to 2734 |
+| Phase code chosen | 86 | 61 | 100 |
+| CPU time of the bench (min), of which lane runs | 28.8, 26.7 | 23.7, 21.8 | 38.6, 36.0 |
+| Largest memory of a run (MB) | 2041 | 2039 | 2042 |
+| Time points / Newton iterations of the longer lane run | 10,900 / 42,000 | 8,900 / 33,200 | 13,600 / 52,400 |
 
-The CI run took 24 minutes on eight cores and 105 CPU minutes in all. Each corner runs a trim search (under a CPU minute), the phase run (about 2.5 CPU minutes) and three lane runs side by side, each of 38.5 simulated ns with 14,419 equations. The ff corner took 45 CPU minutes against an aim of 40, because its faster edges need 20% more time points than tt.
+The CI run took 22 minutes on eight cores and 91 CPU minutes in all. Each corner runs a trim search (under a CPU minute), the phase run (under 2 CPU minutes, with KLU) and two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol, which covers the longest wait for a receive word (9.2 ns, seen at ss for a symbol that opens its word). Two runs instead of three took the ff corner from 45 to 39 CPU minutes, under the aim of 40.
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 5.2 ps of the middle eye's centre at every corner (0.01 UI), so the search applies no correction.
+The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 9.7 ps of the middle eye's centre at every corner (0.02 UI), so the search applies no correction.
 
 A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
 
