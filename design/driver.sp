@@ -22,7 +22,8 @@
 * The pull-down resistor sits at the drain, where it costs no gate drive, and keeps the
 * pull-up to pull-down ratio the same over corners.
 * The resistors are the kit's base res_high_po model, because its fixed-width wrappers do
-* not pass m on to the resistance.
+* not pass m on to the resistance. In the base model m divides the resistance and mult only
+* scales its mismatch, so a leg of n fingers carries both.
 
 * H SEGMENT PULL-UP
 * 1.53 um fingers, each with its 1.41 x 0.5 um resistor at the source

@@ -385,7 +385,6 @@ def segments(count, share=None):
         words = -(-(127 + count * (LEAD + TAIL)) // (8 * count))
         full = 8 * words - LEAD - TAIL
         bounds = np.unique(np.minimum(np.arange(count + 1) * full, 127))
-        bounds[-1] = 127
     elif count == 1 and 8 <= share <= 127:
         bounds = np.array([0, share])
     else:
@@ -409,8 +408,7 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})=0 v({node}b)={vdd}" for node in nodes)
 
 
-def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, stop=None,
-              compared_end=None):
+def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, compared_end=None):
     vddq = setup["vddq"]
     words = len(sent) // 8
     lines = [supplies(), "Vss vss 0 0"]
@@ -461,9 +459,8 @@ def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX
     for i in range(24):
         lines.append(f"C_r{i} r{i} 0 5f")
     lines.append(latch_states(setup["vdd"]))
-    if stop is None:
-        end = len(sent) if compared_end is None else compared_end
-        stop = TX_START + end * UI + RX_LATENCY
+    end = len(sent) if compared_end is None else compared_end
+    stop = TX_START + end * UI + RX_LATENCY
     lines.append(options)
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.1e}")
     return "\n".join(lines)
