@@ -57,6 +57,7 @@ XMPR rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 Xclock_receiver ckp ckn ckr vdd 0 clock_receiver
 Xdelay_line ckr c0 c1 c2 c3 c4 c5 c6 ckd vdd 0 delay_line
 Xiq_divider ckd rst ph0 ph90 ph180 ph270 vdd 0 iq_divider
+Cw_ckd ckd 0 20f  $ wire estimate, as in the lane
 
 * SLICERS
 * The demux clock pins are left off, as in the lane's phase search. With them D reads 4.4 ps

@@ -33,4 +33,6 @@ Cw_ckp ckp vss 10f
 Cw_ckn ckn vss 10f
 * retimed reset to the IQ divider and the demux, about 60 um
 Cw_rst_ck rst_ck vss 8f
+* delayed clock from the line's output stage to the reset retimer and the IQ divider, about 120 um
+Cw_ckd ckd vss 20f
 .ends rx_lane

@@ -159,7 +159,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - The clock path delay drifts by 10 to 16 LSB from -40 to 125 C at tt, more than the 40 ps budgeted between trainings.
      - serious
      - D against code and temperature at every process corner goes into the model, and phase re-trim follows it (next stage).
-     - ``clock_path`` bench, ``make drift``: from -40 to 125 C, D moves by 77, 113 and 168 ps at codes 0, 64 and 127 at tt (7 to 16 LSB), 113 to 202 ps at ff (13 to 23 LSB) and -18 to 60 ps at ss. The model and re-trim are pending.
+     - ``clock_path`` bench, ``make drift``: from -40 to 125 C, D moves by 77, 113 and 168 ps at codes 0, 64 and 127 at tt (7 to 16 LSB), 114 to 203 ps at ff (13 to 23 LSB) and -20 to 58 ps at ss. The model and re-trim are pending.
    * - L8
      - ``divider_reset`` released near a forwarded-clock edge can start the dividers on either of two edges 1 ns apart.
      - serious
@@ -189,4 +189,4 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - Nodes of ordinary gates go 100 to 540 mV beyond the rails in the block benches.
      - serious
      - Bench stimuli were mended where the bench itself overshot (50 ps ideal ramps into unloaded stand-ins, data changing inside the mux windows, a receive pad without its pad cell). The predriver's NOR-gated legs became NAND and inverter, and the IQ divider's tails and gating were reworked. The mux4 stacks were reordered with a hold on the bottom node, the encoder's H and L gates became stack-free pass gates with slow rising edges, the retimer's launch inverters were halved, the slicer got tail-to-drain capacitors for the pair's turn-on charge and holders on its SR latch stacks, and the clock receiver's output stage was made smaller. The delay line's plates, the demux's capture latches and the retimer's latches remain (see the design failures).
-     - Each block bench's ``beyond_rail_mv`` at tt, ss and ff. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46), mux4 (91 to 92), encoder (94 to 98), strongarm (87 to 88) and rx_ladder (92 to 98). Beyond it, each after three recorded attempts: delay_line 463 to 554, delay_step 479 to 535, clock_path 206 to 212, clock_receiver 105 to 119 (the line's plates as its load), demux 225 to 364, demux_reset 221 to 324 and retimer 153 to 165 mV (``node_range`` in ``signoff/pending``).
+     - Each block bench's ``beyond_rail_mv`` at tt, ss and ff. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46), mux4 (91 to 92), encoder (94 to 98), strongarm (87 to 88) and rx_ladder (92 to 98). Beyond it, each after three recorded attempts: delay_line 463 to 554, delay_step 479 to 535, clock_path 200 to 230, clock_receiver 105 to 119 (the line's plates as its load), demux 225 to 364, demux_reset 221 to 324 and retimer 153 to 165 mV (``node_range`` in ``signoff/pending``).

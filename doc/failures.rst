@@ -133,6 +133,7 @@ Bench and tool
 - The receive benches drove the pad node through 50 ohm into 50 fF, without the pad cell that sits on the node in the lane, and the harsher edges put the slicers' ``xb`` 105 to 112 mV above VDD. The ``rx_ladder`` and ``demux`` benches now carry the pad cell and the lane's 15 fF of wire.
 - The demux bench started its phases all low, which put latch nodes 0.3 V past the rails, and its reset driver overshot to 1.93 V with no load. The phases start in the IQ divider's reset state and the reset driver carries the lane's load.
 - The demux reset sweep at ff ran past the sign-off tool's default 30 minutes at 159 of 200 releases. It runs with device bypass (the slack moved by under 0.4 ps over the 200 ss releases) and shorter runs, with a 45-minute budget.
+- The delayed clock ``ckd`` had no wire estimate in the lane, the clock path bench or the lane's phase search, while the IQ divider and reset retimer benches put 20 fF on it, so the lane ran the divider with faster clock edges than its own bench (behind them the divider's ``ckc`` node went 123 to 133 mV beyond the rails). All three now carry the same 20 fF.
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.

@@ -328,6 +328,7 @@ def phase_search(setup):
         "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
         "Xreset_retimer rst ckd rst_ck vdd vss reset_retimer",
         "Xiq_divider ckd rst_ck ph0 ph90 ph180 ph270 vdd vss iq_divider",
+        "Cw_ckd ckd vss 20f",
         "Xrx_ladder vref1 vref3 vref5 vddq vss rx_ladder",
     ]
     for k in range(4):
