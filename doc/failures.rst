@@ -134,6 +134,7 @@ Bench and tool
 - The demux bench started its phases all low, which put latch nodes 0.3 V past the rails, and its reset driver overshot to 1.93 V with no load. The phases start in the IQ divider's reset state and the reset driver carries the lane's load.
 - The demux reset sweep at ff ran past the sign-off tool's default 30 minutes at 159 of 200 releases. It runs with device bypass (the slack moved by under 0.4 ps over the 200 ss releases) and shorter runs, with a 45-minute budget.
 - The delayed clock ``ckd`` had no wire estimate in the lane, the clock path bench or the lane's phase search, while the IQ divider and reset retimer benches put 20 fF on it, so the lane ran the divider with faster clock edges than its own bench (behind them the divider's ``ckc`` node went 123 to 133 mV beyond the rails). All three now carry the same 20 fF.
+- With 20 fF on ``ckd`` the lane's phase run at ss found no slicer clock edge at code 127. Each code held for 5 ns, and an edge had to be launched 0.3 ns after the change and arrive before the next one, so with D at 4.45 ns (ss, 125 C) the window was 0.25 ns, narrower than the 0.5 ns between phase edges. It had passed at 4.42 ns by luck. Each code now holds for 6 ns.
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.

@@ -297,7 +297,10 @@ def phase_search(setup):
     The forwarded clock leaves in quadrature with the data, so the eye centre is taken to sit on
     the clock pad crossing, and the code whose D is nearest a whole number of UI is chosen.
     """
-    step_time = 5e-9
+    # Each code holds long enough for an edge launched 0.3 ns after the change to arrive before the
+    # next one: D reaches 4.45 ns at code 127 at ss and 125 C, which left 5 ns steps a window
+    # narrower than the spacing of the phase edges.
+    step_time = 6e-9
     grid = [0, 32, 64, 96, 2 ** CODE_BITS - 1]
     settle = 4e-9
     stop = settle + step_time * len(grid)

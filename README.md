@@ -66,7 +66,7 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 | mux4 | phase to output delay, rise / fall (ps) | 213 / 214 | 282 / 274 | 167 / 173 |
 | clock_path | D at codes 0 / 64 / 127 at 27 C (ps) | 2133 / 2779 / 3473 | 2750 / 3556 / 4413 | 1727 / 2253 / 2828 |
 | clock_path | drift of D from -40 to 125 C, codes 0 / 127 (ps) | 77 / 168 | -20 / 58 | 114 / 203 |
-| delay_line | range (ps), largest step (ps) | 1334, 18.5 | 1699, 21.5 | 1060, 15.6 |
+| delay_line | range (ps), largest step (ps) | 1334, 18.4 | 1699, 21.6 | 1060, 15.1 |
 | delay_step | divider edges counted / expected, runt pulses | 282 / 282, 0 | 282 / 282, 0 | 282 / 282, 0 |
 | reset_retimer | distinct starting edges over 100 releases | 1 | 1 | 1 |
 | iq_divider | clock to ph0 (ps), duty of ph0 | 345, 47.3% | 440, 46.8% | 273, 47.7% |
@@ -77,7 +77,7 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 | demux | threshold cases wrong, of 24 at 5 mV from both sides | 8 | 9 | 8 |
 | demux_reset | distinct starting edges over 200 releases | | 1 | 1 |
 
-Each figure comes from the last run of its bench at that corner with the blocks as committed; the pad, channel, delay_line, delay_step, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs, and the clock_path figures from `make drift` with 20 fF on the delayed clock, as in the lane. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
+Each figure comes from the last run of its bench at that corner with the blocks as committed; the pad, channel, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs, and the clock_path figures from `make drift` with 20 fF on the delayed clock, as in the lane. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
 
 ### Definitions
 
