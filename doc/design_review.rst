@@ -190,3 +190,13 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - serious
      - Bench stimuli were mended where the bench itself overshot (50 ps ideal ramps into unloaded stand-ins, data changing inside the mux windows, a receive pad without its pad cell). The predriver's NOR-gated legs became NAND and inverter, and the IQ divider's tails and gating were reworked. The mux4 stacks were reordered with a hold on the bottom node, the encoder's H and L gates became stack-free pass gates with slow rising edges, the retimer's launch inverters were halved, the slicer got tail-to-drain capacitors for the pair's turn-on charge and holders on its SR latch stacks, and the clock receiver's output stage was made smaller. The delay line's plates, the demux's capture latches and the retimer's latches remain (see the design failures).
      - Each block bench's ``beyond_rail_mv`` at tt, ss and ff. Within 100 mV: driver (62 to 82 mV over eleven conditions), predriver (73 to 83), reset_retimer (82 to 91), iq_divider (84 to 99), channel_pulse (46), mux4 (91 to 92), encoder (94 to 98), strongarm (87 to 88) and rx_ladder (92 to 98). Beyond it, each after three recorded attempts: delay_line 463 to 554, delay_step 479 to 535, clock_path 200 to 230, clock_receiver 105 to 119 (the line's plates as its load), demux 225 to 364, demux_reset 221 to 324 and retimer 153 to 165 mV (``node_range`` in ``signoff/pending``).
+   * - P5
+     - The delayed clock ``ckd`` carried no wire estimate in the lane, the clock path bench or the phase search, while the IQ divider and reset retimer benches put 20 fF on it.
+     - minor
+     - 20 fF on ``ckd`` in all three, for about 120 um from the line's output stage to the reset retimer and the IQ divider.
+     - ``make drift`` at tt, ss and ff (D at 27 C moved by 33 to 55 ps against the runs without it), and the lane in CI.
+   * - P6
+     - With that load, the lane's phase run at ss found no slicer clock edge at code 127: each code held for 5 ns, and D of 4.45 ns left a 0.25 ns window for edges launched after the change and arrived before the next one.
+     - serious
+     - Each code holds for 6 ns.
+     - The phase search at ss alone (D from 2770 to 4472 ps), and the lane in CI.
