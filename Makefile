@@ -4,7 +4,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss ff
 
-.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks review channel delay drift demux-margins clean
+.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks review channel delay drift demux-margins \
+  registers calibration logic model model-corners rtl-synth clean
 
 all: test
 
@@ -86,5 +87,32 @@ demux-margins:
 	$(SIGNOFF) sim $(CONFIG) demux --corner ss
 	$(SIGNOFF) sim $(CONFIG) demux --corner ff
 
+# REGISTERS, LOGIC, CALIBRATION LIBRARY AND MODEL
+registers: calibration/d2d_regs.h doc/registers.md
+
+calibration/d2d_regs.h: rtl/registers.rdl
+	$(MAKE) -C calibration regs
+
+doc/registers.md: rtl/registers.rdl
+	peakrdl markdown $< -o $@
+
+calibration:
+	$(MAKE) -C calibration
+
+logic:
+	$(SIGNOFF) sim $(CONFIG) logic
+
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+model-corners:
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) model --corner $$corner || exit 1; done
+
+# synthesis check of the logic with the generic cell library, no latch allowed
+rtl-synth:
+	mkdir -p build/rtl-synth
+	set -o pipefail; TMPDIR=/tmp yosys -q -p "read_slang $(wildcard rtl/*.sv) --top d2d_logic; synth -top d2d_logic; \
+	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/rtl-synth/stat.txt stat" | tee build/rtl-synth/yosys.log
+
 clean:
-	rm -rf build
+	rm -rf build calibration/build

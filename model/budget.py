@@ -1,0 +1,270 @@
+import math
+
+import numpy as np
+
+from .parameters import LANES, RESPONSE_STEP, UI
+
+EYE_NAMES = ("lower", "middle", "upper")
+CLOCK_SIDE = (7, 8)  # lanes beside the shielded clock pair, which sits between them
+Q_TARGET = 7.03  # Q of a 1e-12 error ratio
+
+
+# LANE PLACEMENT
+
+def neighbours(lane):
+    """Data lanes beside a lane. The clock pair sits between lanes 7 and 8."""
+    if not 0 <= lane < LANES:
+        raise ValueError(f"lane {lane} is not one of 0..{LANES - 1}")
+    found = []
+    if lane > 0 and lane != CLOCK_SIDE[1]:
+        found.append(lane - 1)
+    if lane < LANES - 1 and lane != CLOCK_SIDE[0]:
+        found.append(lane + 1)
+    return found
+
+
+def beside_clock(lane):
+    return lane in CLOCK_SIDE
+
+
+# RESPONSES
+
+class Responses:
+    """Step, pulse and crosstalk pulse responses on a 1 ps grid, time from the launch edge."""
+
+    def __init__(self, parameters):
+        self._setup(parameters.step_response, parameters.response_start, parameters.crosstalk_response,
+                    parameters.clock_crosstalk_response, parameters.ui, parameters.fall_response)
+
+    @classmethod
+    def from_arrays(cls, step, start, crosstalk, clock_crosstalk, ui=UI, fall=()):
+        responses = cls.__new__(cls)
+        responses._setup(step, start, crosstalk, clock_crosstalk, ui, fall)
+        return responses
+
+    def _setup(self, step, start, crosstalk, clock_crosstalk, ui, fall):
+        self.ui = ui
+        self.start = start
+        step = np.asarray(step, float)
+        self.rise = step / step[-1]
+        fall = np.asarray(fall, float) if len(fall) else step
+        self.fall = fall / fall[-1]
+        self.step = self.rise
+        self.crosstalk = np.asarray(crosstalk, float)
+        self.clock_crosstalk = np.asarray(clock_crosstalk, float)
+        self.span = len(self.step) * RESPONSE_STEP
+
+    def step_at(self, t, falling=False):
+        return _sample(self.fall if falling else self.rise, self.start, t, 1.0)
+
+    def pulse_at(self, t, falling=False):
+        return self.step_at(t, falling) - self.step_at(t - self.ui, falling)
+
+    def crosstalk_at(self, t, clock=False):
+        response = self.clock_crosstalk if clock else self.crosstalk
+        return _sample(response, self.start, t, response[-1])
+
+    def crosstalk_pulse_at(self, t, clock=False):
+        return self.crosstalk_at(t, clock) - self.crosstalk_at(t - self.ui, clock)
+
+    def pulse_centre(self):
+        """Middle of the span where the pulse response stands above half its peak."""
+        t = self.start + np.arange(len(self.step)) * RESPONSE_STEP
+        pulse = self.pulse_at(t)
+        above = np.flatnonzero(pulse >= pulse.max() / 2)
+        return float((t[above[0]] + t[above[-1]]) / 2)
+
+    def cursor_range(self):
+        """Symbol offsets n whose pulse, shifted by n UI, reaches a window one UI wide around the peak."""
+        reach = int(math.ceil(self.span / self.ui)) + 2
+        return np.arange(-reach, reach + 1)
+
+
+def _sample(response, start, t, after):
+    index = (np.asarray(t, float) - start) / RESPONSE_STEP
+    grid = np.arange(len(response))
+    return np.interp(index, grid, response, left=0.0, right=after)
+
+
+# PEAK DISTORTION
+
+def eye_bounds(responses, levels, aggressors, clock_swing, times, falling=False):
+    """Worst top and bottom of each eye at each time, over every symbol history.
+
+    levels: the victim's four pad levels. aggressors: the four levels of each data neighbour.
+    clock_swing: the clock's swing on a shielded neighbour line, 0 where there is none.
+    times: sampling times of the main symbol, launched at 0. Returns (top, bottom, cursors),
+    top and bottom of shape (3, len(times)).
+    """
+    levels = np.asarray(levels, float)
+    times = np.asarray(times, float)
+    offsets = responses.cursor_range()
+    cursors = responses.pulse_at(times[None, :] - offsets[:, None] * responses.ui, falling)
+    main = offsets == 0
+    others = cursors[~main]
+    low, high = levels.min(), levels.max()
+    isi_low = np.minimum(low * others, high * others).sum(axis=0)
+    isi_high = np.maximum(low * others, high * others).sum(axis=0)
+
+    crosstalk_low = np.zeros_like(times)
+    crosstalk_high = np.zeros_like(times)
+    for aggressor in aggressors:
+        aggressor = np.asarray(aggressor, float)
+        pulses = responses.crosstalk_pulse_at(times[None, :] - offsets[:, None] * responses.ui)
+        crosstalk_low += np.minimum(aggressor.min() * pulses, aggressor.max() * pulses).sum(axis=0)
+        crosstalk_high += np.maximum(aggressor.min() * pulses, aggressor.max() * pulses).sum(axis=0)
+    if clock_swing:
+        # the clock leaves half a UI after the data, in quadrature
+        pulses = responses.crosstalk_pulse_at(times[None, :] - (offsets[:, None] + 0.5) * responses.ui, clock=True)
+        pattern = (offsets % 2)[:, None] * clock_swing
+        first = (pattern * pulses).sum(axis=0)
+        second = ((clock_swing - pattern) * pulses).sum(axis=0)
+        crosstalk_low += np.minimum(first, second)
+        crosstalk_high += np.maximum(first, second)
+
+    top = np.array([levels[e + 1] * cursors[main][0] for e in range(3)]) + isi_low + crosstalk_low
+    bottom = np.array([levels[e] * cursors[main][0] for e in range(3)]) + isi_high + crosstalk_high
+    isi = {"low": isi_low, "high": isi_high}
+    crosstalk = {"low": crosstalk_low, "high": crosstalk_high}
+    return top, bottom, {"main": cursors[main][0], "isi": isi, "crosstalk": crosstalk}
+
+
+def longest_run(flags):
+    """Start and length of the longest run of True."""
+    best_start, best_length, start = 0, 0, None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return best_start, best_length
+
+
+def eyes(top, bottom, thresholds, times):
+    """Height at the centre, width at the threshold and centre time of each eye."""
+    step = times[1] - times[0]
+    result = {}
+    for e, name in enumerate(EYE_NAMES):
+        open_ = (top[e] > thresholds[e]) & (thresholds[e] > bottom[e])
+        first, length = longest_run(open_)
+        if length:
+            centre_index = first + (length - 1) / 2
+        else:
+            centre_index = float(np.argmax(top[e] - bottom[e]))
+        centre = times[0] + centre_index * step
+        height = float(np.interp(centre, times, top[e]) - np.interp(centre, times, bottom[e]))
+        result[name] = {"height": height, "width": length * step, "centre": float(centre)}
+    return result
+
+
+def worst(values):
+    """Index and value of the smallest entry; the first of equal ones."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
+        raise ValueError("worst() takes a non-empty flat array of finite values")
+    index = int(np.argmin(values))
+    return index, float(values[index])
+
+
+def farthest(values):
+    """The entry farthest from zero, sign kept; the first of equal ones."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.isfinite(values).all():
+        raise ValueError("farthest() takes a non-empty flat array of finite values")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def wrap(value, ui):
+    return (value + ui / 2) % ui - ui / 2
+
+
+# GAUSSIAN TAILS
+
+def log10_q(x):
+    """log10 of the Gaussian tail Q(x), without underflow for large x."""
+    if x < 8:
+        return math.log10(max(0.5 * math.erfc(x / math.sqrt(2)), 1e-300))
+    return (-x * x / 2) / math.log(10) - math.log10(x * math.sqrt(2 * math.pi)) + math.log10(
+        1 - 1 / (x * x) + 3 / x ** 4)
+
+
+def log10_sum(logs):
+    peak = max(logs)
+    return peak + math.log10(sum(10 ** (value - peak) for value in logs))
+
+
+# LANE ANALYSIS
+
+def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, vddq, sample_time,
+                 slicer_offsets=None, grid_step=1e-12):
+    """Peak-distortion eyes, budgets, sampling offset and BER estimate of one lane.
+
+    sample_time: the slicer clock's instant after the launch edge of the symbol it samples,
+    taken modulo UI. slicer_offsets: (phases, 3) offsets, averaged in the estimate.
+    """
+    ui = responses.ui
+    centre_guess = responses.pulse_centre()
+    times = centre_guess - ui / 2 + np.arange(int(round(ui / grid_step))) * grid_step
+    # The driver's rise and fall differ, so the bounds of both pulse shapes are combined.
+    top, bottom, parts = eye_bounds(responses, levels, aggressor_levels, clock_swing, times)
+    top_fall, bottom_fall, _ = eye_bounds(responses, levels, aggressor_levels, clock_swing, times, falling=True)
+    top, bottom = np.minimum(top, top_fall), np.maximum(bottom, bottom_fall)
+    thresholds = vddq * np.asarray(parameters.slicer_fractions, float)
+    found = eyes(top, bottom, thresholds, times)
+
+    sample = times[0] + (sample_time - times[0]) % ui
+    offset = wrap(sample - found["middle"]["centre"], ui)
+
+    if slicer_offsets is None:
+        slicer_offsets = np.tile(parameters.slicer_offset_v, (1, 1))
+    mean_offsets = np.mean(np.atleast_2d(slicer_offsets), axis=0)
+
+    slope_top = np.gradient(top, grid_step, axis=1)
+    slope_bottom = np.gradient(bottom, grid_step, axis=1)
+    logs = []
+    budget = {}
+    for e, name in enumerate(EYE_NAMES):
+        threshold = thresholds[e] + mean_offsets[e]
+        high = float(np.interp(sample, times, top[e]))
+        low = float(np.interp(sample, times, bottom[e]))
+        sigma_high = math.hypot(parameters.noise_v, parameters.jitter_s * np.interp(sample, times, slope_top[e]))
+        sigma_low = math.hypot(parameters.noise_v, parameters.jitter_s * np.interp(sample, times, slope_bottom[e]))
+        for margin, sigma in ((high - threshold, sigma_high), (threshold - low, sigma_low)):
+            logs.append(log10_q(margin / sigma) + math.log10(0.25 / 2) if sigma > 0 else (
+                -300.0 if margin > 0 else math.log10(0.25 / 2)))
+
+        centre = found[name]["centre"]
+        main = float(np.interp(centre, times, parts["main"]))
+        ideal = vddq / 3
+        spacing = levels[e + 1] - levels[e]
+        isi = spacing * (1 - main) + float(np.interp(centre, times, parts["isi"]["high"] - parts["isi"]["low"]))
+        crosstalk = float(np.interp(centre, times, parts["crosstalk"]["high"] - parts["crosstalk"]["low"]))
+        budget[name] = {
+            "ideal": ideal, "level_error": spacing - ideal, "isi": -isi, "crosstalk": -crosstalk,
+            "height": found[name]["height"], "width": found[name]["width"],
+            "offset_3_sigma": 3 * parameters.slicer_sigma_v,
+            "noise": Q_TARGET * parameters.noise_v,
+            "top_at_sample": high, "bottom_at_sample": low, "threshold": threshold,
+            "timing_jitter": Q_TARGET * parameters.jitter_s,
+            "timing_left": found[name]["width"] / 2 - abs(wrap(sample - centre, ui)) - Q_TARGET * parameters.jitter_s,
+        }
+    return {
+        "eyes": found, "budget": budget, "sampling_offset": offset,
+        "ber_log10": log10_sum(logs), "times": times, "top": top, "bottom": bottom,
+    }
+
+
+def analyse(model):
+    """Every lane of a LaneModel at its present codes and conditions."""
+    levels = model.levels()
+    responses = model.responses
+    sample_time = model.sample_time()
+    results = []
+    for lane in range(LANES):
+        aggressors = [levels[other] for other in neighbours(lane)]
+        swing = model.vddq if beside_clock(lane) else 0.0
+        results.append(analyse_lane(model.parameters, responses, levels[lane], aggressors, swing,
+                                    model.vddq, sample_time, model.slicer_offset[lane]))
+    return results

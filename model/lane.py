@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+
+from . import budget, driver
+from .parameters import LANES, PHASE_CODES, TRIM_CODES, Parameters
+
+SYMBOLS_PER_CYCLE = 8
+PHASES = 4
+
+
+def _lane_array(value, name, dtype=int):
+    array = np.asarray(value)
+    if array.ndim == 0:
+        array = np.full(LANES, array)
+    if array.shape != (LANES,):
+        raise ValueError(f"{name} must be a scalar or an array of {LANES}, got shape {array.shape}")
+    return array.astype(dtype)
+
+
+class LaneModel:
+    """Sixteen lanes in the time domain: levels, comparator decisions and slicer bits."""
+
+    def __init__(self, parameters, seed=1):
+        if not isinstance(parameters, Parameters):
+            raise TypeError("LaneModel takes a Parameters object")
+        parameters.check()
+        self.parameters = parameters
+        self.responses = budget.Responses(parameters)
+        self.random = np.random.default_rng(seed)
+        self.vddq = parameters.vddq
+        self.temp = parameters.temp
+        self.vdd = parameters.vdd
+        self.comparator_offset = self.random.normal(0.0, parameters.comparator_sigma_v, LANES)
+        self.slicer_offset = (np.asarray(parameters.slicer_offset_v, float)[None, None, :]
+                              + self.random.normal(0.0, parameters.slicer_sigma_v, (LANES, PHASES, 3)))
+        self.trim_up = np.full(LANES, 16)
+        self.trim_down = np.full(LANES, 16)
+        self.trim_fixed = np.full(LANES, parameters.trim_fixed)
+        self.phase_code = 0
+
+        # Samples wait this many symbols behind the launch so that every symbol a sample
+        # sees has been sent, up to the longest clock path (code 127, 150 C, VDD 10% low).
+        longest = float(parameters.clock_path_delay(PHASE_CODES - 1, 150.0, 0.9 * parameters.vdd))
+        reach = parameters.clock_delay % parameters.ui + longest - parameters.response_start
+        self.latency = int(math.ceil(reach / parameters.ui)) + 1
+
+        # Symbols kept: the wait, the response's span and a cycle, so that the oldest one has
+        # settled at every sample and stands for all before it.
+        self.depth = self.latency + int(math.ceil(self.responses.span / parameters.ui)) + 2 * SYMBOLS_PER_CYCLE
+        self.sent = 0
+        self.history = np.zeros((LANES, self.depth))  # pad volts of the last symbols sent
+        self.adjacent = np.zeros((LANES, LANES))
+        for lane in range(LANES):
+            self.adjacent[lane, budget.neighbours(lane)] = 1.0
+        self.clock_swing = np.array([self.vddq if budget.beside_clock(lane) else 0.0 for lane in range(LANES)])
+
+    # CODES
+
+    def set_trims(self, trim_up, trim_down, trim_fixed):
+        codes = [_lane_array(value, name) for value, name in
+                 ((trim_up, "trim_up"), (trim_down, "trim_down"), (trim_fixed, "trim_fixed"))]
+        for code in codes:
+            if np.any((code < 0) | (code >= TRIM_CODES)):
+                raise ValueError("trim codes lie in 0..31")
+        self.trim_up, self.trim_down, self.trim_fixed = codes
+
+    def set_phase(self, code):
+        code = int(code)
+        if not 0 <= code < PHASE_CODES:
+            raise ValueError("phase codes lie in 0..127")
+        self.phase_code = code
+
+    # LEVELS
+
+    def levels(self):
+        """(16, 4) pad levels in volts.
+
+        The tables hold H and L at trim_fixed. Another fixed code is mapped onto the equivalent
+        middle code, because a middle level depends on the ratio of the trimmed segment to the
+        fixed ones.
+        """
+        table_fixed = driver.unit_fraction(self.parameters.trim_fixed)
+        scale = table_fixed / driver.unit_fraction(self.trim_fixed)
+        up = driver.unit_fraction(self.trim_up) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
+        down = driver.unit_fraction(self.trim_down) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
+        return self.parameters.levels(up, down, self.vddq, self.temp)
+
+    def rlm(self):
+        eyes = np.diff(self.levels(), axis=1)
+        return eyes.min(axis=1) / eyes.max(axis=1)
+
+    # CALIBRATION COMPARATOR
+
+    def compare(self, held, select, swap, active):
+        held = _lane_array(held, "held")
+        select = _lane_array(select, "select")
+        swap = _lane_array(swap, "swap")
+        active = _lane_array(active, "active", bool)
+        if np.any((held < -1) | (held > 3)):
+            raise ValueError("held levels lie in 0..3, or -1 for a lane that sends data")
+        if np.any((select < 0) | (select > 1)) or np.any((swap < 0) | (swap > 1)):
+            raise ValueError("select and swap are 0 or 1")
+
+        levels = self.levels()
+        shown = np.where(held >= 0, held, self.random.integers(0, 4, LANES))
+        pad = levels[np.arange(LANES), shown]
+        tap = self.vddq * np.asarray(self.parameters.tap_fractions)[select]
+
+        # Near-end crosstalk of each live neighbour at the instant of this decision.
+        for lane in range(LANES):
+            for other in budget.neighbours(lane):
+                if active[other]:
+                    pad[lane] += self.parameters.near_end_crosstalk_v * self.random.uniform(-1.0, 1.0)
+
+        noise = self.random.normal(0.0, self.parameters.comparator_noise_v, LANES)
+        plain = pad + self.comparator_offset + noise > tap
+        swapped = tap + self.comparator_offset + noise > pad
+        return np.where(swap == 1, swapped, plain)
+
+    # DATA PATH
+
+    def clock_path_delay(self):
+        return float(self.parameters.clock_path_delay(self.phase_code, self.temp, self.vdd))
+
+    def sample_time(self):
+        """Slicer clock instant after the launch edge of symbol 0, before the pipeline wait."""
+        return self.parameters.clock_delay % self.parameters.ui + self.clock_path_delay()
+
+    def transfer(self, levels):
+        levels = np.asarray(levels)
+        if levels.shape != (LANES, SYMBOLS_PER_CYCLE):
+            raise ValueError(f"transfer takes ({LANES}, {SYMBOLS_PER_CYCLE}) levels, got {levels.shape}")
+        if not np.isin(levels, (0, 1, 2, 3)).all():
+            raise ValueError("levels lie in 0..3")
+        ui = self.parameters.ui
+        volts = self.levels()[np.arange(LANES)[:, None], levels.astype(int)]
+        self.history = np.concatenate([self.history[:, SYMBOLS_PER_CYCLE:], volts], axis=1)
+        self.sent += SYMBOLS_PER_CYCLE
+        self.clock_swing = np.array([self.vddq if budget.beside_clock(lane) else 0.0 for lane in range(LANES)])
+
+        # sampling instants, symbol 0 launched at 0
+        first = self.sent - SYMBOLS_PER_CYCLE
+        slots = first + np.arange(SYMBOLS_PER_CYCLE) - self.latency
+        jitter = self.random.normal(0.0, self.parameters.jitter_s, (LANES, SYMBOLS_PER_CYCLE))
+        times = slots[None, :] * ui + self.sample_time() + jitter
+
+        # symbols of the history, newest last: symbol index of each column
+        index = self.sent - self.depth + np.arange(self.depth)
+        steps = np.diff(self.history, axis=1, prepend=self.history[:, :1])
+        since = times[:, :, None] - index[None, None, :] * ui
+        rising = self.responses.step_at(since)
+        falling = self.responses.step_at(since, falling=True)
+        shape = np.where(steps[:, None, :] >= 0, rising, falling)
+        signal = self.history[:, :1] + (steps[:, None, :] * shape).sum(axis=2)
+
+        # far-end crosstalk of the data neighbours and, beside the clock pair, of the clock
+        aggressors = self.adjacent @ steps
+        signal += (self.responses.crosstalk_at(since) * aggressors[:, None, :]).sum(axis=2)
+        for lane in range(LANES):
+            if self.clock_swing[lane]:
+                clock = self.clock_swing[lane] * (index % 2)
+                clock_response = self.responses.crosstalk_at(since[lane] - ui / 2, clock=True)
+                signal[lane] += (clock_response * np.diff(clock, prepend=clock[0])).sum(axis=1)
+
+        signal += self.random.normal(0.0, self.parameters.noise_v, signal.shape)
+        phases = (slots % PHASES).astype(int)
+        thresholds = (self.vddq * np.asarray(self.parameters.slicer_fractions)[None, None, :]
+                      + self.slicer_offset[:, phases, :])
+        decided = signal[:, :, None] > thresholds
+        return decided.reshape(LANES, 3 * SYMBOLS_PER_CYCLE).astype(np.uint8)
+
+    # ANALYSIS
+
+    def analyse(self):
+        return budget.analyse(self)
+
+    def sampling_offset(self):
+        return np.array([result["sampling_offset"] for result in self.analyse()])
+
+    def error_estimate(self):
+        """Estimated bit error ratio of each lane; below about 1e-308 it reads 0."""
+        return 10.0 ** self.error_estimate_log10()
+
+    def error_estimate_log10(self):
+        return np.array([result["ber_log10"] for result in self.analyse()])

@@ -1,0 +1,180 @@
+// Sequencer that clocks the calibration comparators and keeps the majority of their decisions.
+`timescale 1ns / 1ps
+
+module cal_engine (
+    input  logic        pclk,
+    input  logic        presetn,
+
+    input  logic        start,
+    input  logic        select,
+    input  logic        swap,
+    input  logic [3:0]  votes,
+    input  logic [7:0]  settle,
+    input  logic [15:0] mask,
+    input  logic [15:0] limit,
+
+    output logic [15:0] cal_clock,
+    output logic [15:0] cal_swap,
+    output logic [15:0] cal_select,
+    input  logic [15:0] cal_decision,    // asynchronous, stable while cal_valid is high
+    input  logic [15:0] cal_valid,       // asynchronous
+
+    output logic        busy,
+    output logic        done,
+    output logic        timeout,
+    output logic [15:0] summary_decision,
+    output logic [15:0] summary_valid
+);
+
+    // VALID SYNCHRONISER
+    logic [15:0] valid_meta, valid_sync;
+
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            valid_meta <= '0;
+            valid_sync <= '0;
+        end else begin
+            valid_meta <= cal_valid;
+            valid_sync <= valid_meta;
+        end
+    end
+
+    // SEQUENCER
+    typedef enum logic [2:0] {
+        IDLE,
+        SETTLE,
+        RISE,
+        FALL,
+        FINISH
+    } state_t;
+
+    state_t      state;
+    logic [15:0] lanes;          // lanes of the running step
+    logic [3:0]  votes_total;
+    logic [3:0]  votes_taken;
+    logic [15:0] wait_count;
+    logic [15:0] sampled;        // decision of this vote taken
+    logic [15:0] missed;
+    logic [3:0]  ones [0:15];
+
+    logic [15:0] arriving;
+    logic [15:0] settled_low;
+    logic        wait_over;
+
+    assign arriving    = lanes & valid_sync & ~sampled;
+    assign settled_low = ~lanes | ~valid_sync;
+    assign wait_over   = wait_count >= limit;
+
+    // An even count keeps a strict majority, so a tie reads as 0.
+    function automatic logic majority(input logic [3:0] count, input logic [3:0] total);
+        majority = {count, 1'b0} > {1'b0, total};
+    endfunction
+
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            state            <= IDLE;
+            lanes            <= '0;
+            votes_total      <= 4'd0;
+            votes_taken      <= 4'd0;
+            wait_count       <= '0;
+            sampled          <= '0;
+            missed           <= '0;
+            cal_clock        <= '0;
+            cal_swap         <= '0;
+            cal_select       <= '0;
+            busy             <= 1'b0;
+            done             <= 1'b0;
+            timeout          <= 1'b0;
+            summary_decision <= '0;
+            summary_valid    <= '0;
+            for (int lane = 0; lane < 16; lane++)
+                ones[lane] <= 4'd0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (start) begin
+                        state       <= SETTLE;
+                        lanes       <= mask;
+                        // zero votes would leave no decision, so it runs one
+                        votes_total <= (votes == 4'd0) ? 4'd1 : votes;
+                        votes_taken <= 4'd0;
+                        wait_count  <= {8'd0, settle};
+                        missed      <= '0;
+                        cal_swap    <= {16{swap}};
+                        cal_select  <= {16{select}};
+                        busy        <= 1'b1;
+                        done        <= 1'b0;
+                        timeout     <= 1'b0;
+                        for (int lane = 0; lane < 16; lane++)
+                            ones[lane] <= 4'd0;
+                    end
+                end
+
+                SETTLE: begin
+                    if (wait_count == 16'd0) begin
+                        state      <= RISE;
+                        cal_clock  <= lanes;
+                        sampled    <= '0;
+                    end else begin
+                        wait_count <= wait_count - 16'd1;
+                    end
+                end
+
+                // clock high, wait for each lane's decision
+                RISE: begin
+                    for (int lane = 0; lane < 16; lane++) begin
+                        if (arriving[lane]) begin
+                            ones[lane]      <= ones[lane] + {3'd0, cal_decision[lane]};
+                            cal_clock[lane] <= 1'b0;
+                        end
+                    end
+                    sampled <= sampled | arriving;
+
+                    if ((sampled | arriving) == lanes) begin
+                        state      <= FALL;
+                        wait_count <= '0;
+                    end else if (wait_over) begin
+                        state      <= FALL;
+                        wait_count <= '0;
+                        missed     <= missed | (lanes & ~(sampled | arriving));
+                        cal_clock  <= '0;
+                    end else begin
+                        wait_count <= wait_count + 16'd1;
+                    end
+                end
+
+                // clock low, wait for every valid to fall
+                FALL: begin
+                    if (&settled_low || wait_over) begin
+                        if (!(&settled_low))
+                            missed <= missed | (lanes & valid_sync);
+                        wait_count  <= '0;
+                        votes_taken <= votes_taken + 4'd1;
+                        if (votes_taken + 4'd1 >= votes_total) begin
+                            state <= FINISH;
+                        end else begin
+                            state     <= RISE;
+                            cal_clock <= lanes;
+                            sampled   <= '0;
+                        end
+                    end else begin
+                        wait_count <= wait_count + 16'd1;
+                    end
+                end
+
+                FINISH: begin
+                    for (int lane = 0; lane < 16; lane++)
+                        summary_decision[lane] <= lanes[lane] & majority(ones[lane], votes_total);
+                    summary_valid <= lanes & ~missed;
+                    timeout       <= |missed;
+                    busy          <= 1'b0;
+                    done          <= 1'b1;
+                    state         <= IDLE;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule

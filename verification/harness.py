@@ -1,0 +1,399 @@
+import logging
+import math
+from collections import deque
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.simtime import get_sim_time
+from cocotb.task import bridge, resume
+from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotbext.apb import ApbBus, ApbMaster
+
+from pam4lane.symbols import FRAMING, levels_to_bits, prbs7
+from verification.library import STATUS, BusAdapter, Library, State
+from verification.registers import RegisterMap
+
+LANES = 16
+WORD_NS = 8
+MASK32 = 0xFFFFFFFF
+
+
+def words_of(value, width, count):
+    mask = (1 << width) - 1
+    return [(value >> (width * index)) & mask for index in range(count)]
+
+
+def join_words(words, width):
+    value = 0
+    for index, word in enumerate(words):
+        value |= (word & ((1 << width) - 1)) << (width * index)
+    return value
+
+
+def decode_tx_d16(value):
+    """(16, 8) binary levels from tx_d16, symbol s of lane i in bits 16i + 2s + 1 .. 16i + 2s."""
+    raw = np.frombuffer(value.to_bytes(32, "little"), dtype=np.uint8)
+    return ((raw[:, None] >> np.array([0, 2, 4, 6], dtype=np.uint8)) & 3).reshape(LANES, 8).astype(np.int64)
+
+
+def held_levels(levels):
+    """The level of each lane whose 8 symbols are equal, -1 for a lane that sends data."""
+    return np.where((levels == levels[:, :1]).all(axis=1), levels[:, 0], -1)
+
+
+def encode_rx_d24(bits):
+    """rx_d24 as an integer from (16, 24) slicer bits, bit j of lane i at 24i + j."""
+    flat = np.asarray(bits, dtype=np.uint8).reshape(-1)
+    return int.from_bytes(np.packbits(flat, bitorder="little").tobytes(), "little")
+
+
+def thermometer(level):
+    return [1 if level > count else 0 for count in range(3)]
+
+
+def gray_word(levels):
+    return int("".join(str(bit) for bit in levels_to_bits(levels)), 2)
+
+
+def reserved_words():
+    """Words a lane can carry outside fabric mode: held levels, framing rotations, PRBS7 windows."""
+    words = {gray_word([level] * 16) for level in range(4)}
+    framing = list(FRAMING) * 2
+    words |= {gray_word(framing[start:start + 16]) for start in range(16)}
+    stream = prbs7(127 + 32)
+    words |= {int("".join(map(str, stream[start:start + 32])), 2) for start in range(127)}
+    return words
+
+
+# FABRIC
+
+class Fabric:
+    """Word source that holds its word while tx_ready is low, and a checker of every delivered word."""
+
+    CHUNK = 4096
+
+    def __init__(self, seed=1):
+        self.reserved = reserved_words()
+        self.salt = [((seed * 0x2545F491 + lane * 0x85EBCA77) & MASK32) for lane in range(LANES)]
+        self.sent = [[] for _ in range(LANES)]
+        self.lookup = [{} for _ in range(LANES)]
+        self.counter = [0] * LANES
+        self.index = [0] * LANES          # word on tx_word
+        self.expected = [0] * LANES       # next word due at the receiver
+        self.received = [0] * LANES
+        self.foreign = [0] * LANES
+        self.errors = []
+        self.strict = np.zeros(LANES, dtype=bool)
+        for lane in range(LANES):
+            self._extend(lane)
+
+    def _extend(self, lane):
+        while len(self.sent[lane]) < self.index[lane] + self.CHUNK:
+            self.counter[lane] += 1
+            word = ((self.counter[lane] * 0x9E3779B1) ^ self.salt[lane]) & MASK32
+            if word in self.reserved:
+                continue
+            self.lookup[lane][word] = len(self.sent[lane])
+            self.sent[lane].append(word)
+
+    def word(self, lane):
+        return self.sent[lane][self.index[lane]]
+
+    def advance(self, lanes):
+        for lane in range(LANES):
+            if lanes >> lane & 1:
+                self.index[lane] += 1
+                if self.index[lane] + 16 >= len(self.sent[lane]):
+                    self._extend(lane)
+
+    def receive(self, lane, word, time_ns):
+        position = self.lookup[lane].get(word)
+        if position is None:
+            self.foreign[lane] += 1
+            if self.strict[lane]:
+                self.errors.append(f"{time_ns:.0f} ns lane {lane}: word {word:08x} was never sent")
+            return
+        self.received[lane] += 1
+        if position != self.expected[lane]:
+            kind = "lost" if position > self.expected[lane] else "repeated"
+            self.errors.append(f"{time_ns:.0f} ns lane {lane}: word {position} arrived where {self.expected[lane]} "
+                               f"was due ({kind})")
+        self.expected[lane] = position + 1
+
+    def in_flight(self, lane):
+        return self.index[lane] - self.expected[lane]
+
+
+# BENCH
+
+class Bench:
+    def __init__(self, dut, model, library=None, seed=1, rx_offset_ps=1000, receive=True):
+        self.dut = dut
+        self.model = model
+        self.library = library or Library()
+        self.registers = RegisterMap()
+        self.fabric = Fabric(seed)
+        self.log = logging.getLogger("cocotb.bench")
+
+        self.receive = receive            # False leaves rx_d24 at zero, LaneModel.transfer uncalled
+        self.held = np.full(LANES, -1)
+        self.delivered = [deque(maxlen=8) for _ in range(LANES)]
+        self.rx_queue = deque()
+        self.rx_clock = None
+        self.rx_offset_ps = rx_offset_ps
+        self.symbol_delay = 0
+        self.history = np.zeros((LANES, 72), dtype=np.uint8)
+        self.injections = []              # lanes whose next symbol is moved by one level
+
+        self.stuck = 0                    # comparator outputs held high
+        self.mute = 0                     # comparators that never answer
+        self.decision_ns = 2.0
+        self.decision = 0
+        self.valid = 0
+        self.decisions = 0
+
+        self.trace = []                   # (ns, address, value) of the library's writes
+        self.apb = None
+        self.trims = None
+
+    # START AND RESET
+
+    async def start(self):
+        dut = self.dut
+        for name in ("presetn", "paddr", "psel", "penable", "pwrite", "pwdata", "tx_idle", "cal_decision",
+                     "cal_valid", "rx_d24", "rx_ck250"):
+            getattr(dut, name).value = 0
+        dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(LANES)], 32)
+
+        # The simulator toggles the clocks itself, which is several times faster than Python timers in Icarus.
+        Clock(dut.pclk, WORD_NS, unit="ns", impl="gpi").start(start_high=True)
+        Clock(dut.tx_ck250, WORD_NS // 2, unit="ns", impl="gpi").start(start_high=True)
+        self.apb = ApbMaster(ApbBus.from_entity(dut), dut.pclk, seednum=1)
+        self.apb.return_int = True
+        self.apb.log.setLevel(logging.WARNING)
+
+        await ClockCycles(dut.pclk, 4)
+        dut.presetn.value = 1
+        cocotb.start_soon(self._rx_clock())
+        await ClockCycles(dut.pclk, 4)
+
+        self._apply_codes()
+        self.model.set_phase(int(dut.phase.value))
+        tasks = [self._fabric(), self._comparator(), self._codes()]
+        if self.receive:
+            tasks += [self._transmit(), self._deliver()]
+        for task in tasks:
+            cocotb.start_soon(task)
+        await ClockCycles(dut.pclk, 2)
+
+    def now_ns(self):
+        return get_sim_time("ns")
+
+    # RECEIVE CLOCK
+
+    async def _rx_clock(self):
+        await Timer(self.rx_offset_ps, unit="ps")
+        for _ in range(2):
+            self.rx_queue.append(0)
+        self.rx_clock = Clock(self.dut.rx_ck250, WORD_NS // 2, unit="ns", impl="gpi")
+        self.rx_clock.start(start_high=True)
+        if self.receive:
+            cocotb.start_soon(self._launch())
+
+    async def _launch(self):
+        """rx_d24 changes at the rising edge of rx_ck250, after the logic has sampled the old value."""
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rx_ck250)
+            dut.rx_d24.value = self.rx_queue.popleft() if self.rx_queue else 0
+
+    async def stop_rx_clock(self):
+        await RisingEdge(self.dut.rx_ck250)
+        await Timer(1, unit="ns")
+        self.rx_clock.stop()
+
+    async def restart_rx_clock(self):
+        self.rx_clock.start(start_high=True)
+
+    async def shift_rx_clock(self, picoseconds):
+        """Stretches one high phase of rx_ck250, so every later edge moves without an edge dropped or added."""
+        await self.stop_rx_clock()
+        await Timer(int(picoseconds), unit="ps")
+        await self.restart_rx_clock()
+
+    # TRANSMIT TO RECEIVE THROUGH THE MODEL
+
+    async def _transmit(self):
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.tx_ck250)
+            levels = decode_tx_d16(dut.tx_d16.value.to_unsigned())
+            self.held = held_levels(levels)
+            bits = np.asarray(self.model.transfer(levels), dtype=np.uint8)
+            if bits.shape != (LANES, 24):
+                raise ValueError(f"LaneModel.transfer returned shape {bits.shape}, not (16, 24)")
+            bits = bits.copy()
+            for lane in self.injections:
+                level = int(bits[lane, 0:3].sum())
+                bits[lane, 0:3] = thermometer(level + 1 if level < 3 else level - 1)
+            self.injections = []
+            self.history = np.concatenate([self.history[:, 24:], bits], axis=1)
+            delay = 3 * self.symbol_delay
+            self.rx_queue.append(encode_rx_d24(self.history[:, 48 - delay:72 - delay]))
+            while len(self.rx_queue) > 16:
+                self.rx_queue.popleft()
+
+    def inject_symbol_error(self, lane):
+        self.injections.append(lane)
+
+    # FABRIC
+
+    async def _fabric(self):
+        dut = self.dut
+        ready_before = 0
+        while True:
+            await FallingEdge(dut.pclk)
+            if ready_before:
+                self.fabric.advance(ready_before)
+                dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(LANES)], 32)
+            ready_before = dut.tx_ready.value.to_unsigned()
+
+    async def _deliver(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.rx_ck125)
+            valid = dut.rx_valid.value.to_unsigned()
+            if not valid:
+                continue
+            words = words_of(dut.rx_word.value.to_unsigned(), 32, LANES)
+            now = self.now_ns()
+            for lane in range(LANES):
+                if valid >> lane & 1:
+                    self.delivered[lane].append(words[lane])
+                    self.fabric.receive(lane, words[lane], now)
+
+    # CALIBRATION COMPARATOR
+
+    async def _comparator(self):
+        dut = self.dut
+        previous = 0
+        while True:
+            await ValueChange(dut.cal_clock)
+            now = dut.cal_clock.value.to_unsigned()
+            rising, falling = now & ~previous, previous & ~now
+            previous = now
+            if rising:
+                cocotb.start_soon(self._decide(rising))
+            if falling:
+                cocotb.start_soon(self._release(falling))
+
+    async def _decide(self, lanes):
+        dut = self.dut
+        await Timer(self.decision_ns, unit="ns")
+        select = np.array([(dut.cal_select.value.to_unsigned() >> lane) & 1 for lane in range(LANES)])
+        swap = np.array([(dut.cal_swap.value.to_unsigned() >> lane) & 1 for lane in range(LANES)])
+        held = self.held.copy() if self.receive else held_levels(decode_tx_d16(dut.tx_d16.value.to_unsigned()))
+        outputs = np.asarray(self.model.compare(held, select, swap, held < 0), dtype=bool)
+        bits = join_words([int(bit) for bit in outputs], 1) | self.stuck
+        self.decisions += bin(lanes).count("1")
+        self.decision = (self.decision & ~lanes) | (bits & lanes)
+        self.valid |= lanes & ~self.mute
+        dut.cal_decision.value = self.decision
+        dut.cal_valid.value = self.valid
+
+    async def _release(self, lanes):
+        await Timer(1, unit="ns")
+        self.valid &= ~lanes
+        self.dut.cal_valid.value = self.valid
+
+    # CODES TO THE MODEL
+
+    def _apply_codes(self):
+        dut = self.dut
+        codes = tuple(np.array(words_of(getattr(dut, name).value.to_unsigned(), 5, LANES))
+                      for name in ("trim_up", "trim_down", "trim_fixed"))
+        self.trims = codes
+        self.model.set_trims(*codes)
+
+    async def _codes(self):
+        dut = self.dut
+        while True:
+            await First(ValueChange(dut.phase), ValueChange(dut.trim_up), ValueChange(dut.trim_down),
+                        ValueChange(dut.trim_fixed))
+            self.model.set_phase(int(dut.phase.value))
+            self._apply_codes()
+
+    # REGISTERS
+
+    def address(self, name, index=None):
+        return self.registers.address(name, index)
+
+    async def read(self, name, index=None):
+        return await self.apb.read(self.address(name, index))
+
+    async def write(self, name, value, index=None):
+        await self.apb.write(self.address(name, index), value)
+
+    async def read_address(self, address, error_expected=False):
+        return await self.apb.read(address, error_expected=error_expected)
+
+    async def write_address(self, address, value, error_expected=False):
+        await self.apb.write(address, value, error_expected=error_expected)
+
+    async def lane_results(self):
+        results = []
+        for index in range(2):
+            value = await self.read("cal_result", index)
+            results += words_of(value, 4, 8)
+        return results
+
+    async def wait_snapshots(self, count=2, limit=64):
+        first = self.registers.get("snapshot_status", "sequence", await self.read("snapshot_status"))
+        for _ in range(limit):
+            await ClockCycles(self.dut.pclk, 8)
+            sequence = self.registers.get("snapshot_status", "sequence", await self.read("snapshot_status"))
+            if (sequence - first) % 256 >= count:
+                return
+        raise TimeoutError(f"snapshot sequence did not advance by {count} in {limit} polls")
+
+    async def clock(self, count):
+        await ClockCycles(self.dut.pclk, count)
+
+    # LIBRARY
+
+    async def run_library(self, name, state=None, options=None, limit_clocks=20000):
+        state = state if state is not None else State()
+        options = options if options is not None else self.library.default_options()
+        timing = {"first": None}
+        self.trace = []
+
+        def check_deadline():
+            if timing["first"] is None:
+                timing["first"] = self.now_ns()
+            if self.now_ns() > timing["first"] + limit_clocks * WORD_NS:
+                raise TimeoutError(f"{name} ran past {limit_clocks} word clocks")
+
+        @resume
+        async def read(address):
+            check_deadline()
+            return await self.apb.read(address)
+
+        @resume
+        async def write(address, value):
+            check_deadline()
+            self.trace.append((self.now_ns(), address, value))
+            await self.apb.write(address, value)
+
+        @resume
+        async def wait(count):
+            check_deadline()
+            await ClockCycles(self.dut.pclk, count)
+
+        adapter = BusAdapter(read, write, wait)
+        status = await bridge(self.library.call)(name, adapter.bus, options, state)
+        end = self.now_ns()
+        adapter.check()
+        clocks = 0 if timing["first"] is None else math.ceil((end - timing["first"]) / WORD_NS)
+        self.log.info("%s: %s in %.0f word clocks", name, STATUS.get(status, status), clocks)
+        return STATUS.get(status, f"unknown {status}"), clocks, state

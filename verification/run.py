@@ -1,0 +1,203 @@
+import argparse
+import json
+import os
+import pickle
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+from verification.library import LibraryError, build
+
+ROOT = Path(__file__).resolve().parents[1]
+
+SUITES = {
+    "logic": [
+        ("verification.test_logic", [
+            "power_up_16_lanes",
+            "vddq_beyond_trim_range",
+            "vddq_just_out_with_offset",
+            "comparator_stuck",
+            "comparator_never_answers",
+            "all_zero_stream_loss_of_signal",
+            "one_bit_error_counted_once",
+            "stopped_receive_clock",
+            "framing_all_16_rotations",
+            "retrim_idle_withdrawn",
+            "rx_word_at_rx_clock_phases",
+            "phase_held_by_live_lane",
+            "retrim_20_without_drift",
+            "unmapped_address_pslverr",
+            "register_reset_values",
+        ]),
+        ("verification.test_reset", None),
+    ],
+    "corner": [
+        ("verification.test_corner", [
+            "calibration_time",
+            "retrim_time",
+            "level_drift",
+            "phase_drift",
+        ]),
+    ],
+}
+
+FIGURES = {
+    "logic": (),
+    "corner": ("cal_word_clocks", "retrim_word_clocks", "rlm_drift_min", "drift_offset_ps", "drift_error_estimate_log10"),
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_results(path):
+    if not path.is_file():
+        return {}
+    try:
+        root = ElementTree.parse(path).getroot()
+    except ElementTree.ParseError as error:
+        print(f"# unreadable results {path}: {error}", flush=True)
+        return {}
+    outcomes = {}
+    for case in root.iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        skipped = case.find("skipped") is not None
+        outcomes[case.get("name")] = not (failed or skipped)
+    return outcomes
+
+
+def read_figures(path):
+    figures = {}
+    if path.is_file():
+        for line in path.read_text().splitlines():
+            if line.strip():
+                entry = json.loads(line)
+                figures[entry["name"]] = entry["value"]
+    return figures
+
+
+def build_logic(work):
+    from cocotb_tools.runner import get_runner
+
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise BenchError("no RTL sources in rtl/")
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=sources, hdl_toplevel="d2d_logic", build_dir=work / "sim", timescale=("1ns", "1ps"),
+                     always=True, log_file=work / "build.log")
+    except (SystemExit, Exception) as error:  # noqa: BLE001
+        raise BenchError(f"RTL build failed ({error}), see {work / 'build.log'}") from None
+    return runner
+
+
+def run_module(runner, work, module, cases, environment):
+    """Runs the cases of one module, each in its own simulator run; a case without a result counts as failed."""
+    outcomes = {}
+    batches = [[case] for case in cases] if cases else [None]
+    for batch in batches:
+        label = batch[0] if batch else module.rsplit(".", 1)[1]
+        test_dir = work / "runs" / label
+        test_dir.mkdir(parents=True, exist_ok=True)
+        results = test_dir / "results.xml"
+        results.unlink(missing_ok=True)
+        try:
+            runner.test(test_module=module, testcase=batch, hdl_toplevel="d2d_logic", build_dir=work / "sim",
+                        test_dir=test_dir, results_xml=str(results), seed=1, extra_env=environment,
+                        timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
+        except (SystemExit, Exception) as error:  # noqa: BLE001
+            print(f"# {label}: simulator ended abnormally ({error}), see {test_dir / 'sim.log'}", flush=True)
+        found = parse_results(results)
+        for case in batch or found:
+            outcomes[case] = found.get(case, False)
+        if not batch and not found:
+            outcomes[label] = False
+    return outcomes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m verification.run")
+    parser.add_argument("--suite", choices=sorted(SUITES), required=True)
+    parser.add_argument("--parameters", type=Path, help="model parameters written by the model bench")
+    parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder, $SIGNOFF_DIR by default")
+    parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    args = parser.parse_args(argv)
+
+    if args.dir is None:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    if not args.dir.is_dir():
+        parser.error(f"run folder {args.dir} does not exist")
+    if args.suite == "corner" and args.parameters is None:
+        parser.error("suite corner needs --parameters")
+    if args.parameters is not None and not args.parameters.is_file():
+        parser.error(f"parameters file {args.parameters} does not exist")
+
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
+
+    work = (args.dir / f"cocotb_{args.suite}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    figures_path = work / "figures.jsonl"
+    figures_path.unlink(missing_ok=True)
+    (work / "calibration.json").unlink(missing_ok=True)
+    try:
+        library = build(work / "calibration")
+        runner = build_logic(work)
+    except (BenchError, LibraryError) as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        return 2
+
+    # The model's parameters are built once here and handed to every case.
+    try:
+        from model.parameters import Parameters
+        parameters = Parameters.load(args.parameters) if args.parameters is not None else Parameters.design()
+    except Exception as error:  # noqa: BLE001
+        print(f"bench error: model parameters could not be built ({type(error).__name__}: {error})", file=sys.stderr)
+        return 2
+    parameters_path = work / "parameters.pickle"
+    parameters_path.write_bytes(pickle.dumps(parameters))
+
+    environment = {
+        "D2D_PARAMETERS_PICKLE": str(parameters_path),
+        "D2D_CAL_LIBRARY": str(library),
+        "D2D_FIGURES": str(figures_path),
+        "D2D_CALIBRATION": str(work / "calibration.json"),
+    }
+
+    outcomes = {}
+    for module, cases in SUITES[args.suite]:
+        if args.case:
+            cases = [case for case in (cases or []) if case in args.case]
+            if not cases:
+                continue
+        outcomes.update(run_module(runner, work, module, cases, environment))
+    unknown = set(args.case or []) - set(outcomes)
+    if unknown:
+        print(f"bench error: no case named {', '.join(sorted(unknown))}", file=sys.stderr)
+        return 2
+
+    for case, passed in outcomes.items():
+        print(f"case {case}: {'pass' if passed else 'fail'}")
+    misses = [case for case, passed in outcomes.items() if not passed]
+    for case in misses:
+        print(f"miss {case}")
+
+    figures = read_figures(figures_path)
+    if args.suite == "logic":
+        if "cal_word_clocks" in figures:
+            print(f"# power-up of 16 lanes at the design values: {figures['cal_word_clocks']:.0f} word clocks")
+        print(f"failures = {len(misses)}")
+        print(f"cases = {len(outcomes)}")
+    for name in FIGURES[args.suite]:
+        if name in figures:
+            print(f"{name} = {figures[name]:.6g}")
+        else:
+            print(f"# {name}: not measured (its case failed)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
