@@ -14,6 +14,26 @@ static int measure(struct session *session, int code, uint32_t lanes, uint32_t *
     return check_errors(session, lanes, pass, active);
 }
 
+/* bisection between a failing and a passing code; edge is the passing code next to the failing one */
+static int bisect_edge(struct session *session, int fail_code, int pass_code, uint32_t lanes, uint32_t *active,
+                       int *edge)
+{
+    while (pass_code - fail_code > 1 || fail_code - pass_code > 1) {
+        int middle = (fail_code + pass_code) / 2;
+        uint32_t passed;
+        int status = measure(session, middle, lanes, &passed, active);
+
+        if (status)
+            return status;
+        if ((passed & lanes) == lanes)
+            pass_code = middle;
+        else
+            fail_code = middle;
+    }
+    *edge = pass_code;
+    return D2D_OK;
+}
+
 /* PHASE TRAINING */
 
 int train_phase(struct session *session)
@@ -82,36 +102,12 @@ int train_phase(struct session *session)
     }
 
     /* fine search of both edges between a failing and a passing point */
-    int fail_code = codes[best_first - 1], pass_code = codes[best_first];
-    while (pass_code - fail_code > 1) {
-        int middle = (fail_code + pass_code) / 2;
-        uint32_t passed;
-        if ((status = measure(session, middle, lanes, &passed, &active))) {
-            fail_lanes(session, lanes, D2D_LANE_NO_EYE);
-            return status;
-        }
-        if ((passed & lanes) == lanes)
-            pass_code = middle;
-        else
-            fail_code = middle;
+    int left, right;
+    if ((status = bisect_edge(session, codes[best_first - 1], codes[best_first], lanes, &active, &left)) ||
+        (status = bisect_edge(session, codes[best_last + 1], codes[best_last], lanes, &active, &right))) {
+        fail_lanes(session, lanes, D2D_LANE_NO_EYE);
+        return status;
     }
-    int left = pass_code;
-
-    pass_code = codes[best_last];
-    fail_code = codes[best_last + 1];
-    while (fail_code - pass_code > 1) {
-        int middle = (fail_code + pass_code) / 2;
-        uint32_t passed;
-        if ((status = measure(session, middle, lanes, &passed, &active))) {
-            fail_lanes(session, lanes, D2D_LANE_NO_EYE);
-            return status;
-        }
-        if ((passed & lanes) == lanes)
-            pass_code = middle;
-        else
-            fail_code = middle;
-    }
-    int right = pass_code;
 
     state->eye_left = (uint8_t)left;
     state->eye_right = (uint8_t)right;

@@ -31,17 +31,17 @@ First review
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
      - Decision-valid with a time-out, failure when a polarity ends at a rail.
-     - Not built yet: the calibration comparator, the logic and the C library are pending.
+     - Logic bench cases ``vddq_beyond_trim_range``, ``vddq_just_out_with_offset``, ``comparator_stuck`` and ``comparator_never_answers`` (the model at its design values, ``make logic``): each ends flagged in ``cal_result`` with its own status and no hang. The transistor calibration comparator is pending.
    * - R4
      - The PRBS checker passes a dead lane and counts one error three times.
      - serious
      - Loss of signal on an all-zero word, a self-running checker, an rx_ck250 activity count.
-     - Not built yet (logic pending).
+     - Logic bench cases ``all_zero_stream_loss_of_signal`` (loss of signal on the stuck lane only), ``one_bit_error_counted_once`` and ``stopped_receive_clock`` (activity low, snapshot sequence still running, the library ends with ``rx_clock_stopped``).
    * - R5
      - A binary code change in a tap-select line can cut a runt pulse and rotate the divider.
      - serious
      - Shunt-capacitor delay line with no tap multiplexer. The code moves one LSB a step, when every lane is idle.
-     - ``delay_step`` bench: the code walks 0 to 127 and back one LSB at a time, across the 63 to 64 carry, while the clock runs. 282 of 282 divider edges were counted and no pulse was shorter than 300 ps, at tt, ss and ff (``make delay``). The idle rule is logic, pending.
+     - ``delay_step`` bench: the code walks 0 to 127 and back one LSB at a time, across the 63 to 64 carry, while the clock runs. 282 of 282 divider edges were counted and no pulse was shorter than 300 ps, at tt, ss and ff (``make delay``). The idle rule is in the logic's phase walker, and logic bench case ``phase_held_by_live_lane`` shows one live lane holding the code.
    * - R6
      - The TX half-cycle handover from RTL fails setup at ss.
      - serious
@@ -56,7 +56,7 @@ First review
      - Alignment has nothing to lock to, and divider start-up states are unknown.
      - serious
      - Framing word (eight symbols at level 0, eight at level 3), dividers reset on a known edge.
-     - The lane bench places the compared symbols in the received stream by correlation (the best placement must match 90% of the symbols and beat every other by a quarter), prints the alignment, and no longer spends 8 ns of every run on the framing word. The logic's framing matcher is pending. The receive dividers start on a known edge through ``reset_retimer`` (L8).
+     - Logic bench case ``framing_all_16_rotations``: the matcher finds each of the 16 rotations and the word is right at the rotation found. The transistor lane still places its compared symbols by correlation, because it does not take the logic's codes and alignment yet (``trained_codes`` in ``signoff/pending``). The receive dividers start on a known edge through ``reset_retimer`` (L8).
    * - R9
      - Clock edges couple onto the neighbours' sampling instants.
      - serious
@@ -94,22 +94,22 @@ Second review
      - A search whose one polarity flips inside the range and whose other ends at a rail is reported as trimmed.
      - serious
      - Failure when either polarity ends at a rail without a flip. Trim range sized for the level spread plus 3 sigma of comparator offset.
-     - Not built yet (C library and logic pending).
+     - Logic bench case ``vddq_just_out_with_offset``: with 10 mV of comparator offset one polarity flips inside the range and the other ends at a rail, and the lane is flagged out of range.
    * - S3
      - The fabric cannot tell when an idle window has ended, so data and re-trim collide.
      - serious
      - A ``tx_ready`` output per lane, low from the start of calibration until codes and data path are restored.
-     - Not built yet (logic pending).
+     - Logic bench case ``retrim_idle_withdrawn``: ``tx_idle`` falls during a level re-trim, the previous codes and the data path come back at the next step, and the fabric, held by ``tx_ready``, loses and repeats no word.
    * - S4
      - ``rx_word`` has no defined clock at the fabric interface.
      - serious
      - A 125 MHz receive word clock from ``rx_ck250``, with ``rx_word`` and ``rx_valid`` synchronous to it and constrained in the flow.
-     - Not built yet (logic and flow pending).
+     - Logic bench case ``rx_word_at_rx_clock_phases``: ``rx_word`` read on ``rx_ck125`` is right at several phases of ``rx_ck250`` against ``pclk``. The flow's constraints on it are pending with the flow.
    * - S5
      - Sixteen demux dividers can start in opposite states, halving the RTL's capture window.
      - serious
      - The demux divider has a reset shared by the module, released on a known edge.
-     - ``demux`` bench reset case. The module-level distribution and its skew in the ``rx_d24`` budget are pending with the flow.
+     - ``demux`` bench reset case, and ``divider_reset`` is one register bit for the module (logic bench case ``register_reset_values``). The module-level distribution and its skew in the ``rx_d24`` budget are pending with the flow.
 
 Review of the landed lane
 -------------------------
@@ -154,7 +154,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - A level re-trim decides on a live line.
      - serious
      - Majority of several decisions a step, clocked in the quiet part of the UI.
-     - Not built yet: the calibration comparator, the logic and the model case of 20 re-trims are pending.
+     - Logic bench case ``retrim_20_without_drift`` (model at design values, 9 mV of near-end crosstalk from each live neighbour on the comparator input): over 20 re-trims of lane 5 with PRBS on lanes 4 and 6 its codes moved from (16, 15) to (15, 14), within one step. A majority of 5 alone let them walk 2 to 6 steps, so a re-trim takes 7 decisions a step and moves the code through a filtered estimate (see the design failures). Timing the comparator clock to the quiet part of the UI waits for the transistor calibration comparator.
    * - L7
      - The clock path delay drifts by 10 to 16 LSB from -40 to 125 C at tt, more than the 40 ps budgeted between trainings.
      - serious

@@ -123,6 +123,27 @@ Delay line plates at a code change
 Clock receiver edge lifting the line
    The receiver's 25 ps output edges lifted the delay line's first node about 105 mV above VDD at tt. Its output stage is now 0.64/1.26 um, which keeps the receiver's delay within 1.3 ps and its duty within 0.4 points (``clock_receiver`` bench).
 
+Logic, calibration library and model
+------------------------------------
+
+Re-trim codes walking under crosstalk
+   With PRBS on both neighbours, the model puts about 9 mV of near-end crosstalk from each on the comparator input, so single decisions spread over several codes. A majority of 5 decisions a step let lane 5's codes walk 2 to 6 steps over 20 re-trims with no drift. A re-trim now takes 7 decisions a step and moves the code through a filtered estimate (a quarter of the way to each new midpoint, 3/4 of a code of hysteresis), and the codes move by one step over the 20 re-trims (logic bench case ``retrim_20_without_drift``). The cost is some lag in tracking real drift, which shows in ``rlm_drift_min``.
+
+Words lost when a re-trim stopped delivery
+   The library first cleared ``deliver`` for the length of a re-trim, and the last two fabric words still in flight were lost (logic bench case ``retrim_idle_withdrawn``). A re-trim now leaves ``deliver`` and ``rotation`` alone. The words received during the window then reach the fabric marked valid, which stands open as ``rx_valid_windows`` in ``signoff/pending``.
+
+Driver levels by operating point
+   The model bench's level run first used DC operating points, and every point went into gmin stepping, for minutes each at -40 C. The levels come from a slow transient ramp instead.
+
+Forward clock run stalled at ff
+   With the lane's solver options (KLU, device bypass, trapezoidal) the forwarded-clock run stopped at ff after 72 ps. It runs with KLU alone and a 5 ps largest step.
+
+Slicer trip points outside the staircase
+   The slicer trip-point run first searched 12 mV each side of the taps. At ss the kick pulled a trip point below that, so the staircase runs from -24 to +12 mV (the low slicer trips at -11.5 mV at ff).
+
+Error estimate printed as zero
+   The model's error estimate underflowed to exactly 0 below 1e-308, which read as a measured zero. The bench prints its base-10 logarithm.
+
 Bench and tool
 --------------
 

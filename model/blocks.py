@@ -3,9 +3,9 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from pam4lane import rawfile
-from pam4lane.lane import (EDGE, LANE_MAX_STEP, LANE_OPTIONS, PHASE_PERIOD, T0, LaneError, clock_path_delay,
-                           crossings, falling_edges, inverter, phase_sources, pwl, rising_edges, run_ngspice,
-                           static_bits, supplies)
+from pam4lane.lane import (EDGE, LANE_MAX_STEP, LANE_OPTIONS, PHASE_PERIOD, PHASE_SAVES, T0, LaneError,
+                           crossings, falling_edges, inverter, phase_delays, phase_deck, phase_sources, pwl,
+                           rising_edges, run_ngspice, static_bits, supplies)
 
 from .parameters import RESPONSE_STEP, TRIM_CODES, UI
 
@@ -411,75 +411,11 @@ def run_forward(setup):
 
 # CLOCK PATH RUNS
 
-def clock_deck(setup, grid, step_time, settle):
-    stop = settle + step_time * len(grid)
-    lines = [supplies(), "Vss vss 0 0"]
-    edge = 120e-12
-    for name, high in (("p", True), ("n", False)):
-        v1, v2 = ("0", "{vddq}") if high else ("{vddq}", "0")
-        lines.append(f"V_ck{name} ck{name}_src 0 pulse({v1} {v2} {T0:.4e} {edge:.3e} {edge:.3e} "
-                     f"{UI - edge:.4e} {2 * UI:.4e})")
-        lines.append(f"R_ck{name} ck{name}_src ck{name} 50")
-    lines += ["V_data data_src 0 {vddq/3}", "R_data data_src rxd 50"]
-    for i in range(CODE_BITS):
-        points = [(0.0, 0.0)]
-        for n, code in enumerate(grid):
-            start = settle + n * step_time
-            value = "{vdd}" if (code >> i) & 1 else "0"
-            points += [(start, points[-1][1]), (start + EDGE, value)]
-        lines.append(f"V_c{i} c{i} 0 {pwl(points)}")
-    lines.append(f"V_rst rst 0 pwl(0 {{vdd}} {T0 + 1.5 * UI:.4e} {{vdd}} {T0 + 1.5 * UI + EDGE:.4e} 0)")
-    lines += [
-        "Xpad_d rxd vddq vss pad", "Xpad_p ckp vddq vss pad", "Xpad_n ckn vddq vss pad",
-        "Cw_rxd rxd vss 15f", "Cw_ckp ckp vss 10f", "Cw_ckn ckn vss 10f",
-        "Xclock_receiver ckp ckn ckr vdd vss clock_receiver",
-        "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
-        "Xreset_retimer rst ckd rst_ck vdd vss reset_retimer",
-        "Xiq_divider ckd rst_ck ph0 ph90 ph180 ph270 vdd vss iq_divider",
-        "Cw_ckd ckd vss 20f", "Cw_rst_ck rst_ck vss 8f",
-        "Xrx_ladder vref1 vref3 vref5 vddq vss rx_ladder",
-    ]
-    for k in range(4):
-        for threshold, ref in (("l", "vref1"), ("m", "vref3"), ("h", "vref5")):
-            lines.append(f"Xslicer_{k}{threshold} rxd {ref} ph{90 * k} s{k}{threshold} s{k}{threshold}b "
-                         "vdd vss strongarm")
-    lines.append(".options klu")
-    lines.append(f".tran 1p {stop:.4e} 0 5p")
-    return "\n".join(lines)
-
-
-CLOCK_SAVES = ["v(ckp)", "v(ckn)", "v(ckr)", "v(ckd)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
-
-
-def measure_clock(data, vdd, grid, step_time, settle):
-    t = data["time"]
-    pad_cross = crossings(t, data["v(ckp)"] - data["v(ckn)"], 0.0)
-    line_in = (rising_edges(t, data["v(ckr)"], vdd / 2), falling_edges(t, data["v(ckr)"], vdd / 2))
-    line_out = (rising_edges(t, data["v(ckd)"], vdd / 2), falling_edges(t, data["v(ckd)"], vdd / 2))
-    phase_edges = np.sort(np.concatenate([rising_edges(t, data[f"v(ph{p})"], vdd / 2) for p in (0, 90, 180, 270)]))
-    delay = clock_path_delay(pad_cross, line_in, line_out, phase_edges)
-    launch = phase_edges - delay
-    delays = []
-    for n, code in enumerate(grid):
-        start = settle + n * step_time
-        chosen = np.isfinite(delay) & (launch > start + 0.3e-9) & (phase_edges < start + step_time)
-        if not chosen.any():
-            raise BlockError(f"no slicer clock edge launched and arrived at code {code}")
-        delays.append(float(np.median(delay[chosen])))
-    delays = np.array(delays)
-    if np.any(np.diff(delays) <= 0):
-        raise BlockError("the clock path delay does not rise with the code: "
-                         + ", ".join(f"{d * 1e12:.0f} ps" for d in delays))
-    return delays
-
-
 def run_clock(setup, name, grid, temp):
-    step_time = 6e-9
-    settle = 4e-9
-    control = [f"option temp={temp}", "save " + " ".join(CLOCK_SAVES), "run", "rusage all", f"write {name}.raw"]
-    log = run_ngspice(setup, name, clock_deck(setup, grid, step_time, settle), control=control)
+    control = [f"option temp={temp}", "save " + " ".join(PHASE_SAVES), "run", "rusage all", f"write {name}.raw"]
+    log = run_ngspice(setup, name, phase_deck(grid), control=control)
     data = rawfile.read_raw(setup["dir"] / name / f"{name}.raw")
-    return {"grid": list(grid), "temp": temp, "delays": measure_clock(data, setup["vdd"], grid, step_time, settle),
+    return {"grid": list(grid), "temp": temp, "delays": phase_delays(data, setup["vdd"], grid),
             "ngspice_s": parse_rusage_time(log)}
 
 

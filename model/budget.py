@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 
+from pam4lane.eye import longest_run
+
 from .parameters import LANES, RESPONSE_STEP, UI
 
 EYE_NAMES = ("lower", "middle", "upper")
@@ -127,19 +129,6 @@ def eye_bounds(responses, levels, aggressors, clock_swing, times, falling=False)
     isi = {"low": isi_low, "high": isi_high}
     crosstalk = {"low": crosstalk_low, "high": crosstalk_high}
     return top, bottom, {"main": cursors[main][0], "isi": isi, "crosstalk": crosstalk}
-
-
-def longest_run(flags):
-    """Start and length of the longest run of True."""
-    best_start, best_length, start = 0, 0, None
-    for index, flag in enumerate(list(flags) + [False]):
-        if flag and start is None:
-            start = index
-        elif not flag and start is not None:
-            if index - start > best_length:
-                best_start, best_length = start, index - start
-            start = None
-    return best_start, best_length
 
 
 def eyes(top, bottom, thresholds, times):

@@ -46,7 +46,8 @@ def sampling_offset(sample_phase, centre_phase, ui):
 
 # EYE OPENING
 
-def _longest_run(flags):
+def longest_run(flags):
+    """Start and length of the longest run of True."""
     best_start, best_length, start = 0, 0, None
     for index, flag in enumerate(np.append(flags, False)):
         if flag and start is None:
@@ -104,7 +105,7 @@ def eye_metrics(t, v, levels, t_start, ui, thresholds, step=1e-12):
 
         top = samples[upper_side].min(axis=0)
         bottom = samples[lower_side].max(axis=0)
-        first, length = _longest_run((top > threshold) & (threshold > bottom))
+        first, length = longest_run((top > threshold) & (threshold > bottom))
         if length:
             centre = phases[first] + (length - 1) * step / 2
         else:

@@ -288,33 +288,32 @@ def clock_path_delay(pad_cross, line_in, line_out, phase_edges):
     return total
 
 
-def phase_search(setup):
-    """Clock path delay D against code, from the receive clock pads to the slicer clock pins.
+PHASE_SAVES = ["v(ckp)", "v(ckn)", "v(ckr)", "v(ckd)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
+# Each code holds long enough for an edge launched 0.3 ns after the change to arrive before the next
+# one: D reaches 4.45 ns at code 127 at ss and 125 C, which left 5 ns steps a window narrower than
+# the spacing of the phase edges.
+PHASE_STEP_TIME = 6e-9
+PHASE_SETTLE = 4e-9
 
-    A bench clock with line-like edges drives the receive clock pads through 50 ohm, and the code
-    steps through a coarse grid while the clock runs. The twelve slicers and the ladder load the
-    divider. The demux clock pins are not in this run, so D reads a few ps short.
-    The forwarded clock leaves in quadrature with the data, so the eye centre is taken to sit on
-    the clock pad crossing, and the code whose D is nearest a whole number of UI is chosen.
+
+def phase_deck(grid, step_time=PHASE_STEP_TIME, settle=PHASE_SETTLE):
+    """The receive clock path from the clock pads to the slicer clock pins, stepping the code through grid.
+
+    A bench clock with line-like edges drives the receive clock pads through 50 ohm while the code
+    steps. The twelve slicers and the ladder load the divider, with the receive lane's wire estimates.
+    The demux clock pins are not in this run, so D reads a few ps short.
     """
-    # Each code holds long enough for an edge launched 0.3 ns after the change to arrive before the
-    # next one: D reaches 4.45 ns at code 127 at ss and 125 C, which left 5 ns steps a window
-    # narrower than the spacing of the phase edges.
-    step_time = 6e-9
-    grid = [0, 32, 64, 96, 2 ** CODE_BITS - 1]
-    settle = 4e-9
     stop = settle + step_time * len(grid)
     lines = [supplies(), "Vss vss 0 0"]
 
     # forwarded clock: 1 GHz, 0 to VDDQ, 120 ps edges, through 50 ohm
     edge = 120e-12
-    for name, start, high in (("p", T0, True), ("n", T0, False)):
+    for name, high in (("p", True), ("n", False)):
         v1, v2 = ("0", "{vddq}") if high else ("{vddq}", "0")
-        lines.append(f"V_ck{name} ck{name}_src 0 pulse({v1} {v2} {start:.4e} {edge:.3e} {edge:.3e} "
+        lines.append(f"V_ck{name} ck{name}_src 0 pulse({v1} {v2} {T0:.4e} {edge:.3e} {edge:.3e} "
                      f"{UI - edge:.4e} {2 * UI:.4e})")
         lines.append(f"R_ck{name} ck{name}_src ck{name} 50")
-    lines.append("V_data data_src 0 {vddq/3}")
-    lines.append("R_data data_src rxd 50")
+    lines += ["V_data data_src 0 {vddq/3}", "R_data data_src rxd 50"]
     for i in range(CODE_BITS):
         points = [(0.0, 0.0)]
         for n, code in enumerate(grid):
@@ -324,28 +323,30 @@ def phase_search(setup):
         lines.append(f"V_c{i} c{i} 0 {pwl(points)}")
     lines.append(f"V_rst rst 0 pwl(0 {{vdd}} {T0 + 1.5 * UI:.4e} {{vdd}} {T0 + 1.5 * UI + EDGE:.4e} 0)")
     lines += [
-        "Xpad_d rxd vddq vss pad",
-        "Xpad_p ckp vddq vss pad",
-        "Xpad_n ckn vddq vss pad",
+        "Xpad_d rxd vddq vss pad", "Xpad_p ckp vddq vss pad", "Xpad_n ckn vddq vss pad",
+        "Cw_rxd rxd vss 15f", "Cw_ckp ckp vss 10f", "Cw_ckn ckn vss 10f",
         "Xclock_receiver ckp ckn ckr vdd vss clock_receiver",
         "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
         "Xreset_retimer rst ckd rst_ck vdd vss reset_retimer",
         "Xiq_divider ckd rst_ck ph0 ph90 ph180 ph270 vdd vss iq_divider",
-        "Cw_ckd ckd vss 20f",
+        "Cw_ckd ckd vss 20f", "Cw_rst_ck rst_ck vss 8f",
         "Xrx_ladder vref1 vref3 vref5 vddq vss rx_ladder",
     ]
     for k in range(4):
         for threshold, ref in (("l", "vref1"), ("m", "vref3"), ("h", "vref5")):
-            lines.append(f"Xslicer_{k}{threshold} rxd {ref} ph{90 * k} s{k}{threshold} s{k}{threshold}b vdd vss strongarm")
+            lines.append(f"Xslicer_{k}{threshold} rxd {ref} ph{90 * k} s{k}{threshold} s{k}{threshold}b "
+                         "vdd vss strongarm")
+
     # KLU gave the same divider edges within 0.002 ps at ff in 57% of the CPU time; bypass would
     # move D by a few ps, so it stays off here
     lines.append(".options klu")
     lines.append(f".tran 1p {stop:.4e} 0 5p")
-    saves = ["v(ckp)", "v(ckn)", "v(ckr)", "v(ckd)", "v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
-    data = run_ngspice(setup, "phase", "\n".join(lines), saves)
+    return "\n".join(lines)
 
+
+def phase_delays(data, vdd, grid, step_time=PHASE_STEP_TIME, settle=PHASE_SETTLE):
+    """Median clock path delay D of the slicer clock edges launched and arrived while each code held."""
     t = data["time"]
-    vdd = setup["vdd"]
     pad_cross = crossings(t, data["v(ckp)"] - data["v(ckn)"], 0.0)
     line_in = (rising_edges(t, data["v(ckr)"], vdd / 2), falling_edges(t, data["v(ckr)"], vdd / 2))
     line_out = (rising_edges(t, data["v(ckd)"], vdd / 2), falling_edges(t, data["v(ckd)"], vdd / 2))
@@ -365,6 +366,18 @@ def phase_search(setup):
     if np.any(np.diff(delays) < -10e-12):
         raise LaneError("the clock path delay falls as the code rises: "
                         + ", ".join(f"{d * 1e12:.0f} ps" for d in delays))
+    return delays
+
+
+def phase_search(setup):
+    """Clock path delay D against code, and the code whose D is nearest a whole number of UI.
+
+    The forwarded clock leaves in quadrature with the data, so the eye centre is taken to sit on
+    the clock pad crossing.
+    """
+    grid = [0, 32, 64, 96, 2 ** CODE_BITS - 1]
+    data = run_ngspice(setup, "phase", phase_deck(grid), PHASE_SAVES)
+    delays = phase_delays(data, setup["vdd"], grid)
 
     codes = np.arange(2 ** CODE_BITS)
     d_all = np.interp(codes, grid, delays)

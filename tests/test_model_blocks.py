@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import blocks
-from pam4lane import rawfile
+from pam4lane import lane, rawfile
 
 UI = 500e-12
 VDD = 1.8
@@ -266,14 +266,14 @@ def clock_vectors(delays, grid, step_time=6e-9, settle=4e-9, receiver=80e-12, di
 def test_clock_run_known_answer():
     grid = [0, 64, 127]
     lines = [1.9e-9, 2.5e-9, 3.2e-9]
-    delays = blocks.measure_clock(clock_vectors(lines, grid), VDD, grid, 6e-9, 4e-9)
+    delays = lane.phase_delays(clock_vectors(lines, grid), VDD, grid, 6e-9, 4e-9)
     assert delays == pytest.approx(np.array(lines) + 80e-12 + 150e-12, abs=1e-12)
 
 
 def test_clock_run_whose_delay_falls_with_the_code_fails():
     grid = [0, 64, 127]
-    with pytest.raises(blocks.BlockError):
-        blocks.measure_clock(clock_vectors([2.5e-9, 2.4e-9, 3.2e-9], grid), VDD, grid, 6e-9, 4e-9)
+    with pytest.raises(lane.LaneError):
+        lane.phase_delays(clock_vectors([2.5e-9, 2.4e-9, 3.2e-9], grid), VDD, grid, 6e-9, 4e-9)
 
 
 def test_drift_runs_at_the_far_end_of_the_temperature_range():
