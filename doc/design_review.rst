@@ -26,7 +26,7 @@ First review
      - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
      - fatal
      - The lane bench measures D against the code at its own corner (``phase`` run) and picks the code from it. 7-bit shunt-capacitor delay line (see S1).
-     - The lane bench's phase run gives D from 2065 to 3401 ps over the code at tt, 2665 to 4368 ps at ss and 1633 to 2699 ps at ff, and picks the code at each corner. ``prbs_corners`` and the printed sampling offset are to cover the result, but the lane has not finished a run yet (pending, see the lane attempts). ``make delay`` repeats the delay-line runs.
+     - The lane bench's phase run gives D from 2149 to 3488 ps over the code at tt, 2770 to 4472 ps at ss and 1699 to 2765 ps at ff, and picks the code at each corner. In the CI run the lane made no error in 254 bits at each corner and sampled -4.6, +5.6 and -1.5 ps from the middle eye's centre. The model takes D from the same deck at its corner. The lane does not yet take the code that the logic finds on the model (``trained_codes`` in ``signoff/pending``). ``make delay`` repeats the delay-line runs.
    * - R3
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
@@ -66,7 +66,7 @@ First review
      - The timing budget was optimistic (outer eyes spread by 1.61 tau, slicer load, delay-line step).
      - minor
      - Budget each eye, count the 12 slicer inputs in the receive node, 25 ps step at ss.
-     - ``eye_width_ui`` from the lane at ss, not measured yet (pending). ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
+     - ``eye_width_ui`` from the lane at ss, 0.682 UI in the CI run, and the model's timing budget (0.718 UI at ss). ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
    * - R11
      - An offset target equal to the limit fails on half of all seeds.
      - minor
@@ -89,7 +89,7 @@ Second review
      - A delay line of exactly 1 UI at ff cannot hold a whole eye plus drift: an eye centred at an end of the range leaves about 10 ps of margin, and re-trim cannot jump 1 UI.
      - serious
      - Range of at least 1.7 UI at ff with a 7-bit code, so the step at ss stays under 25 ps. Training on windows with both edges belongs to the C library.
-     - ``delay_line`` bench: range 1334 ps at tt, 1699 ps at ss and 1060 ps (2.1 UI) at ff, largest step 21.6 ps at ss, monotonic at every corner (``make delay``). The training rule is pending with the C library.
+     - ``delay_line`` bench: range 1334 ps at tt, 1699 ps at ss and 1060 ps (2.1 UI) at ff, largest step 21.6 ps at ss, monotonic at every corner (``make delay``). The library's phase training takes only a window with a failing point on each side, and every logic bench case that trains runs through it; no case presents a window with one edge missing.
    * - S2
      - A search whose one polarity flips inside the range and whose other ends at a rail is reported as trimmed.
      - serious
@@ -158,8 +158,8 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L7
      - The clock path delay drifts by 10 to 16 LSB from -40 to 125 C at tt, more than the 40 ps budgeted between trainings.
      - serious
-     - D against code and temperature at every process corner goes into the model, and phase re-trim follows it (next stage).
-     - ``clock_path`` bench, ``make drift``: from -40 to 125 C, D moves by 77, 113 and 168 ps at codes 0, 64 and 127 at tt (7 to 16 LSB), 114 to 203 ps at ff (13 to 23 LSB) and -20 to 58 ps at ss. The model and re-trim are pending.
+     - D against code and temperature at every process corner goes into the model, and the library's phase re-trim follows it one LSB a step while every lane is idle.
+     - ``clock_path`` bench, ``make drift``: from -40 to 125 C, D moves by 77, 113 and 168 ps at codes 0, 64 and 127 at tt (7 to 16 LSB), 114 to 203 ps at ff (13 to 23 LSB) and -20 to 58 ps at ss. The model takes D against code from five codes at the corner's temperature and its drift from codes 0 and 127 at the far end of the range. Its bench's corner suite trains four lanes at 27 C and takes them to -40 and to 125 C in steps of at most 20 C with the phase re-trim running: the worst sampling offset is 13.2, 17.1 and 12.2 ps at tt, ss and ff, held by the project's own row ``phase_drift_offset`` (at most 50 ps) in the CI run.
    * - L8
      - ``divider_reset`` released near a forwarded-clock edge can start the dividers on either of two edges 1 ns apart.
      - serious
@@ -200,3 +200,38 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - serious
      - Each code holds for 6 ns.
      - The phase search at ss alone (D from 2770 to 4472 ps), and the lane in CI.
+
+Logic, library and model
+------------------------
+
+The logic, the calibration library and the model were built side by side against one register map and one model interface. These faults were found where the parts met, in the logic bench and the model bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Re-trims with a majority of 5 decisions a step walk a lane's codes by 2 to 6 steps over 20 re-trims with no drift, under 9 mV of near-end crosstalk from each live neighbour (L6 on the model).
+     - serious
+     - 7 decisions a step and a filtered estimate with 3/4 of a code of hysteresis.
+     - Logic bench case ``retrim_20_without_drift``: the codes move by one step.
+   * - G2
+     - A re-trim that cleared ``deliver`` lost the last two fabric words in flight.
+     - serious
+     - A re-trim leaves ``deliver`` and ``rotation`` alone.
+     - Logic bench case ``retrim_idle_withdrawn``: no word lost or repeated.
+   * - G3
+     - With ``deliver`` left on, the words received during a re-trim, phase training or framing window reach the fabric with ``rx_valid`` high.
+     - serious
+     - None yet. The receive side has no in-band mark of those windows, and a gate from the transmit mode would need the link's latency.
+     - ``rx_valid_windows`` in ``signoff/pending``. The logic bench tolerates such words only on the lane under re-trim.
+   * - G4
+     - ``tx_gearbox`` hands words from ``pclk`` to ``tx_ck250`` through a flip-flop on the falling edge of ``tx_ck250``, a half-cycle path of 2 ns, and the two clocks must be timed as related clocks.
+     - minor
+     - The flow's constraints declare ``pclk`` and ``tx_ck250`` related and time the half-cycle path.
+     - Pending with the flow (``flow`` in ``signoff/pending``).

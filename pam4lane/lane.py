@@ -695,8 +695,8 @@ def main(argv=None):
             raise LaneError("--runs takes 1 to 8")
         setup = read_setup(args)
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C")
-        print("# trim and phase codes come from this script's own searches; the calibration logic "
-              "and the C library do not exist yet", flush=True)
+        print("# trim and phase codes come from this script's own searches, not from the codes that the "
+              "logic and the C library find on the model", flush=True)
         trims = trim_search(setup)
         print(f"trim_down_code = {trims['trim_down']}")
         print(f"trim_up_code = {trims['trim_up']}")

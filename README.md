@@ -2,6 +2,8 @@
 
 moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, with a poly resistor in every finger (at the pull-up sources and the pull-down drains) and a shared 18 ohm poly resistor to the pad, which hold the output resistance at 33 to 36 ohm in every level at tt and at most 49 ohm at ss. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
+The logic for 16 lanes (SystemVerilog at 125 MHz) and a C library trim the levels, train the phase and align the words through registers alone. A Python peak-distortion model of the 16 lanes, with its parameters from block runs at each corner, stands in for the transistors in the logic's cocotb bench.
+
 ```
  tx_d16 (250 MHz)                          VDDQ 0.6 V                      3 mm bundle, 2 dB at 1 GHz
    -> retimer 2:1 -> encoder -> 3 x mux4 -> predriver -> driver (3 PU, 3 PD) -> pad == data line ==> pad
@@ -15,9 +17,55 @@ moulin-four is the data slice of a die-to-die PHY for an interposer, designed at
                                                ^ divider_reset <- reset_retimer (on the delayed clock)
 ```
 
+## Logic and training
+
+### Logic
+
+The logic (`rtl/`) serves 16 lanes and one forwarded clock. Its ports are those of `d2d_logic`, and its registers are described once, in SystemRDL (`rtl/registers.rdl`). PeakRDL generates the C header (`calibration/d2d_regs.h`) and the register table (`doc/registers.md`) from it with `make registers`. The APB block is written by hand from the same description, because Icarus 13 cannot read the block that PeakRDL-regblock generates (it stops at its unpacked structs). The logic bench checks the hand-written block against the SystemRDL, register by register.
+
+| Module | Function |
+| --- | --- |
+| `apb_regs` | APB3 registers, PSLVERR on an unmapped or unaligned address |
+| `tx_gearbox` | Gray map of fabric words, PRBS7, framing word or a held level, 32 bits at 125 MHz to 16 bits at 250 MHz |
+| `prbs7_gen` | PRBS7 (x^7 + x^6 + 1), 32 bits a clock, first bit in bit 31 |
+| `rx_gearbox` | thermometer decode, word boundary by rotation, framing matcher over the 16 rotations, `rx_word` on `rx_ck125` |
+| `prbs7_check` | seeds from the stream and then runs its own sequence, so a flipped bit counts once; loss of signal on an all-zero word |
+| `cal_engine` | clocks the calibration comparators of the selected lanes, a time-out on every decision, majority of the votes |
+| `d2d_logic` | the top: phase walker, `tx_ready`, reset synchronisers, the crossings to and from the receive clock |
+
+- `tx_ready` of a lane is high only while it sends fabric words, so it is low from the start of a calibration until codes and data path are restored.
+- The phase code walks to its target one LSB at a time, and only while every lane is idle (`tx_idle`) or held (`tx_ready` low).
+- Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 32 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
+- `make rtl-synth` runs the logic through Yosys with its generic cells and fails on any latch: 25,065 cells, 5,424 of them flip-flops.
+
+### Calibration library
+
+The library (`calibration/`, built with gcc by `make -C calibration`) works through the registers alone, by one bus interface of three functions, so the cocotb bench drives it through ctypes and cocotb's bridge between threads and coroutines. Every poll has a time-out. `calibration/README.md` lists its functions, options and status codes.
+
+- Levels: `trim_down` places level +1 against the VDDQ/3 tap and `trim_up` places level +2 against the 2 VDDQ/3 tap, on all 16 lanes at once. Each search finds the flip code with the comparator's inputs plain and swapped, tests the rail codes themselves, and takes the midpoint of the two flips. A lane fails when either polarity ends at a rail without a flip, when both give one output at every code, or when a decision does not arrive.
+- Phase: a coarse sweep of the code on the PRBS checkers, then a bisection of both edges of the widest window that has a failing point on each side. The code is the centre of the window that every working lane passes.
+- Alignment: the framing word, the rotation that the matcher found, and a PRBS check at the final code.
+- Re-trim: levels of the lanes that ask for an idle window, from their present flips, 7 decisions a step, and phase one LSB a step while every lane is idle, with alignment checked after a move.
+
+### Model
+
+The model (`model/`) is a peak-distortion analysis of 16 lanes with two data neighbours each and the shielded clock pair between lanes 7 and 8. Its parameters come from block runs at the corner (`make model` runs them at tt through the sign-off tool, `make model-corners` at every corner):
+
+| Block run | Gives |
+| --- | --- |
+| `levels` | pad levels 1 and 2 against both trim codes, VDDQ (0.57 to 0.95 V) and temperature (-40, 27, 125 C), driver and pad |
+| `pulse` | rising and falling step responses at the slicer input, far-end and near-end crosstalk, from mux4 to the receive pad with the slicer load |
+| `forward` | the forwarded clock's crossing at the receive pads, and its coupling onto a quiet data line |
+| `clock`, `drift` | clock path delay D at five codes at the corner's temperature, and at codes 0 and 127 at the far end of the range |
+| `slicers` | trip points of the three slicers on the ladder taps |
+
+The eyes are built from the cursors of the pulse response with the worst-case ISI and crosstalk, and their height, width and sampling offset come with a voltage and a timing budget. The BER estimate is an estimate: it assumes Gaussian noise of 1.74 mV (the budget's 10 mV of supply noise and switching taken as 7 sigma, and 1 mV of slicer noise) and 2.86 ps of random jitter (20 ps taken as 7 sigma), because the transient runs carry no device noise. In the time domain the model sums the step responses over the symbol history and samples at the instant that D(code, temperature, VDD) gives, so a phase move can shift the word boundary as it does on the transistors. The calibration comparator sees the pad's DC level against its tap, with 4.8 mV of offset sigma, 1 mV of noise and 9 mV of near-end crosstalk from each live neighbour.
+
+At its design values (typed from the block figures below, `Parameters.design()`) the model takes the logic bench without a simulation. There the trims reach both taps from 0.57 to 0.63 V of VDDQ and -40 to 125 C with about 15 mV to spare, and a level leaves the trim range only above about 0.92 V of VDDQ at 27 C. The transistor driver behaves alike (level 2 at code 31 falls below its tap from about 0.86 V at tt and 27 C), because the finger resistors keep it nearly linear, so the logic bench finds the lowest VDDQ at which every lane has a level beyond its range and runs its out-of-range cases 30 mV and 2 mV above it (about 0.95 and 0.92 V).
+
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the calibration logic and the C library do not exist yet: a DC sweep of both trim codes on the predriver, driver and pad, and a run of the receive clock path that measures the delay D from the clock pads to the slicer clocks at five codes.
+Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the lane does not yet take the codes that the logic and the C library find on the model: a DC sweep of both trim codes on the predriver, driver and pad, and a run of the receive clock path that measures the delay D from the clock pads to the slicer clocks at five codes.
 
 ### Lane
 
@@ -26,25 +74,48 @@ The whole transistor lane carries the 127 symbols of PRBS7 through the pads and 
 | Lane figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 |
-| Eye height, lower / middle / upper (mV) | 195.7 / 193.1 / 192.7 | 179.7 / 174.3 / 174.4 | 191.5 / 186.6 / 182.2 |
-| Eye width, worst of the three (UI) | 0.808 | 0.682 | 0.864 |
-| Energy per bit (pJ) | 5.01 | 4.45 | 5.71 |
-| Sampling offset from the middle eye's centre (ps) | -9.7 | +9.4 | -7.4 |
-| Alignment (word position of the first compared symbol) | 4 | 3 | 7 |
+| Eye height, lower / middle / upper (mV) | 195.4 / 192.9 / 192.6 | 179.7 / 174.2 / 174.5 | 192.7 / 186.4 / 182.5 |
+| Eye width, worst of the three (UI) | 0.808 | 0.682 | 0.866 |
+| Energy per bit (pJ) | 4.92 | 4.39 | 5.72 |
+| Sampling offset from the middle eye's centre (ps) | -4.6 | +5.6 | -1.5 |
+| Alignment (word position of the first compared symbol) | 5 | 4 | 7 |
 | Trim codes (down, up) and levels 1, 2 (mV) | 16, 14: 199.3, 399.4 | 16, 15: 190.8, 381.0 | 16, 13: 209.8, 420.3 |
-| Clock path delay D, code 0 to 127 (ps) | 2111 to 3449 | 2721 to 4424 | 1668 to 2734 |
-| Phase code chosen | 86 | 61 | 100 |
-| CPU time of the bench (min), of which lane runs | 28.8, 26.7 | 23.7, 21.8 | 38.6, 36.0 |
-| Largest memory of a run (MB) | 2041 | 2039 | 2042 |
-| Time points / Newton iterations of the longer lane run | 10,900 / 42,000 | 8,900 / 33,200 | 13,600 / 52,400 |
+| Clock path delay D, code 0 to 127 (ps) | 2149 to 3488 | 2770 to 4472 | 1699 to 2765 |
+| Phase code chosen | 35 | 18 | 97 |
+| CPU time of the bench (min), of which lane runs | 24.9, 22.2 | 19.7, 17.2 | 30.5, 27.2 |
+| Largest memory of a run (MB) | 2040 | 2040 | 2042 |
+| Time points / Newton iterations of the longer lane run | 10,949 / 42,022 | 8,885 / 33,006 | 13,580 / 52,418 |
 
-The CI run took 22 minutes on eight cores and 91 CPU minutes in all. Each corner runs a trim search (under a CPU minute), the phase run (under 2 CPU minutes, with KLU) and two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol, which covers the longest wait for a receive word (9.2 ns, seen at ss for a symbol that opens its word). Two runs instead of three took the ff corner from 45 to 39 CPU minutes, under the aim of 40.
+The CI run took 20 minutes on eight cores and about 108 CPU minutes in all: 75 for the lane at the three corners, 29 for the model bench and 4 for the logic bench. Each lane corner runs a trim search (under 1.3 CPU minutes), the phase run (about 2 CPU minutes, with KLU) and two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol, which covers the longest wait for a receive word (9.2 ns, seen at ss for a symbol that opens its word).
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 9.7 ps of the middle eye's centre at every corner (0.02 UI), so the search applies no correction.
+The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 5.6 ps of the middle eye's centre at every corner (0.011 UI), so the search applies no correction.
 
 A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
+
+### Logic and model
+
+The logic bench (`make logic`, bench `logic`) runs 17 cases in Icarus around the model at its design values, and all pass in the CI run: power-up calibration of 16 lanes with data delivered error-free (2,995 word clocks), VDDQ beyond the trim range, VDDQ just out of range with 10 mV of comparator offset, a stuck comparator, a comparator that never answers, an all-zero stream, one bit error counted once, a stopped receive clock, the framing matcher at all 16 rotations, `tx_idle` withdrawn during a re-trim, `rx_word` at four phases of `rx_ck250`, one live lane holding the phase code, 20 re-trims with both neighbours carrying PRBS, an unmapped address, the reset values against the SystemRDL, and the reset test with the receive clock running and stopped. Each failure case ends flagged in the lane's calibration result with no hang.
+
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite on the model with those parameters. Figures from the same CI run (model, with parameters from schematic block runs):
+
+| Model figure | tt | ss | ff |
+| --- | --- | --- | --- |
+| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,989 | 2,987 | 3,059 |
+| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 955 | 1,012 | 949 |
+| Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.951 | 0.918 | 0.961 |
+| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 13.2 | 17.1 | 12.2 |
+| Estimated BER at that worst point (log10) | -533 | -361 | -533 |
+| Eye height, lower / middle / upper, worst lane (mV) | 198.8 / 199.6 / 200.1 | 177.7 / 175.6 / 175.8 | 206.5 / 207.2 / 206.3 |
+| Eye width, worst (UI) | 0.832 | 0.718 | 0.870 |
+| Phase code of the model's own centring, sampling offset (ps) | 82, +6.7 | 56, -6.0 | 37, +7.4 |
+| Estimated BER at that code (log10) | -545 | -376 | -571 |
+| CPU time of the block runs (s) | 371 | 381 | 425 |
+
+- The estimated rates assume 1.74 mV of Gaussian noise and 2.86 ps of random jitter. No transient run carries device noise, so they are estimates, not measurements.
+- The level re-trim misses the stretch aim at ss by 12 word clocks (`signoff/pending`).
+- The model's eyes lie between 1.1% below and 13.0% above the transistor lane's at the same corner, the most at ff. The transistor lane does not run with the model's codes yet, and `model_agreement_pct` stands pending.
 
 ### Blocks
 
@@ -93,7 +164,8 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
-- Python 3.11 with numpy, pytest and matplotlib (`requirements.txt`).
+- Python 3.11 with numpy, pytest, matplotlib, cocotb with cocotbext-apb, and PeakRDL with systemrdl-compiler (`requirements.txt`).
+- Icarus Verilog 13 for the logic bench, gcc and make for the calibration library, and Yosys for `make rtl-synth`.
 
 ## Use
 
@@ -119,6 +191,11 @@ python3 -m pip install -r requirements.txt && make test
 | `make lane-options` | a 30-symbol lane run with the lane's solver options (KLU, device bypass, trapezoidal, 20 ps largest step) and one with the options as the lane first landed (Sparse, Gear, 5 ps); both must give the same bits and every eye within 2 mV |
 | `make drift` | the clock path delay at codes 0, 64 and 127 at -40, 27 and 125 C, at each process corner |
 | `make channel`, `make delay`, `make demux-margins` | the runs that answer the first design review |
+| `make logic` | the logic bench in Icarus around the model at its design values |
+| `make model`, `make model-corners` | the model bench at tt, or at every corner: block runs, the model's figures and the cocotb corner suite |
+| `make registers` | the C header and the register table, generated from `rtl/registers.rdl` |
+| `make calibration` | the calibration library, `calibration/build/libd2dcal.so` |
+| `make rtl-synth` | the logic through Yosys with generic cells, failing on any latch |
 
 ## Layout
 
@@ -127,7 +204,11 @@ python3 -m pip install -r requirements.txt && make test
 | `design/` | one SPICE subcircuit a block, and the levels above them (`tx_lane.sp`, `clock_forward.sp`, `rx_lane.sp`, `lane.sp`) |
 | `benches/` | ngspice decks for each block |
 | `pam4lane/` | the lane bench (`lane.py`) and its measurement code |
+| `rtl/` | the logic in SystemVerilog and its register description in SystemRDL |
+| `calibration/` | the C calibration library and its generated register header |
+| `verification/` | the cocotb bench of the logic and the library around the model |
+| `model/` | the peak-distortion model of 16 lanes, its block runs and its command bench |
 | `scripts/` | generators of committed files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
-| `tests/` | pytest tests of the measurement code |
+| `tests/` | pytest tests of the measurement code, the model and the library's bench |
