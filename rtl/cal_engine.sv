@@ -27,17 +27,14 @@ module cal_engine (
 );
 
     // VALID SYNCHRONISER
-    logic [15:0] valid_meta, valid_sync;
+    logic [15:0] valid_sync;
 
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
-            valid_meta <= '0;
-            valid_sync <= '0;
-        end else begin
-            valid_meta <= cal_valid;
-            valid_sync <= valid_meta;
-        end
-    end
+    sync_bits #(.WIDTH(16)) valid_synchroniser (
+        .clock   (pclk),
+        .reset_n (presetn),
+        .d       (cal_valid),
+        .q       (valid_sync)
+    );
 
     // SEQUENCER
     typedef enum logic [2:0] {

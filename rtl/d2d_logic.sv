@@ -153,19 +153,15 @@ module d2d_logic (
     );
 
     // IDLE REQUESTS AND PHASE WALKER
-    logic [15:0] tx_idle_meta;
     logic        all_quiet;
     logic [7:0]  step_count;
 
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
-            tx_idle_meta <= '0;
-            tx_idle_pclk <= '0;
-        end else begin
-            tx_idle_meta <= tx_idle;
-            tx_idle_pclk <= tx_idle_meta;
-        end
-    end
+    sync_bits #(.WIDTH(16)) idle_synchroniser (
+        .clock   (pclk),
+        .reset_n (presetn),
+        .d       (tx_idle),
+        .q       (tx_idle_pclk)
+    );
 
     assign all_quiet    = &(tx_idle_pclk | ~tx_ready);
     assign phase_moving = phase != phase_target;
@@ -188,17 +184,13 @@ module d2d_logic (
     end
 
     // TRANSMIT
-    logic [2:0] reset_tx_pipe;
-    logic       reset_tx_n;         // presetn synchronised to tx_ck250
+    logic reset_tx_n;
 
-    always_ff @(posedge tx_ck250 or negedge presetn) begin
-        if (!presetn)
-            reset_tx_pipe <= '0;
-        else
-            reset_tx_pipe <= {reset_tx_pipe[1:0], 1'b1};
-    end
-
-    assign reset_tx_n = reset_tx_pipe[2];
+    reset_sync reset_tx (
+        .clock         (tx_ck250),
+        .reset_n       (presetn),
+        .clock_reset_n (reset_tx_n)
+    );
 
     for (genvar lane = 0; lane < LANES; lane++) begin : transmit
         assign tx_ready[lane] = lane_mode[2 * lane +: 2] == 2'd0;
@@ -216,17 +208,13 @@ module d2d_logic (
     end
 
     // RECEIVE RESET AND WORD CLOCK
-    logic [2:0] reset_rx_pipe;
-    logic       reset_rx_n;         // presetn synchronised to rx_ck250
+    logic reset_rx_n;
 
-    always_ff @(posedge rx_ck250 or negedge presetn) begin
-        if (!presetn)
-            reset_rx_pipe <= '0;
-        else
-            reset_rx_pipe <= {reset_rx_pipe[1:0], 1'b1};
-    end
-
-    assign reset_rx_n = reset_rx_pipe[2];
+    reset_sync reset_rx (
+        .clock         (rx_ck250),
+        .reset_n       (presetn),
+        .clock_reset_n (reset_rx_n)
+    );
 
     always_ff @(posedge rx_ck250 or negedge reset_rx_n) begin
         if (!reset_rx_n)
@@ -246,28 +234,33 @@ module d2d_logic (
     logic [SETTINGS-1:0] settings_launch;
     logic                settings_request;
     logic                settings_ack_rx;
-    logic [1:0]          settings_ack_pclk;
+    logic                settings_ack_pclk;
 
     assign settings_pclk = {clear_epoch_pclk, lane_rotation, lane_check, lane_deliver};
+
+    sync_bits settings_ack_synchroniser (
+        .clock   (pclk),
+        .reset_n (presetn),
+        .d       (settings_ack_rx),
+        .q       (settings_ack_pclk)
+    );
 
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
             clear_epoch_pclk  <= 4'd0;
             settings_launch   <= '0;
             settings_request  <= 1'b0;
-            settings_ack_pclk <= '0;
         end else begin
-            settings_ack_pclk <= {settings_ack_pclk[0], settings_ack_rx};
             if (check_clear)
                 clear_epoch_pclk <= clear_epoch_pclk + 4'd1;
-            if (settings_request == settings_ack_pclk[1] && settings_launch != settings_pclk) begin
+            if (settings_request == settings_ack_pclk && settings_launch != settings_pclk) begin
                 settings_launch  <= settings_pclk;
                 settings_request <= ~settings_request;
             end
         end
     end
 
-    logic [1:0]  settings_request_rx;
+    logic        settings_request_rx;
     logic [3:0]  clear_epoch_rx;
     logic [3:0]  cleared_epoch_rx;  // epoch whose clear the counters have taken
     logic [63:0] rotation_rx;
@@ -275,9 +268,15 @@ module d2d_logic (
     logic [15:0] deliver_rx;
     logic        clear_rx;
 
+    sync_bits settings_request_synchroniser (
+        .clock   (rx_ck250),
+        .reset_n (reset_rx_n),
+        .d       (settings_request),
+        .q       (settings_request_rx)
+    );
+
     always_ff @(posedge rx_ck250 or negedge reset_rx_n) begin
         if (!reset_rx_n) begin
-            settings_request_rx <= '0;
             settings_ack_rx     <= 1'b0;
             clear_epoch_rx      <= 4'd0;
             cleared_epoch_rx    <= 4'd0;
@@ -286,11 +285,10 @@ module d2d_logic (
             deliver_rx          <= '0;
             clear_rx            <= 1'b0;
         end else begin
-            settings_request_rx <= {settings_request_rx[0], settings_request};
             clear_rx            <= 1'b0;
             cleared_epoch_rx    <= clear_epoch_rx;
-            if (settings_request_rx[1] != settings_ack_rx) begin
-                settings_ack_rx <= settings_request_rx[1];
+            if (settings_request_rx != settings_ack_rx) begin
+                settings_ack_rx <= settings_request_rx;
                 {clear_epoch_rx, rotation_rx, check_rx, deliver_rx} <= settings_launch;
                 clear_rx        <= settings_launch[SETTINGS-1 -: 4] != clear_epoch_rx;
             end
@@ -343,26 +341,31 @@ module d2d_logic (
     localparam int SNAPSHOT = 4 + 7 + 256 + 16 + 16 + 16 + 64;
 
     logic                snapshot_request;
-    logic [1:0]          snapshot_request_rx;
+    logic                snapshot_request_rx;
     logic                snapshot_ack_rx;
     logic [6:0]          activity_rx;
     logic [15:0]         frame_seen_rx;
     logic [SNAPSHOT-1:0] snapshot_rx;
     logic                capture_rx;
 
-    assign capture_rx = snapshot_request_rx[1] != snapshot_ack_rx;
+    assign capture_rx = snapshot_request_rx != snapshot_ack_rx;
+
+    sync_bits snapshot_request_synchroniser (
+        .clock   (rx_ck250),
+        .reset_n (reset_rx_n),
+        .d       (snapshot_request),
+        .q       (snapshot_request_rx)
+    );
 
     always_ff @(posedge rx_ck250 or negedge reset_rx_n) begin
         if (!reset_rx_n) begin
-            snapshot_request_rx <= '0;
             snapshot_ack_rx     <= 1'b0;
             activity_rx         <= '0;
             frame_seen_rx       <= '0;
             snapshot_rx         <= '0;
         end else begin
-            snapshot_request_rx <= {snapshot_request_rx[0], snapshot_request};
             if (capture_rx) begin
-                snapshot_ack_rx <= snapshot_request_rx[1];
+                snapshot_ack_rx <= snapshot_request_rx;
                 snapshot_rx     <= {cleared_epoch_rx, activity_rx, errors_rx, los_rx, locked_rx,
                                     frame_seen_rx, frame_rotation_rx};
                 activity_rx     <= '0;
@@ -381,7 +384,7 @@ module d2d_logic (
     // next snapshot instead of sending another, so a late answer is never mistaken.
     localparam logic [6:0] ACTIVE_CYCLES = 7'd32;   // rx_ck250 cycles a period, half the nominal 64
 
-    logic [1:0]  snapshot_ack_pclk;
+    logic        snapshot_ack_pclk;
     logic [4:0]  period_count;
     logic        snapshot_waiting;
     logic [5:0]  answer_count;
@@ -398,12 +401,18 @@ module d2d_logic (
     assign {snapshot_epoch, snapshot_activity, snapshot_errors, snapshot_los, snapshot_locked,
             snapshot_frame, snapshot_rotation} = snapshot_rx;
 
-    assign answered = snapshot_ack_pclk[1] == snapshot_request;
+    assign answered = snapshot_ack_pclk == snapshot_request;
+
+    sync_bits snapshot_ack_synchroniser (
+        .clock   (pclk),
+        .reset_n (presetn),
+        .d       (snapshot_ack_rx),
+        .q       (snapshot_ack_pclk)
+    );
 
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
             snapshot_request     <= 1'b0;
-            snapshot_ack_pclk    <= '0;
             period_count         <= '0;
             snapshot_waiting     <= 1'b0;
             answer_count         <= '0;
@@ -416,7 +425,6 @@ module d2d_logic (
             frame_rotation_pclk  <= '0;
             active_pclk          <= '0;
         end else begin
-            snapshot_ack_pclk <= {snapshot_ack_pclk[0], snapshot_ack_rx};
 
             // A clear restarts the period, so the first snapshot after it holds close
             // to a whole period of cleared counts.

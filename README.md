@@ -32,11 +32,12 @@ The logic (`rtl/`) serves 16 lanes and one forwarded clock. Its ports are those 
 | `prbs7_check` | seeds from the stream and then runs its own sequence, so a flipped bit counts once; loss of signal on an all-zero word |
 | `cal_engine` | clocks the calibration comparators of the selected lanes, a time-out on every decision, majority of the votes |
 | `d2d_logic` | the top: phase walker, `tx_ready`, reset synchronisers, the crossings to and from the receive clock |
+| `sync_bits`, `reset_sync` | the two-flop synchroniser of every crossing, and the reset of each clock domain |
 
 - `tx_ready` of a lane is high only while it sends fabric words, so it is low from the start of a calibration until codes and data path are restored.
 - The phase code walks to its target one LSB at a time, and only while every lane is idle (`tx_idle`) or held (`tx_ready` low).
 - Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 32 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
-- `make rtl-synth` runs the logic through Yosys with its generic cells and fails on any latch: 25,065 cells, 5,424 of them flip-flops.
+- `make rtl-synth` runs the logic through Yosys with its generic cells and fails on any latch: 25,075 cells, 5,424 of them flip-flops.
 
 ### Calibration library
 
