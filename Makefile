@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss ff
 
-.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks review channel delay drift demux-margins \
+.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks crossed review channel delay drift demux-margins \
   registers calibration logic model model-corners rtl-synth clean
 
 all: test
@@ -59,6 +59,10 @@ BENCHES := retimer encoder mux4 predriver driver pad clock_receiver delay_line d
 
 blocks:
 	@for bench in $(BENCHES); do $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# shortest bench of every block at each crossed corner, two runs side by side, figures in build/crossed
+crossed:
+	$(PYTHON) scripts/crossed.py --signoff $(SIGNOFF)
 
 # DESIGN REVIEW RUNS
 review: channel delay drift demux-margins

@@ -181,25 +181,38 @@ let half = v(vdd)[0] / 2
 
 * SETUP AND HOLD AT THE CAPTURE
 * Every toggle of a slicer output is timed against the capture edges before and after it.
+* Every measure is preset to unset and checked, because a failed measure keeps its last value.
+* A group's figures are printed only if none of its measures failed.
+let unset = -9
 let setup = 1
 let hold = 1
 let slowest = 0
 let toggles = 0
+let capture_failed = 0
 let n = 3
 while n le 12
   let tnom = 2n + 2n * n
   let tfrom = tnom - 0.2n
+  let tdec = unset
+  let tcap = unset
+  let tprev = unset
   meas tran tdec WHEN v(ph0)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec + 0.5n
   meas tran tcap WHEN v(ph180)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec - 1.5n
   meas tran tprev WHEN v(ph180)=$&half RISE=1 FROM=$&tfrom > /dev/null
+  let capture_failed = capture_failed + (tdec eq unset) + (tcap eq unset) + (tprev eq unset)
   let tto = tdec + 1.5n
   foreach t l m h
+    let qa = unset
+    let qz = unset
     meas tran qa FIND v(s0$t) AT=$&tdec > /dev/null
     meas tran qz FIND v(s0$t) AT=$&tto > /dev/null
+    let capture_failed = capture_failed + (qa eq unset) + (qz eq unset)
     if (qa gt half) ne (qz gt half)
+      let tq = unset
       meas tran tq WHEN v(s0$t)=$&half CROSS=1 FROM=$&tdec TO=$&tto > /dev/null
+      let capture_failed = capture_failed + (tq eq unset)
       let toggles = toggles + 1
       let setup = (setup + tcap - tq - abs(setup - tcap + tq)) / 2
       let hold = (hold + tq - tprev - abs(hold - tq + tprev)) / 2
@@ -212,17 +225,26 @@ let n = 3
 while n le 12
   let tnom = 2.5n + 2n * n
   let tfrom = tnom - 0.2n
+  let tdec = unset
+  let tcap = unset
+  let tprev = unset
   meas tran tdec WHEN v(ph90)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec + 0.5n
   meas tran tcap WHEN v(ph270)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec - 1.5n
   meas tran tprev WHEN v(ph270)=$&half RISE=1 FROM=$&tfrom > /dev/null
+  let capture_failed = capture_failed + (tdec eq unset) + (tcap eq unset) + (tprev eq unset)
   let tto = tdec + 1.5n
   foreach t l m h
+    let qa = unset
+    let qz = unset
     meas tran qa FIND v(s1$t) AT=$&tdec > /dev/null
     meas tran qz FIND v(s1$t) AT=$&tto > /dev/null
+    let capture_failed = capture_failed + (qa eq unset) + (qz eq unset)
     if (qa gt half) ne (qz gt half)
+      let tq = unset
       meas tran tq WHEN v(s1$t)=$&half CROSS=1 FROM=$&tdec TO=$&tto > /dev/null
+      let capture_failed = capture_failed + (tq eq unset)
       let toggles = toggles + 1
       let setup = (setup + tcap - tq - abs(setup - tcap + tq)) / 2
       let hold = (hold + tq - tprev - abs(hold - tq + tprev)) / 2
@@ -235,17 +257,26 @@ let n = 3
 while n le 12
   let tnom = 3n + 2n * n
   let tfrom = tnom - 0.2n
+  let tdec = unset
+  let tcap = unset
+  let tprev = unset
   meas tran tdec WHEN v(ph180)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec + 0.5n
   meas tran tcap WHEN v(ph0)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec - 1.5n
   meas tran tprev WHEN v(ph0)=$&half RISE=1 FROM=$&tfrom > /dev/null
+  let capture_failed = capture_failed + (tdec eq unset) + (tcap eq unset) + (tprev eq unset)
   let tto = tdec + 1.5n
   foreach t l m h
+    let qa = unset
+    let qz = unset
     meas tran qa FIND v(s2$t) AT=$&tdec > /dev/null
     meas tran qz FIND v(s2$t) AT=$&tto > /dev/null
+    let capture_failed = capture_failed + (qa eq unset) + (qz eq unset)
     if (qa gt half) ne (qz gt half)
+      let tq = unset
       meas tran tq WHEN v(s2$t)=$&half CROSS=1 FROM=$&tdec TO=$&tto > /dev/null
+      let capture_failed = capture_failed + (tq eq unset)
       let toggles = toggles + 1
       let setup = (setup + tcap - tq - abs(setup - tcap + tq)) / 2
       let hold = (hold + tq - tprev - abs(hold - tq + tprev)) / 2
@@ -258,17 +289,26 @@ let n = 3
 while n le 12
   let tnom = 3.5n + 2n * n
   let tfrom = tnom - 0.2n
+  let tdec = unset
+  let tcap = unset
+  let tprev = unset
   meas tran tdec WHEN v(ph270)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec + 0.5n
   meas tran tcap WHEN v(ph90)=$&half RISE=1 FROM=$&tfrom > /dev/null
   let tfrom = tdec - 1.5n
   meas tran tprev WHEN v(ph90)=$&half RISE=1 FROM=$&tfrom > /dev/null
+  let capture_failed = capture_failed + (tdec eq unset) + (tcap eq unset) + (tprev eq unset)
   let tto = tdec + 1.5n
   foreach t l m h
+    let qa = unset
+    let qz = unset
     meas tran qa FIND v(s3$t) AT=$&tdec > /dev/null
     meas tran qz FIND v(s3$t) AT=$&tto > /dev/null
+    let capture_failed = capture_failed + (qa eq unset) + (qz eq unset)
     if (qa gt half) ne (qz gt half)
+      let tq = unset
       meas tran tq WHEN v(s3$t)=$&half CROSS=1 FROM=$&tdec TO=$&tto > /dev/null
+      let capture_failed = capture_failed + (tq eq unset)
       let toggles = toggles + 1
       let setup = (setup + tcap - tq - abs(setup - tcap + tq)) / 2
       let hold = (hold + tq - tprev - abs(hold - tq + tprev)) / 2
@@ -280,17 +320,16 @@ end
 let setup_margin_ps = 1e12 * setup
 let hold_margin_ps = 1e12 * hold
 let decision_max_ps = 1e12 * slowest
-echo "setup_margin_ps = $&setup_margin_ps"
-echo "hold_margin_ps = $&hold_margin_ps"
-echo "decision_max_ps = $&decision_max_ps"
-echo "capture_toggles = $&toggles"
+if capture_failed eq 0
+  echo "setup_margin_ps = $&setup_margin_ps"
+  echo "hold_margin_ps = $&hold_margin_ps"
+  echo "decision_max_ps = $&decision_max_ps"
+  echo "capture_toggles = $&toggles"
+else
+  echo "# error: $&capture_failed capture measures failed, so the capture figures are not printed"
+end
 
 * WORDS AT THE FALLING EDGE OF CK250
-
-
-
-
-
 compose expected values 0 0 0 0 0 0 0 0 0 1 1 0 0 0 0 1 0 0 0 0 0 0 0 0 1 0 0 1 1 1 1 0 0 1 1 1 1 1 1 1 0 0 0 0 0 1 1 0 1 1 0 1 1 0 1 0 0 1 0 0 1 0 0 0 0 0 1 1 1 1 1 0 1 1 0 1 0 0 1 1 0 0 0 0 0 0 0 1 1 1 1 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 1 1 0 0 0 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 1 0 0 0 1 0 0 0 0 0 1 0 0 1 1 0
 * cases: 1 and 2 the low threshold from above and from below, 3 and 4 the middle, 5 and 6 the high
 compose cases values 0 0 0 0 0 0 0 0 0 0 0 0 5 4 2 6 6 3 1 4 4 2 5 3 3 1 6 2 2 5 4 1 1 6 3 5 0 0 0 0 0 0 0 0 0 0 0 0
@@ -299,25 +338,36 @@ let compared = 0
 let symbol_errors = vector(48) * 0
 let tcq_max = 0
 let tcq_min = 1
+let word_failed = 0
 let w = 0
 while w lt 6
   let tfrom = 9.2n + 4n * w
+  let trise = unset
+  let tfall = unset
   meas tran trise WHEN v(ck250)=$&half RISE=1 FROM=$&tfrom > /dev/null
   meas tran tfall WHEN v(ck250)=$&half FALL=1 FROM=$&trise > /dev/null
+  let word_failed = word_failed + (trise eq unset) + (tfall eq unset)
   let tto = trise + 1.5n
   let i = 0
   foreach d d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23
+    let dv = unset
     meas tran dv FIND v($d) AT=$&tfall > /dev/null
+    let word_failed = word_failed + (dv eq unset)
     let bit = dv gt half
     let idx = 24 * w + i
     let errors = errors + (bit ne expected[idx])
     let symbol = 8 * w + floor(i / 3)
     let symbol_errors[symbol] = symbol_errors[symbol] + (bit ne expected[idx])
     let compared = compared + 1
+    let da = unset
+    let dz = unset
     meas tran da FIND v($d) AT=$&trise > /dev/null
     meas tran dz FIND v($d) AT=$&tto > /dev/null
+    let word_failed = word_failed + (da eq unset) + (dz eq unset)
     if (da gt half) ne (dz gt half)
+      let tq = unset
       meas tran tq WHEN v($d)=$&half CROSS=LAST FROM=$&trise TO=$&tto > /dev/null
+      let word_failed = word_failed + (tq eq unset)
       let tcq_max = (tcq_max + tq - trise + abs(tcq_max - tq + trise)) / 2
       let tcq_min = (tcq_min + tq - trise - abs(tcq_min - tq + trise)) / 2
     end
@@ -325,57 +375,66 @@ while w lt 6
   end
   let w = w + 1
 end
+let tph270 = unset
+let tck250 = unset
 meas tran tph270 WHEN v(ph270)=$&half RISE=1 FROM=9.2n > /dev/null
 meas tran tck250 WHEN v(ck250)=$&half RISE=1 FROM=9.2n > /dev/null
+let word_failed = word_failed + (tph270 eq unset) + (tck250 eq unset)
 let ck250_delay_ps = 1e12 * (tck250 - tph270)
 let word_tcq_max_ps = 1e12 * tcq_max
 let word_tcq_min_ps = 1e12 * tcq_min
 let valid_before_fall_ps = 1e12 * (tfall - trise - tcq_max)
 let valid_after_fall_ps = 1e12 * (trise + 4n + tcq_min - tfall)
-echo "ck250_delay_ps = $&ck250_delay_ps"
-echo "word_tcq_max_ps = $&word_tcq_max_ps"
-echo "word_tcq_min_ps = $&word_tcq_min_ps"
-echo "valid_before_fall_ps = $&valid_before_fall_ps"
-echo "valid_after_fall_ps = $&valid_after_fall_ps"
-echo "bits_compared = $&compared"
-echo "pattern_errors = $&errors"
+if word_failed eq 0
+  echo "ck250_delay_ps = $&ck250_delay_ps"
+  echo "word_tcq_max_ps = $&word_tcq_max_ps"
+  echo "word_tcq_min_ps = $&word_tcq_min_ps"
+  echo "valid_before_fall_ps = $&valid_before_fall_ps"
+  echo "valid_after_fall_ps = $&valid_after_fall_ps"
+  echo "bits_compared = $&compared"
+  echo "pattern_errors = $&errors"
+else
+  echo "# error: $&word_failed word measures failed, so the word and threshold figures are not printed"
+end
 
 * THRESHOLD CASES
 * Each symbol 5 mV from a threshold is named with its phase if any of its bits is wrong.
-let cases_in_error = 0
-let cases_compared = 0
-let symbol = 0
-while symbol lt 48
-  if cases[symbol] gt 0
-    let cases_compared = cases_compared + 1
-    if symbol_errors[symbol] gt 0
-      let cases_in_error = cases_in_error + 1
-      let phase = 90 * (symbol - 4 * floor(symbol / 4))
-      let slot = symbol + 3
-      if cases[symbol] eq 1
-        echo "# error: symbol $&slot on phase $&phase, low threshold from above"
-      end
-      if cases[symbol] eq 2
-        echo "# error: symbol $&slot on phase $&phase, low threshold from below"
-      end
-      if cases[symbol] eq 3
-        echo "# error: symbol $&slot on phase $&phase, middle threshold from above"
-      end
-      if cases[symbol] eq 4
-        echo "# error: symbol $&slot on phase $&phase, middle threshold from below"
-      end
-      if cases[symbol] eq 5
-        echo "# error: symbol $&slot on phase $&phase, high threshold from above"
-      end
-      if cases[symbol] eq 6
-        echo "# error: symbol $&slot on phase $&phase, high threshold from below"
+if word_failed eq 0
+  let cases_in_error = 0
+  let cases_compared = 0
+  let symbol = 0
+  while symbol lt 48
+    if cases[symbol] gt 0
+      let cases_compared = cases_compared + 1
+      if symbol_errors[symbol] gt 0
+        let cases_in_error = cases_in_error + 1
+        let phase = 90 * (symbol - 4 * floor(symbol / 4))
+        let slot = symbol + 3
+        if cases[symbol] eq 1
+          echo "# error: symbol $&slot on phase $&phase, low threshold from above"
+        end
+        if cases[symbol] eq 2
+          echo "# error: symbol $&slot on phase $&phase, low threshold from below"
+        end
+        if cases[symbol] eq 3
+          echo "# error: symbol $&slot on phase $&phase, middle threshold from above"
+        end
+        if cases[symbol] eq 4
+          echo "# error: symbol $&slot on phase $&phase, middle threshold from below"
+        end
+        if cases[symbol] eq 5
+          echo "# error: symbol $&slot on phase $&phase, high threshold from above"
+        end
+        if cases[symbol] eq 6
+          echo "# error: symbol $&slot on phase $&phase, high threshold from below"
+        end
       end
     end
+    let symbol = symbol + 1
   end
-  let symbol = symbol + 1
+  echo "threshold_cases = $&cases_compared"
+  echo "threshold_case_errors = $&cases_in_error"
 end
-echo "threshold_cases = $&cases_compared"
-echo "threshold_case_errors = $&cases_in_error"
 
 * KICK AT THE SLICER INPUT
 * The pad against its source from 100 ps before to 100 ps after the clock edge of every compared
@@ -383,15 +442,20 @@ echo "threshold_case_errors = $&cases_in_error"
 let kick = v(pad) - v(pad_src)
 let kick_high = -1
 let kick_low = 1
+let kick_failed = 0
 foreach p 0 90 180 270
   let n = 0
   while n lt 12
     let tfrom = 3.8n + $p * 0.5n / 90 + 2n * n
+    let tclock = unset
+    let khigh = unset
+    let klow = unset
     meas tran tclock WHEN v(ph$p)=$&half RISE=1 FROM=$&tfrom > /dev/null
     let ta = tclock - 0.1n
     let tb = tclock + 0.1n
     meas tran khigh MAX kick FROM=$&ta TO=$&tb > /dev/null
     meas tran klow MIN kick FROM=$&ta TO=$&tb > /dev/null
+    let kick_failed = kick_failed + (tclock eq unset) + (khigh eq unset) + (klow eq unset)
     let kick_high = (kick_high + khigh + abs(kick_high - khigh)) / 2
     let kick_low = (kick_low + klow - abs(kick_low - klow)) / 2
     let n = n + 1
@@ -399,29 +463,45 @@ foreach p 0 90 180 270
 end
 let kick_high_mv = 1e3 * kick_high
 let kick_low_mv = 1e3 * kick_low
-echo "kick_high_mv = $&kick_high_mv"
-echo "kick_low_mv = $&kick_low_mv"
+if kick_failed eq 0
+  echo "kick_high_mv = $&kick_high_mv"
+  echo "kick_low_mv = $&kick_low_mv"
+else
+  echo "# error: $&kick_failed kick measures failed, so the kick figures are not printed"
+end
 
 * HOLD DROOP ON THE WORD LATCHES
 * Each latch node is read 800 ps after ck250 rises, once the latch has closed, and again
 * just before the next rise. Nothing drives it in between. The last word ends after the run.
 let droop = 0
+let droop_failed = 0
 let w = 1
 while w lt 5
   let tfrom = 9.2n + 4n * w
+  let trise = unset
   meas tran trise WHEN v(ck250)=$&half RISE=1 FROM=$&tfrom > /dev/null
+  let droop_failed = droop_failed + (trise eq unset)
   let tclosed = trise + 0.8n
   let tnext = trise + 3.95n
   foreach n 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23
+    let va = unset
+    let vz = unset
     meas tran va FIND v(xdemux.w$n) AT=$&tclosed > /dev/null
     meas tran vz FIND v(xdemux.w$n) AT=$&tnext > /dev/null
+    let droop_failed = droop_failed + (va eq unset) + (vz eq unset)
     let step = abs(va - vz)
     let droop = (droop + step + abs(droop - step)) / 2
   end
   let w = w + 1
 end
 let word_droop_mv = 1e3 * droop
-echo "word_droop_mv = $&word_droop_mv"
+if droop_failed eq 0
+  echo "word_droop_mv = $&word_droop_mv"
+else
+  echo "# error: $&droop_failed droop measures failed, so the droop figure is not printed"
+end
+let measures_failed = capture_failed + word_failed + kick_failed + droop_failed
+echo "measures_failed = $&measures_failed"
 rusage all
 .endc
 

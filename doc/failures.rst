@@ -123,6 +123,30 @@ Delay line plates at a code change
 Clock receiver edge lifting the line
    The receiver's 25 ps output edges lifted the delay line's first node about 105 mV above VDD at tt. Its output stage is now 0.64/1.26 um, which keeps the receiver's delay within 1.3 ps and its duty within 0.4 points (``clock_receiver`` bench).
 
+Slicer offset at the low threshold
+   The offset bench gave a sigma of 7.06 mV over 30 mismatch samples at the VDDQ/6 common mode (5.28 and 3.24 mV at VDDQ/2 and 5 VDDQ/6), against 4.8 mV designed and 6 mV allowed. With a 10 mV source in series with one gate, the trip point moved by 9.9 mV for the pair, 5.4 mV for a latch PMOS and 0.85 mV for a latch NMOS at that common mode, because the pair runs at its largest overdrive there and has the least gain over the latch. The tail went from 16 to 8 um (less overdrive at the low threshold, and less kick), the pair from 16 to 19 um and the latch PMOS from 4 to 8 um, and the SR stages were widened to keep the decision at ss within 600 ps (576.6 ps). The sigma is now 4.68, 4.07 and 2.89 mV (``offset`` bench, 30 samples at tt), and the input capacitance rose from 21.5 to 25.0 fF. On the way, a narrow tail let the clock inverter's Miller charge lift ``clkb`` 104 mV above VDD (the inverter's PMOS went from 4 to 2 um), 0.3 um resets left the slicer with memory at ss, a wider lower stack device drove ``nq`` 103 mV below ground at ff, and a latch PMOS of 12 um or more took ``y`` 100 to 119 mV below ground.
+
+Demux divider stopped at the slow cold crossing
+   At ss, -40 C and 1.71 V the minimum write gate lifted the divider's master node ``dv_x`` only to 0.65 V against its 0.42/1 um feedback inverter, so ``ck250`` rose once and stayed high and no word was delivered (``make crossed``). A separate feedback inverter behind a cut gate was tried first and pulled its own output 0.53 V below ground (101 mV above VDD at minimum length). The master's loop now closes from ``dv_mb`` through a second minimum transmission gate that is shut while ph90 is high, so the write meets no feedback: ``dv_x`` reaches 1.708 V at that crossing, and the tt, ss and ff figures moved by under 1 ps (``demux`` and ``demux_reset`` benches).
+
+Calibration comparator and tap ladder
+-------------------------------------
+
+Comparator kick on the ladder
+   With the input pair fed straight through a 1 pF RC filter, its turn-on charge lifted the filter nodes by 25 mV and the bare tap by 11 to 14 mV at each clock edge (118 mV at worst). The pair now samples the pad and the tap onto two matched 0.35 pF hold capacitors, and the track switches open before the tail turns on, so the charge lands on both capacitors alike and the reset takes it back before they close (``cal_comparator`` bench).
+
+Pair drains below ground at turn-on
+   The forming channel drew charge from x and xb after the resets let go, which took them 0.3 to 0.44 V below ground, and a slow tail edge made it worse (-0.34 V) because the release fell mid-ramp. The tail now turns on fast, the resets let go four stages later, and the x and y resets are 1 um wide.
+
+Stack nodes beyond the rails
+   The inner PMOS node of a NOR in the track gates reached 2.05 to 2.28 V, and the SR latch's ``nq`` reached -0.16 V. The track gate became a NAND of ``clkb`` and ``rst`` with the early input at the bottom, each stack has its static input at the top, and the latch stacks carry holders.
+
+Delay chain overshoot
+   Small stages in the comparator's delay chains overshot the rails by 100 to 122 mV at ss, and L = 0.5 um made it worse (2.05 V and -0.25 V) because the gate-drain capacitance of the on device grew with L. Each chain node now carries a 1 x 1 um NMOS gate load.
+
+Tap capacitors slowed the settling
+   0.5 pF on each tap (and a copy in the pad path) raised the residue at the pair's gates from 0.02 to 0.22 mV (1.07 mV with two copies), because a select change recharged them through 2.8 kohm. The taps carry no capacitor, since the hold capacitors keep the kick off the ladder.
+
 Logic, calibration library and model
 ------------------------------------
 
@@ -157,6 +181,7 @@ Bench and tool
 - The delayed clock ``ckd`` had no wire estimate in the lane, the clock path bench or the lane's phase search, while the IQ divider and reset retimer benches put 20 fF on it, so the lane ran the divider with faster clock edges than its own bench (behind them the divider's ``ckc`` node went 123 to 133 mV beyond the rails). All three now carry the same 20 fF.
 - With 20 fF on ``ckd`` the lane's phase run at ss found no slicer clock edge at code 127. Each code held for 5 ns, and an edge had to be launched 0.3 ns after the change and arrive before the next one, so with D at 4.45 ns (ss, 125 C) the window was 0.25 ns, narrower than the 0.5 ns between phase edges. It had passed at 4.42 ns by luck. Each code now holds for 6 ns.
 - Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
+- With ``ck250`` stuck, the demux bench's word measures failed, kept stale values and printed ``pattern_errors = 0``. Every measure is now preset and checked, a group of figures is printed only when none of its measures failed, and ``measures_failed`` counts them.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.
 - ngspice expands the lane's 2,600 kit devices in 35 s with ``ngbehavior=hsa`` and in 321 s without it, so the lane keeps hsa.

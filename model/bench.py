@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from pam4lane import eye, symbols
+from pam4lane import lane as transistor_lane
 from pam4lane.lane import AGGRESSOR_SEEDS, LaneError, read_setup
 
 from . import blocks, budget
@@ -15,6 +16,12 @@ from .parameters import PHASE_CODES, TRIM_CODES, UI
 
 PARAMETER_FILE = "model_parameters.json"
 BLOCK_CPU_LIMIT = 8 * 60
+
+# The transistor lane stands for lane 3 of the model: two data neighbours, no clock line beside it,
+# as the lane deck's two aggressors.
+TRANSISTOR_LANE = 3
+LANE_FIGURES = ("bit_errors", "bits_compared", "eye_lower_mv", "eye_middle_mv", "eye_upper_mv", "eye_width_ui",
+                "energy_pj_per_bit", "sampling_offset_ps", "alignment_symbols")
 
 
 # CODES OF THE MODEL
@@ -165,14 +172,106 @@ def print_model_figures(parameters):
     print(f"model_prbs_eye_width_ui = {metrics['worst_width_ui']:.3f}")
 
 
+# MODEL AGAINST TRANSISTORS
+
+def model_error_pct(model_heights, lane_heights):
+    """Worst difference between the model's and the transistors' eye heights, eye by eye, in percent
+    of the transistors'."""
+    missing = [name for name in budget.EYE_NAMES if name not in model_heights or name not in lane_heights]
+    if missing:
+        raise ValueError(f"eye heights missing for the {', '.join(missing)} eye")
+    errors = []
+    for name in budget.EYE_NAMES:
+        model_height, lane_height = float(model_heights[name]), float(lane_heights[name])
+        if not (np.isfinite(model_height) and np.isfinite(lane_height)):
+            raise ValueError(f"the {name} eye height is not a number")
+        if lane_height <= 0:
+            raise ValueError(f"the transistor lane's {name} eye is closed ({lane_height * 1e3:.1f} mV), "
+                             "so no agreement can be stated")
+        errors.append(abs(model_height - lane_height) / lane_height * 100.0)
+    return max(errors)
+
+
+def trained_codes(calibration_file, lane=TRANSISTOR_LANE):
+    """Phase, trims and rotation of one lane from the state that the cocotb power-up left."""
+    from verification.cases import read_calibration
+    from verification.library import TRIMMED
+
+    state = read_calibration(calibration_file)
+    if not state.calibrated:
+        raise LaneError(f"the calibration state in {calibration_file} is not marked calibrated")
+    if state.result[lane] != TRIMMED:
+        raise LaneError(f"lane {lane} ended the power-up with cal_result {state.result[lane]}, not trimmed")
+    return {
+        "trim_up": int(state.trim_up[lane]), "trim_down": int(state.trim_down[lane]),
+        "phase_code": int(state.phase), "rotation": int(state.rotation[lane]),
+        "all_trim_up": [int(code) for code in state.trim_up],
+        "all_trim_down": [int(code) for code in state.trim_down],
+    }
+
+
+def model_with_codes(parameters, codes):
+    model = LaneModel(parameters, seed=1)
+    model.set_trims(codes["all_trim_up"], codes["all_trim_down"], parameters.trim_fixed)
+    model.set_phase(codes["phase_code"])
+    return model
+
+
+def run_lane(setup, parameters, parameter_file, started):
+    """The cocotb power-up on the model, then the transistor lane with the codes it found."""
+    status = run_cocotb(parameter_file, setup["dir"], cases=["calibration_time"])
+    if status:
+        return status
+    calibration_file = setup["dir"] / "cocotb_corner" / "calibration.json"
+    try:
+        codes = trained_codes(calibration_file)
+        print(f"# codes of lane {TRANSISTOR_LANE} found by the logic and the C library on the model")
+        print(f"trained_phase_code = {codes['phase_code']}")
+        print(f"trained_trim_down_code = {codes['trim_down']}")
+        print(f"trained_trim_up_code = {codes['trim_up']}")
+        print(f"trained_rotation = {codes['rotation']}")
+        print("# the transistor lane ends at rx_d24, ahead of the word alignment, so the rotation is printed only; "
+              "the bench places the compared symbols by correlation", flush=True)
+
+        model = model_with_codes(parameters, codes)
+        metrics = prbs_eyes(model, TRANSISTOR_LANE)
+        model_offset = model.analyse()[TRANSISTOR_LANE]["sampling_offset"]
+
+        trims = {"trim_up": codes["trim_up"], "trim_down": codes["trim_down"]}
+        _, result = transistor_lane.run_and_print(setup, trims, {"phase_code": codes["phase_code"]})
+    except (LaneError, ValueError, FileNotFoundError) as error:
+        print(f"lane: {error}", file=sys.stderr)
+        return 1
+
+    model_heights = {name: metrics[name]["height"] for name in budget.EYE_NAMES}
+    lane_heights = {name: result[f"eye_{name}_mv"] * 1e-3 for name in budget.EYE_NAMES}
+    for name in budget.EYE_NAMES:
+        print(f"model_lane_eye_{name}_mv = {model_heights[name] * 1e3:.1f}")
+        print(f"# {name} eye: model {model_heights[name] * 1e3:.1f} mV, transistors {lane_heights[name] * 1e3:.1f} mV")
+    print(f"model_lane_eye_width_ui = {metrics['worst_width_ui']:.3f}")
+    print(f"model_lane_sampling_offset_ps = {model_offset * 1e12:.1f}")
+    print(f"# sampling offset from the middle eye's centre: model {model_offset * 1e12:.1f} ps, "
+          f"transistors {result['sampling_offset_ps']:.1f} ps")
+    try:
+        error = model_error_pct(model_heights, lane_heights)
+    except ValueError as problem:
+        print(f"lane: {problem}", file=sys.stderr)
+        return 1
+    print(f"model_error_pct = {error:.2f}")
+    transistor_lane.print_usage(setup, started)
+    return 0
+
+
 # MAIN
 
-def run_cocotb(parameter_file, folder):
+def run_cocotb(parameter_file, folder, cases=()):
     if not Path("verification/run.py").is_file() and not Path("verification/run/__init__.py").is_file():
         print("model: verification.run is missing, so the cocotb bench on the model did not run", file=sys.stderr)
         return 1
     command = [sys.executable, "-m", "verification.run", "--suite", "corner", "--parameters", str(parameter_file),
                "--dir", str(folder)]
+    for case in cases:
+        command += ["--case", case]
     print("# " + " ".join(command), flush=True)
     process = subprocess.run(command)
     if process.returncode:
@@ -186,7 +285,11 @@ def main(argv=None):
     parser.add_argument("--netlist")
     parser.add_argument("--dir")
     parser.add_argument("--no-cocotb", action="store_true", help="stop after the model's figures")
+    parser.add_argument("--lane", action="store_true",
+                        help="go on with the cocotb power-up and the transistor lane on the codes it found")
     args = parser.parse_args(argv)
+    if args.lane and args.no_cocotb:
+        parser.error("--lane needs the cocotb power-up, so it cannot go with --no-cocotb")
     started = time.time()
     try:
         setup = read_setup(args)
@@ -217,6 +320,8 @@ def main(argv=None):
     if args.no_cocotb:
         print("# the cocotb bench was not run (--no-cocotb)")
         return 0
+    if args.lane:
+        return run_lane(setup, parameters, parameter_file, started)
     return run_cocotb(parameter_file, setup["dir"])
 
 

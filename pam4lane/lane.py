@@ -1,7 +1,8 @@
-"""Whole-lane bench: trim and phase searches, then the transistor lane with PRBS7.
+"""The transistor lane with PRBS7 through pads and channel.
 
-Run from the project root by the sign-off tool as `python3 -m pam4lane.lane`,
-or by hand with `python3 -m pam4lane.lane --header H --netlist N --dir D`.
+The lane bench runs it from `python3 -m model.bench --lane` with the codes that the logic and the C
+library found on the model. Run alone, as `python3 -m pam4lane.lane --header H --netlist N --dir D`
+(make lane-long, make lane-options), it finds its own trim and phase codes first.
 """
 
 import argparse
@@ -715,13 +716,21 @@ def main(argv=None):
             passed = compare_options(setup, trims, phase)
             print_usage(setup, started)
             return 0 if passed else 1
-        runs = lane_runs(setup, trims, phase, args.runs)
-        result = evaluate(setup, runs)
+        run_and_print(setup, trims, phase, args.runs)
     except (LaneError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
-    result.pop("received")
-    print("# thresholds " + ", ".join(f"{v * 1e3:.1f} mV" for v in result.pop("thresholds")))
+    print_usage(setup, started)
+    return 0
+
+
+def run_and_print(setup, trims, phase, count=RUNS):
+    """The transistor lane with these codes: runs, evaluation and every lane figure printed."""
+    runs = lane_runs(setup, trims, phase, count)
+    result = evaluate(setup, runs)
+    received = result.pop("received")
+    thresholds = result.pop("thresholds")
+    print("# thresholds " + ", ".join(f"{v * 1e3:.1f} mV" for v in thresholds))
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for n, run in enumerate(runs):
@@ -730,9 +739,8 @@ def main(argv=None):
         print(f"run{n}_time_points = {figures['time_points']:.0f}")
         print(f"run{n}_newton_iterations = {figures['newton_iterations']:.0f}")
         print(f"run{n}_cpu_s = {setup['usage'][f'lane{n}']['cpu_s']:.0f}")
-    print(f"# {runs[0]['statistics']['equations']:.0f} circuit equations a lane run")
-    print_usage(setup, started)
-    return 0
+    print(f"# {runs[0]['statistics']['equations']:.0f} circuit equations a lane run", flush=True)
+    return runs, {**result, "received": received, "thresholds": thresholds}
 
 
 def print_usage(setup, started):

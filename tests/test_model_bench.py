@@ -67,3 +67,82 @@ def test_bench_without_a_corner_fails(tmp_path, capsys):
     assert bench.main(["--header", str(tmp_path / "none.spice"), "--netlist", str(tmp_path / "none.spice"),
                        "--dir", str(tmp_path)]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+# MODEL AGAINST TRANSISTORS
+
+def test_model_error_is_the_worst_eye_in_percent_of_the_transistors():
+    lane = {"lower": 0.200, "middle": 0.180, "upper": 0.190}
+    model = {"lower": 0.210, "middle": 0.162, "upper": 0.190}
+    # 5% on the lower eye, 10% on the middle one
+    assert bench.model_error_pct(model, lane) == pytest.approx(10.0, abs=1e-9)
+    # the same eyes in the other order of size: the worst is still picked
+    assert bench.model_error_pct({"lower": 0.162, "middle": 0.189, "upper": 0.190},
+                                 {"lower": 0.180, "middle": 0.180, "upper": 0.190}) == pytest.approx(10.0)
+    # in percent of the transistors' height, not the model's
+    assert bench.model_error_pct({"lower": 0.3, "middle": 0.1, "upper": 0.1},
+                                 {"lower": 0.1, "middle": 0.1, "upper": 0.1}) == pytest.approx(200.0)
+
+
+@pytest.mark.parametrize("model, lane", [
+    ({"lower": 0.2, "middle": 0.2}, {"lower": 0.2, "middle": 0.2, "upper": 0.2}),
+    ({"lower": 0.2, "middle": 0.2, "upper": 0.2}, {"lower": 0.2, "middle": 0.0, "upper": 0.2}),
+    ({"lower": 0.2, "middle": float("nan"), "upper": 0.2}, {"lower": 0.2, "middle": 0.2, "upper": 0.2}),
+])
+def test_model_error_refuses_a_missing_or_closed_eye(model, lane):
+    with pytest.raises(ValueError):
+        bench.model_error_pct(model, lane)
+
+
+def calibration_file(path, **fields):
+    from verification.library import TRIMMED, State
+
+    state = State()
+    state.calibrated = 1
+    state.phase = 77
+    for lane in range(16):
+        state.result[lane] = TRIMMED
+        state.trim_up[lane] = 10 + lane % 3
+        state.trim_down[lane] = 20 - lane % 5
+        state.rotation[lane] = lane
+    for name, value in fields.items():
+        if name == "result3":
+            state.result[3] = value
+        else:
+            setattr(state, name, value)
+    import json
+    path.write_text(json.dumps({"state": bytes(state).hex()}))
+    return path
+
+
+def test_trained_codes_take_the_transistor_lanes_own_codes(tmp_path):
+    codes = bench.trained_codes(calibration_file(tmp_path / "calibration.json"))
+    assert bench.TRANSISTOR_LANE == 3
+    assert (codes["trim_up"], codes["trim_down"], codes["phase_code"], codes["rotation"]) == (10, 17, 77, 3)
+    assert codes["all_trim_up"][4] == 11 and codes["all_trim_down"][4] == 16
+
+
+@pytest.mark.parametrize("fields", [{"calibrated": 0}, {"result3": 2}])
+def test_trained_codes_refuse_a_lane_that_did_not_trim(tmp_path, fields):
+    with pytest.raises(RuntimeError):
+        bench.trained_codes(calibration_file(tmp_path / "calibration.json", **fields))
+
+
+def test_trained_codes_refuse_a_missing_or_garbled_state(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.trained_codes(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"state": "0102"}')
+    with pytest.raises(ValueError):
+        bench.trained_codes(garbled)
+    garbled.write_text("not json")
+    with pytest.raises(ValueError):
+        bench.trained_codes(garbled)
+
+
+def test_model_with_codes_takes_every_lanes_trims_and_the_phase(design, tmp_path):
+    codes = bench.trained_codes(calibration_file(tmp_path / "calibration.json"))
+    model = bench.model_with_codes(design, codes)
+    assert model.phase_code == 77
+    assert list(model.trim_up) == codes["all_trim_up"]
+    assert list(model.trim_down) == codes["all_trim_down"]

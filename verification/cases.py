@@ -1,3 +1,4 @@
+import ctypes
 import json
 import os
 import pickle
@@ -51,11 +52,25 @@ def save_calibration(state):
         Path(path).write_text(json.dumps({"state": bytes(state).hex()}))
 
 
+def read_calibration(path):
+    """The library state that a power-up case left in a file; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"no calibration state at {path}")
+    try:
+        data = bytes.fromhex(json.loads(path.read_text())["state"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"the calibration state in {path} is garbled ({error})") from None
+    if len(data) != ctypes.sizeof(State):
+        raise ValueError(f"the calibration state in {path} holds {len(data)} bytes, not {ctypes.sizeof(State)}")
+    return State.from_buffer_copy(data)
+
+
 def load_calibration():
     path = os.environ.get("D2D_CALIBRATION")
     if not path or not Path(path).is_file():
         return None
-    return State.from_buffer_copy(bytes.fromhex(json.loads(Path(path).read_text())["state"]))
+    return read_calibration(path)
 
 
 async def restore_calibration(setup):

@@ -195,7 +195,8 @@ def main(argv=None):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
         else:
-            print(f"# {name}: not measured (its case failed)")
+            reason = "its case failed" if misses or not args.case else "its case was not selected"
+            print(f"# {name}: not measured ({reason})")
     return 0
 
 

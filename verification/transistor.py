@@ -1,0 +1,457 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from pam4lane.lane import inverter
+
+LANES = 16
+TRIM_BITS = 5
+TRIM_MID = 16
+CELLS = ("predriver", "driver", "pad", "tx_ladder", "cal_comparator")
+
+# The session follows the logic's own time from the start of the search, so the comparator's inputs
+# settle for as long as the engine lets them. Levels before and after the search take their own time.
+LEVEL_NS = 30.0         # a pad level at DC, comparator clock low
+LEVEL_CHECK_NS = 1.0    # a level may not move in its last ns by more than LEVEL_DRIFT_V
+LEVEL_DRIFT_V = 0.1e-3
+START_NS = 30.0         # from the operating point to the first level
+MAX_STEP_NS = 5.0       # largest time step; edges take their own
+EDGE_STOP_NS = 0.002    # first time step after a source changes
+RAIL_FRACTION = 0.1     # a logic output within 10% of VDD of its rail
+
+ANSWER = re.compile(r"trim_answer (\d+) ([\w.]+) (\S+)\s*$")
+FATAL = ("error", "fatal")
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+# FIGURES
+
+def level_ratio(levels):
+    """Smallest over largest of the three eyes between four ascending pad levels."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (4,) or not np.isfinite(levels).all():
+        raise TrimError(f"four finite pad levels are needed, got {levels.tolist()}")
+    eyes = np.diff(levels)
+    if not (eyes > 0).all():
+        raise TrimError(f"pad levels {np.round(levels * 1e3, 1).tolist()} mV do not rise from level 0 to 3")
+    return float(eyes.min() / eyes.max())
+
+
+def parse_answers(text, sequence, names):
+    """Values of one command block: lines `trim_answer SEQUENCE NAME VALUE`, each name exactly once."""
+    values = {}
+    for line in text.splitlines():
+        if line.strip().lower().startswith(FATAL) or "simulation(s) aborted" in line.lower() \
+                or "timestep too small" in line.lower():
+            raise TrimError(f"ngspice: {line.strip()}")
+        if "trim_answer" not in line or "echo trim_" in line:
+            continue
+        match = ANSWER.search(line)
+        if not match:
+            raise TrimError(f"garbled ngspice answer: {line.strip()!r}")
+        if int(match.group(1)) != sequence:
+            raise TrimError(f"ngspice answered block {match.group(1)} where {sequence} was due: {line.strip()!r}")
+        name = match.group(2)
+        if name not in names or name in values:
+            raise TrimError(f"unexpected ngspice answer: {line.strip()!r}")
+        try:
+            values[name] = float(match.group(3))
+        except ValueError:
+            raise TrimError(f"garbled ngspice answer: {line.strip()!r}") from None
+        if not np.isfinite(values[name]):
+            raise TrimError(f"ngspice answered {name} = {match.group(3)}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise TrimError(f"ngspice gave no {', '.join(missing)} in block {sequence}")
+    return values
+
+
+def logic_value(volts, vdd, name):
+    if volts > (1 - RAIL_FRACTION) * vdd:
+        return 1
+    if volts < RAIL_FRACTION * vdd:
+        return 0
+    raise TrimError(f"{name} stands at {volts:.3f} V, between the rails")
+
+
+def thermometer(level):
+    """h, m, l of a held level."""
+    return (int(level >= 3), int(level >= 2), int(level >= 1))
+
+
+# SETUP
+
+def read_setup(header=None, netlist=None, folder=None):
+    header = Path(header or os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
+    for name, path in (("header", header), ("netlist", netlist)):
+        if not str(path) or not path.is_file():
+            raise TrimError(f"the {name} file is missing: '{path}' (set SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+    if not str(folder) or not folder.is_dir():
+        raise TrimError(f"the run folder is missing: '{folder}' (set SIGNOFF_DIR)")
+
+    params, temp = {}, None
+    header_text = header.read_text(errors="replace")
+    for line in header_text.lower().splitlines():
+        words = line.split()
+        if words and words[0] == ".param":
+            for item in words[1:]:
+                key, equals, value = item.partition("=")
+                if equals:
+                    params[key] = value
+        elif len(words) == 2 and words[0] == ".temp":
+            temp = words[1]
+    try:
+        vdd, vddq, temp = float(params["vdd"]), float(params["vddq"]), float(temp)
+    except (KeyError, TypeError, ValueError):
+        raise TrimError(f"the header {header} is garbled: it must set .param vdd, .param vddq and .temp") from None
+    if not (1.0 < vdd < 2.2 and 0.3 < vddq < 1.0):
+        raise TrimError(f"the header {header} gives vdd = {vdd} V and vddq = {vddq} V, outside any corner")
+
+    netlist_text = netlist.read_text(errors="replace").lower()
+    missing = [cell for cell in CELLS if f".subckt {cell} " not in netlist_text]
+    if missing:
+        raise TrimError(f"the netlist {netlist} has no subcircuit for: {', '.join(missing)}")
+    return {"header": header.resolve(), "netlist": netlist.resolve(), "dir": folder.resolve(),
+            "vdd": vdd, "vddq": vddq, "temp": temp}
+
+
+def deck(setup):
+    vdd = setup["vdd"]
+    lines = [
+        "trim of the PAM4 lane: predriver, driver, pad, tap ladder and calibration comparator",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        "Vdd vdd 0 {vdd}", "Vddq vddq 0 {vddq}", "Vbench vbench 0 {vdd}", "Vss vss 0 0",
+        "",
+        "* HELD LEVEL AND COMPARATOR CONTROLS",
+        "* Each 1.8 V input is a step through 1 kOhm into a bench inverter, which gives it a real edge.",
+    ]
+    for name in ("h", "m", "l", "clock", "select", "swap"):
+        lines += [f"V_{name} {name}_s 0 {vdd}", f"R_{name} {name}_s {name}_b 1k",
+                  f"Cw_{name}_b {name}_b vss 5f $ wire estimate", inverter(name, f"{name}_b", name),
+                  f"Cw_{name} {name} vss 10f $ wire estimate"]
+    lines += ["", "* CODES"]
+    for prefix in ("tu", "td", "tf"):
+        lines += [f"V_{prefix}{i} {prefix}{i} 0 {vdd if (TRIM_MID >> i) & 1 else 0}" for i in range(TRIM_BITS)]
+
+    gates = " ".join(f"{s}{k}{i}" for s in "hml" for k in "pn" for i in range(6))
+    up = " ".join(f"tu{i}" for i in range(TRIM_BITS))
+    down = " ".join(f"td{i}" for i in range(TRIM_BITS))
+    fixed = " ".join(f"tf{i}" for i in range(TRIM_BITS))
+    lines += [
+        "", "* LANE",
+        f"Xpredriver h m l {up} {down} {fixed} {gates} vdd vss predriver",
+        f"Xdriver {gates} pad vddq vss driver",
+        "Xpad pad vddq vss pad",
+        "Xtx_ladder tap1 tap2 vddq vss tx_ladder",
+        "Xcal_comparator pad tap1 tap2 clock select swap decision valid vdd vss cal_comparator",
+        "Cw_pad pad vss 10f $ wire estimate",
+        "",
+        "* LOGIC INPUTS",
+        inverter("decision_load", "decision", "decision_x", wn=0.42, wp=0.84),
+        inverter("valid_load", "valid", "valid_x", wn=0.42, wp=0.84),
+        "Cw_decision decision vss 10f $ wire estimate",
+        "Cw_valid valid vss 10f $ wire estimate",
+        "",
+        "* The held difference of a few mV must survive the comparator's evaluation. At the default",
+        "* tolerances the decisions came out wrong by up to 8 mV at tt, and with trtol=2 by 3 mV at ss.",
+        "* reltol=1e-4 decides as reltol=1e-5 does. Device bypass changed no decision.",
+        ".options klu bypass=1 reltol=1e-4",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# NGSPICE SESSION
+
+def stop(time_ns):
+    """A breakpoint at time_ns, and a stop at the next time point should ngspice pass it by."""
+    return [f"stop when time = {time_ns:.4f}n", f"stop when time > {time_ns:.4f}n"]
+
+
+class Session:
+    """One interactive ngspice for the whole bench, advanced by stop, alter and resume."""
+
+    SAVES = ("v(pad)", "v(tap1)", "v(tap2)", "v(decision)", "v(valid)", "v(clock)")
+
+    def __init__(self, setup, name="trim"):
+        self.setup = setup
+        self.folder = setup["dir"] / name
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        deck_path = self.folder / f"{name}.sp"
+        deck_path.write_text(deck(setup))
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
+                                        env={**os.environ, "HOME": str(self.folder)})
+        self.sequence = 0
+        self.time_ns = 0.0
+        self.started = False
+        self.altered = False      # a source changed since ngspice last ran
+        self.cpu_s = None
+        self.late_ns = 0.0        # longest overshoot of a stop
+
+    def block(self, commands, names=()):
+        """Sends commands, then one echo of each named vector, and reads up to the block's end mark."""
+        self.sequence += 1
+        sequence = self.sequence
+        lines = list(commands)
+        for name in names:
+            lines.append(f"echo trim_answer {sequence} {name} $&trim_{name}")
+        lines.append(f"echo trim_end {sequence}")
+        try:
+            self.process.stdin.write("\n".join(lines) + "\n")
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise TrimError(f"ngspice has died (exit code {self.process.poll()}); see {self.log.name}") from None
+        text = []
+        mark = f"trim_end {sequence}"
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.process.wait()
+                raise TrimError(f"ngspice ended (exit code {self.process.returncode}) before block {sequence} "
+                                f"finished; see {self.log.name}")
+            self.log.write(line)
+            if line.rstrip().endswith(mark) and "echo trim_" not in line:
+                break
+            text.append(line)
+        return parse_answers("".join(text), sequence, names)
+
+    def advance(self, span_ns, alters=(), names=()):
+        """Applies alters, runs span_ns further, and reads the named nodes at the end."""
+        commands = [f"alter {source} dc={value:.6g}" for source, value in alters]
+        self.altered = self.altered or bool(alters)
+        if span_ns > 1e-4:
+            self.time_ns += span_ns
+            if not self.started:
+                commands += ["save " + " ".join(self.SAVES), *stop(self.time_ns), f"tran {MAX_STEP_NS}n 1m"]
+                self.started = True
+            else:
+                if self.altered:
+                    # An altered source steps without a breakpoint, and ngspice would go on with the time
+                    # step it had, up to MAX_STEP_NS across the edge and the decision. A stop just after
+                    # the change is a breakpoint, which restarts the step small.
+                    start = self.time_ns - span_ns
+                    commands += ["delete all", *stop(start + EDGE_STOP_NS), "resume"]
+                commands += ["delete all", *stop(self.time_ns), "resume"]
+            self.altered = False
+        elif not self.started:
+            raise TrimError("the session must run before it is read")
+        commands.append("let trim_last = length(v(pad)) - 1")
+        commands += [f"let trim_{name} = v({name})[trim_last]" for name in names]
+        commands.append("let trim_time = time[trim_last]")
+        values = self.block(commands, (*names, "time"))
+        if values["time"] * 1e9 < self.time_ns - 1e-3:
+            raise TrimError(f"ngspice stopped at {values['time'] * 1e9:.4f} ns, short of {self.time_ns:.4f} ns")
+        self.late_ns = max(self.late_ns, values["time"] * 1e9 - self.time_ns)
+        return values
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage all\nquit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        self.log.close()
+        return self.cpu_s
+
+
+# LANE
+
+def lane_value(values, name):
+    values = np.asarray(values).ravel()
+    if values.size != LANES:
+        raise TrimError(f"{name} has {values.size} lanes, not {LANES}")
+    return values
+
+
+class TransistorLane:
+    """Decisions of the transistor comparator on the transistor driver's pad, for the logic bench.
+
+    There is one transistor lane, and every lane of the logic takes its decision. Sources follow
+    lane 0 of the logic, and a decision is only clocked while all 16 lanes agree.
+    """
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.vdd = setup["vdd"]
+        self.session = Session(setup)
+        self.decisions = 0
+        self.trace = open(self.session.folder / "decisions.txt", "w")
+        self.trace.write("# ns level select swap trim_down trim_up pad_mv tap1_mv tap2_mv decision\n")
+        self.sources = {}
+        self.applied = {}
+        self.codes = {"up": TRIM_MID, "down": TRIM_MID, "fixed": TRIM_MID}
+        self.trims = {key: np.full(LANES, TRIM_MID) for key in self.codes}
+        self.held = np.zeros(LANES, dtype=int)
+        self.controls = {"select": np.zeros(LANES, dtype=int), "swap": np.zeros(LANES, dtype=int)}
+        self.clock = 0
+        self.now = None
+        self.offset_ns = 0.0
+
+        for name in ("h", "m", "l", "select", "swap", "clock"):
+            self._set_logic(name, 0)
+        self._set_codes()
+        self.session.advance(START_NS, self._changes())
+
+    # sources
+
+    def _set_logic(self, name, value):
+        # the bench inverter inverts, so the source carries the complement
+        self.sources[f"v_{name}"] = 0.0 if value else self.vdd
+
+    def _set_level(self, level):
+        for name, value in zip("hml", thermometer(level)):
+            self._set_logic(name, value)
+
+    def _set_codes(self):
+        for prefix, key in (("tu", "up"), ("td", "down"), ("tf", "fixed")):
+            for i in range(TRIM_BITS):
+                self.sources[f"v_{prefix}{i}"] = self.vdd if (self.codes[key] >> i) & 1 else 0.0
+
+    def _changes(self):
+        changes = [(source, value) for source, value in sorted(self.sources.items())
+                   if self.applied.get(source) != value]
+        self.applied.update(changes)
+        return changes
+
+    # logic time
+
+    def attach(self, now):
+        """Ties the session to the logic's time (a function giving ns) from this instant on."""
+        self.now = now
+        self.offset_ns = self.session.time_ns - now()
+
+    def _catch_up(self, names=()):
+        """Runs the session up to the logic's present time with the sources set so far."""
+        if self.now is None:
+            raise TrimError("the session is not tied to the logic's time")
+        span = self.now() + self.offset_ns - self.session.time_ns
+        if span < -1e-3:
+            raise TrimError(f"the logic's time went back by {-span:.3f} ns")
+        if span > 1e-4 or names or any(self.applied.get(k) != v for k, v in self.sources.items()):
+            return self.session.advance(span, self._changes(), names)
+        return {}
+
+    def _update(self, change):
+        before = dict(self.sources)
+        change()
+        if self.sources != before:
+            # the new values take effect from this instant
+            self.sources, new = before, self.sources
+            self._catch_up()
+            self.sources = new
+
+    # interface of the logic bench
+
+    def set_phase(self, code):
+        pass
+
+    def set_trims(self, up, down, fixed):
+        # the logic writes four lanes a register, so the lanes agree only once a step's writes are done
+        self.trims = {"up": lane_value(up, "trim_up"), "down": lane_value(down, "trim_down"),
+                      "fixed": lane_value(fixed, "trim_fixed")}
+
+        def change():
+            self.codes = {key: int(codes[0]) for key, codes in self.trims.items()}
+            self._set_codes()
+        self._update(change)
+
+    def set_held(self, held):
+        """Held level of each lane from tx_d16, -1 for a lane that sends data (the pad then holds level 0)."""
+        self.held = lane_value(held, "held level")
+        self._update(lambda: self._set_level(max(int(self.held[0]), 0)))
+
+    def set_controls(self, select, swap):
+        self.controls = {"select": lane_value(select, "select"), "swap": lane_value(swap, "swap")}
+        self._update(lambda: [self._set_logic(name, int(values[0])) for name, values in self.controls.items()])
+
+    def clock_edge(self, value):
+        """The comparator clock rises (1) or falls (0) now."""
+        if value == self.clock:
+            raise TrimError(f"the comparator clock went to {value} twice")
+        if value:
+            self._check_agreement()
+        self.clock = value
+        self._update(lambda: self._set_logic("clock", value))
+
+    def _check_agreement(self):
+        for name, values in (("held level", self.held), *self.controls.items(),
+                             *((f"trim_{key}", codes) for key, codes in self.trims.items())):
+            if np.any(values != values[0]):
+                raise TrimError(f"{name} differs between lanes as the comparator clock rises: {values.tolist()}")
+        if not 0 <= self.held[0] <= 3:
+            raise TrimError("the comparator clock rose while the lane sends data, not a held level")
+
+    def compare(self, held, select, swap, active):
+        """True once the comparator's valid is up, False while it is not.
+
+        held, select and swap are those the bench reads now; they must be the ones the clock rose with.
+        The decision itself is read by `decision`, at the instant the logic samples it.
+        """
+        if not self.clock:
+            raise TrimError("a decision was asked for with the comparator clock low")
+        for name, now, then in (("held level", held, self.held), ("select", select, self.controls["select"]),
+                                ("swap", swap, self.controls["swap"])):
+            if np.any(lane_value(now, name) != then):
+                raise TrimError(f"{name} changed while the comparator clock was high")
+        return self._catch_up(("valid",))["valid"] > (1 - RAIL_FRACTION) * self.vdd
+
+    def decision(self):
+        """The comparator's decision now, for every lane; valid must still be up."""
+        values = self._catch_up(("decision", "valid", "pad", "tap1", "tap2"))
+        if values["valid"] < (1 - RAIL_FRACTION) * self.vdd:
+            raise TrimError(f"valid fell to {values['valid']:.3f} V with the comparator clock high")
+        decision = logic_value(values["decision"], self.vdd, "decision")
+        self.decisions += 1
+        self.trace.write(f"{values['time'] * 1e9:10.2f} {self.held[0]} {self.controls['select'][0]} "
+                         f"{self.controls['swap'][0]} {self.codes['down']:2d} {self.codes['up']:2d} "
+                         f"{values['pad'] * 1e3:8.2f} {values['tap1'] * 1e3:8.2f} {values['tap2'] * 1e3:8.2f} "
+                         f"{decision}\n")
+        return np.full(LANES, decision, dtype=bool)
+
+    def valid_low(self):
+        return self._catch_up(("valid",))["valid"] < RAIL_FRACTION * self.vdd
+
+    # levels
+
+    def levels(self, up, down, fixed):
+        """The four pad levels at DC with these codes, clock low, in volts. Leaves the logic's time."""
+        if self.clock:
+            raise TrimError("levels asked for while the comparator clock is high")
+        self.now = None
+        self.codes = {"up": int(up), "down": int(down), "fixed": int(fixed)}
+        self._set_codes()
+        levels = []
+        for level in range(4):
+            self._set_level(level)
+            # The stop before the check restarts the time step small, so both readings carry less
+            # truncation error than one taken at the end of a long step.
+            self.session.advance(LEVEL_NS - 2 * LEVEL_CHECK_NS, self._changes())
+            early = self.session.advance(LEVEL_CHECK_NS, (), ("pad",))["pad"]
+            late = self.session.advance(LEVEL_CHECK_NS, (), ("pad",))["pad"]
+            if abs(late - early) > LEVEL_DRIFT_V:
+                raise TrimError(f"level {level} still moved {abs(late - early) * 1e3:.2f} mV in its last "
+                                f"{LEVEL_CHECK_NS} ns")
+            levels.append(late)
+        return np.array(levels)
+
+    def close(self):
+        self.trace.close()
+        return self.session.close()
