@@ -159,7 +159,7 @@ foreach pass 1 2
 end
 
 * FIGURE
-* low common mode: the pair's largest overdrive leaves the least gain over the latch, so 30 samples spread most there (4.7 mV against 4.1 and 2.9)
+* low common mode: the pair's largest overdrive leaves the least gain over the latch, and 30 samples spread 7.1 mV there against 5.3 and 3.2
 if bad_low = 0
   let offset_mv = offset_low
   echo "offset_mv = $&offset_mv"

@@ -522,3 +522,11 @@ Node range
    Beyond the blocks already listed as open, encoder (121.9 mV), mux4 (123.8 mV), strongarm (111.1 mV), reset_retimer (144.6 mV), iq_divider (138.8 mV), rx_ladder (131.5 mV, slicer nodes) and cal_comparator (124.8 mV) go more than 100 mV beyond a rail at ``ss_cold``, and encoder, mux4, reset_retimer, iq_divider and rx_ladder again at ``ss_rc_low`` (103 to 146 mV). cal_comparator (102.3 mV) and tx_ladder (101.6 mV) go just beyond it at ``ff_hot_low``. The worst nodes are the IQ divider's gated clock (``ckm_p``, shared by reset_retimer), the encoder and mux4 stack and select nodes, and the slicers' ``qb``, ``xb`` and SR latch nodes. We read this as the slow devices that restore these nodes being weakest at ss, while at 27 C and below the junctions need more forward voltage to clamp than at 125 C, so the heat of the ss sign-off corner hid the overshoot. The fast corner at -40 C has strong restoring devices. Each block needs the node range closed at the crossings as well as at the sign-off corners.
 
 The word latches droop by 119 mV over their 3.5 ns hold at ``ff_hot_low`` (24 mV at ss), which still reads right.
+
+After the runs
+--------------
+
+The demux changed after the crossings above were run, and its crossed figures were taken again.
+
+- The demux divider's master now closes its loop from ``dv_mb`` through a second minimum transmission gate that is shut while ph90 is high, so its write meets no feedback. At ``ss_cold`` ``dv_x`` reaches 1.708 V and ``ck250`` rises every 4.000 ns (``demux`` bench, 295 CPU s). The bench then reads 11 of 144 bits wrong there and still 11 at ``ss_rc_low``, with the old slicer. In every wrong bit the slicer's output is already wrong at the capture edge and still wrong 400 ps later, so the demux latches what the slicers hold. The bench places the slicer clock about 280 ps into each 450 ps flat symbol, and at these crossings the slicer resolves 300 to 400 ps after its edge, after the pad has started towards the next symbol (10 of the 11 wrong bits precede a symbol across the threshold). With the pattern 150 ps later in a scratch copy of the bench, the errors at ``ss_rc_low`` fell to the four low-threshold kickback cases. The cause is the slicer's decision time against the bench's fixed data phase, not the demux. The bench now prints no figure whose measures failed (``measures_failed``).
+- A slicer resized for its offset (half tail, wider pair and latch) was run at the four crossings and in the lane. It decided 5 mV at the high threshold in 1012 ps at ``ss_cold`` and 716 ps at ``ss_rc_low``, and the lane made 4 bit errors at ss with it, so it was not kept (attempt 3 of ``strongarm_offset_sigma_mv`` in ``doc/attempts``). The slicer figures in the tables above are those of the slicer in the design.

@@ -124,7 +124,7 @@ Clock receiver edge lifting the line
    The receiver's 25 ps output edges lifted the delay line's first node about 105 mV above VDD at tt. Its output stage is now 0.64/1.26 um, which keeps the receiver's delay within 1.3 ps and its duty within 0.4 points (``clock_receiver`` bench).
 
 Slicer offset at the low threshold
-   The offset bench gave a sigma of 7.06 mV over 30 mismatch samples at the VDDQ/6 common mode (5.28 and 3.24 mV at VDDQ/2 and 5 VDDQ/6), against 4.8 mV designed and 6 mV allowed. With a 10 mV source in series with one gate, the trip point moved by 9.9 mV for the pair, 5.4 mV for a latch PMOS and 0.85 mV for a latch NMOS at that common mode, because the pair runs at its largest overdrive there and has the least gain over the latch. The tail went from 16 to 8 um (less overdrive at the low threshold, and less kick), the pair from 16 to 19 um and the latch PMOS from 4 to 8 um, and the SR stages were widened to keep the decision at ss within 600 ps (576.6 ps). The sigma is now 4.68, 4.07 and 2.89 mV (``offset`` bench, 30 samples at tt), and the input capacitance rose from 21.5 to 25.0 fF. On the way, a narrow tail let the clock inverter's Miller charge lift ``clkb`` 104 mV above VDD (the inverter's PMOS went from 4 to 2 um), 0.3 um resets left the slicer with memory at ss, a wider lower stack device drove ``nq`` 103 mV below ground at ff, and a latch PMOS of 12 um or more took ``y`` 100 to 119 mV below ground.
+   The offset bench gave a sigma of 7.06 mV over 30 mismatch samples at the VDDQ/6 common mode (5.28 and 3.24 mV at VDDQ/2 and 5 VDDQ/6), against 4.8 mV designed and 6 mV allowed. With a 10 mV source in series with one gate, the trip point moved by 9.9 mV for the pair, 5.4 mV for a latch PMOS and 0.85 mV for a latch NMOS at that common mode, because the pair runs at its largest overdrive there and has the least gain over the latch. A half tail (8 um), a 19 um pair and an 8 um latch PMOS brought the sigma to 4.68 mV, but the lane then made 4 bit errors in 254 at ss with every eye open, because the pair integrates for longer and the input keeps steering the decision after it has begun to move. The slicer stays as it was, and the row stands open (``doc/attempts``, ``signoff/pending``). On the way, a narrow tail let the clock inverter's Miller charge lift ``clkb`` 104 mV above VDD, 0.3 um resets left the slicer with memory at ss, and a latch PMOS of 12 um or more took ``y`` 100 to 119 mV below ground.
 
 Demux divider stopped at the slow cold crossing
    At ss, -40 C and 1.71 V the minimum write gate lifted the divider's master node ``dv_x`` only to 0.65 V against its 0.42/1 um feedback inverter, so ``ck250`` rose once and stayed high and no word was delivered (``make crossed``). A separate feedback inverter behind a cut gate was tried first and pulled its own output 0.53 V below ground (101 mV above VDD at minimum length). The master's loop now closes from ``dv_mb`` through a second minimum transmission gate that is shut while ph90 is high, so the write meets no feedback: ``dv_x`` reaches 1.708 V at that crossing, and the tt, ss and ff figures moved by under 1 ps (``demux`` and ``demux_reset`` benches).

@@ -39,3 +39,11 @@ Result: the offset bench gave a sigma of 4.68 mV at VDDQ/6 (samples from -16.23 
      - 91.8
 
 The row is met with 1.3 mV to spare and the decision at ss now has 23 ps to spare. The kick is smaller than in attempt 1 at every threshold and corner. The demux bench was not rerun, so ``slicer_kickback`` is unchanged. Below about 4.5 mV the pair is the limit: its 3.8 mV comes from 4.75 um2 a side, and more area costs input capacitance in direct proportion.
+
+In the lane
+-----------
+
+The resized slicer was then run in the whole lane, in ``signoff run signoff/lane.toml`` on a clean clone with the codes that the logic found on the model. At ss the lane made 4 bit errors in 254 with every eye open at the slicer input (175.9, 174.0 and 171.7 mV, 0.672 UI) and the sampling instant 0.4 ps from the middle eye's centre. The half tail makes the pair integrate for longer after the clock edge, so the input keeps steering the decision after it has begun to move towards the next symbol, which a block bench with flat inputs does not show. At the crossings the same slicer decided 5 mV at the high threshold in 1012 ps at ss and -40 C and 716 ps at ss with low resistors and capacitors (834 and 622 ps before). The attempt was not kept, and the slicer stays as in attempt 1.
+
+Result: the row is met in the offset bench but ``prbs_corners`` fails at ss, so the attempt misses.
+
