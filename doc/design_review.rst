@@ -3,7 +3,7 @@ Design review
 
 The plan of the lane was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported faults with a failing case each. A second review of the plan added five cases (S1 to S5). Every fault is listed below with its severity, the fix that the design carries, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Figures quoted here come from schematic simulations (no block is extracted yet) and name their run. Runs are repeated with the make targets named.
+Figures quoted here come from schematic simulations (no block is extracted yet) and name their run. "The CI run" is ``signoff run signoff/lane.toml`` on a clean clone of commit 9dd5843. Runs are repeated with the make targets named.
 
 First review
 ------------
@@ -21,17 +21,17 @@ First review
      - Two trim codes set one PU/PD ratio, so levels +1 and +2 cannot both be placed (ratio 0.80 at tt after a PU-then-PD search).
      - fatal
      - ``trim_down`` on the legs of M_N sets level +1 alone, ``trim_up`` on the legs of M_P sets level +2 alone, H and L hold ``trim_fixed``. Two independent searches.
-     - ``driver`` bench: both trims are monotonic at every corner, and the codes nearest VDDQ/3 and 2 VDDQ/3 give a ratio of 0.998 (tt), 0.978 (ss) and 0.991 (ff), against 0.83, 0.93 and 0.68 at mid code. The lane bench's own search sweeps both codes at its corner. Rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch`` need the trim bench and the C library, which are not built yet (pending).
+     - ``trim`` bench: the C library's level search runs in the logic under Icarus against decisions of the transistor calibration comparator on the predriver, driver (schematic), pad and tap ladder, and the ratio is measured with the codes it wrote. In the CI run the ratio after trim is 0.9686 to 0.9961 over tt, ss and ff at -40 and 125 C and VDDQ 0.57 and 0.63 V (before trim 0.8646 to 0.9701), and 0.9656 to 0.9913 over the 8 mismatch samples at tt (rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch``). The two searches move independently: trim_down ends between codes 10 and 20 and trim_up between 11 and 21. The ``driver`` bench shows both trims monotonic at every corner.
    * - R2
      - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
      - fatal
-     - The lane bench measures D against the code at its own corner (``phase`` run) and picks the code from it. 7-bit shunt-capacitor delay line (see S1).
-     - The lane bench's phase run gives D from 2149 to 3488 ps over the code at tt, 2770 to 4472 ps at ss and 1699 to 2765 ps at ff, and picks the code at each corner. In the CI run the lane made no error in 254 bits at each corner and sampled -4.6, +5.6 and -1.5 ps from the middle eye's centre. The model takes D from the same deck at its corner. The lane does not yet take the code that the logic finds on the model (``trained_codes`` in ``signoff/pending``). ``make delay`` repeats the delay-line runs.
+     - The model takes D against the code from block runs of the clock path at its corner, the logic and the C library train the phase on the model in the cocotb bench, and the lane bench runs the transistor lane with that code. 7-bit shunt-capacitor delay line (see S1).
+     - Lane bench in the CI run (``python3 -m model.bench --lane``): the codes trained on the model were 82, 56 and 36 at tt, ss and ff, and the transistor lane made 0 errors in 254 bits at each corner (row ``prbs_corners``), sampling -12.9, -6.6 and -19.5 ps from the middle eye's centre where the model predicted +3.2, -6.0 and -2.6 ps. The lane's own phase search is no longer run in the bench.
    * - R3
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
      - Decision-valid with a time-out, failure when a polarity ends at a rail.
-     - Logic bench cases ``vddq_beyond_trim_range``, ``vddq_just_out_with_offset``, ``comparator_stuck`` and ``comparator_never_answers`` (the model at its design values, ``make logic``): each ends flagged in ``cal_result`` with its own status and no hang. The transistor calibration comparator is pending.
+     - Logic bench cases ``vddq_beyond_trim_range``, ``vddq_just_out_with_offset``, ``comparator_stuck`` and ``comparator_never_answers`` (the model at its design values, ``make logic``): each ends flagged in ``cal_result`` with its own status and no hang. The transistor calibration comparator (``cal_comparator``: track and hold ahead of a PMOS StrongARM, SR latch and valid) makes no wrong decision at 1 mV around either tap in either swap at tt, ss and ff, with valid 2.0 to 2.8 ns after the clock (``cal_comparator`` bench), and the trim bench runs the engine's time-out path against its real valid.
    * - R4
      - The PRBS checker passes a dead lane and counts one error three times.
      - serious
@@ -56,22 +56,22 @@ First review
      - Alignment has nothing to lock to, and divider start-up states are unknown.
      - serious
      - Framing word (eight symbols at level 0, eight at level 3), dividers reset on a known edge.
-     - Logic bench case ``framing_all_16_rotations``: the matcher finds each of the 16 rotations and the word is right at the rotation found. The transistor lane still places its compared symbols by correlation, because it does not take the logic's codes and alignment yet (``trained_codes`` in ``signoff/pending``). The receive dividers start on a known edge through ``reset_retimer`` (L8).
+     - Logic bench case ``framing_all_16_rotations``: the matcher finds each of the 16 rotations and the word is right at the rotation found. The lane bench prints the rotation trained on the model beside the position it finds by correlation, but does not carry it, because the transistor lane ends at ``rx_d24`` and the model's receive pipeline is not timed to the transistors' (``trained_alignment`` in ``signoff/pending``). The receive dividers start on a known edge through ``reset_retimer`` (L8).
    * - R9
      - Clock edges couple onto the neighbours' sampling instants.
      - serious
      - Grounded shields between the clock pair and the data lines in the channel model.
-     - ``channel_ac`` and ``channel_pulse`` benches (``make channel``): 2.01 dB at 1 GHz, crosstalk from a data neighbour of -35.9 dB near end and -36.1 dB far end at 1 GHz, no coupling from the clock pair to the data lines, and the pulse within 0.12% of the inverse FFT of S21. The model's 16 lanes are pending.
+     - ``channel_ac`` and ``channel_pulse`` benches (``make channel``): 2.01 dB at 1 GHz, crosstalk from a data neighbour of -35.9 dB near end and -36.1 dB far end at 1 GHz, no coupling from the clock pair to the data lines, and the pulse within 0.12% of the inverse FFT of S21. The model bench's 16 lanes include lanes 7 and 8 beside the shielded clock pair, with the clock's coupling from the ``forward`` block run; in the CI run the middle eye of lane 7 at ss lost 4.0 mV to crosstalk against 7.6 mV for lane 3 with two data neighbours.
    * - R10
      - The timing budget was optimistic (outer eyes spread by 1.61 tau, slicer load, delay-line step).
      - minor
      - Budget each eye, count the 12 slicer inputs in the receive node, 25 ps step at ss.
-     - ``eye_width_ui`` from the lane at ss, 0.682 UI in the CI run, and the model's timing budget (0.718 UI at ss). ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
+     - ``eye_width_ui`` from the lane at ss on the trained codes, 0.684 UI in the CI run, and the model's timing budget (0.718 UI at ss). ``delay_line`` bench: largest step 21.6 ps at ss (``make delay``). The 12 slicers (about 21 fF each, averaged over a cycle) are in the receive node of every lane run.
    * - R11
      - An offset target equal to the limit fails on half of all seeds.
      - minor
      - Design target 4.8 mV with input devices near 4 um2.
-     - ``strongarm_offset_sigma_mv`` needs the mismatch bench, which is pending.
+     - ``offset`` bench, 30 mismatch samples at tt: sigma 7.06 mV at the VDDQ/6 common mode, 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, so the design target was missed at the low threshold and the row fails. A half tail with a wider pair and latch reached 4.68 mV but made the lane err at ss (three attempts in ``doc/attempts``; ``strongarm_offset_sigma_mv`` in ``signoff/pending``).
 
 Second review
 -------------
@@ -89,7 +89,7 @@ Second review
      - A delay line of exactly 1 UI at ff cannot hold a whole eye plus drift: an eye centred at an end of the range leaves about 10 ps of margin, and re-trim cannot jump 1 UI.
      - serious
      - Range of at least 1.7 UI at ff with a 7-bit code, so the step at ss stays under 25 ps. Training on windows with both edges belongs to the C library.
-     - ``delay_line`` bench: range 1334 ps at tt, 1699 ps at ss and 1060 ps (2.1 UI) at ff, largest step 21.6 ps at ss, monotonic at every corner (``make delay``). The library's phase training takes only a window with a failing point on each side, and every logic bench case that trains runs through it; no case presents a window with one edge missing.
+     - ``delay_line`` bench: range 1334 ps at tt, 1699 ps at ss and 1060 ps (2.1 UI) at ff, largest step 21.6 ps at ss, monotonic at every corner (``make delay``). The library's phase training takes only a window with a failing point on each side. In the CI lane run the phase codes trained on the model were 82, 56 and 36 at tt, ss and ff, and the transistor lane ran without error at each, so the trained code sits inside the range at every corner.
    * - S2
      - A search whose one polarity flips inside the range and whose other ends at a rail is reported as trimmed.
      - serious
@@ -139,7 +139,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
      - At ff, code 0 of ``trim_up`` leaves level 2 only 8 mV below its target, so a comparator offset over 8 mV puts one polarity at the rail.
      - serious
      - At L = 0.2 um both middle levels err the same way over the corners, so one pull-up to pull-down ratio centres both trims. The main leg is 12 of 28 fingers.
-     - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 25.3 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.8 mV. ``rlm_after_trim_mismatch`` waits for the trim bench (pending).
+     - ``driver`` bench at tt, ss and ff, each at -40 and 125 C and at VDDQ 0.57 and 0.63 V: codes 0 and 31 reach at least 25.3 mV past their target on both sides at all eleven conditions, and the step at the trimmed code is at most 2.8 mV. ``trim`` bench with 8 mismatch samples at tt: every search ended trimmed, ratio 0.9656 to 0.9913.
    * - L4
      - Slicer kickback of about 12 mV flips decisions near a threshold. The voltage budget of the plan allows 10 mV for three slicers' kick, against 27 to 31 mV measured on the pad in the ``demux`` bench.
      - serious
@@ -235,3 +235,53 @@ The logic, the calibration library and the model were built side by side against
      - minor
      - The flow's constraints declare ``pclk`` and ``tx_ck250`` related and time the half-cycle path.
      - Pending with the flow (``flow`` in ``signoff/pending``).
+
+Corners on trained codes
+------------------------
+
+The calibration comparator, the trim and offset benches, the lane on the codes trained on the model and the crossed corners were built side by side. These faults were found on the way, in their benches, in the CI run and in the crossed-corner runs (``make crossed``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The comparator's turn-on charge, fed straight through an RC filter, lifted the ladder tap by 11 to 14 mV at each edge.
+     - serious
+     - A track and hold ahead of the pair: the switches open before the tail turns on, so the charge lands on two matched hold capacitors, and the pad path copies the ladder's source resistance.
+     - ``cal_comparator`` bench at tt, ss and ff: tap error at the sampling instants 0.08 to 0.19 mV, no wrong decision at 1 mV. ``tx_ladder`` bench: tap errors under 0.2 mV.
+   * - T2
+     - At ngspice's default tolerances a held difference of a few mV drifted during the comparator's evaluation, and a source altered between stops stepped without a breakpoint, so the trim bench decided up to 8 mV wrong.
+     - serious
+     - ``reltol=1e-4`` (the same decisions as ``1e-5``) and a breakpoint 2 ps after every change in the trim bench; the comparator's own bench runs at the same tolerance.
+     - ``trim`` bench figures of the CI run, and the ``cal_comparator`` bench at ``reltol=1e-4`` (the same figures as before at tt and ss).
+   * - T3
+     - The slicer's offset sigma is 7.06 mV at the VDDQ/6 common mode, over the 6 mV limit.
+     - serious
+     - None kept. A half tail with a wider pair and latch gave 4.68 mV but made the lane err at ss, because the pair integrates for longer after the clock edge.
+     - ``offset`` bench in the CI run, three attempts in ``doc/attempts`` (``strongarm_offset_sigma_mv`` in ``signoff/pending``).
+   * - T4
+     - At ss, -40 C and 1.71 V the demux divider's write gate lost to its feedback, so ``ck250`` stopped.
+     - fatal
+     - The master's loop closes through a second gate that is shut while the first writes.
+     - ``demux`` bench at tt, ss, ff and the two slow crossings, ``demux_reset`` at ss (``doc/crossed_corners.rst``).
+   * - T5
+     - At the slow crossings the slicer decides 5 mV at the high threshold in 834 ps (ss, -40 C) and 622 ps (ss, low resistors and capacitors), and the demux bench reads 11 of 144 bits wrong, because the decision comes after the bench's pad has started towards the next symbol.
+     - serious
+     - None yet. The slicer needs more pair current at the top of its input range without a longer integration.
+     - ``crossed_corners`` in ``signoff/pending``.
+   * - T6
+     - The model's eyes exceed the transistor lane's by up to 16.5% at ff (limit 20%), because its pulse run holds the slicers in reset and leaves their kick out.
+     - minor
+     - None yet; the row holds at every corner.
+     - ``model_agreement_pct`` in the CI run: 4.26, 3.85 and 16.49% at tt, ss and ff.
+   * - T7
+     - The word rotation trained on the model is not the transistor lane's, because the model's receive pipeline in the cocotb bench is not timed to the transistors'.
+     - minor
+     - None yet. The lane prints the trained rotation beside the position it finds by correlation.
+     - ``trained_alignment`` in ``signoff/pending``.

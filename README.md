@@ -66,34 +66,61 @@ At its design values (typed from the block figures below, `Parameters.design()`)
 
 ## Results
 
-Every figure below comes from schematic simulation in ngspice (no block is extracted yet) and names the run that made it. Trim and phase codes in the lane come from the lane bench's own searches, because the lane does not yet take the codes that the logic and the C library find on the model: a DC sweep of both trim codes on the predriver, driver and pad, and a run of the receive clock path that measures the delay D from the clock pads to the slicer clocks at five codes.
+Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 9dd5843, unless a row names another run.
 
 ### Lane
 
-The whole transistor lane carries the 127 symbols of PRBS7 through the pads and the channel, beside two aggressor lanes with their own PRBS, at each corner of the specification. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone (bench `lane`, eight cores shared by the three corners).
+The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of 16 lanes on the model, and then runs the whole transistor lane with the phase code and the two trim codes that the logic found for lane 3 (two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification. The model rebuilds the same 127-symbol waveform by superposition with the same codes.
 
-| Lane figure | tt | ss | ff |
-| --- | --- | --- | --- |
-| Bit errors / bits compared | 0 / 254 | 0 / 254 | 0 / 254 |
-| Eye height, lower / middle / upper (mV) | 195.4 / 192.9 / 192.6 | 179.7 / 174.2 / 174.5 | 192.7 / 186.4 / 182.5 |
-| Eye width, worst of the three (UI) | 0.808 | 0.682 | 0.866 |
-| Energy per bit (pJ) | 4.92 | 4.39 | 5.72 |
-| Sampling offset from the middle eye's centre (ps) | -4.6 | +5.6 | -1.5 |
-| Alignment (word position of the first compared symbol) | 5 | 4 | 7 |
-| Trim codes (down, up) and levels 1, 2 (mV) | 16, 14: 199.3, 399.4 | 16, 15: 190.8, 381.0 | 16, 13: 209.8, 420.3 |
-| Clock path delay D, code 0 to 127 (ps) | 2149 to 3488 | 2770 to 4472 | 1699 to 2765 |
-| Phase code chosen | 35 | 18 | 97 |
-| CPU time of the bench (min), of which lane runs | 24.9, 22.2 | 19.7, 17.2 | 30.5, 27.2 |
-| Largest memory of a run (MB) | 2040 | 2040 | 2042 |
-| Time points / Newton iterations of the longer lane run | 10,949 / 42,022 | 8,885 / 33,006 | 13,580 / 52,418 |
-
-The CI run took 20 minutes on eight cores and about 108 CPU minutes in all: 75 for the lane at the three corners, 29 for the model bench and 4 for the logic bench. Each lane corner runs a trim search (under 1.3 CPU minutes), the phase run (about 2 CPU minutes, with KLU) and two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol, which covers the longest wait for a receive word (9.2 ns, seen at ss for a symbol that opens its word).
+| Lane figure | tt schematic | tt model | ss schematic | ss model | ff schematic | ff model |
+| --- | --- | --- | --- | --- | --- | --- |
+| Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
+| Eye height, lower (mV) | 195.3 | 199.0 | 177.4 | 179.6 | 188.0 | 207.2 |
+| Eye height, middle (mV) | 193.2 | 199.8 | 176.7 | 183.2 | 183.2 | 208.4 |
+| Eye height, upper (mV) | 192.2 | 200.4 | 174.0 | 180.7 | 178.4 | 207.8 |
+| Worst eye height difference, in % of the transistors' (limit 20) | 4.26 | | 3.85 | | 16.49 | |
+| Eye width, worst of the three (UI) | 0.808 | 0.848 | 0.684 | 0.746 | 0.864 | 0.882 |
+| Sampling offset from the middle eye's centre (ps) | -12.9 | +3.2 | -6.6 | -6.0 | -19.5 | -2.6 |
+| Energy per bit (pJ) | 5.02 | | 4.46 | | 5.57 | |
+| Phase code, trim codes down / up, trained on the model | 82, 16 / 14 | | 56, 17 / 15 | | 36, 16 / 13 | |
+| Power-up calibration on the model (word clocks) | | 2,989 | | 2,987 | | 3,059 |
+| Rotation trained on the model / position found by correlation | 5 / 4 | | 6 / 3 | | 6 / 0 | |
+| ngspice CPU time of the bench, block runs and lane runs (min) | 31.9 | | 27.5 | | 41.4 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-The phase search picks the code whose D is nearest a whole number of UI, which puts the slicer clock on the forwarded clock's pad crossing. The quadrature launch places that crossing at the centre of the data eye, and the lane measures the slicer clock within 5.6 ps of the middle eye's centre at every corner (0.011 UI), so the search applies no correction.
+- The model's eyes lie 1.9 to 4.3% (tt), 1.2 to 3.9% (ss) and 10.2 to 16.5% (ff) above the transistor lane's, the most at ff, where its pulse run leaves out the slicers' kick.
+- The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
+- Each lane corner runs two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol.
+- A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
 
-A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
+The CI run took 37.5 minutes of wall time on eight cores, over the 30 minutes aimed at. Of its CPU time, the lane's ngspice runs took 101 minutes over the three corners (their model block runs included), the 23 trim runs 87 minutes (200 to 250 s each, most of it in device evaluation at `reltol=1e-4`), the model bench about 29 minutes, the 30 offset samples about 12 minutes of analysis and the logic bench about 4 (`ci_time` in `signoff/pending`).
+
+### Trim, offset and calibration comparator
+
+The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from one ngspice session of the transistor predriver, driver, pad, tap ladder and calibration comparator, advanced in step with the logic's own time. All 16 lanes of the logic take the one transistor lane's decision. The four pad levels are measured at DC in the same session, before with both trims at mid-scale and after with the codes the library wrote. The driver is its schematic, because it is not drawn yet.
+
+| Trim figure (schematic) | tt | ss | ff |
+| --- | --- | --- | --- |
+| Level-mismatch ratio before / after trim, nominal (limit 0.92 after) | 0.954 / 0.978 | 0.970 / 0.980 | 0.924 / 0.996 |
+| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9724 | 0.9686 | 0.9696 |
+| Ratio before trim, worst over the same points | 0.9279 | 0.8646 | 0.8911 |
+| Ratio after trim, 8 mismatch samples | 0.9656 to 0.9913 (before 0.9392 to 0.9643) | | |
+| Decisions a search, word clocks | 84, about 1,190 | 84, about 1,190 | 84, about 1,190 |
+| CPU time a run (s) | 217 to 239 | 213 to 242 | 204 to 247 |
+
+The offset bench (`benches/offset.sp`) ramps the slicer's differential input slowly across its trip point from both sides, one mismatch sample a run. Over 30 samples at tt the sigma is 7.06 mV at the VDDQ/6 common mode (the figure judged), 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, over the 6 mV limit at the low threshold (`signoff/pending`). A resized slicer reached 4.68 mV but made the lane err at ss, so it was not kept (`doc/attempts`).
+
+The comparator and ladder figures come from their own benches (`signoff sim signoff/lane.toml cal_comparator --corner C`, and `tx_ladder`), which no row uses, so CI does not run them. The comparator's runs are at `reltol=1e-4` and gave the same figures as its first runs at the default tolerance.
+
+| Calibration comparator and tap ladder (schematic) | tt | ss | ff |
+| --- | --- | --- | --- |
+| Wrong decisions at 1 and 20 mV around both taps, both swaps | 0 | 0 | 0 |
+| Valid after the clock edge (ns) | 2.41 | 2.84 | 1.96 |
+| Tap error at the sampling instants (mV) | 0.10 | 0.19 | 0.08 |
+| Ladder current (uA) | 47.1 | 37.3 | 59.4 |
+
+The comparator samples the pad and the selected tap onto two 0.35 pF hold capacitors ahead of a PMOS StrongARM, so the pair's turn-on charge never reaches the pad or the ladder, and its swap exchanges the pair's own inputs. Its bench runs at `reltol=1e-4`, as the trim bench does, because a held difference of a few mV drifts during the evaluation at the default tolerances.
 
 ### Logic and model
 
@@ -112,11 +139,11 @@ The model bench (bench `model`) makes its block runs at the corner, prints the m
 | Eye width, worst (UI) | 0.832 | 0.718 | 0.870 |
 | Phase code of the model's own centring, sampling offset (ps) | 82, +6.7 | 56, -6.0 | 37, +7.4 |
 | Estimated BER at that code (log10) | -545 | -376 | -571 |
-| CPU time of the block runs (s) | 371 | 381 | 425 |
+| CPU time of the block runs (s) | 391 | 396 | 441 |
 
 - The estimated rates assume 1.74 mV of Gaussian noise and 2.86 ps of random jitter. No transient run carries device noise, so they are estimates, not measurements.
 - The level re-trim misses the stretch aim at ss by 12 word clocks (`signoff/pending`).
-- The model's eyes lie between 1.1% below and 13.0% above the transistor lane's at the same corner, the most at ff. The transistor lane does not run with the model's codes yet, and `model_agreement_pct` stands pending.
+- The model's own codes (centred phase, trims nearest the taps) give the eyes above. The lane bench compares the model with the transistors on the codes that the logic trained on the model (see Lane).
 
 ### Blocks
 
@@ -148,6 +175,8 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 | demux | setup / hold margin of the capture (ps) | 548 / 1259 | 482 / 1323 | 582 / 1206 |
 | demux | threshold cases wrong, of 24 at 5 mV from both sides | 8 | 9 | 8 |
 | demux_reset | distinct starting edges over 200 releases | | 1 | 1 |
+| cal_comparator | wrong decisions at 1 mV around both taps, both swaps; valid delay (ns) | 0; 2.41 | 0; 2.84 | 0; 1.96 |
+| tx_ladder | tap errors at the sampling instants, VDDQ/3 / 2 VDDQ/3 (mV) | 0.10 / 0.10 | 0.14 / 0.19 | 0.08 / 0.07 |
 
 Each figure comes from the last run of its bench at that corner with the blocks as committed; the pad, channel, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs, and the clock_path figures from `make drift` with 20 fF on the delayed clock, as in the lane. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
 
@@ -182,7 +211,7 @@ Set up and pass the tests, which is what CI runs through `.ci/run`:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make lane` runs the lane bench at tt through the sign-off tool, whose budget is 60 minutes a corner so that a two-core machine, where two corners share the cores, can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the same bench at tt outside the tool.
+`make lane` runs the lane bench at tt through the sign-off tool, whose budget is 60 minutes a corner so that a two-core machine, where two corners share the cores, can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the transistor lane at tt outside the tool, with codes from its own DC trim sweep and clock path run instead of the model's.
 
 `make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets:
 
@@ -197,6 +226,7 @@ python3 -m pip install -r requirements.txt && make test
 | `make registers` | the C header and the register table, generated from `rtl/registers.rdl` |
 | `make calibration` | the calibration library, `calibration/build/libd2dcal.so` |
 | `make rtl-synth` | the logic through Yosys with generic cells, failing on any latch |
+| `make crossed` | the shortest bench of every block at four crossed corners outside CI (`benches/crossed.toml`, results in `build/crossed/`, record in `doc/crossed_corners.rst`) |
 
 ## Layout
 
@@ -204,11 +234,11 @@ python3 -m pip install -r requirements.txt && make test
 | --- | --- |
 | `design/` | one SPICE subcircuit a block, and the levels above them (`tx_lane.sp`, `clock_forward.sp`, `rx_lane.sp`, `lane.sp`) |
 | `benches/` | ngspice decks for each block |
-| `pam4lane/` | the lane bench (`lane.py`) and its measurement code |
+| `pam4lane/` | the transistor lane's deck and runs (`lane.py`) and its measurement code |
 | `rtl/` | the logic in SystemVerilog and its register description in SystemRDL |
 | `calibration/` | the C calibration library and its generated register header |
-| `verification/` | the cocotb bench of the logic and the library around the model |
-| `model/` | the peak-distortion model of 16 lanes, its block runs and its command bench |
+| `verification/` | the cocotb bench of the logic and the library around the model, and the trim bench around the transistor comparator |
+| `model/` | the peak-distortion model of 16 lanes, its block runs, and the command bench of the model and of the lane |
 | `scripts/` | generators of committed files |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
