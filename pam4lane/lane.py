@@ -62,17 +62,8 @@ class LaneError(RuntimeError):
 
 # INPUTS
 
-def read_setup(args):
-    header = Path(args.header or os.environ.get("SIGNOFF_HEADER", ""))
-    netlist = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
-    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
-    for name, path in (("header", header), ("netlist", netlist)):
-        if not str(path) or not path.is_file():
-            raise LaneError(f"the {name} file is missing: '{path}' (set SIGNOFF_HEADER and SIGNOFF_NETLIST)")
-    if not str(folder) or not folder.is_dir():
-        raise LaneError(f"the run folder is missing: '{folder}' (set SIGNOFF_DIR)")
-
-    header_text = header.read_text(errors="replace")
+def corner_of_header(header_text, name):
+    """VDD, VDDQ and temperature that a sign-off header sets; a garbled or impossible one fails."""
     params = {}
     temp = None
     for line in header_text.splitlines():
@@ -91,9 +82,24 @@ def read_setup(args):
         vddq = float(params["vddq"])
         temp = float(temp)
     except (KeyError, TypeError, ValueError):
-        raise LaneError(f"the header {header} is garbled: it must set .param vdd, .param vddq and .temp") from None
+        raise LaneError(f"the header {name} is garbled: it must set .param vdd, .param vddq and .temp") from None
     if not (1.0 < vdd < 2.2 and 0.3 < vddq < 1.0):
-        raise LaneError(f"the header {header} gives vdd = {vdd} V and vddq = {vddq} V, outside any corner of this lane")
+        raise LaneError(f"the header {name} gives vdd = {vdd} V and vddq = {vddq} V, outside any corner of this lane")
+    return vdd, vddq, temp
+
+
+def read_setup(args):
+    header = Path(args.header or os.environ.get("SIGNOFF_HEADER", ""))
+    netlist = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    folder = Path(args.dir or os.environ.get("SIGNOFF_DIR", ""))
+    for name, path in (("header", header), ("netlist", netlist)):
+        if not str(path) or not path.is_file():
+            raise LaneError(f"the {name} file is missing: '{path}' (set SIGNOFF_HEADER and SIGNOFF_NETLIST)")
+    if not str(folder) or not folder.is_dir():
+        raise LaneError(f"the run folder is missing: '{folder}' (set SIGNOFF_DIR)")
+
+    header_text = header.read_text(errors="replace")
+    vdd, vddq, temp = corner_of_header(header_text, header)
     model_lines = [line for line in header_text.lower().splitlines()
                    if line.startswith((".include", ".lib")) and "sky130" in line]
     if not model_lines:

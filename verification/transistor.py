@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pam4lane.lane import inverter
+from pam4lane.lane import LaneError, corner_of_header, inverter
 
 LANES = 16
 TRIM_BITS = 5
@@ -97,23 +97,10 @@ def read_setup(header=None, netlist=None, folder=None):
     if not str(folder) or not folder.is_dir():
         raise TrimError(f"the run folder is missing: '{folder}' (set SIGNOFF_DIR)")
 
-    params, temp = {}, None
-    header_text = header.read_text(errors="replace")
-    for line in header_text.lower().splitlines():
-        words = line.split()
-        if words and words[0] == ".param":
-            for item in words[1:]:
-                key, equals, value = item.partition("=")
-                if equals:
-                    params[key] = value
-        elif len(words) == 2 and words[0] == ".temp":
-            temp = words[1]
     try:
-        vdd, vddq, temp = float(params["vdd"]), float(params["vddq"]), float(temp)
-    except (KeyError, TypeError, ValueError):
-        raise TrimError(f"the header {header} is garbled: it must set .param vdd, .param vddq and .temp") from None
-    if not (1.0 < vdd < 2.2 and 0.3 < vddq < 1.0):
-        raise TrimError(f"the header {header} gives vdd = {vdd} V and vddq = {vddq} V, outside any corner")
+        vdd, vddq, temp = corner_of_header(header.read_text(errors="replace"), header)
+    except LaneError as error:
+        raise TrimError(str(error)) from None
 
     netlist_text = netlist.read_text(errors="replace").lower()
     missing = [cell for cell in CELLS if f".subckt {cell} " not in netlist_text]
