@@ -147,6 +147,9 @@ Delay chain overshoot
 Tap capacitors slowed the settling
    0.5 pF on each tap (and a copy in the pad path) raised the residue at the pair's gates from 0.02 to 0.22 mV (1.07 mV with two copies), because a select change recharged them through 2.8 kohm. The taps carry no capacitor, since the hold capacitors keep the kick off the ladder.
 
+Trim session tolerances
+   Looser tolerances were tried in the trim session to shorten CI, at tt, ss and ff against the session as committed. ``reltol=3e-4`` took a quarter of the Newton iterations away and ``trtol=20`` a fifth, and both kept every code at tt, but at ss trim_down came out 15 and 18 against 17, and at ff 15 and 17 against 16. The comparator decides on a held difference of under 1 mV at the flip codes, so truncation and convergence errors of that size reach the codes. The session keeps ``reltol=1e-4`` and the default ``trtol``.
+
 Logic, calibration library and model
 ------------------------------------
 

@@ -136,11 +136,15 @@ def test_runs_cover_the_period_once(count):
     assert 1 <= len(runs) <= count
     compared = np.concatenate([run["compared"] for run in runs])
     assert list(compared) == list(prbs)
-    for n, run in enumerate(runs):
+    shares = [len(run["compared"]) for run in runs]
+    assert max(shares) - min(shares) <= 1
+    for run in runs:
         sent = run["sent"]
         assert len(sent) % 8 == 0 and len(run["compared"]) > 0
-        if n < len(runs) - 1:
-            assert len(sent) == lane.LEAD + len(run["compared"]) + lane.TAIL
+        assert lane.LEAD + len(run["compared"]) + lane.TAIL <= len(sent) < lane.LEAD + len(run["compared"]) + lane.TAIL + 8
+        # the tail and the padding go on with the PRBS
+        after = [prbs[(run["first"] + len(run["compared"]) + n) % 127] for n in range(len(sent) - run["offset"] - len(run["compared"]))]
+        assert list(sent[run["offset"] + len(run["compared"]):]) == after
         share = sent[run["offset"]:run["offset"] + len(run["compared"])]
         assert list(share) == list(run["compared"])
         # the lead is the cyclic PRBS ahead of the share
@@ -149,9 +153,15 @@ def test_runs_cover_the_period_once(count):
         assert run["offset"] == lane.LEAD
 
 
-def test_two_runs_fill_their_words():
-    assert [len(run["compared"]) for run in lane.segments(2)] == [70, 57]
-    assert [len(run["sent"]) for run in lane.segments(2)] == [80, 72]
+def test_two_runs_split_the_period_evenly():
+    assert [len(run["compared"]) for run in lane.segments(2)] == [64, 63]
+    assert [len(run["sent"]) for run in lane.segments(2)] == [80, 80]
+
+
+@pytest.mark.parametrize("count", [0, 128])
+def test_impossible_run_counts_fail(count):
+    with pytest.raises(lane.LaneError, match="cannot go into"):
+        lane.segments(count)
 
 
 def test_latches_start_low():

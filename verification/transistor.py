@@ -150,7 +150,8 @@ def deck(setup):
         "",
         "* The held difference of a few mV must survive the comparator's evaluation. At the default",
         "* tolerances the decisions came out wrong by up to 8 mV at tt, and with trtol=2 by 3 mV at ss.",
-        "* reltol=1e-4 decides as reltol=1e-5 does. Device bypass changed no decision.",
+        "* reltol=1e-4 decides as reltol=1e-5 does. Device bypass changed no decision. reltol=3e-4",
+        "* and trtol=20 each moved trim_down by one or two codes at ss and ff.",
         ".options klu bypass=1 reltol=1e-4",
         ".end",
     ]
