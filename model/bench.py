@@ -15,7 +15,10 @@ from .lane import LaneModel
 from .parameters import PHASE_CODES, TRIM_CODES, UI
 
 PARAMETER_FILE = "model_parameters.json"
-BLOCK_CPU_LIMIT = 8 * 60
+# Work of the six block runs at a corner, in circuit equations times Newton iterations. ff takes
+# the most, 297 million; the limit keeps the 9% of headroom that 480 CPU s had over the ff runs
+# before the budget was counted in work instead of seconds, which grew by half under CI's load.
+BLOCK_WORK_LIMIT = 330e6
 
 # The transistor lane stands for lane 3 of the model: two data neighbours, no clock line beside it,
 # as the lane deck's two aggressors.
@@ -192,6 +195,14 @@ def model_error_pct(model_heights, lane_heights):
     return max(errors)
 
 
+def block_work(runs):
+    """Equations times Newton iterations, summed over the block runs."""
+    missing = [name for name, run in runs.items() if "work" not in run]
+    if missing or not runs:
+        raise LaneError(f"no work figure from the block runs {', '.join(missing) or '(none)'}")
+    return sum(run["work"] for run in runs.values())
+
+
 def trained_codes(calibration_file, lane=TRANSISTOR_LANE):
     """Phase, trims and rotation of one lane from the state that the cocotb power-up left."""
     from verification.cases import read_calibration
@@ -308,14 +319,17 @@ def main(argv=None):
     for name, figures in setup["usage"].items():
         total += figures["cpu_s"]
         print(f"block_{name}_cpu_s = {figures['cpu_s']:.1f}")
-        print(f"# {name}: ngspice rusage {runs[name]['ngspice_s']:.1f} s, {figures['rss_mb']:.0f} MB")
+        print(f"# {name}: ngspice rusage {runs[name]['ngspice_s']:.1f} s, {figures['rss_mb']:.0f} MB, "
+              f"{runs[name]['work'] / 1e6:.1f} million equation iterations")
     print(f"block_cpu_s = {total:.0f}")
+    work = block_work(runs)
+    print(f"block_work_million = {work / 1e6:.1f}")
     print_block_figures(setup, runs, parameters)
     print_model_figures(parameters)
     print(f"# wall time of the block runs and the model {time.time() - started:.0f} s", flush=True)
-    if total > BLOCK_CPU_LIMIT:
-        print(f"model: the block runs took {total:.0f} CPU s, over the {BLOCK_CPU_LIMIT} s allowed a corner",
-              file=sys.stderr)
+    if work > BLOCK_WORK_LIMIT:
+        print(f"model: the block runs took {work / 1e6:.1f} million equation iterations, over the "
+              f"{BLOCK_WORK_LIMIT / 1e6:.0f} million allowed a corner", file=sys.stderr)
         return 1
     if args.no_cocotb:
         print("# the cocotb bench was not run (--no-cocotb)")

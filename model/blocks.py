@@ -5,7 +5,7 @@ import numpy as np
 from pam4lane import rawfile
 from pam4lane.lane import (EDGE, LANE_MAX_STEP, LANE_OPTIONS, PHASE_PERIOD, PHASE_SAVES, T0, LaneError,
                            crossings, falling_edges, inverter, phase_delays, phase_deck, phase_sources, pwl,
-                           rising_edges, run_ngspice, static_bits, supplies)
+                           rising_edges, run_ngspice, run_statistics, static_bits, supplies)
 
 from .parameters import RESPONSE_STEP, TRIM_CODES, UI
 
@@ -81,6 +81,12 @@ def parse_rusage_time(log):
             except (ValueError, IndexError):
                 raise BlockError(f"garbled rusage line: {line!r}") from None
     raise BlockError("the log has no rusage time")
+
+
+def run_work(log):
+    """Circuit equations times Newton iterations of a run, a count that follows its CPU time."""
+    figures = run_statistics(log)
+    return figures["equations"] * figures["newton_iterations"]
 
 
 def parse_slicer_log(log):
@@ -220,7 +226,8 @@ def run_levels(setup):
     check_levels(simulated1, simulated2, temps, vddqs)
     level1, level2 = expand_levels(simulated1, simulated2, vddqs)
     return {"temps": temps, "vddqs": vddqs, "level1": level1, "level2": level2,
-            "simulated1": simulated1, "simulated2": simulated2, "ngspice_s": parse_rusage_time(log)}
+            "simulated1": simulated1, "simulated2": simulated2, "ngspice_s": parse_rusage_time(log),
+            "work": run_work(log)}
 
 
 # PULSE AND CROSSTALK RUN
@@ -397,6 +404,7 @@ def run_pulse(setup):
     data = rawfile.read_raw(setup["dir"] / "pulse" / "pulse.raw")
     result = measure_pulse(data, setup["vdd"], setup["vddq"])
     result["ngspice_s"] = parse_rusage_time(log)
+    result["work"] = run_work(log)
     return result
 
 
@@ -406,6 +414,7 @@ def run_forward(setup):
     data = rawfile.read_raw(setup["dir"] / "forward" / "forward.raw")
     result = measure_forward(data, setup["vdd"])
     result["ngspice_s"] = parse_rusage_time(log)
+    result["work"] = run_work(log)
     return result
 
 
@@ -416,7 +425,7 @@ def run_clock(setup, name, grid, temp):
     log = run_ngspice(setup, name, phase_deck(grid), control=control)
     data = rawfile.read_raw(setup["dir"] / name / f"{name}.raw")
     return {"grid": list(grid), "temp": temp, "delays": phase_delays(data, setup["vdd"], grid),
-            "ngspice_s": parse_rusage_time(log)}
+            "ngspice_s": parse_rusage_time(log), "work": run_work(log)}
 
 
 def drift_temperature(corner_temp):
@@ -469,7 +478,7 @@ def run_slicers(setup):
     log = run_ngspice(setup, "slicers", slicer_deck(setup), control=slicer_control())
     decisions = parse_slicer_log(log)
     trips = trip_points(decisions, SLICER_STEPS, setup["vdd"])
-    return {"offsets": trips, "ngspice_s": parse_rusage_time(log)}
+    return {"offsets": trips, "ngspice_s": parse_rusage_time(log), "work": run_work(log)}
 
 
 # ALL RUNS

@@ -146,3 +146,14 @@ def test_model_with_codes_takes_every_lanes_trims_and_the_phase(design, tmp_path
     assert model.phase_code == 77
     assert list(model.trim_up) == codes["all_trim_up"]
     assert list(model.trim_down) == codes["all_trim_down"]
+
+
+def test_block_work_sums_every_run():
+    runs = {"clock": {"work": 87.8e6}, "pulse": {"work": 84.1e6}, "slicers": {"work": 12.8e6}}
+    assert bench.block_work(runs) == pytest.approx(184.7e6)
+
+
+@pytest.mark.parametrize("runs", [{}, {"clock": {"work": 1e6}, "pulse": {"ngspice_s": 80.0}}])
+def test_block_work_refuses_a_run_without_its_figure(runs):
+    with pytest.raises(bench.LaneError):
+        bench.block_work(runs)

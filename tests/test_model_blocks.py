@@ -280,3 +280,21 @@ def test_drift_runs_at_the_far_end_of_the_temperature_range():
     assert blocks.drift_temperature(27.0) == 125.0
     assert blocks.drift_temperature(125.0) == -40.0
     assert blocks.drift_temperature(-40.0) == 125.0
+
+
+WORK_LOG = """Transient iterations = 2500
+Transient timepoints = 700
+Transient analysis time = 20.5
+Circuit Equations = 3434
+"""
+
+
+def test_run_work_known_answer():
+    assert blocks.run_work(WORK_LOG) == 3434 * 2500
+
+
+@pytest.mark.parametrize("log", [WORK_LOG.replace("Circuit Equations = 3434\n", ""),
+                                 WORK_LOG.replace("2500", "lots"), ""])
+def test_run_work_missing_or_garbled_fails(log):
+    with pytest.raises(blocks.LaneError):
+        blocks.run_work(log)
