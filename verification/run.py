@@ -1,14 +1,20 @@
 import argparse
+import copy
 import json
 import os
 import pickle
 import sys
 import xml.etree.ElementTree as ElementTree
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from verification.library import LibraryError, build
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# The first case of each list is the power-up, whose calibration state the later cases load, so it
+# runs alone; the rest run side by side, each simulator in its own folder.
+CASE_JOBS = 4
 
 SUITES = {
     "logic": [
@@ -92,28 +98,36 @@ def build_logic(work):
     return runner
 
 
-def run_module(runner, work, module, cases, environment):
-    """Runs the cases of one module, each in its own simulator run; a case without a result counts as failed."""
-    outcomes = {}
-    batches = [[case] for case in cases] if cases else [None]
-    for batch in batches:
-        label = batch[0] if batch else module.rsplit(".", 1)[1]
-        test_dir = work / "runs" / label
-        test_dir.mkdir(parents=True, exist_ok=True)
-        results = test_dir / "results.xml"
-        results.unlink(missing_ok=True)
-        try:
-            runner.test(test_module=module, testcase=batch, hdl_toplevel="d2d_logic", build_dir=work / "sim",
-                        test_dir=test_dir, results_xml=str(results), seed=1, extra_env=environment,
-                        timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
-        except (SystemExit, Exception) as error:  # noqa: BLE001
-            print(f"# {label}: simulator ended abnormally ({error}), see {test_dir / 'sim.log'}", flush=True)
-        found = parse_results(results)
-        for case in batch or found:
-            outcomes[case] = found.get(case, False)
-        if not batch and not found:
-            outcomes[label] = False
+def run_case(runner, work, module, batch, environment):
+    """One simulator run of some cases of a module; {case: passed}, a case without a result failing."""
+    label = batch[0] if batch else module.rsplit(".", 1)[1]
+    test_dir = work / "runs" / label
+    test_dir.mkdir(parents=True, exist_ok=True)
+    results = test_dir / "results.xml"
+    results.unlink(missing_ok=True)
+    try:
+        # each run takes its own copy, because the runner keeps the settings of its last test
+        copy.copy(runner).test(test_module=module, testcase=batch, hdl_toplevel="d2d_logic", build_dir=work / "sim",
+                               test_dir=test_dir, results_xml=str(results), seed=1, extra_env=environment,
+                               timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
+    except (SystemExit, Exception) as error:  # noqa: BLE001
+        print(f"# {label}: simulator ended abnormally ({error}), see {test_dir / 'sim.log'}", flush=True)
+    found = parse_results(results)
+    outcomes = {case: found.get(case, False) for case in batch or found}
+    if not batch and not found:
+        outcomes[label] = False
     return outcomes
+
+
+def run_module(runner, work, module, cases, environment, jobs=CASE_JOBS):
+    """Runs the cases of one module, each in its own simulator run: the first alone, the rest side by side."""
+    if not cases:
+        return run_case(runner, work, module, None, environment)
+    outcomes = run_case(runner, work, module, [cases[0]], environment)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for found in pool.map(lambda case: run_case(runner, work, module, [case], environment), cases[1:]):
+            outcomes.update(found)
+    return {case: outcomes[case] for case in cases}
 
 
 def main(argv=None):
