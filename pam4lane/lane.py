@@ -50,9 +50,8 @@ RX_RELEASE = T0 + 2 * UI
 RX_LATENCY = 10e-9
 
 # solver of the lane runs (make lane-options shows they change no result)
-# trtol=20 takes a quarter of the Newton iterations away; over 30 symbols at tt it moved the
-# eyes by 0.34 mV and the sampling offset by 2.8 ps, with the same bits
-LANE_OPTIONS = ".options klu bypass=1 method=trap trtol=20"
+# trtol=20 took a quarter of the Newton iterations away, but moved the ff eyes by up to 2.6 mV
+LANE_OPTIONS = ".options klu bypass=1 method=trap"
 LANE_MAX_STEP = 20e-12
 LANDED_OPTIONS = ".options method=gear"
 LANDED_MAX_STEP = 5e-12
