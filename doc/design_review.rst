@@ -128,7 +128,7 @@ The landed blocks and the lane bench were read as netlists, and the lane deck wa
    * - L1
      - The lane cannot finish a run: 0.44 simulated ns a CPU minute, 6.1 to 6.6 Newton iterations a time point, a third of each run compares nothing.
      - fatal
-     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices. Later, two runs a corner instead of three, every run but the last filling its words exactly, a stop 10 ns after the last compared symbol (the worst word latency seen was 9.2 ns, at ss), and KLU in the phase run (the same divider edges within 0.002 ps) brought ff from 45.1 to 38.6 CPU minutes in the CI run (28.8 at tt, 23.7 at ss).
+     - KLU with device bypass and trapezoidal integration (20 ps largest step), the pads on the kit's ESD diode models (see the design failures), the first word standing on ``tx_d16`` from the start, alignment by correlation instead of a framing word in every run, and a stop 7 ns after the last symbol. The retimer went from 562 to 326 devices. Later, two runs a corner instead of three, every run but the last filling its words exactly, a stop 10 ns after the last compared symbol (the worst word latency seen was 9.2 ns, at ss), and KLU in the phase run (the same divider edges within 0.002 ps) brought ff from 45.1 to 38.6 CPU minutes in the CI run (28.8 at tt, 23.7 at ss). The two runs now split the 127 symbols 64 and 63, because the longer run sets the bench's wall time and the words padded after a run's last symbol cost no simulated time.
      - ``cpu_s`` and each run's simulated ns, time points and Newton iterations, printed by the lane bench at every corner (see the README). ``make lane-options``: a 30-symbol run with the lane's options and one with the options as landed (Sparse, Gear, 5 ps) give the same bits and eyes within 2 mV. With the final blocks at tt the two runs gave the same 60 bits and eyes within 0.12 mV, and over the 30 compared symbols the slicer input differed by 4.3 mV at its worst instant (0.47 mV rms); the lane's options took 499 CPU s against 1374 CPU s. Before the first symbol reaches the receive pad the two start-ups differ by up to 0.45 V, so the comparison window starts at the first compared symbol. A first check of 16 symbols (no level 1 among them) gave the same bits and eyes within 0.15 mV.
    * - L2
      - The driver gives 68 to 99 ohm at ss and varies by 46% with level, which costs the ss eye about 0.15 UI.
@@ -285,3 +285,8 @@ The calibration comparator, the trim and offset benches, the lane on the codes t
      - minor
      - None yet. The lane prints the trained rotation beside the position it finds by correlation.
      - ``trained_alignment`` in ``signoff/pending``.
+   * - T8
+     - The CI run takes 54.6 minutes on eight cores of this machine (37.5 minutes for 9dd5843 on a faster one), against 30 aimed at. The 23 trim runs and the lane's two runs a corner take two thirds of the CPU time. In the CI run of 8e35ba4 every lane and model row went unmeasured, because the block runs' budget was counted in CPU seconds and the shared cores stretched them past it.
+     - serious
+     - The lane's runs split the symbols evenly, the cocotb cases after the power-up run four side by side, and the block budget counts circuit equations times Newton iterations. Looser trim tolerances moved the trim codes at ss and ff, and a looser lane tolerance moved the ff eyes by 2.6 mV, so neither was kept.
+     - CI run of 6e54985: 54.6 minutes, every row of the pending list as before. ``ci_time`` in ``signoff/pending`` with three attempts in ``doc/attempts``.

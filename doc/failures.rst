@@ -168,6 +168,9 @@ Forward clock run stalled at ff
 Slicer trip points outside the staircase
    The slicer trip-point run first searched 12 mV each side of the taps. At ss the kick pulled a trip point below that, so the staircase runs from -24 to +12 mV (the low slicer trips at -11.5 mV at ff).
 
+Block-run budget in CPU seconds
+   The model and lane benches stopped when their six block runs took more than 480 CPU s at a corner. In the CI run of 8e35ba4 the same runs took 519 to 637 CPU s, because 18 ngspice runs and the trim sessions shared eight cores, so every lane and model row went unmeasured. The budget is now counted in circuit equations times Newton iterations, which no machine's load moves (330 million a corner, against 302 million at ff).
+
 Error estimate printed as zero
    The model's error estimate underflowed to exactly 0 below 1e-308, which read as a measured zero. The bench prints its base-10 logarithm.
 

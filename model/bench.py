@@ -16,7 +16,7 @@ from .parameters import PHASE_CODES, TRIM_CODES, UI
 
 PARAMETER_FILE = "model_parameters.json"
 # Work of the six block runs at a corner, in circuit equations times Newton iterations. ff takes
-# the most, 297 million; the limit keeps the 9% of headroom that 480 CPU s had over the ff runs
+# the most, 302 million; the limit keeps the 9% of headroom that 480 CPU s had over the ff runs
 # before the budget was counted in work instead of seconds, which grew by half under CI's load.
 BLOCK_WORK_LIMIT = 330e6
 

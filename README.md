@@ -66,7 +66,7 @@ At its design values (typed from the block figures below, `Parameters.design()`)
 
 ## Results
 
-Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 9dd5843, unless a row names another run.
+Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 6e54985, unless a row names another run.
 
 ### Lane
 
@@ -75,26 +75,27 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 | Lane figure | tt schematic | tt model | ss schematic | ss model | ff schematic | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
-| Eye height, lower (mV) | 195.3 | 199.0 | 177.4 | 179.6 | 188.0 | 207.2 |
-| Eye height, middle (mV) | 193.2 | 199.8 | 176.7 | 183.2 | 183.2 | 208.4 |
-| Eye height, upper (mV) | 192.2 | 200.4 | 174.0 | 180.7 | 178.4 | 207.8 |
-| Worst eye height difference, in % of the transistors' (limit 20) | 4.26 | | 3.85 | | 16.49 | |
-| Eye width, worst of the three (UI) | 0.808 | 0.848 | 0.684 | 0.746 | 0.864 | 0.882 |
-| Sampling offset from the middle eye's centre (ps) | -12.9 | +3.2 | -6.6 | -6.0 | -19.5 | -2.6 |
-| Energy per bit (pJ) | 5.02 | | 4.46 | | 5.57 | |
+| Eye height, lower (mV) | 192.3 | 199.0 | 178.4 | 179.6 | 177.8 | 207.2 |
+| Eye height, middle (mV) | 193.5 | 199.8 | 177.7 | 183.2 | 180.6 | 208.4 |
+| Eye height, upper (mV) | 192.3 | 200.4 | 174.4 | 180.7 | 180.1 | 207.8 |
+| Worst eye height difference, in % of the transistors' (limit 20) | 4.23 | | 3.59 | | 16.52 | |
+| Eye width, worst of the three (UI) | 0.812 | 0.848 | 0.690 | 0.746 | 0.868 | 0.882 |
+| Sampling offset from the middle eye's centre (ps) | -12.4 | +3.2 | -9.3 | -6.0 | -19.4 | -2.6 |
+| Energy per bit (pJ) | 5.02 | | 4.46 | | 5.58 | |
 | Phase code, trim codes down / up, trained on the model | 82, 16 / 14 | | 56, 17 / 15 | | 36, 16 / 13 | |
 | Power-up calibration on the model (word clocks) | | 2,989 | | 2,987 | | 3,059 |
 | Rotation trained on the model / position found by correlation | 5 / 4 | | 6 / 3 | | 6 / 0 | |
-| ngspice CPU time of the bench, block runs and lane runs (min) | 31.9 | | 27.5 | | 41.4 | |
+| ngspice CPU time of the bench, block runs and lane runs (min) | 44.1 | | 36.9 | | 60.2 | |
+| of which the two lane runs (min) | 35.2 | | 27.6 | | 49.9 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-- The model's eyes lie 1.9 to 4.3% (tt), 1.2 to 3.9% (ss) and 10.2 to 16.5% (ff) above the transistor lane's, the most at ff, where its pulse run leaves out the slicers' kick.
+- Figures from the CI run of 6e54985 (clean clone, empty HOME). The model's eyes lie 3.3 to 4.2% (tt), 0.7 to 3.6% (ss) and 15.4 to 16.5% (ff) above the transistor lane's, the most at ff, where its pulse run leaves out the slicers' kick.
 - The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
-- Each lane corner runs two lane runs side by side of 52.5 and 46 simulated ns with 15,025 equations. Every run but the last fills its words exactly, and each stops 10 ns after its last compared symbol.
+- Each lane corner runs two lane runs side by side, of 64 and 63 compared symbols (49.5 and 49 simulated ns) with 15,025 equations, and each stops 10 ns after its last compared symbol. The runs took 10,395 and 10,286 time points at tt, 8,433 and 8,394 at ss and 12,860 and 12,803 at ff, at 3.8 to 3.9 Newton iterations a point.
 - A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
 
-The CI run took 37.5 minutes of wall time on eight cores, over the 30 minutes aimed at. Of its CPU time, the lane's ngspice runs took 101 minutes over the three corners (their model block runs included), the 23 trim runs 87 minutes (200 to 250 s each, most of it in device evaluation at `reltol=1e-4`), the model bench about 29 minutes, the 30 offset samples about 12 minutes of analysis and the logic bench about 4 (`ci_time` in `signoff/pending`).
+The CI run of 6e54985 took 54.6 minutes of wall time on eight cores of this machine, over the 30 minutes aimed at (`ci_time` in `signoff/pending`). On it the unchanged trim runs took 336 to 424 CPU s each, against 204 to 247 s in the CI run of 9dd5843, which took 37.5 minutes. Of its CPU time of about 345 minutes, the 23 trim runs took 147, the lane benches 141 (the two lane runs 113 of it, the model's block runs 28), the model bench's block runs 26 and its cocotb cases about 12, the 30 offset samples 15 and the logic bench about 4. Three attempts at the time are in `doc/attempts` (`ci_time`).
 
 ### Trim, offset and calibration comparator
 
@@ -107,7 +108,7 @@ The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with th
 | Ratio before trim, worst over the same points | 0.9279 | 0.8646 | 0.8911 |
 | Ratio after trim, 8 mismatch samples | 0.9656 to 0.9913 (before 0.9392 to 0.9643) | | |
 | Decisions a search, word clocks | 84, about 1,190 | 84, about 1,190 | 84, about 1,190 |
-| CPU time a run (s) | 217 to 239 | 213 to 242 | 204 to 247 |
+| CPU time a run (s) | 367 to 402 | 347 to 424 | 336 to 416 |
 
 The offset bench (`benches/offset.sp`) ramps the slicer's differential input slowly across its trip point from both sides, one mismatch sample a run. Over 30 samples at tt the sigma is 7.06 mV at the VDDQ/6 common mode (the figure judged), 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, over the 6 mV limit at the low threshold (`signoff/pending`). A resized slicer reached 4.68 mV but made the lane err at ss, so it was not kept (`doc/attempts`).
 
@@ -139,7 +140,8 @@ The model bench (bench `model`) makes its block runs at the corner, prints the m
 | Eye width, worst (UI) | 0.832 | 0.718 | 0.870 |
 | Phase code of the model's own centring, sampling offset (ps) | 82, +6.7 | 56, -6.0 | 37, +7.4 |
 | Estimated BER at that code (log10) | -545 | -376 | -571 |
-| CPU time of the block runs (s) | 391 | 396 | 441 |
+| Work of the block runs (million equation iterations, at most 330) | 254.6 | 246.8 | 301.8 |
+| CPU time of the block runs (s) | 496 | 507 | 564 |
 
 - The estimated rates assume 1.74 mV of Gaussian noise and 2.86 ps of random jitter. No transient run carries device noise, so they are estimates, not measurements.
 - The level re-trim misses the stretch aim at ss by 12 word clocks (`signoff/pending`).
