@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple, Optional
 
 import numpy as np
 
@@ -22,12 +23,44 @@ MAX_STEP_NS = 5.0       # largest time step; edges take their own
 EDGE_STOP_NS = 0.002    # first time step after a source changes
 RAIL_FRACTION = 0.1     # a logic output within 10% of VDD of its rail
 
+# A decision window starts from the operating point with the comparator clock low, so the
+# track-and-hold has settled onto the pad and the tap. It stops once the decision has settled,
+# or runs on through the clock's fall while the release of its decision is still unmeasured.
+WINDOW_RISE_NS = 0.5    # the clock source's edge, 2 ps long
+WINDOW_EDGE_NS = 0.002
+VALID_LIMIT_NS = 30.0   # valid later than this after the clock edge counts as no valid
+SETTLE_NS = 1.0         # the decision is read this long after valid
+CLOCK_HIGH_NS = 40.0
+RELEASE_LIMIT_NS = 20.0
+WINDOW_NS = WINDOW_RISE_NS + CLOCK_HIGH_NS + RELEASE_LIMIT_NS
+REPEAT_LATENCY_PS = 0.1
+REPEAT_LEVEL_V = 1e-6
+
 ANSWER = re.compile(r"trim_answer (\d+) ([\w.]+) (\S+)\s*$")
 FATAL = ("error", "fatal")
 
 
 class TrimError(RuntimeError):
     pass
+
+
+class Decision(NamedTuple):
+    """Everything a comparator decision depends on."""
+    level: int
+    select: int
+    swap: int
+    down: int
+    up: int
+    fixed: int
+
+
+class Answer(NamedTuple):
+    decision: Optional[int]     # None when valid never rose
+    latency_ns: float           # clock edge to valid, at 90% of VDD
+    release_ns: float           # clock fall to valid, at 10% of VDD
+    pad: float                  # track-and-hold inputs at the operating point
+    tap1: float
+    tap2: float
 
 
 # FIGURES
@@ -85,6 +118,66 @@ def thermometer(level):
     return (int(level >= 3), int(level >= 2), int(level >= 1))
 
 
+def crossing(values, level, rising):
+    """Time at which valid crossed level between the point before a stop and the stop."""
+    t0, v0, t1, v1 = values["prior_time"], values["prior_valid"], values["time"], values["valid"]
+    crossed = v0 < level <= v1 if rising else v0 > level >= v1
+    if not crossed or not t1 > t0:
+        raise TrimError(f"valid does not cross {level:.3f} V between {t0 * 1e9:.4f} ns ({v0:.3f} V) and "
+                        f"{t1 * 1e9:.4f} ns ({v1:.3f} V)")
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def latency_of(values, vdd):
+    """Clock edge to valid in ns from the first stop of a window, None when valid never rose in time."""
+    high = (1 - RAIL_FRACTION) * vdd
+    if values["time"] * 1e9 >= WINDOW_NS - 1e-3:
+        if values["valid"] >= high:
+            raise TrimError(f"valid stands at {values['valid']:.3f} V at the end of the window, "
+                            "but its stop never came")
+        return None
+    latency = crossing(values, high, rising=True) * 1e9 - (WINDOW_RISE_NS + WINDOW_EDGE_NS / 2)
+    if latency < 0:
+        raise TrimError(f"valid rose {-latency:.3f} ns before the comparator clock")
+    return latency if latency <= VALID_LIMIT_NS else None
+
+
+def decision_of(values, vdd):
+    """The decision, read SETTLE_NS after valid with the clock still high."""
+    if values["valid"] < (1 - RAIL_FRACTION) * vdd:
+        raise TrimError(f"valid fell to {values['valid']:.3f} V with the comparator clock high")
+    return logic_value(values["decision"], vdd, "decision")
+
+
+def release_of(values, vdd):
+    """Clock fall to valid low in ns, from the stop on valid falling."""
+    if values["valid"] > RAIL_FRACTION * vdd:
+        raise TrimError(f"valid stayed at {values['valid']:.3f} V for {RELEASE_LIMIT_NS:g} ns after the "
+                        "comparator clock fell")
+    return crossing(values, RAIL_FRACTION * vdd, rising=False) * 1e9 - (WINDOW_RISE_NS + CLOCK_HIGH_NS
+                                                                      + WINDOW_EDGE_NS / 2)
+
+
+def codes_moved(codes, history):
+    """Sum of the trim_down and trim_up steps between two searches."""
+    return sum(abs(int(codes[name]) - int(history[name])) for name in ("trim_down_code", "trim_up_code"))
+
+
+def compare_repeat(first, again):
+    """Differences of a repeated window from its first answer; any beyond the tolerances fail."""
+    if first.decision != again.decision:
+        raise TrimError(f"the repeated window decided {again.decision}, where it first decided {first.decision}")
+    if first.decision is None:
+        return 0.0, 0.0
+    latency_ps = abs(again.latency_ns - first.latency_ns) * 1e3
+    level_v = max(abs(getattr(again, name) - getattr(first, name)) for name in ("pad", "tap1", "tap2"))
+    release_ps = abs(again.release_ns - first.release_ns) * 1e3
+    if max(latency_ps, release_ps) > REPEAT_LATENCY_PS or level_v > REPEAT_LEVEL_V:
+        raise TrimError(f"the repeated window moved by {latency_ps:.3f} ps in latency, {release_ps:.3f} ps in "
+                        f"release and {level_v * 1e6:.3f} uV at its inputs")
+    return latency_ps, level_v
+
+
 # SETUP
 
 def read_setup(header=None, netlist=None, folder=None):
@@ -110,7 +203,7 @@ def read_setup(header=None, netlist=None, folder=None):
             "vdd": vdd, "vddq": vddq, "temp": temp}
 
 
-def deck(setup):
+def deck(setup, window=False):
     vdd = setup["vdd"]
     lines = [
         "trim of the PAM4 lane: predriver, driver, pad, tap ladder and calibration comparator",
@@ -121,8 +214,12 @@ def deck(setup):
         "* HELD LEVEL AND COMPARATOR CONTROLS",
         "* Each 1.8 V input is a step through 1 kOhm into a bench inverter, which gives it a real edge.",
     ]
+    rise, fall = WINDOW_RISE_NS, WINDOW_RISE_NS + CLOCK_HIGH_NS
+    clock = (f"pwl(0 {vdd} {rise:g}n {vdd} {rise + WINDOW_EDGE_NS:g}n 0 {fall:g}n 0 "
+             f"{fall + WINDOW_EDGE_NS:g}n {vdd})")
     for name in ("h", "m", "l", "clock", "select", "swap"):
-        lines += [f"V_{name} {name}_s 0 {vdd}", f"R_{name} {name}_s {name}_b 1k",
+        source = clock if window and name == "clock" else vdd
+        lines += [f"V_{name} {name}_s 0 {source}", f"R_{name} {name}_s {name}_b 1k",
                   f"Cw_{name}_b {name}_b vss 5f $ wire estimate", inverter(name, f"{name}_b", name),
                   f"Cw_{name} {name} vss 10f $ wire estimate"]
     lines += ["", "* CODES"]
@@ -150,11 +247,22 @@ def deck(setup):
         "",
         "* The held difference of a few mV must survive the comparator's evaluation. At the default",
         "* tolerances the decisions came out wrong by up to 8 mV at tt, and with trtol=2 by 3 mV at ss.",
-        "* reltol=1e-4 decides as reltol=1e-5 does. Device bypass changed no decision. reltol=3e-4",
-        "* and trtol=20 each moved trim_down by one or two codes at ss and ff.",
+        "* reltol=1e-4 decides as reltol=1e-5 does, except within about 0.6 mV of the trip point.",
+        "* Device bypass changed no decision. reltol=3e-4 and trtol=20 each moved trim_down by one",
+        "* or two codes at ss and ff.",
         ".options klu bypass=1 reltol=1e-4",
-        ".end",
     ]
+    if window:
+        lines[-1] = ".options klu bypass=1 reltol=1e-5"
+        lines += [
+            "* Windows run at reltol=1e-5. At 1e-4 three decisions within 0.6 mV of the trip point came out",
+            "* wrong in a window or in a running clock, and 1e-5 decided all three as 1e-6 does.",
+            "",
+            "* The SR latch that holds the decision is bistable, and the operating point leaves it halfway,",
+            "* which slows the first decision. The window's operating point holds it at decision 0.",
+            f".ic v(xcal_comparator.q)=0 v(xcal_comparator.qb)={vdd}",
+        ]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
@@ -165,28 +273,24 @@ def stop(time_ns):
     return [f"stop when time = {time_ns:.4f}n", f"stop when time > {time_ns:.4f}n"]
 
 
-class Session:
-    """One interactive ngspice for the whole bench, advanced by stop, alter and resume."""
+class Ngspice:
+    """One interactive ngspice, fed command blocks on its input."""
 
     SAVES = ("v(pad)", "v(tap1)", "v(tap2)", "v(decision)", "v(valid)", "v(clock)")
 
-    def __init__(self, setup, name="trim"):
+    def __init__(self, setup, name, text):
         self.setup = setup
         self.folder = setup["dir"] / name
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(deck(setup))
+        deck_path.write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
                                         env={**os.environ, "HOME": str(self.folder)})
         self.sequence = 0
-        self.time_ns = 0.0
-        self.started = False
-        self.altered = False      # a source changed since ngspice last ran
         self.cpu_s = None
-        self.late_ns = 0.0        # longest overshoot of a stop
 
     def block(self, commands, names=()):
         """Sends commands, then one echo of each named vector, and reads up to the block's end mark."""
@@ -214,6 +318,32 @@ class Session:
                 break
             text.append(line)
         return parse_answers("".join(text), sequence, names)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("rusage all\nquit\n")
+                self.process.stdin.close()
+            except (BrokenPipeError, OSError):
+                pass
+            for line in self.process.stdout:
+                self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_s = usage.ru_utime + usage.ru_stime
+        self.log.close()
+        return self.cpu_s
+
+
+class Session(Ngspice):
+    """The continuous session, advanced in step with the logic by stop, alter and resume."""
+
+    def __init__(self, setup, name="trim"):
+        super().__init__(setup, name, deck(setup))
+        self.time_ns = 0.0
+        self.started = False
+        self.altered = False      # a source changed since ngspice last ran
+        self.late_ns = 0.0        # longest overshoot of a stop
 
     def advance(self, span_ns, alters=(), names=()):
         """Applies alters, runs span_ns further, and reads the named nodes at the end."""
@@ -244,20 +374,72 @@ class Session:
         self.late_ns = max(self.late_ns, values["time"] * 1e9 - self.time_ns)
         return values
 
-    def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("rusage all\nquit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s = usage.ru_utime + usage.ru_stime
-        self.log.close()
-        return self.cpu_s
+
+def last_points(names):
+    """Commands that leave the last point of the transient, and valid and time one point before it."""
+    commands = ["let trim_last = length(time) - 1", "let trim_prior = trim_last - 1",
+                "let trim_prior_time = time[trim_prior]", "let trim_prior_valid = v(valid)[trim_prior]",
+                "let trim_time = time[trim_last]"]
+    commands += [f"let trim_{name} = v({name})[trim_last]" for name in names]
+    return commands
+
+
+class WindowSession(Ngspice):
+    """Decision windows, each a transient from the operating point, all in one ngspice."""
+
+    def __init__(self, setup, name="windows"):
+        super().__init__(setup, name, deck(setup, window=True))
+        self.vdd = setup["vdd"]
+        self.applied = {}
+        self.started = False
+        self.windows = 0
+
+    def _alters(self, sources):
+        changes = [(source, value) for source, value in sorted(sources.items()) if self.applied.get(source) != value]
+        self.applied.update(changes)
+        commands = [f"alter {source} dc={value:.6g}" for source, value in changes]
+        if not self.started:
+            commands.insert(0, "save " + " ".join(self.SAVES))
+            self.started = True
+        return commands
+
+    def operating_point(self, sources, names):
+        # a paused window's stops would be read against the operating point's plot, which has no time
+        commands = self._alters(sources) + ["delete all", "destroy all", "op"]
+        commands += [f"let trim_{name} = v({name})" for name in names]
+        return self.block(commands, names)
+
+    def window(self, sources, known=()):
+        """One decision from the operating point at these sources, as an Answer.
+
+        The window runs on through the clock's fall for the release only when its decision is not
+        in known; otherwise it is left paused, and the next transient starts afresh.
+        """
+        self.windows += 1
+        vdd = self.vdd
+        start = self.block(self._alters(sources) + [
+            "destroy all", "delete all", f"stop when v(valid) > {(1 - RAIL_FRACTION) * vdd:.6g}",
+            f"tran {MAX_STEP_NS}n {WINDOW_NS:g}n",
+            *last_points(("valid",)),
+            "let trim_pad = v(pad)[0]", "let trim_tap1 = v(tap1)[0]", "let trim_tap2 = v(tap2)[0]",
+        ], ("time", "prior_time", "valid", "prior_valid", "pad", "tap1", "tap2"))
+        inputs = {name: start[name] for name in ("pad", "tap1", "tap2")}
+        latency = latency_of(start, vdd)
+        if latency is None:
+            return Answer(None, float("nan"), float("nan"), **inputs)
+
+        read = WINDOW_RISE_NS + WINDOW_EDGE_NS / 2 + latency + SETTLE_NS
+        settled = self.block(["delete all", *stop(read), "resume", *last_points(("valid", "decision"))],
+                             ("time", "valid", "decision"))
+        if abs(settled["time"] * 1e9 - read) > 1e-3:
+            raise TrimError(f"ngspice read the decision at {settled['time'] * 1e9:.4f} ns, not {read:.4f} ns")
+        decision = decision_of(settled, vdd)
+        if decision in known:
+            return Answer(decision, latency, float("nan"), **inputs)
+
+        released = self.block(["delete all", f"stop when v(valid) < {RAIL_FRACTION * vdd:.6g}", "resume",
+                               *last_points(("valid",))], ("time", "prior_time", "valid", "prior_valid"))
+        return Answer(decision, latency, release_of(released, vdd), **inputs)
 
 
 # LANE
@@ -442,4 +624,99 @@ class TransistorLane:
 
     def close(self):
         self.trace.close()
+        return self.session.close()
+
+
+class WindowLane:
+    """Decisions of the transistor lane, one window for each distinct decision.
+
+    A transient holds no noise, so a repeated vote on one state gives the same decision in the same
+    time, and the answer of the first is kept for every later one. Valid falls within 3 ps of one
+    delay after every decision of one value, so the first window of each value runs through the
+    clock's fall, and its release serves every later window with that decision.
+    """
+
+    def __init__(self, setup, session=None):
+        self.vdd = setup["vdd"]
+        self.session = session if session is not None else WindowSession(setup)
+        self.answers = {}
+        self.releases = {}        # release of each decision, from its first window
+        self.first = None
+        self.trims = {key: np.full(LANES, TRIM_MID) for key in ("up", "down", "fixed")}
+        self.trace = None
+        if session is None:
+            self.trace = open(self.session.folder / "windows.txt", "w")
+            self.trace.write("# level select swap trim_down trim_up trim_fixed pad_mv tap1_mv tap2_mv "
+                             "decision latency_ns release_ns\n")
+
+    @property
+    def windows(self):
+        return len(self.answers)
+
+    def set_phase(self, code):
+        pass
+
+    def set_trims(self, up, down, fixed):
+        self.trims = {"up": lane_value(up, "trim_up"), "down": lane_value(down, "trim_down"),
+                      "fixed": lane_value(fixed, "trim_fixed")}
+
+    def key(self, held, select, swap):
+        """The decision every lane asks for as the comparator clock rises; the lanes must agree."""
+        inputs = {"held level": lane_value(held, "held level"), "select": lane_value(select, "select"),
+                  "swap": lane_value(swap, "swap"), **{f"trim_{name}": codes for name, codes in self.trims.items()}}
+        for name, values in inputs.items():
+            if np.any(values != values[0]):
+                raise TrimError(f"{name} differs between lanes as the comparator clock rises: {values.tolist()}")
+        level = int(inputs["held level"][0])
+        if not 0 <= level <= 3:
+            raise TrimError("the comparator clock rose while the lane sends data, not a held level")
+        return Decision(level, int(inputs["select"][0]), int(inputs["swap"][0]), int(self.trims["down"][0]),
+                        int(self.trims["up"][0]), int(self.trims["fixed"][0]))
+
+    def sources(self, key):
+        values = {}
+        for name, bit in zip("hml", thermometer(key.level)):
+            values[f"v_{name}"] = 0.0 if bit else self.vdd
+        for name in ("select", "swap"):
+            values[f"v_{name}"] = 0.0 if getattr(key, name) else self.vdd
+        for prefix, code in (("tu", key.up), ("td", key.down), ("tf", key.fixed)):
+            for i in range(TRIM_BITS):
+                values[f"v_{prefix}{i}"] = self.vdd if (code >> i) & 1 else 0.0
+        return values
+
+    def answer(self, key):
+        """The answer to a decision, simulated the first time it is asked for."""
+        if key not in self.answers:
+            answer = self.session.window(self.sources(key), known=tuple(self.releases))
+            if answer.decision is not None:
+                if answer.decision in self.releases:
+                    answer = answer._replace(release_ns=self.releases[answer.decision])
+                else:
+                    self.releases[answer.decision] = answer.release_ns
+            self.answers[key] = answer
+            if self.first is None:
+                self.first = key
+            if self.trace is not None:
+                self.trace.write(f"{key.level} {key.select} {key.swap} {key.down:2d} {key.up:2d} {key.fixed:2d} "
+                                 f"{answer.pad * 1e3:8.3f} {answer.tap1 * 1e3:8.3f} {answer.tap2 * 1e3:8.3f} "
+                                 f"{answer.decision} {answer.latency_ns:.4f} {answer.release_ns:.4f}\n")
+        return self.answers[key]
+
+    def repeat_first(self):
+        """Simulates the first window again and compares it with its first answer."""
+        if self.first is None:
+            raise TrimError("no window was simulated")
+        return compare_repeat(self.answers[self.first], self.session.window(self.sources(self.first)))
+
+    def levels(self, up, down, fixed):
+        """The four pad levels at the operating point with these codes, clock low, in volts."""
+        levels = []
+        for level in range(4):
+            key = Decision(level, 0, 0, int(down), int(up), int(fixed))
+            levels.append(self.session.operating_point(self.sources(key), ("pad",))["pad"])
+        return np.array(levels)
+
+    def close(self):
+        if self.trace is not None:
+            self.trace.close()
         return self.session.close()
