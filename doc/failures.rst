@@ -192,3 +192,45 @@ Bench and tool
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.
 - ngspice expands the lane's 2,600 kit devices in 35 s with ``ngbehavior=hsa`` and in 321 s without it, so the lane keeps hsa.
 - A 1 ps print step capped ngspice's internal step and made the retimer bench take 14.6 minutes. A 5 ps step and saving only the vectors needed brought it to 3.6 minutes.
+
+Trim bench on decision windows
+------------------------------
+
+Comparator decisions near the trip point at ``reltol=1e-4``
+   The trim bench now simulates each distinct decision once, in a short window from the operating point at the present codes. At ``reltol=1e-4`` windows within about 0.6 mV of the trip point came out wrong either way: +0.57 mV decided low at tt, 125 C and VDDQ 0.63 V, and the continuous session of the old bench decided -0.235 mV high at ss, 125 C and 0.63 V, which ended trim_down one code high (ratio 0.9686 against 0.9890). Windows at ``1e-5`` and ``1e-6`` and a running clock at ``1e-5`` agree, so the windows run at ``1e-5``. The continuous session, kept at tt nominal as the history check, keeps ``1e-4``, and its deck comment says where that tolerance stops being reliable.
+
+Comparator latch starting halfway
+   The SR latch's operating point landed with both outputs at 0.82 V, and the first window's decision came 90 ps late. An ``.ic`` sets the latch at decision 0 before every window.
+
+Operating point after a paused window
+   An ``op`` after a window that had stopped on ``valid`` failed with "time: no such node", because the window's stop conditions were still set. They are cleared before every operating point.
+
+Model block runs
+----------------
+
+Driver levels by DC sweep
+   DC sweeps and operating points of the levels run fell back to dynamic gmin stepping at every VDDQ point (about 290 Newton iterations a point against about 120 for a transient slot), with ``itl2``, ``rshunt``, ``gmin``, ``abstol``, ``noopiter``, without KLU and without the pads alike. The levels stay a transient, with slots of 450 ps instead of 600 ps. At ss and 125 C a level still moves 0.1 mV in the last 100 ps of a slot, so 400 ps slots would fail the run's settling check.
+
+Clock path delay in short windows
+   With each code held only as long as the corner's D needs, one edge a window put D off by up to 3 ps, because the delay line passes rising and falling edges about 6 ps apart. D is now the mean of the two senses' medians. The divider's first edge out of reset came 4 to 12 ps late, an edge entering 0.27 ns after a code change up to 3 ps slow, and one launched 0.12 ns after a 5% supply step up to 10 ps off, so those edges are left out (0.45 ns after every change). A 10 ps largest step moved D by 4 ps at code 0, so the 5 ps step stays. Starting the supply windows at code 127 held the divider in reset until 5.2 ns at ff and left the first window without an edge pair, so every run starts at code 0.
+
+Slicer trip points from single decisions
+   Trip points taken from one decision after the operating point read 1.7, 2.6 and 1.6 mV above the staircase's, because the slicer's own kick pulls its ladder tap (3.6 pF, about 3 ns) down over several edges. Each bisection trial is a clock cycle of one running transient after four warm-up cycles (three and eight warm-up cycles gave the same trip points within 0.15 mV).
+
+Pulse records cut to 2 ns
+   With the calibration comparator's track and hold on the transmit pad, the step has a 0.6% tail (about 1.3 ns) and the far-end crosstalk a -0.57 mV tail, so 2 ns records failed. They stay 4 ns long, with a check that fails a step still moving at the record's end.
+
+Kick against the divider's duty
+   With bench phases at 50% duty the kick at level 0 averaged 17.2 mV over its first 120 ps, and at the IQ divider's own high time of 944 ps (tt) 8.5 mV. The kick run's phases take the divider's high time, read as half the period plus its falling-minus-rising delay, because no undisturbed pulse could be read directly at ss.
+
+Model against the transistor lane
+---------------------------------
+
+Model eyes 16% above the lane's at ff
+   The model's eyes stood 15 to 16% above the transistor lane's at ff, which had been put down to the slicers' kick missing from the pulse run. At the codes of the time the slicer clock edge sat within about 20 ps of the eye centre at every corner, where the kick was within 2 mV, so the kick was not the cause. The lane bench's aggressors are bench sources that start each symbol about two UI ahead of the victim's launch, and their far-end crosstalk (about 33 mV a volt of aggressor step, 96 ps after the step) lands about 90 ps before the eye centre at ff. The model's neighbours were transistor transmitters launched with the victim, whose crosstalk falls on the victim's own transitions. The old rebuild also started the aggressor streams at symbol 0, not at the run's lead, which moved the eyes by about 6 mV. The model now takes the lane bench's own aggressor response from a short run of its sources and loads and rebuilds the lane's segments exactly (2.2% at ff on the old codes).
+
+Kick on the eye centre once the aperture is counted
+   With each threshold sampled at its slicer's aperture, training places the clock edge 90 to 150 ps ahead of the eye centre, and the kick's bump (its peak 61 to 106 ps after the edge) lands on the centre: 11.8 mV off the lower eye at ff, 6.7 at tt and 7.8 at ss, in the model and in the transistor lane at ff. It stays in the model as a bounded term, and ``slicer_kickback`` stays open.
+
+Aggressor seeds collinear with the victim
+   The lane bench's aggressor seeds give shifted copies of the victim's PRBS7 (0x15 four symbols behind, 0x6A 24 ahead), so a symbol-rate regression of the lane's waveform on its neighbours is singular. The crosstalk was fitted in continuous time, with the model's victim waveform subtracted first.

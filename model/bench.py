@@ -6,18 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
-from pam4lane import eye, symbols
+from pam4lane import eye, rawfile
 from pam4lane import lane as transistor_lane
-from pam4lane.lane import AGGRESSOR_SEEDS, LaneError, read_setup
+from pam4lane.lane import (AGGRESSOR_SEEDS, LANE_MAX_STEP, LANE_OPTIONS, T0, TX_START, LaneError, phase_sources,
+                           read_setup, rising_edges, run_ngspice, static_bits, supplies)
+from pam4lane.usage import print_bench_cpu
 
 from . import blocks, budget
 from .lane import LaneModel
-from .parameters import PHASE_CODES, TRIM_CODES, UI
+from .parameters import PHASE_CODES, RESPONSE_STEP, TRIM_CODES, UI
 
 PARAMETER_FILE = "model_parameters.json"
-# Work of the six block runs at a corner, in circuit equations times Newton iterations. ff takes
-# the most, 302 million; the limit keeps the 9% of headroom that 480 CPU s had over the ff runs
-# before the budget was counted in work instead of seconds, which grew by half under CI's load.
+# Work of the block runs at a corner, in circuit equations times Newton iterations. ff takes the
+# most, 313 million, with dD/dVDD, the kick, the clock spine and the calibration comparator's load
+# now in the runs. Ten percent over it would pass the earlier limit, which is kept.
 BLOCK_WORK_LIMIT = 330e6
 
 # The transistor lane stands for lane 3 of the model: two data neighbours, no clock line beside it,
@@ -64,41 +66,184 @@ def centred_phase(model, tolerance=5e-12):
     return int(candidates[np.argmin(np.abs(candidates - PHASE_CODES // 2))])
 
 
+# LANE BENCH AGGRESSORS
+
+# The transmit pipeline launches the victim's symbol n on the phase edge at T0 + (8 + n) UI, two UI
+# after the lane deck starts its aggressors' symbol n at TX_START + n UI.
+AGGRESSOR_LEAD = 8 * UI - (TX_START - T0)
+AGGRESSOR_STEP_AT = T0 + 12 * UI
+AGGRESSOR_BEFORE = AGGRESSOR_LEAD + 200e-12
+AGGRESSOR_LENGTH = 4000  # samples of RESPONSE_STEP
+AGGRESSOR_SAVES = ["v(rxd)", "v(tph0)", "v(tph90)", "v(tph180)", "v(tph270)"]
+
+
+def aggressor_network(setup):
+    """The lane deck's own aggressor loads, and the 10-90% ramp of its sources."""
+    deck = transistor_lane.lane_deck(setup, {"trim_up": 16, "trim_down": 16}, {"phase_code": 0}, [0, 3] * 4)
+    loads, ramp = [], None
+    for line in deck.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith(("R_agg_", "C_near_", "C_far_")):
+            loads.append(line)
+        elif words[0] == "V_agg_a" and ramp is None:
+            values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+            points = [(float(values[k]), float(values[k + 1])) for k in range(0, len(values) - 1, 2)]
+            ramps = [after[0] - before[0] for before, after in zip(points, points[1:]) if after[1] != before[1]]
+            ramp = ramps[0] if ramps else None
+    if len(loads) < 2 or ramp is None:
+        raise LaneError("the lane deck's aggressor sources could not be read")
+    return loads, ramp
+
+
+def aggressor_deck(setup):
+    """The victim's transmitter quiet at level 0, with the lane deck's aggressor a stepping from 0
+    to VDDQ through its own source network and aggressor b held at 0."""
+    loads, ramp = aggressor_network(setup)
+    lines = [supplies(), "Vss vss 0 0"]
+    lines += phase_sources()
+    lines += static_bits("tf", blocks.TRIM_FIXED, blocks.TRIM_BITS)
+
+    # the victim's muxes load the phases as in the pulse run
+    lines += blocks.mux_inputs("v", ())
+    lines += blocks.mux_inputs("a", ())
+    ph = "tph0 tph90 tph180 tph270"
+    for lane in "va":
+        inputs = " ".join(f"{lane}{k}" for k in range(4))
+        for segment in "hml":
+            lines.append(f"Xmux_{lane}{segment} {inputs} {ph} {lane}{segment} vdd vss mux4")
+            lines.append(f"Cw_{lane}{segment} {lane}{segment} vss 4f")
+    lines += blocks.transmitters((("v", "txd"),))
+    lines += blocks.calibration_load("txd")
+
+    lines.append(f"V_agg_a agg_a_src 0 pwl(0 0 {AGGRESSOR_STEP_AT:.4e} 0 {AGGRESSOR_STEP_AT + ramp:.4e} {{vddq}})")
+    lines.append("V_agg_b agg_b_src 0 0")
+    lines += loads
+    lines += ["R_ckp ckp_tx vss 50", "R_ckn ckn_tx vss 50"]
+    lines.append("Xchannel agg_a txd agg_b ckp_tx ckn_tx far_a rxd far_b ckp_rx ckn_rx vss channel")
+    # the victim's receive load as in the pulse run, without its neighbours' far ends
+    lines += [line for line in blocks.receive_load() if not ({"rxa", "rxb"} & set(line.split()))]
+    stop = AGGRESSOR_STEP_AT + (AGGRESSOR_LENGTH + 100) * RESPONSE_STEP
+    lines.append(LANE_OPTIONS)
+    lines.append(f".tran 1p {stop:.4e} 0 {LANE_MAX_STEP:.1e}")
+    return "\n".join(lines)
+
+
+def measure_aggressor(data, vdd, vddq):
+    """Victim's slicer input per volt of a lane-bench aggressor step, against the launch edge of the
+    victim's symbol with the same index, from -AGGRESSOR_BEFORE."""
+    missing = [name for name in ["time"] + AGGRESSOR_SAVES if name not in data]
+    if missing:
+        raise LaneError(f"the aggressor run saved no {', '.join(missing)}")
+    t = data["time"]
+    edges = np.sort(np.concatenate([rising_edges(t, data[f"v(tph{p})"], vdd / 2) for p in (0, 90, 180, 270)]))
+    launch = blocks.launch_edge(edges, AGGRESSOR_STEP_AT + AGGRESSOR_LEAD + UI / 2)
+    start = launch - AGGRESSOR_BEFORE
+    if start > AGGRESSOR_STEP_AT - 50e-12:
+        raise LaneError("the aggressor response window starts after its step")
+    samples = blocks.window(t, data["v(rxd)"], start, AGGRESSOR_LENGTH)
+    before = float(np.mean(samples[:20]))
+    return {"start": -AGGRESSOR_BEFORE, "response": (samples - before) / vddq,
+            "lead": launch - AGGRESSOR_STEP_AT}
+
+
+def run_aggressor(setup):
+    control = ["save " + " ".join(AGGRESSOR_SAVES), "run", "rusage all", "write aggressor.raw"]
+    log = run_ngspice(setup, "aggressor", aggressor_deck(setup), control=control)
+    data = rawfile.read_raw(setup["dir"] / "aggressor" / "aggressor.raw")
+    result = measure_aggressor(data, setup["vdd"], setup["vddq"])
+    result["work"] = blocks.run_work(log)
+    return result
+
+
+def lane_aggressor_volts(symbols_sent, vddq):
+    """The lane deck's aggressor source levels: ideal PAM4 from 0 to VDDQ."""
+    return np.asarray(symbols_sent) * vddq / 3
+
+
 # PRBS REBUILD
 
-def prbs_eyes(model, lane, symbols_count=127):
-    """The lane bench's measurement on a 127-symbol PRBS7 rebuilt by superposition.
+def prbs_eyes(model, lane, aggressor=None, runs=None):
+    """The lane bench's measurement on its 127 symbols of PRBS7, rebuilt by superposition.
 
-    The victim sends PRBS7 and its data neighbours the lane bench's aggressor streams; the
-    waveform is built over three periods and the middle one is measured.
+    runs are the lane bench's own segments (pam4lane.lane.segments), by default its split into
+    RUNS runs: each sends its lead-in, its share and its tail, the data neighbours send the lane
+    deck's aggressor streams from the same start, and the shares' windows are laid end to end
+    as the lane bench does. With aggressor (from run_aggressor) the neighbours are the lane deck's
+    own sources, timed as in that deck; without it they are the model's transistor neighbours,
+    launched with the victim. The slicers' kick is added by the level standing at the slicer
+    input. Beside the lane bench's eyes, each eye's opening at its own slicer's sampling instant
+    (clock edge and aperture) is given as at_sample.
     """
+    runs = transistor_lane.segments(transistor_lane.RUNS) if runs is None else runs
     responses = model.responses
+    parameters = model.parameters
     levels = model.levels()
-    sent = np.tile(symbols.prbs7_symbols(symbols_count), 3)
-    start = symbols_count * UI + responses.pulse_centre() - UI / 2
-    t = start + np.arange(int(round(symbols_count * UI / 1e-12)) + 3) * 1e-12
-    index = np.arange(len(sent))
+    window_start = responses.pulse_centre() - UI / 2
+    edge = model.sample_time()
 
-    def waveform(volts, response, step_shape=True):
+    times, values, compared = [], [], []
+    offset = 0.0
+    for run in runs:
+        sent = np.asarray(run["sent"], int)
+        count = len(run["compared"])
+        start = run["offset"] * UI + window_start
+        t = start + np.arange(int(round(count * UI / RESPONSE_STEP)) + 1) * RESPONSE_STEP
+        v = _superpose(model, lane, sent, t, aggressor, levels, run["offset"], run["first"])
+        if len(parameters.kick_v):
+            standing = np.floor((t - window_start) / UI).astype(int)
+            v += parameters.kick_at(sent[np.clip(standing, 0, len(sent) - 1)], t - edge)
+        times.append(t[:-1] - start + offset)
+        values.append(v[:-1])
+        compared.extend(sent[run["offset"]:run["offset"] + count])
+        offset += count * UI
+    times.append([offset])
+    values.append(v[-1:])
+    t = np.concatenate(times)
+    v = np.concatenate(values)
+    compared = np.asarray(compared)
+
+    thresholds = model.vddq * np.asarray(parameters.slicer_fractions)
+    metrics = eye.eye_metrics(t, v, compared, 0.0, UI, thresholds)
+    starts = np.arange(len(compared)) * UI
+    for e, name in enumerate(budget.EYE_NAMES):
+        phase = (edge + parameters.slicer_aperture_s[e] - window_start) % UI
+        sampled = np.interp(starts + phase, t, v)
+        metrics[name]["at_sample"] = float(sampled[compared >= e + 1].min() - sampled[compared <= e].max())
+        metrics[name]["sample_phase_s"] = float(phase)
+    metrics["clock_phase_s"] = float((edge - window_start) % UI)
+    return metrics
+
+
+def _superpose(model, lane, sent, t, aggressor, levels, lead=transistor_lane.LEAD, first=0):
+    """Slicer input of one lane-bench run at times t, symbol 0 launched at 0."""
+    responses = model.responses
+
+    def waveform(volts, response=None):
         steps = np.diff(volts, prepend=volts[0])
-        total = np.full(t.shape, volts[0]) if step_shape else np.zeros(t.shape)
+        total = np.full(t.shape, volts[0]) if response is None else np.zeros(t.shape)
         for n in np.flatnonzero(steps):
             since = t - n * UI
-            if step_shape:
+            if response is None:
                 total += steps[n] * responses.step_at(since, falling=steps[n] < 0)
             else:
                 total += steps[n] * response(since)
         return total
 
-    v = waveform(levels[lane][sent], None)
+    v = waveform(levels[lane][sent])
     for other, seed in zip(budget.neighbours(lane), AGGRESSOR_SEEDS):
-        aggressor = np.tile(symbols.prbs7_symbols(symbols_count, seed=seed), 3)
-        v += waveform(levels[other][aggressor], responses.crosstalk_at, step_shape=False)
+        stream = transistor_lane.aggressor_levels(seed, len(sent), lead, first)
+        if aggressor is None:
+            v += waveform(levels[other][stream], responses.crosstalk_at)
+        else:
+            shape = np.asarray(aggressor["response"], float)
+            v += waveform(lane_aggressor_volts(stream, model.vddq),
+                          lambda since: budget.sample_response(shape, aggressor["start"], since))
     if budget.beside_clock(lane):
-        clock = model.vddq * (index % 2)
-        v += waveform(clock, lambda since: responses.crosstalk_at(since - UI / 2, clock=True), step_shape=False)
-    thresholds = model.vddq * np.asarray(model.parameters.slicer_fractions)
-    return eye.eye_metrics(t, v, sent[symbols_count:2 * symbols_count], start, UI, thresholds)
+        clock = model.vddq * (np.arange(len(sent)) % 2)
+        v += waveform(clock, lambda since: responses.crosstalk_at(since - UI / 2, clock=True))
+    return v
 
 
 # FIGURES
@@ -121,17 +266,47 @@ def print_block_figures(setup, runs, parameters):
     print(f"block_step_rise_fall_difference_pct = {pulse['rise_fall_difference'] * 100:.1f}")
     print(f"block_near_end_crosstalk_mv = {pulse['near_end_v'] * 1e3:.2f}")
     print(f"block_far_end_crosstalk_peak_mv = {np.abs(pulse['crosstalk']).max() * setup['vddq'] * 1e3:.2f}")
-    print(f"block_clock_ripple_mv = {runs['forward']['clock_ripple_v'] * 1e3:.3f}")
     print(f"block_clock_delay_ps = {runs['forward']['clock_delay'] * 1e12:.1f}")
-    for code, delay in zip(runs["clock"]["grid"], runs["clock"]["delays"]):
+    clock = runs["clock"]
+    for code, delay in zip(clock["grid"], clock["delays"]):
         print(f"block_d_code{code}_ps = {delay * 1e12:.1f}")
     for code, slope in zip(parameters.drift_codes, parameters.drift_s_per_c):
         print(f"block_drift_code{code}_ps = {slope * 165 * 1e12:.1f}")
-    for name, offset in zip(("low", "middle", "high"), runs["slicers"]["offsets"]):
-        print(f"block_slicer_offset_{name}_mv = {offset * 1e3:.1f}")
+    supply = clock["vdd"]
+    for code, slope, high, low in zip(supply["codes"], supply["slopes"], supply["high"], supply["low"]):
+        print(f"block_d_vdd_code{code}_ps_per_mv = {slope * 1e9:.2f}")
+        print(f"# code {code}: D {high * 1e12:.1f} ps at VDD + 5%, {low * 1e12:.1f} ps at VDD - 5%")
+    for name in ("clock", "drift"):
+        print(f"# the {name} run holds its windows " + ", ".join(f"{hold * 1e9:.1f}" for hold in runs[name]["holds"])
+              + " ns")
+    slicers = runs["slicers"]
+    for n, name in enumerate(("low", "middle", "high")):
+        print(f"block_slicer_offset_{name}_mv = {slicers['offsets'][n] * 1e3:.2f}")
+        print(f"block_slicer_aperture_{name}_ps = {slicers['aperture'][n] * 1e12:.1f}")
+        print(f"block_slicer_aperture_rise_{name}_ps = {slicers['aperture_rise'][n] * 1e12:.1f}")
+        print(f"block_slicer_aperture_fall_{name}_ps = {slicers['aperture_fall'][n] * 1e12:.1f}")
+    print(f"# apertures of a {slicers['ramp_10_90'] * 1e12:.0f} ps (10-90%) ramp of {slicers['swing'] * 1e3:.0f} mV "
+          "through each trip point, input crossing at the pad after the clock edge")
+    kick = runs["kick"]
+    for level, (peak, mean) in enumerate(zip(kick["peaks"], kick["means"])):
+        print(f"block_kick_level{level}_peak_mv = {peak * 1e3:.1f}")
+        print(f"block_kick_level{level}_mean_mv = {mean * 1e3:.1f}")
+    print("# kick: the receive pad against its settled level after a slicer clock edge, mean over the first 120 ps")
 
 
-def print_model_figures(parameters):
+def print_aggressor_figures(setup, aggressor):
+    usage = setup["usage"]["aggressor"]
+    print(f"model_aggressor_cpu_s = {usage['cpu_s']:.1f}")
+    print(f"model_aggressor_work_million = {aggressor['work'] / 1e6:.1f}")
+    response = np.asarray(aggressor["response"])
+    peak = int(np.argmax(np.abs(response)))
+    print(f"model_lane_aggressor_peak_mv = {response[peak] * setup['vddq'] * 1e3:.2f}")
+    print(f"# aggressor run: the lane deck's aggressor source stepping 0 to VDDQ gives its peak on the victim "
+          f"{(aggressor['start'] + peak * RESPONSE_STEP + aggressor['lead']) * 1e12:.0f} ps after the source's step, "
+          f"which leads the victim's launch edge by {aggressor['lead'] * 1e12:.0f} ps")
+
+
+def print_model_figures(parameters, aggressor=None):
     model = LaneModel(parameters, seed=1)
     trim_up, trim_down = nearest_trims(model)
     model.set_trims(trim_up, trim_down, parameters.trim_fixed)
@@ -152,11 +327,13 @@ def print_model_figures(parameters):
     print(f"# narrowest eye in lane {lane}")
     offsets = np.array([result["sampling_offset"] for result in results])
     print(f"model_sampling_offset_ps = {budget.farthest(offsets) * 1e12:.1f}")
-    ber = max(result["ber_log10"] for result in results)
-    print(f"model_ber_estimate_log10 = {ber:.1f}")
-    print(f"model_noise_mv = {parameters.noise_v * 1e3:.2f}")
-    print(f"model_jitter_ps = {parameters.jitter_s * 1e12:.2f}")
-    print("# the BER estimate is peak distortion with Gaussian noise and jitter of the sigmas above, both assumed")
+    effective = np.array([result["effective_offset"] for result in results])
+    print(f"model_sampling_offset_aperture_ps = {budget.farthest(effective) * 1e12:.1f}")
+    print("# sampling offset: slicer clock edge against the middle eye's centre, as the lane measures it; "
+          "with aperture: the middle slicer's sampling instant, its aperture after the edge")
+    apertures = " / ".join(f"{value * 1e12:.0f}" for value in parameters.slicer_aperture_s)
+    print(f"# slicer aperture low / middle / high {apertures} ps after the clock edge")
+    print_budget_terms(parameters, results, model.phase_code)
 
     # budgets of the lane next to the clock and of an inner lane
     for lane in (budget.CLOCK_SIDE[0], 3):
@@ -164,15 +341,56 @@ def print_model_figures(parameters):
             items = results[lane]["budget"][name]
             print(f"# lane {lane} {name} eye (mV): ideal {items['ideal'] * 1e3:.1f}, level error "
                   f"{items['level_error'] * 1e3:+.1f}, ISI {items['isi'] * 1e3:+.1f}, crosstalk "
-                  f"{items['crosstalk'] * 1e3:+.1f}, height {items['height'] * 1e3:.1f}; offset 3 sigma "
-                  f"{items['offset_3_sigma'] * 1e3:.1f}, noise 7 sigma {items['noise'] * 1e3:.1f}; "
-                  f"width {items['width'] / UI:.3f} UI, timing left {items['timing_left'] * 1e12:.1f} ps")
+                  f"{items['crosstalk'] * 1e3:+.1f}, kick {items['kick'] * 1e3:+.1f}, height "
+                  f"{items['height'] * 1e3:.1f}; at the sampling instant {items['voltage_left'] * 1e3:.1f} left "
+                  f"after VDDQ noise {items['vddq_noise'] * 1e3:.1f} and noise 7 sigma {items['noise'] * 1e3:.1f}; "
+                  f"width {items['width'] / UI:.3f} UI, sampling {items['sample_offset'] * 1e12:+.1f} ps from "
+                  f"its centre, timing left {items['timing_left'] * 1e12:.1f} ps after supply "
+                  f"{items['timing_supply'] * 1e12:.1f} and jitter 7 sigma {items['timing_jitter'] * 1e12:.1f}")
 
     # the lane bench's own measurement on the rebuilt PRBS7, lane 3 having two data neighbours
-    metrics = prbs_eyes(model, 3)
+    metrics = prbs_eyes(model, TRANSISTOR_LANE, aggressor)
+    if aggressor is None:
+        print("# PRBS7 rebuilt with the model's transistor neighbours, not the lane deck's aggressors")
     for name in budget.EYE_NAMES:
         print(f"model_prbs_eye_{name}_mv = {metrics[name]['height'] * 1e3:.1f}")
     print(f"model_prbs_eye_width_ui = {metrics['worst_width_ui']:.3f}")
+    for name in budget.EYE_NAMES:
+        print(f"model_prbs_eye_{name}_at_sample_mv = {metrics[name]['at_sample'] * 1e3:.1f}")
+    print("# at_sample: each eye's opening at its own slicer's sampling instant, not at the eye's centre")
+
+
+def print_budget_terms(parameters, results, phase_code):
+    """Bounded and Gaussian terms of the budget, and the BER estimate that the Gaussian ones give."""
+    slope, shift = budget.supply_timing(parameters, phase_code)
+    print(f"model_delay_vdd_ps_per_mv = {slope * 1e9:.2f}")
+    print(f"model_timing_supply_ps = {shift * 1e12:.1f}")
+    print(f"# supply term: dD/dVDD at code {phase_code} times {parameters.supply_noise_v * 1e3:.0f} mV of core "
+          "supply noise, peak, off the timing margin")
+    print(f"model_vddq_noise_mv = {parameters.vddq_noise_v * 1e3:.1f}")
+    kick = min(result["budget"][name]["kick"] for result in results for name in budget.EYE_NAMES)
+    print(f"model_kick_mv = {kick * 1e3:.1f}")
+    if len(parameters.kick_v):
+        centre = -results[TRANSISTOR_LANE]["sampling_offset"]
+        landed = " / ".join(f"{parameters.kick_at(level, centre) * 1e3:.1f}" for level in range(4))
+        print(f"# kick at the middle eye's centre, {centre * 1e12:.0f} ps after the slicer clock edge in lane "
+              f"{TRANSISTOR_LANE}: {landed} mV at levels 0 to 3")
+    else:
+        print("# kick not measured: the parameters hold no kick_v")
+    lane, left = budget.worst([min(result["budget"][name]["timing_left"] for name in budget.EYE_NAMES)
+                               for result in results])
+    print(f"model_timing_left_ps = {left * 1e12:.1f}")
+    print(f"# least timing margin in lane {lane}")
+    lane, left = budget.worst([min(result["budget"][name]["voltage_left"] for name in budget.EYE_NAMES)
+                               for result in results])
+    print(f"model_voltage_left_mv = {left * 1e3:.1f}")
+    print(f"# least voltage margin from a threshold in lane {lane}")
+    ber = max(result["ber_log10"] for result in results)
+    print(f"model_ber_estimate_log10 = {ber:.1f}")
+    print(f"model_noise_mv = {parameters.noise_v * 1e3:.2f}")
+    print(f"model_jitter_ps = {parameters.jitter_s * 1e12:.2f}")
+    print("# the BER estimate is an estimate: peak distortion with the bounded terms above at their peaks, and "
+          "Gaussian slicer noise and random jitter of the sigmas above, both assumed")
 
 
 # MODEL AGAINST TRANSISTORS
@@ -228,7 +446,7 @@ def model_with_codes(parameters, codes):
     return model
 
 
-def run_lane(setup, parameters, parameter_file, started):
+def run_lane(setup, parameters, parameter_file, started, aggressor):
     """The cocotb power-up on the model, then the transistor lane with the codes it found."""
     status = run_cocotb(parameter_file, setup["dir"], cases=["calibration_time"])
     if status:
@@ -245,8 +463,10 @@ def run_lane(setup, parameters, parameter_file, started):
               "the bench places the compared symbols by correlation", flush=True)
 
         model = model_with_codes(parameters, codes)
-        metrics = prbs_eyes(model, TRANSISTOR_LANE)
-        model_offset = model.analyse()[TRANSISTOR_LANE]["sampling_offset"]
+        metrics = prbs_eyes(model, TRANSISTOR_LANE, aggressor)
+        analysed = model.analyse()[TRANSISTOR_LANE]
+        model_offset = analysed["sampling_offset"]
+        model_effective = analysed["effective_offset"]
 
         trims = {"trim_up": codes["trim_up"], "trim_down": codes["trim_down"]}
         _, result = transistor_lane.run_and_print(setup, trims, {"phase_code": codes["phase_code"]})
@@ -261,6 +481,7 @@ def run_lane(setup, parameters, parameter_file, started):
         print(f"# {name} eye: model {model_heights[name] * 1e3:.1f} mV, transistors {lane_heights[name] * 1e3:.1f} mV")
     print(f"model_lane_eye_width_ui = {metrics['worst_width_ui']:.3f}")
     print(f"model_lane_sampling_offset_ps = {model_offset * 1e12:.1f}")
+    print(f"model_lane_sampling_offset_aperture_ps = {model_effective * 1e12:.1f}")
     print(f"# sampling offset from the middle eye's centre: model {model_offset * 1e12:.1f} ps, "
           f"transistors {result['sampling_offset_ps']:.1f} ps")
     try:
@@ -290,7 +511,7 @@ def run_cocotb(parameter_file, folder, cases=()):
     return process.returncode
 
 
-def main(argv=None):
+def bench(argv=None):
     parser = argparse.ArgumentParser(description="Block runs, the model's figures and the cocotb bench on the model")
     parser.add_argument("--header")
     parser.add_argument("--netlist")
@@ -307,6 +528,7 @@ def main(argv=None):
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C",
               flush=True)
         runs = blocks.run_all(setup)
+        aggressor = run_aggressor(setup)
         parameters = blocks.parameters_from_runs(setup, runs)
         parameter_file = setup["dir"] / PARAMETER_FILE
         parameters.save(parameter_file)
@@ -317,6 +539,8 @@ def main(argv=None):
 
     total = 0.0
     for name, figures in setup["usage"].items():
+        if name not in runs:
+            continue
         total += figures["cpu_s"]
         print(f"block_{name}_cpu_s = {figures['cpu_s']:.1f}")
         print(f"# {name}: ngspice rusage {runs[name]['ngspice_s']:.1f} s, {figures['rss_mb']:.0f} MB, "
@@ -325,7 +549,8 @@ def main(argv=None):
     work = block_work(runs)
     print(f"block_work_million = {work / 1e6:.1f}")
     print_block_figures(setup, runs, parameters)
-    print_model_figures(parameters)
+    print_aggressor_figures(setup, aggressor)
+    print_model_figures(parameters, aggressor)
     print(f"# wall time of the block runs and the model {time.time() - started:.0f} s", flush=True)
     if work > BLOCK_WORK_LIMIT:
         print(f"model: the block runs took {work / 1e6:.1f} million equation iterations, over the "
@@ -335,8 +560,14 @@ def main(argv=None):
         print("# the cocotb bench was not run (--no-cocotb)")
         return 0
     if args.lane:
-        return run_lane(setup, parameters, parameter_file, started)
+        return run_lane(setup, parameters, parameter_file, started, aggressor)
     return run_cocotb(parameter_file, setup["dir"])
+
+
+def main(argv=None):
+    status = bench(argv)
+    print_bench_cpu()
+    return status
 
 
 if __name__ == "__main__":

@@ -88,6 +88,12 @@ def _sample(response, start, t, after):
     return np.interp(index, grid, response, left=0.0, right=after)
 
 
+def sample_response(response, start, t):
+    """A response on the RESPONSE_STEP grid from start, zero before it and held at its last value after."""
+    response = np.asarray(response, float)
+    return _sample(response, start, t, response[-1])
+
+
 # PEAK DISTORTION
 
 def eye_bounds(responses, levels, aggressors, clock_swing, times, falling=False):
@@ -186,12 +192,38 @@ def log10_sum(logs):
 
 # LANE ANALYSIS
 
-def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, vddq, sample_time,
-                 slicer_offsets=None, grid_step=1e-12):
-    """Peak-distortion eyes, budgets, sampling offset and BER estimate of one lane.
+def kick_bounds(parameters, times, clock_edge):
+    """Kick added to the top and bottom of each eye, (3, len(times)).
 
-    sample_time: the slicer clock's instant after the launch edge of the symbol it samples,
-    taken modulo UI. slicer_offsets: (phases, 3) offsets, averaged in the estimate.
+    The top of an eye is set by symbols at the level above it and the bottom by those at the
+    level below, so each side takes the kick of that level at the time since the last clock edge.
+    """
+    since = np.asarray(times, float) - clock_edge
+    kicks = np.array([parameters.kick_at(level, since) for level in range(4)])
+    return kicks[1:], kicks[:3]
+
+
+def supply_timing(parameters, phase_code=None):
+    """dD/dVDD and the peak shift of the sampling instant that the core supply's noise gives.
+
+    Without a phase code the steepest slope over the codes is taken.
+    """
+    if phase_code is None:
+        slopes = np.asarray(parameters.delay_vdd_s_per_v, float)
+        slope = float(slopes[np.argmax(np.abs(slopes))])
+    else:
+        slope = float(parameters.delay_vdd_slope(phase_code))
+    return slope, abs(slope) * parameters.supply_noise_v
+
+
+def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, vddq, sample_time,
+                 slicer_offsets=None, grid_step=1e-12, phase_code=None):
+    """Peak-distortion eyes, budgets, sampling offsets and BER estimate of one lane.
+
+    sample_time: the slicer clock edge at the slicers' clock pins after the launch edge of the
+    symbol it samples, taken modulo UI. Each threshold is decided slicer_aperture_s after it.
+    slicer_offsets: (phases, 3) offsets, averaged in the estimate. phase_code: the code whose
+    dD/dVDD sets the supply term, the steepest when None.
     """
     ui = responses.ui
     centre_guess = responses.pulse_centre()
@@ -201,26 +233,39 @@ def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, v
     top_fall, bottom_fall, _ = eye_bounds(responses, levels, aggressor_levels, clock_swing, times, falling=True)
     top, bottom = np.minimum(top, top_fall), np.maximum(bottom, bottom_fall)
     thresholds = vddq * np.asarray(parameters.slicer_fractions, float)
+    edge = times[0] + (sample_time - times[0]) % ui
+    kick_top, kick_bottom = kick_bounds(parameters, times, edge)
+    quiet = eyes(top, bottom, thresholds, times)
+    top, bottom = top + kick_top, bottom + kick_bottom
     found = eyes(top, bottom, thresholds, times)
 
-    sample = times[0] + (sample_time - times[0]) % ui
-    offset = wrap(sample - found["middle"]["centre"], ui)
+    aperture = np.asarray(parameters.slicer_aperture_s, float)
+    samples = times[0] + (edge + aperture - times[0]) % ui
+    offset = wrap(edge - found["middle"]["centre"], ui)
+    effective = wrap(samples[1] - found["middle"]["centre"], ui)
+    slope, supply_shift = supply_timing(parameters, phase_code)
 
     if slicer_offsets is None:
         slicer_offsets = np.tile(parameters.slicer_offset_v, (1, 1))
     mean_offsets = np.mean(np.atleast_2d(slicer_offsets), axis=0)
 
+    # Bounded terms are taken at their peaks: VDDQ noise off each margin, and the supply's shift of
+    # the sampling instant to whichever side is worse. Only noise_v and jitter_s enter the sigmas.
     slope_top = np.gradient(top, grid_step, axis=1)
     slope_bottom = np.gradient(bottom, grid_step, axis=1)
     logs = []
     budget = {}
     for e, name in enumerate(EYE_NAMES):
         threshold = thresholds[e] + mean_offsets[e]
+        sample = samples[e]
+        shifted = sample + np.array([-supply_shift, 0.0, supply_shift])
         high = float(np.interp(sample, times, top[e]))
         low = float(np.interp(sample, times, bottom[e]))
+        margin_high = float(np.interp(shifted, times, top[e]).min()) - threshold - parameters.vddq_noise_v
+        margin_low = threshold - float(np.interp(shifted, times, bottom[e]).max()) - parameters.vddq_noise_v
         sigma_high = math.hypot(parameters.noise_v, parameters.jitter_s * np.interp(sample, times, slope_top[e]))
         sigma_low = math.hypot(parameters.noise_v, parameters.jitter_s * np.interp(sample, times, slope_bottom[e]))
-        for margin, sigma in ((high - threshold, sigma_high), (threshold - low, sigma_low)):
+        for margin, sigma in ((margin_high, sigma_high), (margin_low, sigma_low)):
             logs.append(log10_q(margin / sigma) + math.log10(0.25 / 2) if sigma > 0 else (
                 -300.0 if margin > 0 else math.log10(0.25 / 2)))
 
@@ -230,17 +275,23 @@ def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, v
         spacing = levels[e + 1] - levels[e]
         isi = spacing * (1 - main) + float(np.interp(centre, times, parts["isi"]["high"] - parts["isi"]["low"]))
         crosstalk = float(np.interp(centre, times, parts["crosstalk"]["high"] - parts["crosstalk"]["low"]))
+        timing_jitter = Q_TARGET * parameters.jitter_s
         budget[name] = {
             "ideal": ideal, "level_error": spacing - ideal, "isi": -isi, "crosstalk": -crosstalk,
+            "kick": found[name]["height"] - quiet[name]["height"],
             "height": found[name]["height"], "width": found[name]["width"],
             "offset_3_sigma": 3 * parameters.slicer_sigma_v,
+            "vddq_noise": parameters.vddq_noise_v,
             "noise": Q_TARGET * parameters.noise_v,
             "top_at_sample": high, "bottom_at_sample": low, "threshold": threshold,
-            "timing_jitter": Q_TARGET * parameters.jitter_s,
-            "timing_left": found[name]["width"] / 2 - abs(wrap(sample - centre, ui)) - Q_TARGET * parameters.jitter_s,
+            "voltage_left": min(high - threshold, threshold - low) - parameters.vddq_noise_v
+                            - Q_TARGET * parameters.noise_v,
+            "sample": float(sample), "sample_offset": wrap(sample - centre, ui),
+            "delay_vdd_slope": slope, "timing_supply": supply_shift, "timing_jitter": timing_jitter,
+            "timing_left": found[name]["width"] / 2 - abs(wrap(sample - centre, ui)) - timing_jitter - supply_shift,
         }
     return {
-        "eyes": found, "budget": budget, "sampling_offset": offset,
+        "eyes": found, "budget": budget, "sampling_offset": offset, "effective_offset": effective,
         "ber_log10": log10_sum(logs), "times": times, "top": top, "bottom": bottom,
     }
 
@@ -255,5 +306,5 @@ def analyse(model):
         aggressors = [levels[other] for other in neighbours(lane)]
         swing = model.vddq if beside_clock(lane) else 0.0
         results.append(analyse_lane(model.parameters, responses, levels[lane], aggressors, swing,
-                                    model.vddq, sample_time, model.slicer_offset[lane]))
+                                    model.vddq, sample_time, model.slicer_offset[lane], phase_code=model.phase_code))
     return results

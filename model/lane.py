@@ -40,8 +40,10 @@ class LaneModel:
         self.phase_code = 0
 
         # Samples wait this many symbols behind the launch so that every symbol a sample
-        # sees has been sent, up to the longest clock path (code 127, 150 C, VDD 10% low).
-        longest = float(parameters.clock_path_delay(PHASE_CODES - 1, 150.0, 0.9 * parameters.vdd))
+        # sees has been sent, up to the longest clock path (code 127, 150 C, VDD 10% low) and
+        # the longest aperture.
+        longest = (float(parameters.clock_path_delay(PHASE_CODES - 1, 150.0, 0.9 * parameters.vdd))
+                   + max(parameters.slicer_aperture_s))
         reach = parameters.clock_delay % parameters.ui + longest - parameters.response_start
         self.latency = int(math.ceil(reach / parameters.ui)) + 1
 
@@ -50,6 +52,7 @@ class LaneModel:
         self.depth = self.latency + int(math.ceil(self.responses.span / parameters.ui)) + 2 * SYMBOLS_PER_CYCLE
         self.sent = 0
         self.history = np.zeros((LANES, self.depth))  # pad volts of the last symbols sent
+        self.history_levels = np.zeros((LANES, self.depth), int)
         self.adjacent = np.zeros((LANES, LANES))
         for lane in range(LANES):
             self.adjacent[lane, budget.neighbours(lane)] = 1.0
@@ -124,7 +127,8 @@ class LaneModel:
         return float(self.parameters.clock_path_delay(self.phase_code, self.temp, self.vdd))
 
     def sample_time(self):
-        """Slicer clock instant after the launch edge of symbol 0, before the pipeline wait."""
+        """Slicer clock edge at the slicers' clock pins after the launch edge of symbol 0, before the
+        pipeline wait. Each slicer decides its aperture later."""
         return self.parameters.clock_delay % self.parameters.ui + self.clock_path_delay()
 
     def transfer(self, levels):
@@ -136,38 +140,49 @@ class LaneModel:
         ui = self.parameters.ui
         volts = self.levels()[np.arange(LANES)[:, None], levels.astype(int)]
         self.history = np.concatenate([self.history[:, SYMBOLS_PER_CYCLE:], volts], axis=1)
+        self.history_levels = np.concatenate([self.history_levels[:, SYMBOLS_PER_CYCLE:], levels.astype(int)], axis=1)
         self.sent += SYMBOLS_PER_CYCLE
         self.clock_swing = np.array([self.vddq if budget.beside_clock(lane) else 0.0 for lane in range(LANES)])
 
-        # sampling instants, symbol 0 launched at 0
+        # sampling instants (lane, symbol, slicer), symbol 0 launched at 0: the clock edge, its
+        # jitter and each slicer's aperture after it
         first = self.sent - SYMBOLS_PER_CYCLE
         slots = first + np.arange(SYMBOLS_PER_CYCLE) - self.latency
         jitter = self.random.normal(0.0, self.parameters.jitter_s, (LANES, SYMBOLS_PER_CYCLE))
-        times = slots[None, :] * ui + self.sample_time() + jitter
+        edges = slots[None, :] * ui + self.sample_time() + jitter
+        aperture = np.asarray(self.parameters.slicer_aperture_s, float)
+        times = edges[:, :, None] + aperture[None, None, :]
 
         # symbols of the history, newest last: symbol index of each column
         index = self.sent - self.depth + np.arange(self.depth)
         steps = np.diff(self.history, axis=1, prepend=self.history[:, :1])
-        since = times[:, :, None] - index[None, None, :] * ui
+        since = times[..., None] - index * ui
         rising = self.responses.step_at(since)
         falling = self.responses.step_at(since, falling=True)
-        shape = np.where(steps[:, None, :] >= 0, rising, falling)
-        signal = self.history[:, :1] + (steps[:, None, :] * shape).sum(axis=2)
+        shape = np.where(steps[:, None, None, :] >= 0, rising, falling)
+        signal = self.history[:, :1, None] + (steps[:, None, None, :] * shape).sum(axis=3)
 
         # far-end crosstalk of the data neighbours and, beside the clock pair, of the clock
         aggressors = self.adjacent @ steps
-        signal += (self.responses.crosstalk_at(since) * aggressors[:, None, :]).sum(axis=2)
+        signal += (self.responses.crosstalk_at(since) * aggressors[:, None, None, :]).sum(axis=3)
         for lane in range(LANES):
             if self.clock_swing[lane]:
                 clock = self.clock_swing[lane] * (index % 2)
                 clock_response = self.responses.crosstalk_at(since[lane] - ui / 2, clock=True)
-                signal[lane] += (clock_response * np.diff(clock, prepend=clock[0])).sum(axis=1)
+                signal[lane] += (clock_response * np.diff(clock, prepend=clock[0])).sum(axis=2)
+
+        # the slicers' kick, by the level of the symbol standing at the slicer input
+        if len(self.parameters.kick_v):
+            standing = np.floor((times - self.responses.pulse_centre() + ui / 2) / ui).astype(int)
+            column = np.clip(standing - index[0], 0, self.depth - 1)
+            level = self.history_levels[np.arange(LANES)[:, None, None], column]
+            signal += self.parameters.kick_at(level, np.broadcast_to(aperture, times.shape))
 
         signal += self.random.normal(0.0, self.parameters.noise_v, signal.shape)
         phases = (slots % PHASES).astype(int)
         thresholds = (self.vddq * np.asarray(self.parameters.slicer_fractions)[None, None, :]
                       + self.slicer_offset[:, phases, :])
-        decided = signal[:, :, None] > thresholds
+        decided = signal > thresholds
         return decided.reshape(LANES, 3 * SYMBOLS_PER_CYCLE).astype(np.uint8)
 
     # ANALYSIS
@@ -176,7 +191,9 @@ class LaneModel:
         return budget.analyse(self)
 
     def sampling_offset(self):
-        return np.array([result["sampling_offset"] for result in self.analyse()])
+        """Effective sampling instant (clock edge and the middle slicer's aperture) against the middle
+        eye's centre, positive when late, per lane. This is what the phase training centres."""
+        return np.array([result["effective_offset"] for result in self.analyse()])
 
     def error_estimate(self):
         """Estimated bit error ratio of each lane; below about 1e-308 it reads 0."""

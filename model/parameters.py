@@ -12,6 +12,7 @@ LANES = 16
 TRIM_CODES = 32
 PHASE_CODES = 128
 RESPONSE_STEP = 1e-12
+KICK_SAMPLES = 500  # one UI of RESPONSE_STEP
 
 
 class ParameterError(ValueError):
@@ -48,7 +49,8 @@ class Parameters:
     delay_temp: float
     drift_codes: list
     drift_s_per_c: list
-    delay_vdd_coefficient: float  # relative change of D per volt of VDD
+    delay_vdd_codes: list
+    delay_vdd_s_per_v: list  # dD/dVDD at delay_vdd_codes, at the corner's temperature
 
     # slicers and calibration comparator
     slicer_fractions: list  # ladder taps as fractions of VDDQ
@@ -58,12 +60,20 @@ class Parameters:
     comparator_sigma_v: float
     comparator_noise_v: float
 
-    # random noise and jitter of the BER estimate and of transfer()
-    noise_v: float
-    jitter_s: float
+    # bounded terms, peak: core supply through D, VDDQ and switching through the levels
+    supply_noise_v: float
+    vddq_noise_v: float
+
+    # Gaussian terms of the BER estimate and of transfer(), one sigma
+    noise_v: float  # slicer noise
+    jitter_s: float  # random jitter
+
+    # low, middle and high slicer: effective sampling instant after the slicer clock edge
+    slicer_aperture_s: list
 
     fall_response: list = field(default_factory=list)  # falling step, normalised 0 to 1; empty when alike
     driver_device: dict = field(default_factory=dict)
+    kick_v: list = field(default_factory=list)  # (4, KICK_SAMPLES) by held level; empty when not measured
     ui: float = UI
     notes: dict = field(default_factory=dict)
 
@@ -132,11 +142,25 @@ class Parameters:
             raise ParameterError("delay_codes must span 0 to 127")
         if len(self.drift_codes) != len(self.drift_s_per_c) or len(self.drift_codes) < 1:
             raise ParameterError("drift_codes must match drift_s_per_c")
+        vdd_codes = _finite(self.delay_vdd_codes, "delay_vdd_codes")
+        vdd_slopes = _finite(self.delay_vdd_s_per_v, "delay_vdd_s_per_v")
+        if vdd_codes.ndim != 1 or vdd_codes.size < 1 or vdd_codes.shape != vdd_slopes.shape:
+            raise ParameterError("delay_vdd_codes must match delay_vdd_s_per_v, one value at least")
+        if (np.diff(vdd_codes) <= 0).any() or vdd_codes[0] < 0 or vdd_codes[-1] >= PHASE_CODES:
+            raise ParameterError("delay_vdd_codes must rise within 0..127")
+        aperture = _finite(self.slicer_aperture_s, "slicer_aperture_s")
+        if aperture.shape != (3,) or (aperture < 0).any() or (aperture >= self.ui).any():
+            raise ParameterError("slicer_aperture_s holds three times in 0..UI, low, middle and high slicer")
+        kick = _finite(self.kick_v, "kick_v")
+        if kick.size and kick.shape != (4, KICK_SAMPLES):
+            raise ParameterError(f"kick_v must be empty or of shape (4, {KICK_SAMPLES}), got {kick.shape}")
         if len(self.slicer_fractions) != 3 or len(self.slicer_offset_v) != 3 or len(self.tap_fractions) != 2:
             raise ParameterError("three slicer taps and offsets, two comparator taps")
-        for name in ("noise_v", "jitter_s", "slicer_sigma_v", "comparator_sigma_v", "comparator_noise_v"):
-            if not getattr(self, name) >= 0:
-                raise ParameterError(f"{name} must not be negative")
+        for name in ("noise_v", "jitter_s", "supply_noise_v", "vddq_noise_v", "slicer_sigma_v",
+                     "comparator_sigma_v", "comparator_noise_v"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ParameterError(f"{name} must be a finite number, not negative, got {value!r}")
         if not 0 <= self.trim_fixed < TRIM_CODES:
             raise ParameterError("trim_fixed lies in 0..31")
 
@@ -170,7 +194,35 @@ class Parameters:
             raise ValueError("phase codes lie in 0..127")
         base = np.interp(code, self.delay_codes, self.delay_s)
         drift = np.interp(code, self.drift_codes, self.drift_s_per_c)
-        return (base + drift * (temp - self.delay_temp)) * (1.0 + self.delay_vdd_coefficient * (vdd - self.vdd))
+        return base + drift * (temp - self.delay_temp) + self.delay_vdd_slope(code) * (vdd - self.vdd)
+
+    def delay_vdd_slope(self, code):
+        """dD/dVDD in seconds per volt at a phase code."""
+        return np.interp(np.asarray(code, float), self.delay_vdd_codes, self.delay_vdd_s_per_v)
+
+    def kick_at(self, level, since_edge):
+        """Kick on a symbol at a pad level (0..3), time since the last slicer clock edge; 0 when not measured."""
+        since_edge = np.asarray(since_edge, float)
+        level = np.asarray(level, int)
+        if not len(self.kick_v):
+            return np.zeros(np.broadcast(level, since_edge).shape)
+        kick = np.asarray(self.kick_v, float)
+        # the kick repeats every UI, so the row is closed on its first sample
+        wrapped = np.concatenate([kick, kick[:, :1]], axis=1)
+        index = (since_edge % self.ui) / RESPONSE_STEP
+        below = np.minimum(np.floor(index).astype(int), kick.shape[1] - 1)
+        weight = index - below
+        return (1 - weight) * wrapped[level, below] + weight * wrapped[level, below + 1]
+
+
+def _finite(value, name):
+    try:
+        array = np.asarray(value, float)
+    except (TypeError, ValueError):
+        raise ParameterError(f"{name} must hold numbers") from None
+    if not np.isfinite(array).all():
+        raise ParameterError(f"{name} must be finite")
+    return array
 
 
 def _extend(axis, value):
@@ -270,8 +322,11 @@ def design_parameters():
         delay_codes=delay_codes, delay_s=delay_s, delay_temp=27.0,
         # drift of D from -40 to 125 C at codes 0 and 127 at tt, 77 and 168 ps (moulin-four, Results: Blocks)
         drift_codes=[0, 127], drift_s_per_c=[77e-12 / 165, 168e-12 / 165],
-        # alpha-power gate delay with alpha 1.3 and a threshold of 0.45 V at 1.8 V
-        delay_vdd_coefficient=1 / 1.8 - 1.3 / (1.8 - 0.45),
+        # dD/dVDD at codes 0 and 127 at tt, -2.0 and -3.9 ps a mV (Design review of the architecture, C5)
+        delay_vdd_codes=[0, 127], delay_vdd_s_per_v=[-2.0e-9, -3.9e-9],
+        # 1% of VDD, and the 10 mV of VDDQ noise and simultaneous switching (PAM4 data slice:
+        # architecture, Budgets)
+        supply_noise_v=0.018, vddq_noise_v=0.010,
         slicer_fractions=[1 / 6, 1 / 2, 5 / 6],
         slicer_offset_v=[0.0, 0.0, 0.0],
         # StrongARM design target (PAM4 data slice: architecture, Blocks)
@@ -280,13 +335,13 @@ def design_parameters():
         comparator_sigma_v=4.8e-3,
         # assumed input-referred noise of a StrongARM of this size
         comparator_noise_v=1.0e-3,
-        # The transient runs carry no device noise, so both are assumptions. Voltage: the
-        # budget's 10 mV of VDDQ noise and simultaneous switching (PAM4 data slice: architecture,
-        # Budgets) read
-        # as 7 sigma, with 1 mV of slicer noise beside it. Jitter: the budget's 20 ps of
-        # receiver jitter read as 7 sigma.
-        noise_v=math.hypot(10e-3 / 7, 1.0e-3),
+        # The transient runs carry no device noise, so both Gaussian terms are assumed: 1 mV of
+        # slicer noise, and the budget's 20 ps of receiver jitter read as 7 sigma.
+        noise_v=1.0e-3,
         jitter_s=20e-12 / 7,
+        # Assumed. The review's range for the slicers' aperture is 75 to 225 ps after the clock
+        # edge (Design review of the architecture, C6), and its middle is taken for all three.
+        slicer_aperture_s=[150e-12, 150e-12, 150e-12],
         driver_device=device,
         notes={"levels": "driver equations (model.driver) with the design device values"},
     )

@@ -28,13 +28,16 @@ TRIM_FIXED = 16
 CELLS = (
     "retimer", "encoder", "mux4", "predriver", "driver", "pad", "channel",
     "clock_receiver", "delay_line", "reset_retimer", "iq_divider", "strongarm", "rx_ladder", "demux",
+    "cal_comparator", "tx_ladder",
 )
-LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "lane.sp")
+LEVELS_ABOVE = ("tx_lane.sp", "clock_forward.sp", "rx_lane.sp", "clock_spine.sp", "lane.sp")
 
 AGGRESSOR_SEEDS = (0x15, 0x6A)
 LEAD = 8  # PRBS symbols ahead of a run's compared share: its ISI, and the receiver's start-up
 TAIL = 2
-RUNS = 2  # lane runs side by side, one ngspice thread each; each run pays the start-up and the receive latency once
+# Every compared symbol goes in one run, which pays the start-up and the tail once and took a
+# third less CPU time at ff than two runs side by side.
+RUNS = 1
 
 # transmit start-up: reset released on a phase 180 edge, ck250 rises with the next phase 0 edge.
 # The first word stands on tx_d16 from the start, as if launched before the release, so the
@@ -42,12 +45,13 @@ RUNS = 2  # lane runs side by side, one ngspice thread each; each run pays the s
 TX_RELEASE = T0 + 2 * UI
 FIRST_CK250 = T0 + PHASE_PERIOD
 LAUNCH_DELAY = 0.8e-9
-TX_START = FIRST_CK250 + PHASE_PERIOD / 2  # first symbol at the pad, roughly
+TX_START = FIRST_CK250 + PHASE_PERIOD / 2  # the lane's symbol n reaches its pad 1.4 to 1.7 ns after TX_START + n UI
 RX_RELEASE = T0 + 2 * UI
-# From the end of the last compared symbol at the transmit pad to the rx_ck250 edge that carries
-# its word: slicer, capture at phase k+2 and up to a whole word's wait, 9.2 ns at most in the
-# ss lane run when that symbol opens its word.
-RX_LATENCY = 10e-9
+# Simulated time after the last compared symbol. The rx_ck250 edge that carries its word came at
+# most 8.70 ns after TX_START + n UI (ss, phase code 56, 7.03 ns after the symbol left the transmit
+# pad). That edge moves later with D and jumps back a word when the symbol changes word, so a code
+# that adds more than about 0.6 ns of D at ss can outrun the tail, and the run then fails clearly.
+RX_LATENCY = 9.3e-9
 
 # solver of the lane runs (make lane-options shows they change no result)
 # trtol=20 took a quarter of the Newton iterations away, but moved the ff eyes by up to 2.6 mV
@@ -308,7 +312,8 @@ def phase_deck(grid, step_time=PHASE_STEP_TIME, settle=PHASE_SETTLE):
     """The receive clock path from the clock pads to the slicer clock pins, stepping the code through grid.
 
     A bench clock with line-like edges drives the receive clock pads through 50 ohm while the code
-    steps. The twelve slicers and the ladder load the divider, with the receive lane's wire estimates.
+    steps. The pads carry the other fifteen clock receivers of the module on the clock spine, and
+    the twelve slicers and the ladder load the divider, with the receive lane's wire estimates.
     The demux clock pins are not in this run, so D reads a few ps short.
     """
     stop = settle + step_time * len(grid)
@@ -333,6 +338,7 @@ def phase_deck(grid, step_time=PHASE_STEP_TIME, settle=PHASE_SETTLE):
     lines += [
         "Xpad_d rxd vddq vss pad", "Xpad_p ckp vddq vss pad", "Xpad_n ckn vddq vss pad",
         "Cw_rxd rxd vss 15f", "Cw_ckp ckp vss 10f", "Cw_ckn ckn vss 10f",
+        "Xspine ckp ckn vdd vss clock_spine",
         "Xclock_receiver ckp ckn ckr vdd vss clock_receiver",
         "Xdelay_line ckr " + " ".join(f"c{i}" for i in range(CODE_BITS)) + " ckd vdd vss delay_line",
         "Xreset_retimer rst ckd rst_ck vdd vss reset_retimer",
@@ -396,16 +402,18 @@ def phase_search(setup):
 
 # WHOLE LANE
 
-def segments(count, share=None):
+def segments(count, share=None, lead=LEAD):
     """Splits the 127 compared symbols into count runs that ngspice can take side by side.
 
-    Each run sends LEAD symbols of the PRBS that precede its share, its share, and TAIL symbols
+    Each run sends lead symbols of the PRBS that precede its share, its share, and TAIL symbols
     after it, padded to whole words, so every compared symbol has its true neighbours for ISI.
     The shares differ by one symbol at most, because the longest run sets the bench's wall time;
     a run stops RX_LATENCY after its last compared symbol, so the padding costs no simulated
     time. With share, a single run compares only the first share symbols.
     """
     prbs = symbols.prbs7_symbols(127)
+    if lead < 0:
+        raise LaneError(f"a lead of {lead} symbols is impossible")
     if share is None:
         if not 1 <= count <= 127:
             raise LaneError(f"127 symbols cannot go into {count} runs")
@@ -416,10 +424,10 @@ def segments(count, share=None):
         raise LaneError(f"a share of {share} symbols needs one run of 8 to 127 symbols")
     runs = []
     for first, last in zip(bounds[:-1], bounds[1:]):
-        stream = [prbs[(first + n) % 127] for n in range(-LEAD, last - first + TAIL)]
+        stream = [prbs[(first + n) % 127] for n in range(-lead, last - first + TAIL)]
         stream += [prbs[(last + TAIL + n) % 127] for n in range(-len(stream) % 8)]
         runs.append({"first": int(first), "compared": prbs[first:last],
-                     "offset": LEAD, "sent": np.array(stream, dtype=int)})
+                     "offset": lead, "sent": np.array(stream, dtype=int)})
     return runs
 
 
@@ -433,7 +441,19 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})=0 v({node}b)={vdd}" for node in nodes)
 
 
-def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, compared_end=None):
+def aggressor_levels(seed, count, lead=LEAD, first=0):
+    """An aggressor's PRBS, placed so that every compared symbol meets the same neighbours whatever
+    the lead and whichever run it falls in (first is the run's first compared symbol).
+
+    Crosstalk moves the worst samples by a few mV, so a lead that also moved the aggressors
+    against the compared symbols changed the eyes by up to 7 mV at ff.
+    """
+    prbs = symbols.prbs7_symbols(127, seed=seed)
+    return np.array([prbs[(first + n + LEAD - lead) % 127] for n in range(count)], dtype=int)
+
+
+def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, compared_end=None,
+              tail=RX_LATENCY, lead=LEAD, first=0):
     vddq = setup["vddq"]
     words = len(sent) // 8
     lines = [supplies(), "Vss vss 0 0"]
@@ -464,7 +484,7 @@ def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX
 
     # data neighbours: bench PAM4 aggressors with their own PRBS through 50 ohm
     for name, seed in zip(("a", "b"), AGGRESSOR_SEEDS):
-        levels = symbols.prbs7_symbols(len(sent), seed=seed)
+        levels = aggressor_levels(seed, len(sent), lead, first)
         points = [(0.0, 0.0)]
         for n, level in enumerate(levels):
             start = TX_START + n * UI
@@ -479,19 +499,22 @@ def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX
              + [f"tu{i}" for i in range(TRIM_BITS)] + [f"td{i}" for i in range(TRIM_BITS)]
              + [f"tf{i}" for i in range(TRIM_BITS)] + [f"c{i}" for i in range(CODE_BITS)]
              + ["rxrst", "agg_a", "agg_b", "far_a", "far_b"]
-             + [f"r{i}" for i in range(24)] + ["rxck250", "txck250", "vdd", "vddq", "vss"])
+             + [f"r{i}" for i in range(24)] + ["rxck250", "txck250", "vdd", "vddq", "vdd_spine", "vss"])
     lines.append("Xlane " + " ".join(ports) + " lane")
+
+    # The other lanes' clock receivers draw from their own source, so the lane's energy leaves them out.
+    lines.append("Vspine vdd_spine 0 {vdd}")
     for i in range(24):
         lines.append(f"C_r{i} r{i} 0 5f")
     lines.append(latch_states(setup["vdd"]))
     end = len(sent) if compared_end is None else compared_end
-    stop = TX_START + end * UI + RX_LATENCY
+    stop = TX_START + end * UI + tail
     lines.append(options)
     lines.append(f".tran 1p {stop:.4e} 0 {max_step:.1e}")
     return "\n".join(lines)
 
 
-LANE_SAVES = (["v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" for i in range(24)]
+LANE_SAVES = (["v(xlane.txd)", "v(xlane.rxd)", "v(rxck250)", "i(vdd)", "i(vddq)"] + [f"v(r{i})" for i in range(24)]
               + [f"v(xlane.xrx.ph{p})" for p in (0, 90, 180, 270)]
               + [f"v(xlane.xrx.vref{k})" for k in (1, 3, 5)])
 
@@ -519,15 +542,16 @@ def run_statistics(log):
 
 
 def lane_runs(setup, trims, phase, count, options=LANE_OPTIONS, max_step=LANE_MAX_STEP, prefix="lane",
-              share=None):
-    runs = segments(count, share)
+              share=None, lead=LEAD, tail=RX_LATENCY):
+    runs = segments(count, share, lead)
     control = ["save " + " ".join(LANE_SAVES), "run", "rusage all"]
     with ThreadPoolExecutor(max_workers=count) as pool:
         futures = []
         for n, run in enumerate(runs):
             name = f"{prefix}{n}"
             deck = lane_deck(setup, trims, phase, run["sent"], options, max_step,
-                             compared_end=run["offset"] + len(run["compared"]))
+                             compared_end=run["offset"] + len(run["compared"]), tail=tail, lead=run["offset"],
+                             first=run["first"])
             futures.append(pool.submit(run_ngspice, setup, name, deck,
                                        control=control + [f"write {name}.raw"]))
         for n, (run, future) in enumerate(zip(runs, futures)):
@@ -542,6 +566,9 @@ def lane_runs(setup, trims, phase, count, options=LANE_OPTIONS, max_step=LANE_MA
 def evaluate_run(setup, run):
     vdd = setup["vdd"]
     data = run["data"]
+    missing = [name for name in ("time", *LANE_SAVES) if name not in data]
+    if missing:
+        raise LaneError("the lane run's raw file lacks " + ", ".join(missing))
     t = data["time"]
     sent, compared = run["sent"], run["compared"]
 
@@ -552,23 +579,30 @@ def evaluate_run(setup, run):
     word_bits = np.array([[int(np.interp(s, t, data[f"v(r{i})"]) > vdd / 2) for i in range(24)]
                           for s in samples])
     received = bits.words_to_levels(word_bits)
-    try:
-        start = bits.find_offset(received, compared)
-    except ValueError as error:
-        raise LaneError(f"the compared symbols were not received: {error}") from None
+    start = place_compared(received, compared)
     received = received[start:start + len(compared)]
     bit_errors, bits_compared = bits.compare(compared, received)
 
-    # slicer-input waveform over the compared symbols
+    # symbol timing at both pads, over the symbols sent up to the tail
+    through_tail = sent[:run["offset"] + len(compared) + TAIL]
     thresholds = [float(np.median(data[f"v(xlane.xrx.vref{k})"])) for k in (1, 3, 5)]
     rxd = data["v(xlane.rxd)"]
-    t_start = symbol_start(t, rxd, sent, UI, thresholds)
+    t_start = symbol_start(t, rxd, through_tail, UI, thresholds)
     first = t_start + run["offset"] * UI
     last = first + len(compared) * UI
     window = (t >= first - UI) & (t <= last + UI)
+    tx_thresholds = [setup["vddq"] * k / 6 for k in (1, 3, 5)]
+    tx_last = symbol_start(t, data["v(xlane.txd)"], through_tail, UI, tx_thresholds) \
+        + (run["offset"] + len(compared)) * UI
+    capture = samples[(start + len(compared) - 1) // 8]
 
-    edges = np.concatenate([rising_edges(t, data[f"v(xlane.xrx.ph{p})"], vdd / 2) for p in (0, 90, 180, 270)])
-    edges = edges[(edges > first) & (edges < last)]
+    every_edge = np.concatenate([rising_edges(t, data[f"v(xlane.xrx.ph{p})"], vdd / 2) for p in (0, 90, 180, 270)])
+    if not len(every_edge):
+        raise LaneError("the slicer clocks did not run")
+    if not np.any((every_edge > first - 2 * UI) & (every_edge < first)):
+        raise LaneError(f"the slicer clocks were not running when the first compared symbol reached the receive "
+                        f"pad at {first * 1e9:.2f} ns, so the lead is too short")
+    edges = every_edge[(every_edge > first) & (every_edge < last)]
     if len(edges) < 4:
         raise LaneError("the slicer clocks did not run during the compared symbols")
     joules = energy.energy_per_bit(t, [(vdd, data["i(vdd)"]), (setup["vddq"], data["i(vddq)"])],
@@ -578,7 +612,32 @@ def evaluate_run(setup, run):
         "received": [int(level) for level in received],
         "t": t[window] - first, "v": rxd[window], "thresholds": thresholds,
         "sample_phases": (edges - first) % UI, "energy_j": joules * 2 * len(compared),
+        "latency_s": capture - tx_last, "after_capture_s": t[-1] - capture,
+        "startup": {"first_slicer_clock_s": float(every_edge.min()), "first_word_s": float(samples[0]),
+                    "first_compared_s": first},
     }
+
+
+def place_compared(received, compared):
+    """Position of the compared symbols in the received stream.
+
+    A run that stopped before the word carrying its last compared symbol was captured fails with
+    its own message, found by placing the first half of the compared symbols.
+    """
+    try:
+        return bits.find_offset(received, compared)
+    except ValueError as error:
+        problem = error
+    try:
+        start = bits.find_offset(received, compared[:len(compared) // 2])
+    except ValueError:
+        start = None
+    if start is not None and start + len(compared) > len(received):
+        missing = start + len(compared) - len(received)
+        raise LaneError(f"the run stopped before the word carrying its last compared symbol was captured: "
+                        f"{missing} of {len(compared)} compared symbols never reached rx_d24, so the tail "
+                        "after the last compared symbol is too short")
+    raise LaneError(f"the compared symbols were not received: {problem}")
 
 
 def evaluate(setup, runs):
@@ -619,8 +678,11 @@ def evaluate(setup, runs):
         "energy_pj_per_bit": sum(result["energy_j"] for result in results) / bits_compared * 1e12,
         "alignment_symbols": positions[0] if len(positions) == 1 else -1,
         "sampling_offset_ps": offset * 1e12,
+        "capture_latency_ns": max(result["latency_s"] for result in results) * 1e9,
+        "after_capture_ns": min(result["after_capture_s"] for result in results) * 1e9,
         "thresholds": thresholds,
         "received": [level for result in results for level in result["received"]],
+        "startup": [result["startup"] for result in results],
     }
 
 
@@ -694,6 +756,12 @@ def main(argv=None):
     parser.add_argument("--dir")
     parser.add_argument("--phase-code", type=int, help="skip the phase search and use this code")
     parser.add_argument("--runs", type=int, default=RUNS, help="lane runs side by side (default %(default)s)")
+    parser.add_argument("--lead", type=int, default=LEAD,
+                        help="PRBS symbols sent ahead of the compared ones (default %(default)s)")
+    parser.add_argument("--tail-ns", type=float, default=RX_LATENCY * 1e9,
+                        help="simulated time after the last compared symbol (default %(default)s)")
+    parser.add_argument("--trim-down", type=int, help="skip the trim search and use these codes, with --trim-up")
+    parser.add_argument("--trim-up", type=int)
     parser.add_argument("--compare-options", action="store_true",
                         help="a short run with the lane's solver options and one without them, compared")
     args = parser.parse_args(argv)
@@ -701,16 +769,21 @@ def main(argv=None):
     try:
         if not 1 <= args.runs <= 8:
             raise LaneError("--runs takes 1 to 8")
+        if (args.trim_down is None) != (args.trim_up is None):
+            raise LaneError("--trim-down and --trim-up go together")
         setup = read_setup(args)
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C")
-        print("# trim and phase codes come from this script's own searches, not from the codes that the "
-              "logic and the C library find on the model", flush=True)
-        trims = trim_search(setup)
+        if args.trim_down is None:
+            print("# trim codes come from this script's own search, not from the codes that the "
+                  "logic and the C library find on the model", flush=True)
+            trims = trim_search(setup)
+            print(f"level1_mv = {trims['level1_v'] * 1e3:.1f}")
+            print(f"level2_mv = {trims['level2_v'] * 1e3:.1f}")
+        else:
+            trims = {"trim_down": args.trim_down, "trim_up": args.trim_up}
         print(f"trim_down_code = {trims['trim_down']}")
         print(f"trim_up_code = {trims['trim_up']}")
-        print(f"trim_fixed_code = {TRIM_FIXED}")
-        print(f"level1_mv = {trims['level1_v'] * 1e3:.1f}")
-        print(f"level2_mv = {trims['level2_v'] * 1e3:.1f}", flush=True)
+        print(f"trim_fixed_code = {TRIM_FIXED}", flush=True)
         if args.phase_code is None:
             phase = phase_search(setup)
             print("# clock path delay at codes " + ", ".join(
@@ -723,7 +796,7 @@ def main(argv=None):
             passed = compare_options(setup, trims, phase)
             print_usage(setup, started)
             return 0 if passed else 1
-        run_and_print(setup, trims, phase, args.runs)
+        run_and_print(setup, trims, phase, args.runs, lead=args.lead, tail=args.tail_ns * 1e-9)
     except (LaneError, ValueError, FileNotFoundError) as error:
         print(f"lane: {error}", file=sys.stderr)
         return 1
@@ -731,13 +804,18 @@ def main(argv=None):
     return 0
 
 
-def run_and_print(setup, trims, phase, count=RUNS):
+def run_and_print(setup, trims, phase, count=RUNS, lead=LEAD, tail=RX_LATENCY):
     """The transistor lane with these codes: runs, evaluation and every lane figure printed."""
-    runs = lane_runs(setup, trims, phase, count)
+    runs = lane_runs(setup, trims, phase, count, lead=lead, tail=tail)
     result = evaluate(setup, runs)
     received = result.pop("received")
     thresholds = result.pop("thresholds")
+    startup = result.pop("startup")
     print("# thresholds " + ", ".join(f"{v * 1e3:.1f} mV" for v in thresholds))
+    for n, times in enumerate(startup):
+        print(f"# run {n} start-up: first slicer clock at {times['first_slicer_clock_s'] * 1e9:.2f} ns, "
+              f"first word captured at {times['first_word_s'] * 1e9:.2f} ns, "
+              f"first compared symbol at the receive pad at {times['first_compared_s'] * 1e9:.2f} ns")
     for name, value in result.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     for n, run in enumerate(runs):
@@ -747,7 +825,7 @@ def run_and_print(setup, trims, phase, count=RUNS):
         print(f"run{n}_newton_iterations = {figures['newton_iterations']:.0f}")
         print(f"run{n}_cpu_s = {setup['usage'][f'lane{n}']['cpu_s']:.0f}")
     print(f"# {runs[0]['statistics']['equations']:.0f} circuit equations a lane run", flush=True)
-    return runs, {**result, "received": received, "thresholds": thresholds}
+    return runs, {**result, "received": received, "thresholds": thresholds, "startup": startup}
 
 
 def print_usage(setup, started):

@@ -120,6 +120,7 @@ def test_setup_reads_a_good_header(tmp_path, monkeypatch):
     (GOOD_HEADER.replace("vddq=0.6", "vddq=zero"), GOOD_NETLIST, "garbled"),
     (GOOD_HEADER.replace("sky130A", "nokit"), GOOD_NETLIST, "no SKY130"),
     (GOOD_HEADER, GOOD_NETLIST.replace(".subckt demux", ".subckt demuxx"), "demux"),
+    (GOOD_HEADER, GOOD_NETLIST.replace(".subckt cal_comparator", ".subckt cal_comp"), "cal_comparator"),
 ])
 def test_setup_refuses_bad_input(tmp_path, monkeypatch, header, netlist, message):
     monkeypatch.chdir(lane.Path(__file__).resolve().parents[1])
@@ -216,24 +217,31 @@ def test_run_stops_after_the_last_compared_word():
 
 # EVALUATION OF A RUN
 
-def synthetic_run(flip=None, start=5e-9, skew=0.0):
-    """An ideal lane run: PAM4 at 200 mV a level with 50 ps ramps, slicer clocks at mid-symbol,
-    received words three symbols behind the stream, and 1 mA from VDD."""
-    run = lane.segments(1, share=30)[0]
-    sent = run["sent"]
-    t = np.arange(0.0, start + (len(sent) + 24) * UI, 1e-12)
+def ideal_pam4(t, sent, start):
     symbol = np.floor((t - start) / UI).astype(int)
     inside = (symbol >= 0) & (symbol < len(sent))
     level = np.where(inside, sent[np.clip(symbol, 0, len(sent) - 1)], 0) * 0.2
     ramp = np.clip((t - start - symbol * UI) / 50e-12, 0, 1)
     previous = np.where((symbol >= 1) & inside, sent[np.clip(symbol - 1, 0, len(sent) - 1)] * 0.2, 0.0)
-    rxd = previous + (level - previous) * ramp
+    return previous + (level - previous) * ramp
+
+
+TX_AHEAD = 40e-12  # the transmit pad leads the receive pad
+
+
+def synthetic_run(flip=None, start=5e-9, skew=0.0, stop=None):
+    """An ideal lane run: PAM4 at 200 mV a level with 50 ps ramps, slicer clocks at mid-symbol,
+    received words three symbols behind the stream, and 1 mA from VDD."""
+    run = lane.segments(1, share=30)[0]
+    sent = run["sent"]
+    t = np.arange(0.0, start + (len(sent) + 24) * UI if stop is None else stop, 1e-12)
+    rxd = ideal_pam4(t, sent, start)
 
     received = np.concatenate([[1, 2, 1], sent, [0] * 13])
     if flip is not None:
         received[3 + run["offset"] + flip] = {0: 1, 1: 0, 2: 3, 3: 2}[int(received[3 + run["offset"] + flip])]
     words = received[:8 * (len(received) // 8)].reshape(-1, 8)
-    data = {"time": t, "v(xlane.rxd)": rxd, "i(vdd)": np.full(t.size, -1e-3), "i(vddq)": np.zeros(t.size)}
+    data = {"time": t, "v(xlane.rxd)": rxd, "v(xlane.txd)": ideal_pam4(t, sent, start - TX_AHEAD), "i(vdd)": np.full(t.size, -1e-3), "i(vddq)": np.zeros(t.size)}
     period = 4e-9
     fall = 12e-9 + np.arange(len(words)) * period
     data["v(rxck250)"] = np.where(((t - fall[0] + period / 2) % period) < period / 2, 1.8, 0.0)
@@ -278,3 +286,128 @@ def test_evaluate_refuses_a_run_that_received_nothing():
         run["data"][f"v(r{bit})"] = np.zeros_like(run["data"]["time"])
     with pytest.raises(lane.LaneError, match="not received"):
         lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
+
+
+def test_evaluate_measures_the_capture_latency():
+    run = synthetic_run()
+    result = lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
+    # the last compared symbol is received symbol 3 + 8 + 29, in word 5, captured at 12 + 5 * 4 ns;
+    # it ends at the transmit pad 38 symbols after the stream starts there, and a boundary is read
+    # where the 50 ps ramps cross the middle threshold
+    tx_end = 5e-9 - TX_AHEAD + (lane.LEAD + 30) * UI + 25e-12
+    assert result["capture_latency_ns"] == pytest.approx((32e-9 - tx_end) * 1e9, abs=0.005)
+    assert result["after_capture_ns"] == pytest.approx((run["data"]["time"][-1] - 32e-9) * 1e9, abs=0.005)
+    late = lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [synthetic_run(start=5.3e-9)])
+    assert late["capture_latency_ns"] == pytest.approx(result["capture_latency_ns"] - 0.3, abs=0.005)
+
+
+def test_worst_latency_and_least_margin_over_runs_in_either_order():
+    early, late = synthetic_run(), synthetic_run(start=5.3e-9, stop=34e-9)
+    setup = {"vdd": 1.8, "vddq": 0.6}
+    one = lane.evaluate(setup, [early])
+    other = lane.evaluate(setup, [late])
+    assert other["after_capture_ns"] < one["after_capture_ns"]
+    for runs in ([early, late], [late, early]):
+        both = lane.evaluate(setup, runs)
+        assert both["capture_latency_ns"] == pytest.approx(one["capture_latency_ns"])
+        assert both["after_capture_ns"] == pytest.approx(other["after_capture_ns"])
+
+
+def test_a_run_that_stops_before_its_last_word_fails_clearly():
+    # word 5 carries the last compared symbol and is captured at 32 ns
+    run = synthetic_run(stop=31.5e-9)
+    with pytest.raises(lane.LaneError, match="stopped before the word carrying its last compared symbol"):
+        lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
+
+
+def test_a_run_without_the_transmit_pad_fails():
+    run = synthetic_run()
+    del run["data"]["v(xlane.txd)"]
+    with pytest.raises(lane.LaneError, match=r"lacks v\(xlane.txd\)"):
+        lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
+
+
+def test_one_run_holds_every_compared_symbol():
+    assert lane.RUNS == 1
+    (run,) = lane.segments(lane.RUNS)
+    assert len(run["compared"]) == 127 and 2 * len(run["compared"]) == 254
+    assert len(run["sent"]) == 144 and run["offset"] == lane.LEAD
+
+
+@pytest.mark.parametrize("lead", [8, 25])
+def test_a_longer_lead_keeps_the_compared_symbols(lead):
+    (run,) = lane.segments(1, lead=lead)
+    prbs = lane.symbols.prbs7_symbols(127)
+    assert run["offset"] == lead and len(run["sent"]) % 8 == 0
+    assert list(run["sent"][lead:lead + 127]) == list(prbs)
+    assert list(run["sent"][:lead]) == [prbs[(-n) % 127] for n in range(lead, 0, -1)]
+
+
+def test_a_negative_lead_fails():
+    with pytest.raises(lane.LaneError, match="lead"):
+        lane.segments(1, lead=-1)
+
+
+def test_the_tail_sets_the_stop():
+    setup = {"vddq": 0.6, "vdd": 1.8}
+    sent = np.array([3] * 8 + [0] * 8)
+    deck = lane.lane_deck(setup, {"trim_up": 1, "trim_down": 2}, {"phase_code": 3}, sent, compared_end=12,
+                          tail=6.5e-9)
+    assert f".tran 1p {lane.TX_START + 12 * UI + 6.5e-9:.4e} " in deck
+
+
+def test_aggressors_keep_their_place_against_the_compared_symbols():
+    prbs = lane.symbols.prbs7_symbols(127, seed=0x15)
+    usual = lane.aggressor_levels(0x15, 144)
+    # the usual lead sends the aggressors' PRBS from its start
+    assert list(usual[:127]) == list(prbs) and list(usual[127:]) == list(prbs[:17])
+    for lead in (16, 24, 3):
+        longer = lane.aggressor_levels(0x15, 144 + lead, lead)
+        assert list(longer[lead:lead + 127]) == list(usual[lane.LEAD:lane.LEAD + 127])
+    assert not np.array_equal(lane.aggressor_levels(0x15, 40, 16)[16:], usual[16:40])
+    # the second of two runs goes on where the first left off
+    second = lane.aggressor_levels(0x15, 80, first=64)
+    assert list(second[lane.LEAD:lane.LEAD + 63]) == list(usual[lane.LEAD + 64:lane.LEAD + 127])
+
+
+def test_the_deck_places_the_aggressors_by_the_lead():
+    setup = {"vddq": 0.6, "vdd": 1.8}
+    codes = ({"trim_up": 1, "trim_down": 2}, {"phase_code": 3})
+    (run,) = lane.segments(1, lead=16)
+    deck = lane.lane_deck(setup, *codes, run["sent"], lead=16)
+    source = next(line for line in deck.splitlines() if line.startswith("V_agg_a "))
+    # the first compared symbol meets the aggressor level that it meets with the usual lead
+    level = lane.aggressor_levels(lane.AGGRESSOR_SEEDS[0], 40)[lane.LEAD]
+    start = lane.TX_START + 16 * UI
+    assert f"{start + 1.2 * lane.EDGE:.4e} {level * 0.6 / 3}" in source
+
+
+def test_slicer_clocks_that_start_after_the_first_compared_symbol_fail():
+    run = synthetic_run()
+    t = run["data"]["time"]
+    first = 5e-9 + lane.LEAD * UI
+    for name in (0, 90, 180, 270):
+        wave = run["data"][f"v(xlane.xrx.ph{name})"]
+        run["data"][f"v(xlane.xrx.ph{name})"] = np.where(t < first + UI, 0.0, wave)
+    with pytest.raises(lane.LaneError, match="lead is too short"):
+        lane.evaluate({"vdd": 1.8, "vddq": 0.6}, [run])
+
+
+def test_trim_codes_must_come_in_pairs(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(lane.Path(__file__).resolve().parents[1])
+    paths = arguments(tmp_path, GOOD_HEADER, GOOD_NETLIST)
+    status = lane.main(["--header", paths.header, "--netlist", paths.netlist, "--dir", paths.dir,
+                        "--trim-down", "16"])
+    assert status == 1
+    assert "--trim-down and --trim-up go together" in capsys.readouterr().err
+
+
+def test_setup_needs_the_clock_spine(tmp_path, monkeypatch):
+    root = tmp_path / "root"
+    (root / "design").mkdir(parents=True)
+    for name in lane.LEVELS_ABOVE:
+        if name != "clock_spine.sp":
+            (root / "design" / name).write_text("")
+    monkeypatch.chdir(root)
+    with pytest.raises(lane.LaneError, match="clock_spine.sp is missing"):
+        lane.read_setup(arguments(tmp_path, GOOD_HEADER, GOOD_NETLIST))

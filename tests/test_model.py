@@ -113,10 +113,11 @@ def test_sampling_offset_is_positive_when_late(design, shift):
 
 
 def test_error_estimate_rises_towards_the_eye_edge(design):
+    parameters = dataclasses.replace(design, supply_noise_v=0.0, vddq_noise_v=0.0)
     responses = ramp_responses()
     found, _ = lane_eyes(responses)
-    centre = found["middle"]["centre"]
-    logs = [budget.analyse_lane(design, responses, LEVELS, [], 0.0, 0.6, centre + shift)["ber_log10"]
+    edge = found["middle"]["centre"] - parameters.slicer_aperture_s[1]
+    logs = [budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge + shift)["ber_log10"]
             for shift in (0.0, 210e-12, 222e-12)]
     assert logs[0] < -100 and logs[0] < logs[1] < logs[2]
     assert logs[2] > -6
@@ -388,3 +389,263 @@ def test_transfer_refuses_bad_input(design):
         lanes.transfer(np.zeros((16, 7), int))
     with pytest.raises(ValueError):
         lanes.transfer(np.full((16, 8), 4))
+
+
+# BOUNDED AND GAUSSIAN TERMS
+
+def flat_parameters(design, **changes):
+    """Design values with every bounded and Gaussian term zero unless given."""
+    quiet = {"supply_noise_v": 0.0, "vddq_noise_v": 0.0, "noise_v": 0.0, "jitter_s": 0.0,
+             "slicer_offset_v": [0.0, 0.0, 0.0]}
+    quiet.update(changes)
+    return dataclasses.replace(design, **quiet)
+
+
+def middle_edge(parameters, responses):
+    found, _ = lane_eyes(responses)
+    return found["middle"]["centre"] - parameters.slicer_aperture_s[1]
+
+
+def test_clock_path_delay_follows_the_measured_supply_slope(design):
+    parameters = dataclasses.replace(design, delay_vdd_codes=[0, 127], delay_vdd_s_per_v=[-2.0e-9, -4.0e-9])
+    for code, slope in ((0, -2.0e-9), (127, -4.0e-9), (63.5, -3.0e-9)):
+        moved = parameters.clock_path_delay(code, 27.0, parameters.vdd + 0.018) - parameters.clock_path_delay(
+            code, 27.0, parameters.vdd)
+        assert moved == pytest.approx(slope * 0.018, rel=1e-9)
+
+
+@pytest.mark.parametrize("slopes", [[-2.0e-9, -4.0e-9], [-4.0e-9, -2.0e-9]])
+def test_supply_term_takes_the_steepest_slope_in_both_orders(design, slopes):
+    parameters = dataclasses.replace(design, delay_vdd_codes=[0, 127], delay_vdd_s_per_v=slopes)
+    slope, shift = budget.supply_timing(parameters)
+    assert slope == -4.0e-9 and shift == pytest.approx(4.0e-9 * parameters.supply_noise_v)
+    slope, shift = budget.supply_timing(parameters, phase_code=0)
+    assert slope == slopes[0] and shift == pytest.approx(abs(slopes[0]) * parameters.supply_noise_v)
+
+
+@pytest.mark.parametrize("code, slope", [(0, -2.0e-9), (127, -3.9e-9)])
+def test_supply_noise_through_d_moves_the_timing_margin_by_its_peak(design, code, slope):
+    responses = ramp_responses()
+    base = flat_parameters(design, delay_vdd_codes=[0, 127], delay_vdd_s_per_v=[-2.0e-9, -3.9e-9])
+    noisy = dataclasses.replace(base, supply_noise_v=0.018)
+    edge = middle_edge(base, responses)
+    quiet = budget.analyse_lane(base, responses, LEVELS, [], 0.0, 0.6, edge, phase_code=code)
+    loud = budget.analyse_lane(noisy, responses, LEVELS, [], 0.0, 0.6, edge, phase_code=code)
+    for name in budget.EYE_NAMES:
+        lost = quiet["budget"][name]["timing_left"] - loud["budget"][name]["timing_left"]
+        assert lost == pytest.approx(abs(slope) * 0.018, abs=1e-15)
+        assert loud["budget"][name]["timing_supply"] == pytest.approx(abs(slope) * 0.018)
+    # the eye itself and the sampling instant do not move
+    assert loud["eyes"] == quiet["eyes"] and loud["sampling_offset"] == quiet["sampling_offset"]
+
+
+def test_error_estimate_takes_only_the_gaussian_terms(design):
+    # flat eyes 200 mV high, thresholds in their middles: six margins of 100 mV against sigma 20 mV
+    responses = ramp_responses()
+    parameters = flat_parameters(design, noise_v=0.020)
+    edge = middle_edge(parameters, responses)
+    result = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge)
+    assert result["ber_log10"] == pytest.approx(np.log10(6 * 0.125 * 2.8665e-7), abs=1e-3)
+
+    # 20 mV of VDDQ noise is a peak off every margin (Q(4)), never a wider Gaussian
+    bounded = dataclasses.replace(parameters, vddq_noise_v=0.020)
+    result = budget.analyse_lane(bounded, responses, LEVELS, [], 0.0, 0.6, edge)
+    assert result["ber_log10"] == pytest.approx(np.log10(6 * 0.125 * 3.1671e-5), abs=1e-3)
+
+    # supply noise on a flat eye shifts the instant but leaves the margins, so the estimate stays
+    shifted = dataclasses.replace(parameters, supply_noise_v=0.018)
+    result = budget.analyse_lane(shifted, responses, LEVELS, [], 0.0, 0.6, edge)
+    assert result["ber_log10"] == pytest.approx(np.log10(6 * 0.125 * 2.8665e-7), abs=1e-3)
+
+
+def test_supply_shift_pushes_the_instant_towards_the_worse_side(design):
+    # near the eye's closing edge a later instant is worse; the peak shift must find it from either side
+    responses = ramp_responses()
+    parameters = flat_parameters(design, noise_v=0.002)
+    edge = middle_edge(parameters, responses)
+    for offset in (190e-12, -190e-12):
+        quiet = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge + offset)["ber_log10"]
+        noisy = budget.analyse_lane(dataclasses.replace(parameters, supply_noise_v=0.018), responses, LEVELS, [],
+                                    0.0, 0.6, edge + offset)["ber_log10"]
+        assert noisy > quiet + 1
+
+
+# SLICER APERTURE
+
+@pytest.mark.parametrize("aperture", [100e-12, 180e-12])
+def test_aperture_moves_the_sampling_instant_after_the_edge(design, aperture):
+    responses = ramp_responses()
+    parameters = flat_parameters(design, slicer_aperture_s=[aperture, aperture + 20e-12, aperture - 20e-12])
+    found, _ = lane_eyes(responses)
+    edge = found["middle"]["centre"] - 40e-12
+    result = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge)
+    # the clock edge's offset carries no aperture; the slicer's instant lies its aperture later
+    assert result["sampling_offset"] == pytest.approx(-40e-12, abs=1.5e-12)
+    assert result["effective_offset"] == pytest.approx(aperture + 20e-12 - 40e-12, abs=1.5e-12)
+    for e, name in enumerate(budget.EYE_NAMES):
+        sample = result["budget"][name]["sample"]
+        assert budget.wrap(sample - edge, UI) == pytest.approx(parameters.slicer_aperture_s[e], abs=1e-15)
+
+
+def step_lane(design, aperture, delay=300e-12):
+    """A lane with an ideal step `delay` after the launch, no crosstalk, noise or offset."""
+    t = np.arange(3000) * 1e-12
+    step = np.clip((t - delay - 200e-12) / 2e-12, 0, 1)
+    parameters = flat_parameters(design, response_start=-200e-12, step_response=step.tolist(), fall_response=[],
+                                 crosstalk_response=[0.0] * 3000, slicer_aperture_s=aperture)
+    lanes = LaneModel(parameters, seed=3)
+    lanes.slicer_offset[:] = 0.0
+    lanes.set_trims(14, 16, 16)
+    return lanes
+
+
+def phase_for(lanes, instant):
+    """The code whose clock edge, modulo UI, lies nearest instant after the launch."""
+    def miss(code):
+        lanes.set_phase(code)
+        return abs(budget.wrap(lanes.sample_time() - instant, UI))
+    best = min(range(128), key=miss)
+    lanes.set_phase(best)
+    return miss(best)
+
+
+def decisions(lanes, stream):
+    bits = [lanes.transfer(np.tile(stream[8 * n:8 * n + 8], (LANES, 1)))[0].reshape(8, 3)
+            for n in range(len(stream) // 8)]
+    return np.concatenate(bits)
+
+
+def slicer_lag(bits, stream, threshold, skip=24):
+    """Symbols by which one slicer's decisions trail the stream; fails unless one lag fits every bit."""
+    for lag in range(skip):
+        sent = stream[skip - lag:len(bits) - lag] > threshold
+        if (bits[skip:, threshold] == sent).all():
+            return lag
+    raise AssertionError(f"slicer {threshold} matches the stream at no lag")
+
+
+def test_transfer_samples_each_threshold_at_its_aperture(design):
+    # The step lands 300 ps after the launch and the clock edge 100 ps before that, so a slicer
+    # with no aperture reads the symbol on the line and one with 200 ps reads the symbol after it.
+    stream = symbols.prbs7_symbols(16 * 8)
+    lags = {}
+    for name, aperture in (("none", [0.0, 0.0, 0.0]), ("middle", [0.0, 200e-12, 0.0])):
+        lanes = step_lane(design, aperture)
+        assert phase_for(lanes, 200e-12) < 8e-12
+        bits = decisions(lanes, stream)
+        lags[name] = [slicer_lag(bits, stream, threshold) for threshold in range(3)]
+    assert lags["none"][0] == lags["none"][1] == lags["none"][2]
+    assert lags["middle"][0] == lags["middle"][2]
+    assert lags["middle"][1] == lags["middle"][0] - 1
+
+
+# SLICER KICK
+
+def kick_table(values, start=0.0, stop=UI):
+    """kick_v holding values[level] from start to stop after the clock edge, zero elsewhere."""
+    t = np.arange(500) * 1e-12
+    window = (t >= start) & (t < stop)
+    return [(value * window).tolist() for value in values]
+
+
+def test_kick_lookup_repeats_every_ui(design):
+    ramp = np.arange(500) * 1e-3
+    parameters = dataclasses.replace(design, kick_v=[ramp.tolist(), (2 * ramp).tolist(), [0.0] * 500,
+                                                     [0.0] * 500])
+    assert parameters.kick_at(0, 10.5e-12) == pytest.approx(0.0105)
+    assert parameters.kick_at(1, 10e-12 + 3 * UI) == pytest.approx(0.020)
+    assert parameters.kick_at(0, -490e-12) == pytest.approx(0.010)
+    # between the last sample and the next UI the row closes on its first
+    assert parameters.kick_at(0, 499.5e-12) == pytest.approx(0.2495)
+    assert design.kick_at(2, 50e-12) == 0.0
+
+
+def test_level_dependent_kick_closes_each_eye_by_its_difference(design):
+    responses = ramp_responses()
+    plain = flat_parameters(design)
+    kicked = flat_parameters(design, kick_v=kick_table([0.012, 0.008, 0.005, 0.002]))
+    edge = middle_edge(plain, responses)
+    before = budget.analyse_lane(plain, responses, LEVELS, [], 0.0, 0.6, edge)
+    after = budget.analyse_lane(kicked, responses, LEVELS, [], 0.0, 0.6, edge)
+    for name, closing in zip(budget.EYE_NAMES, (0.004, 0.003, 0.003)):
+        assert before["eyes"][name]["height"] - after["eyes"][name]["height"] == pytest.approx(closing, abs=1e-9)
+        assert after["budget"][name]["kick"] == pytest.approx(-closing, abs=1e-9)
+        assert before["budget"][name]["kick"] == 0.0
+
+
+def test_kick_counts_only_where_it_lands_against_the_eye_centre(design):
+    # a 20 mV bump on level 1 from 40 to 90 ps after the edge: on the centre it lifts the lower
+    # eye's top and the middle eye's bottom; 250 ps away from the centre it leaves both heights
+    responses = ramp_responses()
+    parameters = flat_parameters(design, kick_v=kick_table([0.0, 0.020, 0.0, 0.0], 40e-12, 90e-12))
+    found, _ = lane_eyes(responses)
+    centre = found["middle"]["centre"]
+    on = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, centre - 65e-12)
+    off = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, centre - 65e-12 + 250e-12)
+    assert on["eyes"]["lower"]["height"] == pytest.approx(0.2 + 0.020, abs=1e-6)
+    assert on["eyes"]["middle"]["height"] == pytest.approx(0.2 - 0.020, abs=1e-6)
+    assert on["eyes"]["upper"]["height"] == pytest.approx(0.2, abs=1e-6)
+    for name in budget.EYE_NAMES:
+        assert off["eyes"][name]["height"] == pytest.approx(0.2, abs=1e-6)
+
+
+def test_transfer_adds_the_kick_of_the_standing_level(design):
+    # 150 mV of kick on level 0 lifts it over the low threshold: every 0 reads as 1
+    stream = symbols.prbs7_symbols(16 * 8)
+    lanes = step_lane(design, [100e-12] * 3)
+    phase_for(lanes, 350e-12)
+    plain = decisions(lanes, stream).sum(axis=1)
+    lanes = step_lane(dataclasses.replace(design, kick_v=kick_table([0.150, 0.0, 0.0, 0.0])), [100e-12] * 3)
+    phase_for(lanes, 350e-12)
+    kicked = decisions(lanes, stream).sum(axis=1)
+    assert (kicked[plain == 0] == 1).all() and (plain == 0).any()
+    assert (kicked[plain > 0] == plain[plain > 0]).all()
+
+
+# PARAMETER CHECKS
+
+@pytest.mark.parametrize("changes", [
+    {"slicer_aperture_s": [150e-12, 150e-12]},
+    {"slicer_aperture_s": [150e-12, float("nan"), 150e-12]},
+    {"slicer_aperture_s": [150e-12, -1e-12, 150e-12]},
+    {"slicer_aperture_s": ["soon", 150e-12, 150e-12]},
+    {"kick_v": [[0.0] * 500] * 3},
+    {"kick_v": [[0.0] * 499] * 4},
+    {"kick_v": [[float("inf")] * 500] * 4},
+    {"delay_vdd_codes": [0, 127], "delay_vdd_s_per_v": [-2e-9]},
+    {"delay_vdd_codes": [127, 0], "delay_vdd_s_per_v": [-2e-9, -3.9e-9]},
+    {"delay_vdd_s_per_v": [-2e-9, float("nan")]},
+    {"supply_noise_v": -0.018},
+    {"supply_noise_v": "18 mV"},
+    {"vddq_noise_v": float("nan")},
+    {"noise_v": None},
+])
+def test_parameters_refuse_garbled_budget_terms(design, changes):
+    with pytest.raises(ParameterError):
+        dataclasses.replace(design, **changes).check()
+
+
+@pytest.mark.parametrize("name", ["slicer_aperture_s", "supply_noise_v", "vddq_noise_v", "delay_vdd_s_per_v"])
+def test_parameter_file_without_a_budget_term_fails(tmp_path, design, name):
+    data = dataclasses.asdict(design)
+    del data[name]
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match=name):
+        Parameters.load(path)
+
+
+def test_parameter_file_with_the_old_supply_formula_fails(tmp_path, design):
+    data = dataclasses.asdict(design)
+    data["delay_vdd_coefficient"] = -0.41
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ParameterError, match="delay_vdd_coefficient"):
+        Parameters.load(path)
+
+
+def test_design_values_of_the_budget_terms(design):
+    assert design.supply_noise_v == 0.018 and design.vddq_noise_v == 0.010
+    assert design.noise_v == 1.0e-3 and design.jitter_s == pytest.approx(20e-12 / 7)
+    assert design.slicer_aperture_s == [150e-12] * 3 and design.kick_v == []
+    assert design.delay_vdd_s_per_v == [-2.0e-9, -3.9e-9]

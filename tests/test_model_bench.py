@@ -6,6 +6,9 @@ import pytest
 from model import bench, budget
 from model.lane import LaneModel
 from model.parameters import Parameters
+from pam4lane import lane as transistor_lane
+from pam4lane import symbols
+from pam4lane.lane import AGGRESSOR_SEEDS, T0
 
 UI = 500e-12
 
@@ -157,3 +160,151 @@ def test_block_work_sums_every_run():
 def test_block_work_refuses_a_run_without_its_figure(runs):
     with pytest.raises(bench.LaneError):
         bench.block_work(runs)
+
+
+# KICK, APERTURE AND BUDGET TERMS
+
+def clean_edge(design, **changes):
+    t = np.arange(4000) * 1e-12
+    step = np.clip((t - 300e-12) / 100e-12, 0, 1)
+    return dataclasses.replace(design, response_start=-200e-12, step_response=step.tolist(), fall_response=[],
+                               crosstalk_response=[0.0] * 4000, **changes)
+
+
+def kick_table(values, start=0.0, stop=UI):
+    t = np.arange(500) * 1e-12
+    window = (t >= start) & (t < stop)
+    return [(value * window).tolist() for value in values]
+
+
+def clean_model(parameters, code=64):
+    model = LaneModel(parameters)
+    model.set_trims(14, 16, 16)
+    model.set_phase(code)
+    return model
+
+
+def test_prbs_rebuild_with_a_flat_kick_closes_each_eye_by_its_difference(design):
+    plain = bench.prbs_eyes(clean_model(clean_edge(design)), 3)
+    kicked = bench.prbs_eyes(clean_model(clean_edge(design, kick_v=kick_table([0.012, 0.008, 0.005, 0.002]))), 3)
+    for name, closing in zip(budget.EYE_NAMES, (0.004, 0.003, 0.003)):
+        assert plain[name]["height"] - kicked[name]["height"] == pytest.approx(closing, abs=1e-6)
+        assert plain[name]["at_sample"] - kicked[name]["at_sample"] == pytest.approx(closing, abs=1e-6)
+
+
+def test_prbs_kick_lands_by_the_time_since_the_clock_edge(design):
+    # a 20 mV bump on level 1 from 40 to 90 ps after the edge: with the edge 65 ps ahead of the
+    # eye's centre it lifts the lower eye's top and the middle eye's bottom at the centre
+    parameters = clean_edge(design, kick_v=kick_table([0.0, 0.020, 0.0, 0.0], 40e-12, 90e-12))
+    plain = bench.prbs_eyes(clean_model(clean_edge(design)), 3)
+    centre = plain["middle"]["centre_phase_s"]
+    heights = {}
+    for name, target in (("on", centre - 65e-12), ("off", centre + 185e-12)):
+        model = clean_model(parameters, code=0)
+        base_phase, base_time = bench.prbs_eyes(model, 3)["clock_phase_s"], model.sample_time()
+
+        def miss(code):
+            model.set_phase(code)
+            return abs(budget.wrap(base_phase + model.sample_time() - base_time - target, UI))
+
+        code = min(range(128), key=miss)
+        model.set_phase(code)
+        metrics = bench.prbs_eyes(model, 3)
+        assert abs(budget.wrap(metrics["clock_phase_s"] - target, UI)) < 10e-12
+        heights[name] = {eye: metrics[eye]["height"] for eye in budget.EYE_NAMES}
+    spacing = np.diff(clean_model(parameters).levels()[3])
+    assert heights["on"]["lower"] == pytest.approx(spacing[0] + 0.020, abs=1e-3)
+    assert heights["on"]["middle"] == pytest.approx(spacing[1] - 0.020, abs=1e-3)
+    assert heights["on"]["upper"] == pytest.approx(spacing[2], abs=1e-3)
+    for name, expected in zip(budget.EYE_NAMES, spacing):
+        assert heights["off"][name] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("aperture", [[100e-12, 150e-12, 200e-12], [200e-12, 120e-12, 60e-12]])
+def test_prbs_samples_each_eye_its_aperture_after_the_clock_edge(design, aperture):
+    metrics = bench.prbs_eyes(clean_model(clean_edge(design, slicer_aperture_s=aperture)), 3)
+    for name, delay in zip(budget.EYE_NAMES, aperture):
+        assert budget.wrap(metrics[name]["sample_phase_s"] - metrics["clock_phase_s"], UI) == pytest.approx(delay)
+
+
+def test_budget_terms_print_the_supply_term_at_the_code(design, capsys):
+    parameters = dataclasses.replace(design, delay_vdd_codes=[0, 127], delay_vdd_s_per_v=[-2.0e-9, -4.0e-9])
+    model = clean_model(parameters, code=127)
+    bench.print_budget_terms(parameters, model.analyse(), model.phase_code)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    assert float(figures["model_delay_vdd_ps_per_mv"]) == pytest.approx(-4.0)
+    assert float(figures["model_timing_supply_ps"]) == pytest.approx(4.0 * 18, abs=0.05)
+    assert float(figures["model_vddq_noise_mv"]) == 10.0
+    assert float(figures["model_noise_mv"]) == 1.0 and float(figures["model_kick_mv"]) == 0.0
+
+
+# LANE BENCH AGGRESSORS
+
+def test_aggressor_network_is_the_lane_decks_own():
+    loads, ramp = bench.aggressor_network({"vdd": 1.8, "vddq": 0.6})
+    assert ramp == pytest.approx(60e-12)
+    assert any(line.split()[0] == "R_agg_a" and line.split()[-1] == "50" for line in loads)
+    assert all(line.split()[0].startswith(("R_agg_", "C_near_", "C_far_")) for line in loads)
+
+
+def test_aggressor_lead_is_two_ui():
+    assert bench.AGGRESSOR_LEAD == pytest.approx(2 * UI)
+
+
+def synthetic_aggressor_run(delay=30e-12, bump_at=100e-12, height=0.012, vdd=1.8):
+    """Phase edges delay after each UI boundary of T0, and a 12 mV bump on rxd bump_at after the step."""
+    t = np.arange(0.0, bench.AGGRESSOR_STEP_AT + 5e-9, 1e-12)
+    data = {"time": t, "v(rxd)": 0.1 + height * np.exp(-((t - bench.AGGRESSOR_STEP_AT - bump_at) / 20e-12) ** 2)}
+    for k, name in enumerate(("v(tph0)", "v(tph90)", "v(tph180)", "v(tph270)")):
+        phase = ((t - T0 - delay - k * UI) % (4 * UI)) < 2 * UI
+        data[name] = np.where(phase, vdd, 0.0)
+    return data
+
+
+@pytest.mark.parametrize("delay", [20e-12, 45e-12])
+def test_aggressor_response_is_timed_from_the_victims_launch_edge(delay):
+    result = bench.measure_aggressor(synthetic_aggressor_run(delay=delay), 1.8, 0.6)
+    response = np.asarray(result["response"])
+    peak = result["start"] + np.argmax(response) * 1e-12
+    # the step leads the launch edge of the same symbol by two UI and the phase inverters' delay
+    assert result["lead"] == pytest.approx(2 * UI + delay, abs=1.5e-12)
+    assert peak == pytest.approx(100e-12 - 2 * UI - delay, abs=1.5e-12)
+    assert response.max() == pytest.approx(0.012 / 0.6, rel=3e-3)
+
+
+def test_aggressor_measure_refuses_a_short_or_incomplete_run():
+    data = synthetic_aggressor_run()
+    short = {name: values[data["time"] < bench.AGGRESSOR_STEP_AT + 1e-9] for name, values in data.items()}
+    with pytest.raises(bench.LaneError):
+        bench.measure_aggressor(short, 1.8, 0.6)
+    missing = {name: values for name, values in data.items() if name != "v(rxd)"}
+    with pytest.raises(bench.LaneError, match="v\\(rxd\\)"):
+        bench.measure_aggressor(missing, 1.8, 0.6)
+
+
+def test_prbs_rebuild_adds_the_lane_aggressors_where_they_land(design):
+    # A 20 mV/V aggressor bump over the victim's eye two symbols later: at the centre of victim
+    # symbol m it adds 0.02 times both aggressors' steps at symbol m + 2, which sets each height.
+    model = clean_model(clean_edge(design))
+    runs = transistor_lane.segments(1)
+    plain = bench.prbs_eyes(model, 3, runs=runs)
+    centre = model.responses.pulse_centre() - UI / 2 + plain["middle"]["centre_phase_s"]
+    start = -3 * UI
+    since = start + np.arange(4000) * 1e-12
+    bump = np.where(np.abs(since - (centre - 2 * UI)) < 150e-12, 0.02, 0.0)
+    kicked = bench.prbs_eyes(model, 3, aggressor={"start": start, "response": bump}, runs=runs)
+
+    run = runs[0]
+    sent = np.asarray(run["sent"])
+    steps = sum(np.diff(bench.lane_aggressor_volts(symbols.prbs7_symbols(len(sent), seed=seed), model.vddq),
+                        prepend=0.0) for seed in AGGRESSOR_SEEDS)
+    steps[0] = 0.0
+    index = run["offset"] + np.arange(len(run["compared"]))
+    levels = model.levels()[3][sent[index]]
+    added = 0.02 * steps[index + 2]
+    for e, name in enumerate(budget.EYE_NAMES):
+        above, below = sent[index] >= e + 1, sent[index] <= e
+        expected = (levels + added)[above].min() - (levels + added)[below].max()
+        assert kicked[name]["height"] == pytest.approx(expected, abs=1e-4)
+        assert kicked[name]["height"] < plain[name]["height"] - 0.005

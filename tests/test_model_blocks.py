@@ -106,38 +106,79 @@ def test_rusage_time_missing_or_garbled_fails(log):
         blocks.parse_rusage_time(log)
 
 
-def slicer_log(trips_mv, extra=""):
-    lines = []
-    for n, step in enumerate(blocks.SLICER_STEPS):
-        values = [VDD if step * 1e3 > trip else 1e-6 for trip in trips_mv]
-        lines.append(f"slicer_point {n} " + " ".join(f"{value:.5E}" for value in values))
-    return "noise\n" + "\n".join(lines) + extra + "\n"
+# SLICER RUN
+
+def run_bisection(decide, low, high, low_decision, trials, reading=None):
+    search = blocks.Bisection(low, high, low_decision, "test")
+    for _ in range(trials):
+        value = search.next_value()
+        search.record(value, decide(value), None if reading is None else reading(value))
+    return search.result()
 
 
-def test_slicer_trip_points_known_answer():
-    decisions = blocks.parse_slicer_log(slicer_log([-9.5, 0.5, 3.5]))
-    trips = blocks.trip_points(decisions, blocks.SLICER_STEPS, VDD)
-    assert trips * 1e3 == pytest.approx([-9.5, 0.5, 3.5])
+@pytest.mark.parametrize("trip", [3.3e-3, -9.7e-3])
+def test_trip_point_bisection_known_answer(trip):
+    point, reading = run_bisection(lambda value: value > trip, -24e-3, 12e-3, False, 9)
+    assert point == pytest.approx(trip, abs=0.08e-3)
+    assert reading is None
 
 
-def test_slicer_log_missing_or_garbled_fails():
+def test_trip_point_outside_the_bracket_fails():
+    with pytest.raises(blocks.BlockError, match="outside the bracket"):
+        run_bisection(lambda value: value > 20e-3, -24e-3, 12e-3, False, 9)
+    with pytest.raises(blocks.BlockError, match="outside the bracket"):
+        run_bisection(lambda value: True, -24e-3, 12e-3, False, 9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_aperture_bisection_known_answer(rising):
+    # the decision follows the input until 120 ps after the edge; the pad lags the source by 10 ps
+    def decide(value):
+        early = value < 120e-12
+        return early if rising else not early
+    point, reading = run_bisection(decide, -300e-12, 700e-12, rising, 9, reading=lambda value: value + 10e-12)
+    assert point == pytest.approx(120e-12, abs=2e-12)
+    assert reading == pytest.approx(130e-12, abs=2e-12)
+
+
+def test_aperture_from_a_record_in_either_order():
+    record = [(-300e-12, True, -290e-12), (200e-12, False, 210e-12), (100e-12, True, 110e-12),
+              (150e-12, False, 160e-12), (125e-12, True, 135e-12)]
+    for trials in (record, record[::-1]):
+        point, reading = blocks.bisection_point(trials, "test")
+        assert point == pytest.approx(137.5e-12)
+        assert reading == pytest.approx(147.5e-12)
+
+
+def test_session_answers_known_answer():
+    text = "noise\nngspice 3 -> block_answer 3 1.5e-09 1.79 2e-06 0.9\n"
+    assert blocks.parse_answers(text, 3, 4) == [1.5e-9, 1.79, 2e-6, 0.9]
+
+
+@pytest.mark.parametrize("text", ["", "block_answer 4 1 2 3 4\n", "block_answer 3 1 2 3\n",
+                                  "block_answer 3 1 2 x 4\n", "block_answer 3 1 2 nan 4\n",
+                                  "block_answer 3 1 2 3 4\nblock_answer 3 1 2 3 4\n",
+                                  "block_answer 3 1 2 3 4\nError: no such vector x_l\n"])
+def test_session_answers_missing_or_garbled_fail(text):
     with pytest.raises(blocks.BlockError):
-        blocks.parse_slicer_log("")
-    with pytest.raises(blocks.BlockError):
-        blocks.parse_slicer_log(slicer_log([0.5, 0.5, 0.5]).replace("slicer_point 3 ", "slicer_point 3 x "))
-    with pytest.raises(blocks.BlockError):
-        blocks.parse_slicer_log("\n".join(slicer_log([0.5, 0.5, 0.5]).splitlines()[:-2]))
+        blocks.parse_answers(text, 3, 4)
 
 
-def test_slicer_that_never_flips_or_flips_twice_fails():
-    steps = blocks.SLICER_STEPS
-    never = np.zeros((len(steps), 3))
+def rusage(iterations, equations=489):
+    return f"Circuit Equations = {equations}\nTransient iterations = {iterations}\n" \
+           f"Total analysis time (seconds) = {iterations / 1000}\n"
+
+
+def test_session_work_sums_the_report_of_every_trial():
+    restarted = rusage(100) + rusage(150) + rusage(150)
+    assert blocks.session_work(restarted) == 489 * 400
+    assert blocks.session_time(restarted) == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("log", ["", rusage(100).replace("100", "many"), "Transient iterations = 5\n"])
+def test_session_work_missing_or_garbled_fails(log):
     with pytest.raises(blocks.BlockError):
-        blocks.trip_points(never, steps, VDD)
-    twice = np.where(steps[:, None] > 0, VDD, 0.0) * np.ones((1, 3))
-    twice[3, 1] = VDD
-    with pytest.raises(blocks.BlockError):
-        blocks.trip_points(twice, steps, VDD)
+        blocks.session_work(log)
 
 
 # PULSE RUN
@@ -193,6 +234,11 @@ def test_pulse_run_with_the_steps_reversed_fails():
         blocks.measure_pulse(pulse_vectors(reverse=True), VDD, 0.6)
 
 
+def test_pulse_run_whose_step_has_not_settled_fails():
+    with pytest.raises(blocks.BlockError, match="still moved"):
+        blocks.measure_pulse(pulse_vectors(tau=900e-12), VDD, 0.6)
+
+
 def test_pulse_run_without_a_step_fails():
     vectors = pulse_vectors()
     vectors["v(vh)"] = np.zeros_like(vectors["time"])
@@ -215,26 +261,16 @@ def test_forward_run_known_answer(delay):
     reference = 0.5e-9
     crossings = reference + 3 * UI + delay + np.arange(12) * UI
     ckp = square(t, crossings[0::2], crossings[1::2], high=0.6, rise=100e-12)
-    vectors = {"time": t, "v(tph0)": square(t, [reference], []), "v(rxd)": 1e-4 * np.sin(t / 1e-10),
-               "v(ckp_rx)": ckp, "v(ckn_rx)": 0.6 - ckp}
-    result = blocks.measure_forward(vectors, VDD)
-    assert result["clock_delay"] == pytest.approx(delay, abs=1e-12)
-    assert result["clock_ripple_v"] == pytest.approx(2e-4, rel=0.01)
+    vectors = {"time": t, "v(tph0)": square(t, [reference], []), "v(ckp_rx)": ckp, "v(ckn_rx)": 0.6 - ckp}
+    assert blocks.measure_forward(vectors, VDD)["clock_delay"] == pytest.approx(delay, abs=1e-12)
 
 
 def test_forward_run_without_a_clock_fails():
     t = np.arange(0, 6.5e-9, 1e-12)
-    vectors = {"time": t, "v(tph0)": square(t, [0.5e-9], []), "v(rxd)": np.zeros_like(t),
+    vectors = {"time": t, "v(tph0)": square(t, [0.5e-9], []),
                "v(ckp_rx)": np.zeros_like(t), "v(ckn_rx)": np.zeros_like(t) + 0.1}
     with pytest.raises(blocks.BlockError):
         blocks.measure_forward(vectors, VDD)
-
-
-def test_clock_crosstalk_scale_known_answer():
-    shape = np.exp(-((np.arange(4000) * 1e-12 - 600e-12) / 40e-12) ** 2)
-    unit = blocks.clock_crosstalk_scale(shape, 100e-12, 1.0, 0.6)
-    assert blocks.clock_crosstalk_scale(shape, 100e-12, 2e-3, 0.6) == pytest.approx(2e-3 * unit)
-    assert blocks.clock_crosstalk_scale(shape, 100e-12, 0.0, 0.6) == 0.0
 
 
 # CLOCK PATH RUN
@@ -298,3 +334,272 @@ def test_run_work_known_answer():
 def test_run_work_missing_or_garbled_fails(log):
     with pytest.raises(blocks.LaneError):
         blocks.run_work(log)
+
+
+# SUPPLY SENSITIVITY
+
+def test_supply_slope_known_answer_and_sign():
+    # D of 2.000 ns at 1.89 V and 2.360 ns at 1.71 V: -2.0 ps a mV
+    slopes = blocks.supply_slopes([2.0e-9, 3.2e-9], [2.36e-9, 3.902e-9], 1.8)
+    assert slopes == pytest.approx([-2.0e-9, -3.9e-9], rel=1e-9)
+    swapped = blocks.supply_slopes([2.36e-9, 3.902e-9], [2.0e-9, 3.2e-9], 1.8)
+    assert swapped == pytest.approx([2.0e-9, 3.9e-9], rel=1e-9)
+
+
+@pytest.mark.parametrize("high, low", [([2e-9], []), ([2e-9], [np.nan]), ([], [])])
+def test_supply_slope_missing_delay_fails(high, low):
+    with pytest.raises(blocks.BlockError):
+        blocks.supply_slopes(high, low, 1.8)
+
+
+def test_supply_windows_step_either_way_at_each_code():
+    windows = blocks.supply_windows(1.8, (0, 127))
+    assert windows == [(0, pytest.approx(1.89)), (0, pytest.approx(1.71)),
+                       (127, pytest.approx(1.89)), (127, pytest.approx(1.71))]
+
+
+def test_stepped_supply_moves_only_vdd():
+    body = "Vdd vdd 0 {vdd}\nVddq vddq 0 {vddq}\nVbench vbench 0 {vdd}\nV_c0 c0 0 pwl(0 0 1n {vdd})"
+    stepped = blocks.stepped_supply(body, 1.8, [1.89, 1.71, 1.8, 1.8], 4e-9, 2e-9)
+    lines = stepped.splitlines()
+    assert lines[1:] == body.splitlines()[1:]
+    assert lines[0] == ("Vdd vdd 0 pwl(0.0000e+00 1.8000 2.0000e-09 1.8000 2.0500e-09 1.8900 "
+                        "6.0000e-09 1.8900 6.0500e-09 1.7100 1.0000e-08 1.7100 1.0050e-08 1.8000)")
+    with pytest.raises(blocks.BlockError):
+        blocks.stepped_supply(body.replace("Vdd vdd 0 {vdd}", "Vdd vdd 0 1.8"), 1.8, [1.89], 4e-9, 2e-9)
+
+
+def test_window_length_in_whole_ui_known_answer():
+    # a code window holds the line's share: a UI's lead, 3.49 - 0.349 ns, a UI and 0.15 ns of margin
+    assert blocks.window_length(3.49e-9, 3.49e-9, False) == pytest.approx(4.5e-9)
+    # the whole path, and one edge more for the first window of a run
+    assert blocks.window_length(3.49e-9, 3.49e-9, True) == pytest.approx(5.0e-9)
+    assert blocks.window_length(3.49e-9, 3.49e-9, True, first=True) == pytest.approx(5.5e-9)
+    assert blocks.window_length(1.84e-9, 3.49e-9, True) == pytest.approx(3.0e-9)
+
+
+def test_windows_before_a_supply_step_or_the_end_hold_the_whole_path():
+    specs = [(0, 1.8), (127, 1.8), (127, 1.89), (0, 1.89)]
+    windows = blocks.plan_windows(specs, [2.2e-9, 3.49e-9, 3.3e-9, 2.1e-9], 3.49e-9)
+    assert [code for code, _, _ in windows] == [0, 127, 127, 0]
+    assert [length for _, _, length in windows] == pytest.approx([4.0e-9, 5.0e-9, 4.5e-9, 3.5e-9])
+
+
+def test_estimated_delay_spans_code_0_to_127():
+    assert blocks.estimated_delay(3.49e-9, 127) == pytest.approx(3.49e-9)
+    assert blocks.estimated_delay(3.49e-9, 0) == pytest.approx(blocks.D0_SHARE * 3.49e-9)
+    assert blocks.estimated_delay(3.49e-9, 127, 1.12) == pytest.approx(3.49e-9 * 1.12)
+
+
+def test_hold_estimate_of_an_unknown_process_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "nokit")
+    with pytest.raises(blocks.BlockError):
+        blocks.estimated_d127({"corner": "tt"})
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    assert blocks.estimated_d127({"corner": "tt"}) == blocks.D127_ESTIMATES["ss"]
+
+
+def test_process_read_from_the_header_without_the_sign_off_tool(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    header = tmp_path / "header.spice"
+    header.write_text(".include /kit/libs.tech/combined/corners/ff.spice\n.include /kit/corners/ff/cells.spice\n")
+    assert blocks.estimated_d127({"header": header}) == blocks.D127_ESTIMATES["ff"]
+    header.write_text(".include /kit/corners/ff.spice\n.include /kit/corners/ss.spice\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.estimated_d127({"header": header})
+    header.write_text(".param vdd=1.8\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.estimated_d127({"header": header})
+
+
+def trapezoid(t, rises, rise, fall, high, vdd=VDD):
+    """A clock whose 0-100% ramps last rise and fall, rising at each time in rises and high for high."""
+    v = np.zeros_like(t)
+    for start in rises:
+        up = np.clip((t - start) / rise, 0, 1)
+        down = np.clip((t - start - high) / fall, 0, 1)
+        v += vdd * (up - down)
+    return v
+
+
+def test_clock_edge_shape_known_answer():
+    t = np.arange(0, 12e-9, 1e-12)
+    rises = 0.5e-9 + np.arange(5) * 2e-9
+    v = trapezoid(t, rises, 60e-12, 100e-12, 1.0e-9)
+    shape = blocks.edge_shape(t, v, VDD)
+    assert shape["rise"] == pytest.approx(48e-12, abs=1e-12)
+    assert shape["fall"] == pytest.approx(80e-12, abs=1e-12)
+    # 50% to 50%: one ns less half the rise, plus half the fall
+    assert shape["high"] == pytest.approx(1.0e-9 - 30e-12 + 50e-12, abs=1e-12)
+
+
+def test_clock_edge_shape_without_edges_fails():
+    t = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_shape(t, np.zeros_like(t), VDD)
+
+
+def test_step_rise_time_known_answer():
+    step = np.clip((np.arange(1000) * 1e-12 - 300e-12) / 100e-12, 0, 1)
+    assert blocks.rise_time(step) == pytest.approx(80e-12, abs=0.5e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.rise_time(1 - step)
+
+
+# KICK RUN
+
+def kick_vectors(amplitudes, settled):
+    """Four clock phases and a pad that holds each settled level with a bump of known size after every edge."""
+    t = np.arange(0, blocks.KICK_STOP, 1e-12)
+    rises = [blocks.KICK_FIRST_EDGE + k * UI + np.arange(0, blocks.KICK_STOP, 4 * UI) for k in range(4)]
+    vectors = {"time": t}
+    for k in range(4):
+        vectors[f"v(kph{90 * k})"] = trapezoid(t, rises[k], 60e-12, 60e-12, 1.0e-9)
+    edges = np.sort(np.concatenate(rises)) + 60e-12  # the clock's 50% point and 30 ps
+    # each level reaches the pad 0.3 ns after its change at the transmitter
+    changes = np.array(blocks.kick_windows()) - blocks.KICK_SETTLE + 0.3e-9
+    level = np.searchsorted(changes, t) - 1
+    level = np.clip(level, 0, 3)
+    pad = np.asarray(settled)[level]
+    for edge in edges:
+        since = t - edge
+        shape = np.where(since >= 0, since / 40e-12 * np.exp(1 - since / 40e-12), 0.0)
+        pad = pad + np.asarray(amplitudes)[np.clip(np.searchsorted(changes, edge) - 1, 0, 3)] * shape
+    vectors["v(rxd)"] = pad
+    return vectors
+
+
+def test_kick_known_answer():
+    amplitudes = [0.030, 0.020, -0.010, 0.005]
+    settled = [0.0, 0.2, 0.4, 0.6]
+    kick = blocks.measure_kick(kick_vectors(amplitudes, settled), VDD, settled)
+    assert kick.shape == (4, blocks.KICK_SAMPLES)
+    # the bump peaks 40 ps after it starts, 30 ps after the clock's 50% point
+    assert kick.max(axis=1)[[0, 1, 3]] == pytest.approx([0.030, 0.020, 0.005], rel=0.02)
+    assert kick.min(axis=1)[2] == pytest.approx(-0.010, rel=0.02)
+    assert np.argmax(kick[0]) == pytest.approx(70, abs=2)
+    peaks, means = blocks.kick_figures(kick)
+    assert peaks == pytest.approx(amplitudes, rel=0.02)
+    assert np.sign(means).tolist() == [1, 1, -1, 1]
+
+
+def test_kick_with_a_wrong_settled_level_fails_its_mean_check():
+    settled = [0.0, 0.2, 0.4, 0.6]
+    vectors = kick_vectors([0.0, 0.0, 0.0, 0.0], settled)
+    blocks.check_kick_mean(blocks.measure_kick(vectors, VDD, settled))
+    with pytest.raises(blocks.BlockError, match="level 1"):
+        blocks.check_kick_mean(blocks.measure_kick(vectors, VDD, [0.0, 0.198, 0.4, 0.6]))
+
+
+def test_kick_run_missing_edges_or_levels_fails():
+    settled = [0.0, 0.2, 0.4, 0.6]
+    vectors = kick_vectors([0.01] * 4, settled)
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_kick(vectors, VDD, settled[:3])
+    quiet = dict(vectors, **{"v(kph90)": np.zeros_like(vectors["time"])})
+    with pytest.raises(blocks.BlockError, match="not 4"):
+        blocks.measure_kick(quiet, VDD, settled)
+    short = {name: values[: len(values) - 600] for name, values in vectors.items()}
+    with pytest.raises(blocks.BlockError):
+        blocks.measure_kick(short, VDD, settled)
+
+
+def test_kick_peak_keeps_its_sign_in_both_orders():
+    kick = np.zeros((2, 10))
+    kick[0, 3], kick[0, 6] = 0.004, -0.009
+    kick[1, 3], kick[1, 6] = -0.009, 0.004
+    peaks, _ = blocks.kick_figures(kick)
+    assert peaks.tolist() == [-0.009, -0.009]
+    with pytest.raises(blocks.BlockError):
+        blocks.kick_figures(np.full((4, 10), np.nan))
+
+
+# CLOCK PATH WINDOWS
+
+def synthetic_passes(windows, delays, settle, receiver=150e-12, divider=350e-12, split=6e-12):
+    """Traced edges every UI with a known D per window, the falling passes `split` slower than the rising."""
+    ends = settle + np.cumsum([length for _, _, length in windows])
+    launch = 0.584e-9 + np.arange(int((ends[-1] + 3e-9) / UI)) * UI
+    window = np.clip(np.searchsorted(ends, launch + receiver, side="right"), 0, len(windows) - 1)
+    sense = np.arange(len(launch)) % 2
+    total = np.asarray(delays)[window] + sense * split
+    entry = launch + receiver
+    phase = launch + total
+    return {"launch": launch, "entry": entry, "exit": phase - divider, "phase": phase, "sense": sense}
+
+
+def test_window_delays_known_answer_average_both_senses():
+    windows = [(0, 1.8, 4.5e-9), (64, 1.8, 4.5e-9), (127, 1.8, 5.0e-9)]
+    delays = [2.1e-9, 2.8e-9, 3.5e-9]
+    edges = synthetic_passes(windows, delays, 2.084e-9)
+    found = blocks.window_delays(edges, windows, 2.084e-9, 1.8)
+    assert found == pytest.approx(np.array(delays) + 3e-12, abs=0.01e-12)
+
+
+def test_window_without_a_clean_pair_fails():
+    # a window shorter than the line's delay leaves no pass clear of the code changes
+    windows = [(0, 1.8, 4.5e-9), (64, 1.8, 2.5e-9), (127, 1.8, 5.0e-9)]
+    edges = synthetic_passes(windows, [2.1e-9, 2.8e-9, 3.5e-9], 2.084e-9)
+    with pytest.raises(blocks.BlockError, match="window 1"):
+        blocks.window_delays(edges, windows, 2.084e-9, 1.8, "test")
+
+
+def test_supply_step_cleans_the_whole_path_and_a_code_change_only_the_line():
+    steady = [(0, 1.8, 4e-9)] * 3
+    edges = synthetic_passes(steady, [2.0e-9] * 3, 2.084e-9)
+    window_codes = blocks.clean_windows(edges, [(0, 1.8, 4e-9), (127, 1.8, 4e-9), (127, 1.8, 4e-9)], 2.084e-9, 1.8)
+    window_supply = blocks.clean_windows(edges, [(0, 1.8, 4e-9), (0, 1.71, 4e-9), (0, 1.71, 4e-9)], 2.084e-9, 1.8)
+    # a pass whose line exit precedes the change but whose divider edge follows it
+    change = 2.084e-9 + 4e-9
+    straddles = (edges["exit"] < change) & (edges["phase"] > change) & (edges["entry"] > 2.084e-9)
+    assert straddles.any()
+    assert (window_codes[straddles] == 0).all()
+    assert (window_supply[straddles] == -1).all()
+
+
+def test_divider_high_time_known_answer():
+    # ph0 rises 350 ps and falls 300 ps after a line exit, exits every UI: high is 2 UI less 50 ps
+    t = np.arange(0, 14e-9, 1e-12)
+    pads = 0.584e-9 + np.arange(26) * UI
+    entries, exits = pads + 150e-12, pads + 2.0e-9
+    rises = exits[0::4] + 350e-12
+    falls = exits[2::4] + 300e-12
+    vectors = {"time": t, "v(ckp)": square(t, pads[0::2], pads[1::2], high=0.6),
+               "v(ckn)": 0.6 - square(t, pads[0::2], pads[1::2], high=0.6),
+               "v(ckr)": square(t, entries[0::2], entries[1::2]), "v(ckd)": square(t, exits[0::2], exits[1::2]),
+               "v(ph0)": square(t, rises, falls[falls > rises[0]])}
+    assert blocks.divider_high_time(vectors, VDD, 2e-9, 14e-9) == pytest.approx(950e-12, abs=1e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.divider_high_time(vectors, VDD, 13e-9, 14e-9)
+
+
+def test_parameters_from_block_runs_fill_the_model_interface():
+    from model.parameters import KICK_SAMPLES, Parameters
+
+    temps, vddqs = [-40.0, 27.0, 125.0], [0.57, 0.6, 0.63, 0.75, 0.95]
+    codes = np.arange(32)
+    level1 = np.array([[[v / (2 + (12 + c) / 28) for c in codes] for v in vddqs] for _ in temps])
+    level2 = np.array([[[v * (1 + (12 + c) / 28) / (2 + (12 + c) / 28) for c in codes] for v in vddqs] for _ in temps])
+    step = np.clip((np.arange(4000) - 400) / 100, 0, 1)
+    runs = {
+        "levels": {"temps": temps, "vddqs": vddqs, "level1": level1, "level2": level2},
+        "pulse": {"rise": step, "fall": step, "crosstalk": np.gradient(step) * 0.01, "near_end_v": 0.009},
+        "forward": {"clock_delay": 280e-12},
+        "clock": {"grid": [0, 32, 64, 96, 127], "delays": np.array([2.15, 2.47, 2.79, 3.15, 3.49]) * 1e-9,
+                  "vdd": {"codes": [0, 127], "slopes": np.array([-2.1e-9, -3.1e-9])}},
+        "drift": {"grid": [0, 127], "temp": 125.0, "delays": np.array([2.20e-9, 3.59e-9])},
+        "slicers": {"offsets": np.array([-0.010, -0.006, -0.0024]),
+                    "aperture": np.array([99e-12, 112e-12, 140e-12])},
+        "kick": {"kick": np.zeros((4, KICK_SAMPLES))},
+    }
+    setup = {"corner": "tt", "vdd": 1.8, "vddq": 0.6, "temp": 27.0}
+    parameters = blocks.parameters_from_runs(setup, runs)
+    parameters.check()
+    assert isinstance(parameters, Parameters)
+    assert parameters.delay_vdd_codes == [0, 127]
+    assert parameters.delay_vdd_s_per_v == pytest.approx([-2.1e-9, -3.1e-9])
+    assert parameters.slicer_aperture_s == pytest.approx([99e-12, 112e-12, 140e-12])
+    assert np.shape(parameters.kick_v) == (4, KICK_SAMPLES)
+    assert not np.any(parameters.clock_crosstalk_response)
+    assert parameters.drift_s_per_c == pytest.approx([50e-12 / 98, 100e-12 / 98])
+    assert not hasattr(parameters, "delay_vdd_coefficient")

@@ -8,6 +8,7 @@ import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from pam4lane.usage import print_bench_cpu
 from verification.library import LibraryError, build
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -211,6 +212,9 @@ def main(argv=None):
         else:
             reason = "its case failed" if misses or not args.case else "its case was not selected"
             print(f"# {name}: not measured ({reason})")
+    # the corner suite runs inside the model and lane benches, which print their own total
+    if args.suite == "logic":
+        print_bench_cpu()
     return 0
 
 
