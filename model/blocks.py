@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,6 +9,7 @@ from pam4lane import rawfile
 from pam4lane.lane import (EDGE, LANE_MAX_STEP, LANE_OPTIONS, LEVELS_ABOVE, PHASE_PERIOD, PHASE_SAVES, T0,
                            LaneError, crossings, falling_edges, inverter, phase_deck, phase_sources, pwl,
                            rising_edges, run_ngspice, run_statistics, static_bits, supplies)
+from pam4lane.usage import end_session, exchange, start_session
 
 from .parameters import KICK_SAMPLES, RESPONSE_STEP, TRIM_CODES, UI
 
@@ -800,37 +800,19 @@ class SlicerSession:
         self.name = name
         self.folder = setup["dir"] / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
         includes = [f".include {setup['header']}", f".include {setup['netlist']}"]
         includes += [f".include {setup['root'] / 'design' / level}" for level in LEVELS_ABOVE]
         deck = "\n".join([f"{name} of the PAM4 lane", *includes, slicer_deck(setup), ".end", ""])
         (self.folder / f"{name}.sp").write_text(deck)
         self.log_path = self.folder / f"{name}.log"
-        self.log = open(self.log_path, "w")
-        self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-                                        env={**os.environ, "HOME": str(self.folder)})
+        self.process, self.log = start_session(self.folder, f"{name}.sp")
         self.sequence = 0
 
     def block(self, commands, count):
         self.sequence += 1
         mark = f"block_end {self.sequence}"
-        try:
-            self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            raise BlockError(f"ngspice has died in the {self.name} run; see {self.log_path}") from None
-        text = []
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise BlockError(f"ngspice ended before block {self.sequence} of the {self.name} run; "
-                                 f"see {self.log_path}")
-            self.log.write(line)
-            if line.rstrip().endswith(mark) and "echo" not in line:
-                break
-            text.append(line)
-        return parse_answers("".join(text), self.sequence, count)
+        text = exchange(self.process, self.log, [*commands, f"echo {mark}"], mark, BlockError)
+        return parse_answers(text, self.sequence, count)
 
     def set_sources(self, sources):
         commands = []
@@ -896,19 +878,9 @@ class SlicerSession:
         self.block(["rusage all", "destroy all"], 0)
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.log.close()
-        self.setup["usage"][self.name] = {"cpu_s": usage.ru_utime + usage.ru_stime,
-                                          "rss_mb": usage.ru_maxrss / 1024}
-        return os.waitstatus_to_exitcode(status)
+        status, cpu_s, rss_mb = end_session(self.process, self.log)
+        self.setup["usage"][self.name] = {"cpu_s": cpu_s, "rss_mb": rss_mb}
+        return status
 
 
 def session_work(log):

@@ -14,7 +14,36 @@ from verification.transistor import TRIM_MID, TransistorLane, TrimError, WindowL
 RESULTS = ("ok", "out_of_range", "stuck")
 
 
-class TransistorBench(Bench):
+class GuardedBench(Bench):
+    """A bench whose transistor errors stop the decisions instead of the simulation."""
+
+    def __init__(self, *args, **kwargs):
+        super().__init__(*args, **kwargs)
+        self.failure = None
+        self.clocked = 0          # lanes whose cal_clock is high
+        self.cycle = 0            # lanes of the present comparator cycle
+
+    def _join_cycle(self, lanes):
+        """Adds lanes to the comparator cycle; true for the first lane of a new cycle."""
+        first = not self.cycle
+        self.clocked |= lanes
+        self.cycle |= lanes
+        return first
+
+    def _run(self, action):
+        if self.failure is not None:
+            return None
+        try:
+            return action()
+        except Exception as error:  # noqa: BLE001
+            self.failure = error
+            return None
+
+    def _apply_codes(self):
+        self._run(super()._apply_codes)
+
+
+class TransistorBench(GuardedBench):
     """The logic bench with the transistor comparator's decisions.
 
     The logic raises and drops cal_clock lane by lane within one time step, so the transistor clock
@@ -27,25 +56,10 @@ class TransistorBench(Bench):
 
     RELEASE_POLLS = 64
 
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.failure = None
-        self.clocked = 0          # lanes whose cal_clock is high
-        self.cycle = 0            # lanes of the present comparator cycle
-
     async def start(self):
         self.model.attach(self.now_ns)
         await super().start()
         cocotb.start_soon(self._watch())
-
-    def _run(self, action):
-        if self.failure is not None:
-            return None
-        try:
-            return action()
-        except Exception as error:  # noqa: BLE001
-            self.failure = error
-            return None
 
     async def _watch(self):
         dut = self.dut
@@ -60,14 +74,8 @@ class TransistorBench(Bench):
         self.model.set_controls(words_of(dut.cal_select.value.to_unsigned(), 1, LANES),
                                 words_of(dut.cal_swap.value.to_unsigned(), 1, LANES))
 
-    def _apply_codes(self):
-        self._run(super()._apply_codes)
-
     async def _decide(self, lanes):
-        first = not self.cycle
-        self.clocked |= lanes
-        self.cycle |= lanes
-        if not first:
+        if not self._join_cycle(lanes):
             return
         self._run(self._sample_inputs)
         self._run(lambda: self.model.clock_edge(1))
@@ -116,7 +124,7 @@ class TransistorBench(Bench):
             self.failure = TrimError(f"valid stayed high {self.RELEASE_POLLS} ns after the comparator clock fell")
 
 
-class WindowBench(Bench):
+class WindowBench(GuardedBench):
     """The logic bench with the transistor comparator's decisions from windows.
 
     A comparator cycle starts with the first lane's cal_clock and ends with the last lane's, and
@@ -128,24 +136,9 @@ class WindowBench(Bench):
 
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
-        self.failure = None
-        self.clocked = 0          # lanes whose cal_clock is high
-        self.cycle = 0            # lanes of the present comparator cycle
         self.cycles = 0
         self.key = None
         self.release_ns = None
-
-    def _run(self, action):
-        if self.failure is not None:
-            return None
-        try:
-            return action()
-        except Exception as error:  # noqa: BLE001
-            self.failure = error
-            return None
-
-    def _apply_codes(self):
-        self._run(super()._apply_codes)
 
     def _key_now(self):
         dut = self.dut
@@ -160,10 +153,7 @@ class WindowBench(Bench):
         return key
 
     async def _decide(self, lanes):
-        first = not self.cycle
-        self.clocked |= lanes
-        self.cycle |= lanes
-        if not first:
+        if not self._join_cycle(lanes):
             return
         self.cycles += 1
         cycle = self.cycles

@@ -1,12 +1,12 @@
 import os
 import re
-import subprocess
 from pathlib import Path
 from typing import NamedTuple, Optional
 
 import numpy as np
 
 from pam4lane.lane import LaneError, corner_of_header, inverter
+from pam4lane.usage import end_session, exchange, start_session
 
 LANES = 16
 TRIM_BITS = 5
@@ -282,13 +282,8 @@ class Ngspice:
         self.setup = setup
         self.folder = setup["dir"] / name
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        deck_path = self.folder / f"{name}.sp"
-        deck_path.write_text(text)
-        self.log = open(self.folder / f"{name}.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-p", deck_path.name], cwd=self.folder, stdin=subprocess.PIPE,
-                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1,
-                                        env={**os.environ, "HOME": str(self.folder)})
+        (self.folder / f"{name}.sp").write_text(text)
+        self.process, self.log = start_session(self.folder, f"{name}.sp")
         self.sequence = 0
         self.cpu_s = None
 
@@ -300,38 +295,11 @@ class Ngspice:
         for name in names:
             lines.append(f"echo trim_answer {sequence} {name} $&trim_{name}")
         lines.append(f"echo trim_end {sequence}")
-        try:
-            self.process.stdin.write("\n".join(lines) + "\n")
-            self.process.stdin.flush()
-        except (BrokenPipeError, OSError):
-            raise TrimError(f"ngspice has died (exit code {self.process.poll()}); see {self.log.name}") from None
-        text = []
-        mark = f"trim_end {sequence}"
-        while True:
-            line = self.process.stdout.readline()
-            if not line:
-                self.process.wait()
-                raise TrimError(f"ngspice ended (exit code {self.process.returncode}) before block {sequence} "
-                                f"finished; see {self.log.name}")
-            self.log.write(line)
-            if line.rstrip().endswith(mark) and "echo trim_" not in line:
-                break
-            text.append(line)
-        return parse_answers("".join(text), sequence, names)
+        text = exchange(self.process, self.log, lines, f"trim_end {sequence}", TrimError)
+        return parse_answers(text, sequence, names)
 
     def close(self):
-        if self.process.poll() is None:
-            try:
-                self.process.stdin.write("rusage all\nquit\n")
-                self.process.stdin.close()
-            except (BrokenPipeError, OSError):
-                pass
-            for line in self.process.stdout:
-                self.log.write(line)
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu_s = usage.ru_utime + usage.ru_stime
-        self.log.close()
+        self.process.returncode, self.cpu_s, _ = end_session(self.process, self.log, "rusage all\nquit\n")
         return self.cpu_s
 
 
