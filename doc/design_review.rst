@@ -21,12 +21,12 @@ First review
      - Two trim codes set one PU/PD ratio, so levels +1 and +2 cannot both be placed (ratio 0.80 at tt after a PU-then-PD search).
      - fatal
      - ``trim_down`` on the legs of M_N sets level +1 alone, ``trim_up`` on the legs of M_P sets level +2 alone, H and L hold ``trim_fixed``. Two independent searches.
-     - ``trim`` bench: the C library's level search runs in the logic under Icarus against decisions of the transistor calibration comparator on the predriver, driver (schematic), pad and tap ladder, and the ratio is measured with the codes it wrote. In the CI run the ratio after trim is 0.9686 to 0.9961 over tt, ss and ff at -40 and 125 C and VDDQ 0.57 and 0.63 V (before trim 0.8646 to 0.9701), and 0.9656 to 0.9913 over the 8 mismatch samples at tt (rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch``). The two searches move independently: trim_down ends between codes 10 and 20 and trim_up between 11 and 21. The ``driver`` bench shows both trims monotonic at every corner.
+     - ``trim`` bench: the C library's level search runs in the logic under Icarus against decisions of the transistor calibration comparator on the predriver, driver (schematic), pad and tap ladder, and the ratio is measured with the codes it wrote. In the CI run of 5b8c143 the ratio after trim is 0.9696 to 0.9961 over tt, ss and ff at -40 and 125 C and VDDQ 0.57 and 0.63 V (before trim 0.8646 to 0.9701), and 0.9608 to 0.9973 over the 8 mismatch samples at tt, with the driver's fingers each drawing their own mismatch (rows ``rlm_after_trim`` and ``rlm_after_trim_mismatch``). The two searches move independently: trim_down ends between codes 10 and 20 and trim_up between 11 and 21. The ``driver`` bench shows both trims monotonic at every corner.
    * - R2
      - A phase code found at one corner misses the sampling instant at another, because the clock path delay D scales from 0.7 to 1.6 of typical.
      - fatal
      - The model takes D against the code from block runs of the clock path at its corner, the logic and the C library train the phase on the model in the cocotb bench, and the lane bench runs the transistor lane with that code. 7-bit shunt-capacitor delay line (see S1).
-     - Lane bench in the CI run (``python3 -m model.bench --lane``): the codes trained on the model were 82, 56 and 36 at tt, ss and ff, and the transistor lane made 0 errors in 254 bits at each corner (row ``prbs_corners``), sampling -12.9, -6.6 and -19.5 ps from the middle eye's centre where the model predicted +3.2, -6.0 and -2.6 ps. The lane's own phase search is no longer run in the bench.
+     - Lane bench in the CI run of 5b8c143 (``python3 -m model.bench --lane``): the codes trained on the model were 68, 44 and 83 at tt, ss and ff, and the transistor lane made 0 errors in 254 bits at each corner (row ``prbs_corners``), with its slicer clock edges -151.8, -142.5 and -112.7 ps from the middle eye's centre where the model predicted -138.6, -142.6 and -99.2 ps (the edge leads the centre by about the slicers' aperture). The lane's own phase search is no longer run in the bench.
    * - R3
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
@@ -278,8 +278,8 @@ The calibration comparator, the trim and offset benches, the lane on the codes t
    * - T6
      - The model's eyes exceed the transistor lane's by up to 16.5% at ff (limit 20%), because its pulse run holds the slicers in reset and leaves their kick out.
      - minor
-     - None yet; the row holds at every corner.
-     - ``model_agreement_pct`` in the CI run: 4.26, 3.85 and 16.49% at tt, ss and ff.
+     - The kick was not the cause (see the review of the lane on trained codes): the lane bench's aggressors start each symbol about two UI ahead of the victim, so their crosstalk lands near the ff eye centre. The model takes the lane bench's own aggressor response and rebuilds the lane's segments exactly, and adds the measured kick.
+     - ``model_agreement_pct`` in the CI run of 5b8c143: 2.25, 4.28 and 1.76% at tt, ss and ff.
    * - T7
      - The word rotation trained on the model is not the transistor lane's, because the model's receive pipeline in the cocotb bench is not timed to the transistors'.
      - minor
@@ -289,4 +289,108 @@ The calibration comparator, the trim and offset benches, the lane on the codes t
      - The CI run takes 54.6 minutes on eight cores of this machine (37.5 minutes for 9dd5843 on a faster one), against 30 aimed at. The 23 trim runs and the lane's two runs a corner take two thirds of the CPU time. In the CI run of 8e35ba4 every lane and model row went unmeasured, because the block runs' budget was counted in CPU seconds and the shared cores stretched them past it.
      - serious
      - The lane's runs split the symbols evenly, the cocotb cases after the power-up run four side by side, and the block budget counts circuit equations times Newton iterations. Looser trim tolerances moved the trim codes at ss and ff, and a looser lane tolerance moved the ff eyes by 2.6 mV, so neither was kept.
-     - CI run of 6e54985: 54.6 minutes, every row of the pending list as before. ``ci_time`` in ``signoff/pending`` with three attempts in ``doc/attempts``.
+     - CI run of 6e54985: 54.6 minutes and three attempts in ``doc/attempts``. Closed by C1: the CI run of 5b8c143 took 7.6 minutes and 35.6 CPU minutes.
+
+Review of the lane on trained codes
+-----------------------------------
+
+The landing with the logic, the library, the model and the lane on trained codes was read block by block, with short runs on copies of its decks and a CI run pinned to two cores. Its findings C1 to C12 and the review of the revised plan (U1 to U5) are below. Figures name their run: "the CI run" is ``signoff run signoff/lane.toml`` on a clean clone of 5b8c143 with an empty HOME, and the other runs were made with ``signoff sim`` at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - CI could not land on a two-core machine: 211 CPU minutes pinned to two cores of this machine, 345 on a slower one. The 23 trim runs simulated 9.7 us each at ``reltol=1e-4``, 80% of it on the comparator clock's own edges, and each of their 84 decisions repeated one of 28. The ff lane bench used 60.2 of its 60 minutes.
+     - fatal
+     - The trim bench simulates each distinct decision once, in a short window from the operating point at the present codes, all windows in one ngspice session, with one continuous session at tt nominal as its history check. The lane makes one run a corner with its tail cut to the measured latency. Block runs carry only what their figures need. Every command bench prints its CPU time, and ``.ci/run`` prints them at its end.
+     - CI run: 35.6 CPU minutes and 7.6 minutes of wall time on eight cores (trim 6.3, lane 19.3, model 5.7, logic 0.5, the rest 3.7). Trim runs 13 to 18 CPU s (47 s at tt with the history check), ``trim_history_codes_moved`` 0 at tt. Lane runs 246 to 373 CPU s. At ff on the previous CI's codes, doubling the lead moved no eye by more than 0.2 mV and two runs against one by 0.7 mV (``signoff sim`` runs, recorded once in the README).
+   * - C2
+     - The library reports trimmed lanes whose comparator is broken (swap-blind, noisy, muted).
+     - serious
+     - Flips confirmed away from the tap and a separation limit from the comparator's measured offset sigma (with U1).
+     - Not built yet: carried by the link between two dies, with the logic bench cases for a swap-blind, a noisy and a muted comparator.
+   * - C3
+     - Non-fabric words reach the fabric marked valid.
+     - serious
+     - A forwarded valid lane for the module.
+     - Not built yet (``rx_valid_windows`` in ``signoff/pending``).
+   * - C4
+     - Phase training works only in loopback.
+     - fatal for a link
+     - A sideband between the dies' logic, with a responder and the far side's state in the idle rule.
+     - Not built yet: the two-die logic and model benches.
+   * - C5
+     - The timing budget left out the clock path's supply sensitivity, measured at 2.2 to 2.4 times the model's formula.
+     - serious
+     - The ``clock`` block run measures dD/dVDD at VDD plus and minus 5% at codes 0 and 127 at every corner, and the timing budget takes it times 18 mV of core supply noise (1% of VDD) as a bounded term. Bounded terms are subtracted as peaks, and only the Gaussian terms (1 mV, 2.86 ps) enter the BER estimate.
+     - Model bench in the CI run: dD/dVDD -2.09 / -3.13 ps a mV at codes 0 / 127 at tt, -2.75 / -4.17 at ss, -1.48 / -2.19 at ff; the supply term on timing 48.0, 66.0 and 35.1 ps at the centred codes.
+   * - C6
+     - The slicer keeps listening long after its clock edge, 75 to 225 ps, up to 100 ps apart between thresholds, and neither the eye metric nor the model counted it.
+     - serious
+     - Model part: the ``slicers`` block run measures each slicer's aperture, and the model samples each threshold there, with D ending at the slicers' clock pins so the aperture counts once. The lane's and the model's sampling offsets are printed on the same definition (clock edge against the eye centre), and the model's also with the aperture. The slicer itself is unchanged, so its part stays open.
+     - Model bench in the CI run: apertures 99 / 112 / 140 ps at tt, 123 / 133 / 160 at ss, 77 / 88 / 114 at ff (low / middle / high). Lane and model offsets in the CI run: -151.8 / -138.6, -142.5 / -142.6 and -112.7 / -99.2 ps. A slicer that stops listening within 150 ps at every crossing is not built.
+   * - C7
+     - The slicers' kick is a level-dependent offset that nothing trims.
+     - serious
+     - None yet. The model now carries the measured kick (``kick`` block run), which with aperture-centred training lands on the eye centre.
+     - ``slicer_kickback`` in ``signoff/pending``; the kick run's means over 120 ps at tt are 8.5, 4.7, 1.6 and -0.8 mV at levels 0 to 3.
+   * - C8
+     - A phase step across the 63 to 64 carry displaces delayed-clock edges by -237 to -286 ps for 3 to 4 ns.
+     - serious
+     - None yet. The delay line's code retimed at the line with matched drivers.
+     - Not built yet; the idle rule still hides it.
+   * - C9
+     - The driver's fingers carried ``m`` and no ``mult``, so a 16-finger leg drew one finger's mismatch on every finger.
+     - serious
+     - ``mult`` equal to ``m`` on every transistor instance with ``m`` (driver and delay line), as on the resistors.
+     - ``rlm_after_trim_mismatch`` in the CI run: 0.9608 to 0.9973 over 8 samples (before trim 0.9499 to 0.9567), against 0.9656 to 0.9913 with one finger's mismatch.
+   * - C10
+     - The model's clock run measured a ripple of 0.000 uV, at 54 CPU s a corner.
+     - minor
+     - The ``forward`` run is cut to the clock replicas, channel, clock pads, receiver and spine, and measures only the clock's crossing. The model carries no clock crosstalk, because the channel's shields couple the clock pair only to itself.
+     - Model bench in the CI run: forward run 17.0 million equation iterations at tt, against 36.1 before.
+   * - C11
+     - The lane deck left out the calibration comparator's track and hold on the transmit pad and the other fifteen clock receivers on the receive clock pads.
+     - minor
+     - Both loads are in the lane deck (``tx_lane.sp``, ``clock_spine.sp``), in the pulse run (the comparator) and in every clock path run (the spine).
+     - Lane bench in the CI run. At the previous CI's codes the loads moved the eyes by up to 4.2 mV, because the spine's 250 fF on each clock pad delays sampling by 15 to 21 ps and moves the kick within the symbol.
+   * - C12
+     - The finger resistors will not pass LVS as drawn.
+     - minor
+     - The fixed-width poly resistor in the schematic before drawing.
+     - Not built yet: carried by the driver's layout (``driver_layout`` in ``signoff/pending``).
+   * - U1
+     - Confirming a flip at the flip itself fails about half of healthy lanes at 1 mV of comparator noise.
+     - fatal
+     - Confirm at the flip plus 3 and minus 4 codes by unanimous votes, fail a separation only beyond 6 sigma of the comparator's measured offset.
+     - Not built yet, with C2.
+   * - U2
+     - Two dies deadlock at power-up, each library waiting on the other.
+     - fatal
+     - A responder in the logic answers requests, both directions train at once, a die ID breaks ties.
+     - Not built yet, with C4.
+   * - U3
+     - A die reset alone loses the partner's words.
+     - serious
+     - A link state on the sideband, ``tx_ready`` dropped while the partner is not trained and aligned, a stopped receive clock reruns the divider reset.
+     - Not built yet, with C4.
+   * - U4
+     - A lost or cut sideband message stalls or garbles the link.
+     - serious
+     - Framed messages with a sequence number and a CRC, retries, resume on every exit path, a lease on every window.
+     - Not built yet, with C4.
+   * - U5
+     - The CPU cuts first listed did not reach the budget.
+     - serious
+     - Windows in one session for the trim bench, one lane run a corner, block runs cut, and a CPU table printed by CI.
+     - CI run: 35.6 CPU minutes, against 150 planned with the layout and the flow.
+
+Model agreement
+   The model's eyes stood 15 to 16% above the lane's at ff. At the codes of that time the slicer clock edge sat within about 20 ps of the eye centre at every corner, where the kick was within 2 mV, so the kick did not explain it. The lane bench's aggressors are bench sources that start each symbol about two UI ahead of the victim, and their far-end crosstalk lands about 90 ps before the eye centre at ff, where the model's transistor neighbours, launched with the victim, put theirs on the victim's own transitions. The model now takes that bench's aggressor response from a short run of its sources and loads (``aggressor`` run, 4 to 6 CPU s). In the CI run the model is within 2.25, 4.28 and 1.76% of the transistor lane at tt, ss and ff.
+

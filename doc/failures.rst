@@ -186,7 +186,7 @@ Bench and tool
 - The demux reset sweep at ff ran past the sign-off tool's default 30 minutes at 159 of 200 releases. It runs with device bypass (the slack moved by under 0.4 ps over the 200 ss releases) and shorter runs, with a 45-minute budget.
 - The delayed clock ``ckd`` had no wire estimate in the lane, the clock path bench or the lane's phase search, while the IQ divider and reset retimer benches put 20 fF on it, so the lane ran the divider with faster clock edges than its own bench (behind them the divider's ``ckc`` node went 123 to 133 mV beyond the rails). All three now carry the same 20 fF.
 - With 20 fF on ``ckd`` the lane's phase run at ss found no slicer clock edge at code 127. Each code held for 5 ns, and an edge had to be launched 0.3 ns after the change and arrive before the next one, so with D at 4.45 ns (ss, 125 C) the window was 0.25 ns, narrower than the 0.5 ns between phase edges. It had passed at 4.42 ns by luck. Each code now holds for 6 ns.
-- Size comments after `` * `` in mid-line broke parsing. Comments beside devices use `` $ ``.
+- Size comments after an asterisk in mid-line broke parsing. Comments beside devices follow a dollar sign.
 - With ``ck250`` stuck, the demux bench's word measures failed, kept stale values and printed ``pattern_errors = 0``. Every measure is now preset and checked, a group of figures is printed only when none of its measures failed, and ``measures_failed`` counts them.
 - A failed ``.meas`` keeps its old value, and control-block vectors are lost when a new plot starts. Benches measure in the control block and check each measure that a figure rests on.
 - A pulse width written as ``6n-50p`` was misread and the code never changed. The bench caught it because every delay came out equal.
@@ -234,3 +234,12 @@ Kick on the eye centre once the aperture is counted
 
 Aggressor seeds collinear with the victim
    The lane bench's aggressor seeds give shifted copies of the victim's PRBS7 (0x15 four symbols behind, 0x6A 24 ahead), so a symbol-rate regression of the lane's waveform on its neighbours is singular. The crosstalk was fitted in continuous time, with the model's victim waveform subtracted first.
+
+Lane runs
+---------
+
+Eyes moved by the run boundaries
+   Lengthening the lead of a lane run moved the ff eyes by up to 7 mV (lead 16, 24 and 25 against 8), and restarting the aggressors in each run of a split had moved the ff lower eye by 10 mV, because each run started its aggressor streams at its own first symbol, so a different lead or split met the compared symbols with other neighbours. The aggressors are now placed by compared symbol (``aggressor_levels``), and leads of 8, 16 and 32 agree within 0.2 mV, and a split within 0.7 mV, at ff.
+
+Spine delaying the sampling
+   The fifteen clock receivers of the spine put about 250 fF on each clock pad, which delays the slicer clocks by 15 to 21 ps at a given code, and at the previous CI's codes the eyes moved by up to 4.2 mV as the kick moved within the symbol. The spine is in every clock path run as well, so the model's D and the codes it trains include it.

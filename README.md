@@ -54,61 +54,83 @@ The model (`model/`) is a peak-distortion analysis of 16 lanes with two data nei
 
 | Block run | Gives |
 | --- | --- |
-| `levels` | pad levels 1 and 2 against both trim codes, VDDQ (0.57 to 0.95 V) and temperature (-40, 27, 125 C), driver and pad |
-| `pulse` | rising and falling step responses at the slicer input, far-end and near-end crosstalk, from mux4 to the receive pad with the slicer load |
-| `forward` | the forwarded clock's crossing at the receive pads, and its coupling onto a quiet data line |
-| `clock`, `drift` | clock path delay D at five codes at the corner's temperature, and at codes 0 and 127 at the far end of the range |
-| `slicers` | trip points of the three slicers on the ladder taps |
+| `levels` | pad levels 1 and 2 against both trim codes, VDDQ (0.57 to 0.95 V) and temperature (-40, 27, 125 C), driver and pad, as a slow transient of 450 ps slots with a settling check on every slot |
+| `pulse` | rising and falling step responses at the slicer input, far-end and near-end crosstalk, from mux4 to the receive pad with the slicer load and the calibration comparator's track and hold on the transmit pad |
+| `forward` | the forwarded clock's crossing at the receive pads, through the clock replicas, the channel, the clock pads, the receiver and the module's clock spine |
+| `clock`, `drift` | clock path delay D at five codes at the corner's temperature, at codes 0 and 127 at VDD plus and minus 5% (dD/dVDD), and at codes 0 and 127 at the far end of the temperature range, each code held only as long as the corner's D needs |
+| `slicers` | trip points of the three slicers on the ladder taps by bisection, and each slicer's aperture: the time after its clock edge at which a line-like edge through the threshold stops moving the decision |
+| `kick` | the receive pad's deviation from each held level over one UI after the slicer clock edges, with the twelve slicers clocked at the IQ divider's duty |
+| `aggressor` | the far-end response of the lane bench's own aggressor sources and loads, for the comparison with the transistor lane |
 
-The eyes are built from the cursors of the pulse response with the worst-case ISI and crosstalk, and their height, width and sampling offset come with a voltage and a timing budget. The BER estimate is an estimate: it assumes Gaussian noise of 1.74 mV (the budget's 10 mV of supply noise and switching taken as 7 sigma, and 1 mV of slicer noise) and 2.86 ps of random jitter (20 ps taken as 7 sigma), because the transient runs carry no device noise. In the time domain the model sums the step responses over the symbol history and samples at the instant that D(code, temperature, VDD) gives, so a phase move can shift the word boundary as it does on the transistors. The calibration comparator sees the pad's DC level against its tap, with 4.8 mV of offset sigma, 1 mV of noise and 9 mV of near-end crosstalk from each live neighbour.
+The channel's grounded shields couple the clock pair only to itself, so the model carries no clock crosstalk and the forward run measures only the clock's timing.
+
+The eyes are built from the cursors of the pulse response with the worst-case ISI and crosstalk, and each threshold is sampled at its slicer's aperture after the clock edge. D ends at the slicers' clock pins, so the aperture is counted once. Bounded terms are subtracted as peaks: VDDQ noise and simultaneous switching through the levels (10 mV), core supply noise through dD/dVDD (18 mV, 1% of VDD), crosstalk and the slicers' kick. Only the Gaussian terms enter the BER estimate, which is an estimate: it assumes 1 mV of slicer noise and 2.86 ps of random jitter (the receiver's 20 ps taken as 7 sigma), because the transient runs carry no device noise. In the time domain the model sums the step responses over the symbol history, adds the kick of the level standing at the slicer input, and samples each threshold at the instant that D(code, temperature, VDD) and its aperture give, so a phase move can shift the word boundary as it does on the transistors. The calibration comparator sees the pad's DC level against its tap, with 4.8 mV of offset sigma, 1 mV of noise and 9 mV of near-end crosstalk from each live neighbour.
 
 At its design values (typed from the block figures below, `Parameters.design()`) the model takes the logic bench without a simulation. There the trims reach both taps from 0.57 to 0.63 V of VDDQ and -40 to 125 C with about 15 mV to spare, and a level leaves the trim range only above about 0.92 V of VDDQ at 27 C. The transistor driver behaves alike (level 2 at code 31 falls below its tap from about 0.86 V at tt and 27 C), because the finger resistors keep it nearly linear, so the logic bench finds the lowest VDDQ at which every lane has a level beyond its range and runs its out-of-range cases 30 mV and 2 mV above it (about 0.95 and 0.92 V).
 
 ## Results
 
-Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 6e54985, unless a row names another run.
+Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 5b8c143, unless a row names another run.
 
 ### Lane
 
-The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of 16 lanes on the model, and then runs the whole transistor lane with the phase code and the two trim codes that the logic found for lane 3 (two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification. The model rebuilds the same 127-symbol waveform by superposition with the same codes.
+The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of 16 lanes on the model, and then runs the whole transistor lane with the phase code and the two trim codes that the logic found for lane 3 (two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
 
 | Lane figure | tt schematic | tt model | ss schematic | ss model | ff schematic | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
-| Eye height, lower (mV) | 192.3 | 199.0 | 178.4 | 179.6 | 177.8 | 207.2 |
-| Eye height, middle (mV) | 193.5 | 199.8 | 177.7 | 183.2 | 180.6 | 208.4 |
-| Eye height, upper (mV) | 192.3 | 200.4 | 174.4 | 180.7 | 180.1 | 207.8 |
-| Worst eye height difference, in % of the transistors' (limit 20) | 4.23 | | 3.59 | | 16.52 | |
-| Eye width, worst of the three (UI) | 0.812 | 0.848 | 0.690 | 0.746 | 0.868 | 0.882 |
-| Sampling offset from the middle eye's centre (ps) | -12.4 | +3.2 | -9.3 | -6.0 | -19.4 | -2.6 |
-| Energy per bit (pJ) | 5.02 | | 4.46 | | 5.58 | |
-| Phase code, trim codes down / up, trained on the model | 82, 16 / 14 | | 56, 17 / 15 | | 36, 16 / 13 | |
-| Power-up calibration on the model (word clocks) | | 2,989 | | 2,987 | | 3,059 |
-| Rotation trained on the model / position found by correlation | 5 / 4 | | 6 / 3 | | 6 / 0 | |
-| ngspice CPU time of the bench, block runs and lane runs (min) | 44.1 | | 36.9 | | 60.2 | |
-| of which the two lane runs (min) | 35.2 | | 27.6 | | 49.9 | |
+| Eye height, lower (mV) | 189.9 | 189.5 | 170.7 | 174.7 | 176.6 | 173.5 |
+| Eye height, middle (mV) | 184.9 | 188.3 | 172.5 | 179.5 | 175.4 | 178.0 |
+| Eye height, upper (mV) | 187.5 | 191.7 | 168.3 | 175.5 | 175.9 | 177.0 |
+| Worst eye height difference, in % of the transistors' (limit 20) | 2.25 | | 4.28 | | 1.76 | |
+| Eye width, worst of the three (UI) | 0.812 | 0.836 | 0.692 | 0.736 | 0.868 | 0.892 |
+| Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -151.8 | -138.6 | -142.5 | -142.6 | -112.7 | -99.2 |
+| Energy per bit (pJ) | 5.05 | | 4.49 | | 5.76 | |
+| Phase code, trim codes down / up, trained on the model | 68, 15 / 15 | | 44, 17 / 15 | | 83, 16 / 13 | |
+| Power-up calibration on the model (word clocks) | | 2,959 | | 3,007 | | 3,002 |
+| Rotation trained on the model / position found by correlation | 6 / 4 | | 7 / 3 | | 5 / 7 | |
+| Time points, Newton iterations of the lane run | 15,802, 60,765 | | 13,290, 49,918 | | 19,608, 76,303 | |
+| CPU time of the bench, and of its lane run (min) | 6.1, 4.7 | | 5.6, 4.1 | | 7.7, 6.2 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-- Figures from the CI run of 6e54985 (clean clone, empty HOME). The model's eyes lie 3.3 to 4.2% (tt), 0.7 to 3.6% (ss) and 15.4 to 16.5% (ff) above the transistor lane's, the most at ff, where its pulse run leaves out the slicers' kick.
+- Figures from the CI run of 5b8c143 (clean clone, empty HOME). The model's eyes lie within 4.3% of the transistor lane's at every corner.
+- The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so it now lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`).
 - The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
-- Each lane corner runs two lane runs side by side, of 64 and 63 compared symbols (49.5 and 49 simulated ns) with 15,025 equations, and each stops 10 ns after its last compared symbol. The runs took 10,395 and 10,286 time points at tt, 8,433 and 8,394 at ss and 12,860 and 12,803 at ff, at 3.8 to 3.9 Newton iterations a point.
+- The run sends 8 symbols of lead ahead of the 127 compared ones and stops 9.3 ns after the last of them (80.3 simulated ns, 16,577 equations). In the runs made to set that tail, the `rx_ck250` edge that carries the last compared word came at most 8.70 ns after that symbol's slot (ss, phase code 56), and in the CI run 0.76 ns of the tail was left at ss. A run that ends before its last word is captured fails. At ff with the codes of the previous CI run, a lead of 16 or 32 symbols moved no eye by more than 0.2 mV, and the 127 symbols split over two runs moved none by more than 0.7 mV, once the aggressor streams were placed by compared symbol rather than by run.
+- The loads moved the eyes by up to 4.2 mV at the old codes, because the spine's 250 fF on each clock pad delays sampling by 15 to 21 ps at a given code and moves the kick within the symbol (at ff, a code that restores the old sampling point moves no eye by more than 1.7 mV). One run instead of two moved no eye by more than 1.9 mV.
+- Against the CI run of 6e54985 (two runs a corner, no calibration or spine load, codes 82, 56 and 36): eyes 192.3 / 193.5 / 192.3, 178.4 / 177.7 / 174.4 and 177.8 / 180.6 / 180.1 mV, widths 0.812, 0.690 and 0.868 UI, 5.02, 4.46 and 5.58 pJ/bit, and offsets -12.4, -9.3 and -19.4 ps at tt, ss and ff. The eyes fell by up to 8.6 mV (tt middle), mostly because the kick lands on the eye centre at the new codes, and the energy rose by about 1% with the spine's load on the forwarded clock.
 - A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
 
-The CI run of 6e54985 took 54.6 minutes of wall time on eight cores of this machine, over the 30 minutes aimed at (`ci_time` in `signoff/pending`). On it the unchanged trim runs took 336 to 424 CPU s each, against 204 to 247 s in the CI run of 9dd5843, which took 37.5 minutes. Of its CPU time of about 345 minutes, the 23 trim runs took 147, the lane benches 141 (the two lane runs 113 of it, the model's block runs 28), the model bench's block runs 26 and its cocotb cases about 12, the 30 offset samples 15 and the logic bench about 4. Three attempts at the time are in `doc/attempts` (`ci_time`).
+### CPU time
+
+The CI run of 5b8c143 on a clean clone with an empty HOME took 7.6 minutes of wall time on eight cores of this machine and 35.6 CPU minutes, against 120 allowed and 150 planned once the layout and the flow are in. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
+
+| Bench | Runs | CPU minutes |
+| --- | --- | --- |
+| lane | 3 | 19.3 |
+| trim | 23 | 6.3 |
+| model | 3 | 5.7 |
+| logic | 1 | 0.5 |
+| offset (30 runs), pytest and the sign-off tool, by difference | | 3.7 |
+| whole CI run | | 35.6 |
 
 ### Trim, offset and calibration comparator
 
-The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from one ngspice session of the transistor predriver, driver, pad, tap ladder and calibration comparator, advanced in step with the logic's own time. All 16 lanes of the logic take the one transistor lane's decision. The four pad levels are measured at DC in the same session, before with both trims at mid-scale and after with the codes the library wrote. The driver is its schematic, because it is not drawn yet.
+The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from the transistor predriver, driver, pad, tap ladder and calibration comparator in one ngspice session. Each distinct decision (codes, held level, tap and swap) is one short transient from the operating point at the present codes, run until valid rises, and its repeats take its answer, so a run simulates 28 windows for the logic's 84 decisions. The logic gets valid and the decision after the window's own latency, and valid falls after the measured release. The pad levels before and after trim are operating points in the same session. At tt nominal the bench also runs the search against one continuous session in step with the logic, as the bench did before, and prints the codes by which the two differ (`trim_history_codes_moved`, 0 in the CI run). All 16 lanes of the logic take the one transistor lane's decision. The driver is its schematic, because it is not drawn yet.
 
 | Trim figure (schematic) | tt | ss | ff |
 | --- | --- | --- | --- |
 | Level-mismatch ratio before / after trim, nominal (limit 0.92 after) | 0.954 / 0.978 | 0.970 / 0.980 | 0.924 / 0.996 |
-| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9724 | 0.9686 | 0.9696 |
+| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9724 | 0.9793 | 0.9696 |
 | Ratio before trim, worst over the same points | 0.9279 | 0.8646 | 0.8911 |
-| Ratio after trim, 8 mismatch samples | 0.9656 to 0.9913 (before 0.9392 to 0.9643) | | |
-| Decisions a search, word clocks | 84, about 1,190 | 84, about 1,190 | 84, about 1,190 |
-| CPU time a run (s) | 367 to 402 | 347 to 424 | 336 to 416 |
+| Ratio after trim, 8 mismatch samples | 0.9608 to 0.9973 (before 0.9499 to 0.9567) | | |
+| Decisions of a search, windows simulated, word clocks | 84, 28, about 1,190 | 84, 28, about 1,190 | 84, 28, about 1,190 |
+| CPU time a run (s) | 14.3 to 17.9, 47.2 with the history check | 13.3 to 17.3 | 13.2 to 17.4 |
+
+- Figures from the CI run of 5b8c143. The windows run at `reltol=1e-5`, because at `1e-4` decisions within about 0.6 mV of the trip point came out wrong either way. The continuous session of the earlier bench, at `1e-4`, decided -0.235 mV high at ss, 125 C and VDDQ 0.63 V, so the worst ss at-point moved from 0.9686 to 0.9793 (trim_down 14 instead of 15).
+- The driver's finger transistors now carry `mult` equal to `m`, so each leg draws the mismatch of its fingers rather than one finger's. The mismatch samples moved from 0.9656 to 0.9913 after trim (before 0.9392 to 0.9643) to the figures above.
+- The first window of every run is repeated at the end of the session and must give the same decision and latency, which shows that no alter or new transient redrew the mismatch. By hand, samples 2, 4, 5, 7 and 8 flipped at the same codes in the window session and in the continuous session of the same seed, and samples 1, 3 and 6 one code apart, where the continuous session's `reltol=1e-4` decided within a few tenths of a mV of the trip point.
 
 The offset bench (`benches/offset.sp`) ramps the slicer's differential input slowly across its trip point from both sides, one mismatch sample a run. Over 30 samples at tt the sigma is 7.06 mV at the VDDQ/6 common mode (the figure judged), 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, over the 6 mV limit at the low threshold (`signoff/pending`). A resized slicer reached 4.68 mV but made the lane err at ss, so it was not kept (`doc/attempts`).
 
@@ -121,31 +143,34 @@ The comparator and ladder figures come from their own benches (`signoff sim sign
 | Tap error at the sampling instants (mV) | 0.10 | 0.19 | 0.08 |
 | Ladder current (uA) | 47.1 | 37.3 | 59.4 |
 
-The comparator samples the pad and the selected tap onto two 0.35 pF hold capacitors ahead of a PMOS StrongARM, so the pair's turn-on charge never reaches the pad or the ladder, and its swap exchanges the pair's own inputs. Its bench runs at `reltol=1e-4`, as the trim bench does, because a held difference of a few mV drifts during the evaluation at the default tolerances.
+The comparator samples the pad and the selected tap onto two 0.35 pF hold capacitors ahead of a PMOS StrongARM, so the pair's turn-on charge never reaches the pad or the ladder, and its swap exchanges the pair's own inputs. Its bench runs at `reltol=1e-4`, because a held difference of a few mV drifts during the evaluation at the default tolerances; the trim bench's windows, which decide within tenths of a mV of the trip point, run at `1e-5`.
 
 ### Logic and model
 
-The logic bench (`make logic`, bench `logic`) runs 17 cases in Icarus around the model at its design values, and all pass in the CI run: power-up calibration of 16 lanes with data delivered error-free (2,995 word clocks), VDDQ beyond the trim range, VDDQ just out of range with 10 mV of comparator offset, a stuck comparator, a comparator that never answers, an all-zero stream, one bit error counted once, a stopped receive clock, the framing matcher at all 16 rotations, `tx_idle` withdrawn during a re-trim, `rx_word` at four phases of `rx_ck250`, one live lane holding the phase code, 20 re-trims with both neighbours carrying PRBS, an unmapped address, the reset values against the SystemRDL, and the reset test with the receive clock running and stopped. Each failure case ends flagged in the lane's calibration result with no hang.
+The logic bench (`make logic`, bench `logic`) runs 17 cases in Icarus around the model at its design values, and all pass in the CI run: power-up calibration of 16 lanes with data delivered error-free (2,953 word clocks), VDDQ beyond the trim range, VDDQ just out of range with 10 mV of comparator offset, a stuck comparator, a comparator that never answers, an all-zero stream, one bit error counted once, a stopped receive clock, the framing matcher at all 16 rotations, `tx_idle` withdrawn during a re-trim, `rx_word` at four phases of `rx_ck250`, one live lane holding the phase code, 20 re-trims with both neighbours carrying PRBS, an unmapped address, the reset values against the SystemRDL, and the reset test with the receive clock running and stopped. Each failure case ends flagged in the lane's calibration result with no hang.
 
 The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite on the model with those parameters. Figures from the same CI run (model, with parameters from schematic block runs):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,989 | 2,987 | 3,059 |
-| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 955 | 1,012 | 949 |
+| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,959 | 3,007 | 3,002 |
+| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 953 | 951 | 953 |
 | Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.951 | 0.918 | 0.961 |
-| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 13.2 | 17.1 | 12.2 |
-| Estimated BER at that worst point (log10) | -533 | -361 | -533 |
-| Eye height, lower / middle / upper, worst lane (mV) | 198.8 / 199.6 / 200.1 | 177.7 / 175.6 / 175.8 | 206.5 / 207.2 / 206.3 |
-| Eye width, worst (UI) | 0.832 | 0.718 | 0.870 |
-| Phase code of the model's own centring, sampling offset (ps) | 82, +6.7 | 56, -6.0 | 37, +7.4 |
-| Estimated BER at that code (log10) | -545 | -376 | -571 |
-| Work of the block runs (million equation iterations, at most 330) | 254.6 | 246.8 | 301.8 |
-| CPU time of the block runs (s) | 496 | 507 | 564 |
+| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 24.9 | 22.9 | 21.6 |
+| Estimated BER at that worst point (log10) | -327 | -121 | -233 |
+| Eye height, lower / middle / upper, worst lane (mV) | 183.0 / 189.5 / 192.5 | 164.8 / 166.8 / 167.9 | 189.5 / 197.3 / 200.0 |
+| Eye width, worst (UI) | 0.832 | 0.712 | 0.866 |
+| Phase code of the model's own centring, clock edge from the eye centre / with the aperture (ps) | 70, -115.9 / -3.8 | 82, -134.1 / +4.4 | 84, -90.4 / -2.3 |
+| dD/dVDD at that code (ps a mV), and the 18 mV supply term on timing (ps) | -2.66, 48.0 | -3.67, 66.0 | -1.95, 35.1 |
+| Kick on the worst eye at the sampling instant (mV) | -10.4 | -7.9 | -11.9 |
+| Timing left (ps) / voltage left (mV) after the bounded terms, worst eye | 117.9 / 49.8 | 74.3 / 34.0 | 139.2 / 54.3 |
+| Estimated BER at that code (log10) | -351 | -160 | -269 |
+| Work of the block runs (million equation iterations, at most 330) | 290.4 | 304.1 | 312.5 |
+| CPU time of the bench, block runs (s) | 119, 74 | 115, 76 | 111, 71 |
 
-- The estimated rates assume 1.74 mV of Gaussian noise and 2.86 ps of random jitter. No transient run carries device noise, so they are estimates, not measurements.
-- The level re-trim misses the stretch aim at ss by 12 word clocks (`signoff/pending`).
+- The estimated rates assume 1 mV of Gaussian noise and 2.86 ps of random jitter, after the bounded terms have been taken off as peaks. No transient run carries device noise, so they are estimates, not measurements.
 - The model's own codes (centred phase, trims nearest the taps) give the eyes above. The lane bench compares the model with the transistors on the codes that the logic trained on the model (see Lane).
+- Against the CI run of 6e54985, at tt / ss / ff: power-up 2,989 / 2,987 / 3,059 word clocks, re-trim 955 / 1,012 / 949 (now within the stretch aim at every corner), drift offset 13.2 / 17.1 / 12.2 ps, its BER estimate -533 / -361 / -533, centred phase codes 82 / 56 / 37 with offsets +6.7 / -6.0 / +7.4 ps, and eyes 198.8-200.1 / 175.6-177.7 / 206.3-207.2 mV. The codes and offsets moved because each threshold is now sampled at its aperture, so training places the clock edge ahead of the eye centre. The eyes moved mostly by the kick, which lands on the eye centre at the aperture-centred codes. The drift offset is now taken at the aperture's sampling instant, and the BER estimates moved because the 10 mV of supply noise is a bounded peak instead of a Gaussian term and the 18 mV core supply term through dD/dVDD was added.
 
 ### Blocks
 
@@ -186,8 +211,9 @@ Each figure comes from the last run of its bench at that corner with the blocks 
 
 - Eye height is the smallest vertical opening of each eye at its centre time over every symbol compared: the lowest sample of the symbols above the eye less the highest sample of the symbols below it.
 - Eye width is the horizontal opening at the eye's slicer threshold: the longest run of sampling phases in which every symbol above the eye stays above the threshold and every symbol below stays under it. Its centre time is the middle of that run.
-- Energy per bit is the energy drawn from the lane's VDD and VDDQ (transmitter, forwarded clock and receiver with its clock path) over the 127 compared symbols, divided by 254. The bench's phase generator, data sources and aggressors are not counted.
-- The sampling offset is the mean phase of the slicer clock edges against the centre of the middle eye, positive when late. The StrongARM's aperture is not added.
+- Energy per bit is the energy drawn from the lane's VDD and VDDQ (transmitter with its calibration comparator, forwarded clock and receiver with its clock path) over the 127 compared symbols, divided by 254. The bench's phase generator, data sources and aggressors, and the other fifteen clock receivers on the spine, are not counted.
+- The sampling offset is the mean phase of the slicer clock edges against the centre of the middle eye, positive when late. The StrongARM's aperture is not added; the model prints it beside this figure with the aperture added as well.
+- A slicer's aperture is the time after its clock edge at which an input edge like the line's, crossing the threshold, stops moving the decision (the mean of a rising and a falling edge, bisected in the `slicers` block run).
 - The alignment is the position, within the receive word, of the first compared symbol. The bench finds it by correlating the received symbols with the ones sent, where the best placement must agree on 90% of the symbols and beat every other placement by a quarter of them.
 
 ## Tools
@@ -215,12 +241,12 @@ python3 -m pip install -r requirements.txt && make test
 
 `make lane` runs the lane bench at tt through the sign-off tool, whose budget is 60 minutes a corner so that a two-core machine, where two corners share the cores, can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the transistor lane at tt outside the tool, with codes from its own DC trim sweep and clock path run instead of the model's.
 
-`make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. Other targets:
+`make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. `.ci/run` then prints the CPU time of each bench and of the whole run (`python3 -m pam4lane.cpu`). Other targets:
 
 | Target | What it runs |
 | --- | --- |
 | `make blocks` | every block bench at tt |
-| `make lane-options` | a 30-symbol lane run with the lane's solver options (KLU, device bypass, trapezoidal, 20 ps largest step) and one with the options as the lane first landed (Sparse, Gear, 5 ps); both must give the same bits and every eye within 2 mV |
+| `make lane-options` | a 30-symbol lane run with the lane's solver options (KLU, device bypass, trapezoidal, 20 ps largest step) and one with the options as the lane first landed (Sparse, Gear, 5 ps); both must give the same bits and every eye within 2 mV (last run on the lane before its calibration and spine loads) |
 | `make drift` | the clock path delay at codes 0, 64 and 127 at -40, 27 and 125 C, at each process corner |
 | `make channel`, `make delay`, `make demux-margins` | the runs that answer the first design review |
 | `make logic` | the logic bench in Icarus around the model at its design values |
@@ -234,9 +260,9 @@ python3 -m pip install -r requirements.txt && make test
 
 | Path | Contents |
 | --- | --- |
-| `design/` | one SPICE subcircuit a block, and the levels above them (`tx_lane.sp`, `clock_forward.sp`, `rx_lane.sp`, `lane.sp`) |
+| `design/` | one SPICE subcircuit a block, and the levels above them (`tx_lane.sp`, `clock_forward.sp`, `rx_lane.sp`, `clock_spine.sp`, `lane.sp`) |
 | `benches/` | ngspice decks for each block |
-| `pam4lane/` | the transistor lane's deck and runs (`lane.py`) and its measurement code |
+| `pam4lane/` | the transistor lane's deck and runs (`lane.py`), its measurement code, and the CI run's CPU table (`cpu.py`) |
 | `rtl/` | the logic in SystemVerilog and its register description in SystemRDL |
 | `calibration/` | the C calibration library and its generated register header |
 | `verification/` | the cocotb bench of the logic and the library around the model, and the trim bench around the transistor comparator |
