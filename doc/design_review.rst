@@ -354,7 +354,7 @@ The landing with the logic, the library, the model and the lane on trained codes
      - The model's clock run measured a ripple of 0.000 uV, at 54 CPU s a corner.
      - minor
      - The ``forward`` run is cut to the clock replicas, channel, clock pads, receiver and spine, and measures only the clock's crossing. The model carries no clock crosstalk, because the channel's shields couple the clock pair only to itself.
-     - Model bench in the CI run: forward run 17.0 million equation iterations at tt, against 36.1 before.
+     - Model bench in the CI run: forward run 17.0 million equation iterations at tt, against 36.1 before. The block figures at tt before and after the cuts (``signoff sim`` runs of the model bench): levels within 0.01 mV, D within 0.8 ps at every code (all of it from the spine), the clock's pad crossing 273.9 to 287.4 ps (all from the spine), trip points -9.5 / -6.5 / -2.5 to -9.97 / -5.96 / -2.38 mV (the staircase had 1 mV steps), the step response within 0.74% of its swing and the far-end crosstalk peak within 0.3 mV with the calibration load (within 0.01% and 0.01 mV without it). The drift at code 0 moved from 92.3 to 87.5 ps, because the old median took one edge sense at 125 C; the old run's waveform read by the new rule gives the same figure. The levels stay a transient, because DC sweeps fell back to gmin stepping at every point, and the block runs' work rose from 254.6 to 290.4 million at tt with the supply windows, the kick run and the spine (70 to 76 CPU s a corner).
    * - C11
      - The lane deck left out the calibration comparator's track and hold on the transmit pad and the other fifteen clock receivers on the receive clock pads.
      - minor
