@@ -104,7 +104,7 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 
 ### CPU time
 
-The CI run of 5b8c143 on a clean clone with an empty HOME took 7.6 minutes of wall time on eight cores of this machine and 35.6 CPU minutes, against 120 allowed and 150 planned once the layout and the flow are in. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
+The CI run of 5b8c143 on a clean clone with an empty HOME took 7.6 minutes of wall time on eight cores of this machine and 35.6 CPU minutes, against 120 allowed and 150 planned once the layout and the flow are in. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, where the sign-off tool runs two benches at a time), a clean clone of 6f063b2 took 18.3 minutes and 36.0 CPU minutes, with every figure the same. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
 
 | Bench | Runs | CPU minutes |
 | --- | --- | --- |
