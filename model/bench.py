@@ -77,30 +77,9 @@ AGGRESSOR_LENGTH = 4000  # samples of RESPONSE_STEP
 AGGRESSOR_SAVES = ["v(rxd)", "v(tph0)", "v(tph90)", "v(tph180)", "v(tph270)"]
 
 
-def aggressor_network(setup):
-    """The lane deck's own aggressor loads, and the 10-90% ramp of its sources."""
-    deck = transistor_lane.lane_deck(setup, {"trim_up": 16, "trim_down": 16}, {"phase_code": 0}, [0, 3] * 4)
-    loads, ramp = [], None
-    for line in deck.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].startswith(("R_agg_", "C_near_", "C_far_")):
-            loads.append(line)
-        elif words[0] == "V_agg_a" and ramp is None:
-            values = line[line.index("pwl(") + 4:line.rindex(")")].split()
-            points = [(float(values[k]), float(values[k + 1])) for k in range(0, len(values) - 1, 2)]
-            ramps = [after[0] - before[0] for before, after in zip(points, points[1:]) if after[1] != before[1]]
-            ramp = ramps[0] if ramps else None
-    if len(loads) < 2 or ramp is None:
-        raise LaneError("the lane deck's aggressor sources could not be read")
-    return loads, ramp
-
-
 def aggressor_deck(setup):
     """The victim's transmitter quiet at level 0, with the lane deck's aggressor a stepping from 0
-    to VDDQ through its own source network and aggressor b held at 0."""
-    loads, ramp = aggressor_network(setup)
+    to VDDQ with its edge through its own source network and loads, and aggressor b held at 0."""
     lines = [supplies(), "Vss vss 0 0"]
     lines += phase_sources()
     lines += static_bits("tf", blocks.TRIM_FIXED, blocks.TRIM_BITS)
@@ -117,9 +96,10 @@ def aggressor_deck(setup):
     lines += blocks.transmitters((("v", "txd"),))
     lines += blocks.calibration_load("txd")
 
-    lines.append(f"V_agg_a agg_a_src 0 pwl(0 0 {AGGRESSOR_STEP_AT:.4e} 0 {AGGRESSOR_STEP_AT + ramp:.4e} {{vddq}})")
+    ramp_end = AGGRESSOR_STEP_AT + transistor_lane.AGGRESSOR_EDGE
+    lines.append(f"V_agg_a agg_a_src 0 pwl(0 0 {AGGRESSOR_STEP_AT:.4e} 0 {ramp_end:.4e} {{vddq}})")
     lines.append("V_agg_b agg_b_src 0 0")
-    lines += loads
+    lines += transistor_lane.aggressor_loads("a") + transistor_lane.aggressor_loads("b")
     lines += ["R_ckp ckp_tx vss 50", "R_ckn ckn_tx vss 50"]
     lines.append("Xchannel agg_a txd agg_b ckp_tx ckn_tx far_a rxd far_b ckp_rx ckn_rx vss channel")
     # the victim's receive load as in the pulse run, without its neighbours' far ends

@@ -441,6 +441,15 @@ def latch_states(vdd):
     return ".ic " + " ".join(f"v({node})=0 v({node}b)={vdd}" for node in nodes)
 
 
+AGGRESSOR_EDGE = 1.2 * EDGE  # the bench aggressors' symbol edges
+
+
+def aggressor_loads(name):
+    """Source resistance and the near- and far-end loads of bench aggressor name (a or b)."""
+    return [f"R_agg_{name} agg_{name}_src agg_{name} 50", f"C_near_{name} agg_{name} 0 200f",
+            f"C_far_{name} far_{name} 0 500f"]
+
+
 def aggressor_levels(seed, count, lead=LEAD, first=0):
     """An aggressor's PRBS, placed so that every compared symbol meets the same neighbours whatever
     the lead and whichever run it falls in (first is the run's first compared symbol).
@@ -488,11 +497,9 @@ def lane_deck(setup, trims, phase, sent, options=LANE_OPTIONS, max_step=LANE_MAX
         points = [(0.0, 0.0)]
         for n, level in enumerate(levels):
             start = TX_START + n * UI
-            points += [(start, points[-1][1]), (start + 1.2 * EDGE, level * vddq / 3)]
+            points += [(start, points[-1][1]), (start + AGGRESSOR_EDGE, level * vddq / 3)]
         lines.append(f"V_agg_{name} agg_{name}_src 0 {pwl(points)}")
-        lines.append(f"R_agg_{name} agg_{name}_src agg_{name} 50")
-        lines.append(f"C_near_{name} agg_{name} 0 200f")
-        lines.append(f"C_far_{name} far_{name} 0 500f")
+        lines += aggressor_loads(name)
 
     ports = ([f"x{i}" for i in range(16)]
              + ["tph0", "tph45", "tph90", "tph135", "tph180", "tph225", "tph270", "tph315", "txrst"]

@@ -4,11 +4,11 @@ import subprocess
 from pathlib import Path
 
 
-def bench_cpu_seconds():
-    """CPU time of this process and of every child it has waited for, from rusage."""
+def bench_cpu_seconds(who=(resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)):
+    """CPU time of this process and of every child it has waited for, from rusage, or of those named."""
     total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
+    for target in who:
+        usage = resource.getrusage(target)
         total += usage.ru_utime + usage.ru_stime
     return total
 

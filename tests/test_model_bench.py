@@ -241,11 +241,16 @@ def test_budget_terms_print_the_supply_term_at_the_code(design, capsys):
 
 # LANE BENCH AGGRESSORS
 
-def test_aggressor_network_is_the_lane_decks_own():
-    loads, ramp = bench.aggressor_network({"vdd": 1.8, "vddq": 0.6})
-    assert ramp == pytest.approx(60e-12)
-    assert any(line.split()[0] == "R_agg_a" and line.split()[-1] == "50" for line in loads)
-    assert all(line.split()[0].startswith(("R_agg_", "C_near_", "C_far_")) for line in loads)
+def test_aggressor_deck_has_the_lane_decks_own_network(tmp_path):
+    setup = {"vdd": 1.8, "vddq": 0.6, "temp": 27.0, "root": tmp_path}
+    lane_deck = transistor_lane.lane_deck(setup, {"trim_up": 16, "trim_down": 16}, {"phase_code": 0}, [0, 3] * 4)
+    aggressor_deck = bench.aggressor_deck(setup).splitlines()
+    network = [line for line in lane_deck.splitlines() if line.split()[:1]
+               and line.split()[0].startswith(("R_agg_", "C_near_", "C_far_"))]
+    assert len(network) == 6 and all(line in aggressor_deck for line in network)
+    step = next(line for line in aggressor_deck if line.startswith("V_agg_a"))
+    times = [float(word) for word in step[step.index("(") + 1:-1].split()[0::2]]
+    assert times[-1] - times[-2] == pytest.approx(60e-12)
 
 
 def test_aggressor_lead_is_two_ui():

@@ -171,13 +171,22 @@ EDGE_NS = transistor.WINDOW_RISE_NS + transistor.WINDOW_EDGE_NS / 2
 FALL_NS = EDGE_NS + transistor.CLOCK_HIGH_NS
 
 
-def rise(name):
-    return transistor.parse_answers((CASES / name).read_text(), 5, RISE)
+def rise(name, edits=()):
+    """Answers of a recorded window; edits replace whole answer lines of the recording."""
+    text = (CASES / name).read_text()
+    for old, new in edits:
+        assert old in text
+        text = text.replace(old, new)
+    return transistor.parse_answers(text, 5, RISE)
 
 
 def test_latency_known_answer():
     # valid from 1.5 to 1.7 V between 2.0 and 2.1 ns crosses 1.62 V at 2.06 ns
-    assert transistor.latency_of(rise("window_rise_known.txt"), 1.8) == pytest.approx(2.06 - EDGE_NS, abs=1e-9)
+    known = (("trim_answer 5 time 2.17968E-09", "trim_answer 5 time 2.1E-09"),
+             ("trim_answer 5 prior_time 2.17456E-09", "trim_answer 5 prior_time 2E-09"),
+             ("trim_answer 5 valid 1.62625", "trim_answer 5 valid 1.7"),
+             ("trim_answer 5 prior_valid 1.57897", "trim_answer 5 prior_valid 1.5"))
+    assert transistor.latency_of(rise("window_rise.txt", known), 1.8) == pytest.approx(2.06 - EDGE_NS, abs=1e-9)
 
 
 def test_latency_of_an_ngspice_window():
@@ -251,12 +260,12 @@ def test_settled_decision():
 
 def test_garbled_window_answer_fails():
     with pytest.raises(TrimError, match="garbled"):
-        rise("window_garbled.txt")
+        rise("window_rise.txt", (("trim_answer 5 valid 1.62625", "trim_answer 5 valid 1.62.625"),))
 
 
 def test_missing_window_answer_fails():
     with pytest.raises(TrimError, match="no prior_valid"):
-        rise("window_missing.txt")
+        rise("window_rise.txt", (("trim_answer 5 prior_valid 1.57897\n", ""),))
 
 
 class ScriptedSession(transistor.WindowSession):

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pam4lane.usage import print_bench_cpu
+from pam4lane.usage import bench_cpu_seconds, print_bench_cpu
 from verification.library import STATUS, LibraryError, build
 from verification.run import BenchError, build_logic, run_case
 from verification.transistor import TrimError, codes_moved, read_setup
@@ -24,14 +24,6 @@ NOTES = (*FLIPS, "repeat_latency_ps", "repeat_level_uv")
 HISTORY = ("rlm_before", "rlm_after", "trim_down_code", "trim_up_code", *LEVELS, "search_status", "decisions",
            "word_clocks", "ngspice_cpu_s", *FLIPS, "stop_overshoot_ns")
 NOMINAL = {"temp": 27.0, "vddq": 0.6}
-
-
-def cpu_seconds(who=(resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)):
-    total = 0.0
-    for target in who:
-        usage = resource.getrusage(target)
-        total += usage.ru_utime + usage.ru_stime
-    return total
 
 
 def tt_nominal(environment, setup):
@@ -123,7 +115,7 @@ def main(argv=None):
             path.unlink(missing_ok=True)
         library = build(work / "calibration")
         runner = build_logic(work)
-        built_s = cpu_seconds((resource.RUSAGE_CHILDREN,))
+        built_s = bench_cpu_seconds((resource.RUSAGE_CHILDREN,))
     except (TrimError, BenchError, LibraryError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         return 2
@@ -171,10 +163,10 @@ def main(argv=None):
     if "trim_history" in results:
         print_history(figures, results["trim_history"]["figures"], judged)
         ngspice_s += results["trim_history"]["figures"]["ngspice_cpu_s"]
-    simulators_s = cpu_seconds((resource.RUSAGE_CHILDREN,)) - built_s
+    simulators_s = bench_cpu_seconds((resource.RUSAGE_CHILDREN,)) - built_s
     print(f"# CPU s: ngspice {ngspice_s:.1f}, Icarus with cocotb and the library {simulators_s - ngspice_s:.1f}, "
-          f"builds {built_s:.1f}, this script {cpu_seconds((resource.RUSAGE_SELF,)):.1f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+          f"builds {built_s:.1f}, this script {bench_cpu_seconds((resource.RUSAGE_SELF,)):.1f}")
+    print(f"cpu_s = {bench_cpu_seconds():.1f}")
     print_bench_cpu()
     return 0
 
