@@ -3,8 +3,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lane.toml
 CORNERS := tt ss ff
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all test pytest signoff pending lane lane-ss lane-ff lane-long lane-options blocks crossed review channel delay drift demux-margins \
+.PHONY: all test pytest signoff pending layout layout-png lane lane-ss lane-ff lane-long lane-options blocks crossed review channel delay drift demux-margins \
   registers calibration logic model model-corners rtl-synth clean
 
 all: test
@@ -15,12 +16,38 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn driver first, then the lane, whose benches simulate its extracted netlist
+signoff: layout
+	$(SIGNOFF) run signoff/driver.toml
 	$(SIGNOFF) run $(CONFIG)
 
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# LAYOUT
+# The driver's GDS from its Magic script (the run fails unless the script reached its end), and
+# its extracted netlist with each leg's parallel fingers as one instance, which the benches use.
+layout: build/layout/driver.gds build/layout/driver.spice
+
+build/layout/driver.spice: build/layout/driver.gds layout/extract.tcl layout/merge.py design/driver.sp
+	mkdir -p build/layout/extract
+	$(MAGIC) layout/extract.tcl > build/layout/extract.log 2>&1 || { cat build/layout/extract.log; exit 1; }
+	@grep -q '^driver_extracted = ' build/layout/extract.log || { echo "layout: Magic stopped before the end of layout/extract.tcl" >&2; exit 1; }
+	$(PYTHON) layout/merge.py build/layout/driver_extracted.spice design/driver.sp $@
+
+build/layout/driver.gds: layout/driver.tcl
+	mkdir -p $(@D)
+	$(MAGIC) layout/driver.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@grep -E '^driver_(bbox_um|drc_count)' build/layout/magic.log
+	@grep -q '^driver_drc_count = ' build/layout/magic.log || { echo "layout: Magic stopped before the end of layout/driver.tcl" >&2; \
+	  grep -iE 'error|invalid' build/layout/magic.log >&2; rm -f $@; exit 1; }
+
+# the committed picture of the layout, drawn by the same script from the GDS
+layout-png:
+	mkdir -p build/layout
+	DRIVER_PNG=$(CURDIR)/doc/driver_layout.png $(MAGIC) layout/driver.tcl > build/layout/magic.log 2>&1
+	@grep -E '^driver_png' build/layout/magic.log
 
 # LANE
 lane:

@@ -3,7 +3,7 @@ Design review
 
 The plan of the lane was reviewed before design work by reviewers who had only the specification and the plan. They worked concrete cases through it by hand and reported faults with a failing case each. A second review of the plan added five cases (S1 to S5). Every fault is listed below with its severity, the fix that the design carries, and the test or run that covers it. Where that test or run does not exist yet, the row says so, and the part stands in ``signoff/pending``.
 
-Figures quoted here come from schematic simulations (no block is extracted yet) and name their run. "The CI run" is ``signoff run signoff/lane.toml`` on a clean clone of commit 9dd5843. Runs are repeated with the make targets named.
+Figures quoted here come from schematic simulations, except those that say extracted (the driver, drawn in the last section), and name their run. "The CI run" is ``signoff run signoff/lane.toml`` on a clean clone of commit 9dd5843. Runs are repeated with the make targets named.
 
 First review
 ------------
@@ -363,8 +363,8 @@ The landing with the logic, the library, the model and the lane on trained codes
    * - C12
      - The finger resistors will not pass LVS as drawn.
      - minor
-     - The fixed-width poly resistor in the schematic before drawing.
-     - Not built yet: carried by the driver's layout (``driver_layout`` in ``signoff/pending``).
+     - The fixed-width poly resistor in the schematic before drawing, one instance a finger, because the kit's wrapper passes ``mult`` but not ``m`` to its model; l = 0.52 um, because Magic refuses the generator's 0.5 um body. The levels moved by less than 0.1 mV and the output resistance by 0.05 ohm at tt (driver bench).
+     - LVS of the drawn driver in ``signoff run signoff/driver.toml``: 300 devices and 39 ports match.
    * - U1
      - Confirming a flip at the flip itself fails about half of healthy lanes at 1 mV of comparator noise.
      - fatal
@@ -394,3 +394,38 @@ The landing with the logic, the library, the model and the lane on trained codes
 Model agreement
    The model's eyes stood 15 to 16% above the lane's at ff. At the codes of that time the slicer clock edge sat within about 20 ps of the eye centre at every corner, where the kick was within 2 mV, so the kick did not explain it. The lane bench's aggressors are bench sources that start each symbol about two UI ahead of the victim, and their far-end crosstalk lands about 90 ps before the eye centre at ff, where the model's transistor neighbours, launched with the victim, put theirs on the victim's own transitions. The model now takes that bench's aggressor response from a short run of its sources and loads (``aggressor`` run, 4 to 6 CPU s). In the CI run the model is within 2.25, 4.28 and 1.76% of the transistor lane at tt, ss and ff.
 
+
+The drawn driver
+----------------
+
+The driver was drawn (``layout/driver.tcl``) and brought back into every bench that includes it. Its landing was read against the schematic, the sign-off tool's reports and the lane's block runs; these faults were found on the way. DRC, LVS and the driver's own row are from ``signoff run signoff/driver.toml``; the other figures from ``signoff sim`` of the bench named at one corner, schematic against extracted, before the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Magic extracts a leg drawn as n fingers on one diffusion as n transistors, so the extracted driver has 258 where the schematic has 36 instances, and the model's block runs at ss took 357 million equation iterations against the 330 million allowed a corner.
+     - serious
+     - ``layout/merge.py`` joins the fingers alike in nets, sizes and junctions into one instance with ``m`` and ``mult`` equal to their count (64 instances); the lane's benches simulate that netlist, which ``signoff/lane.toml`` holds to the schematic. ff now takes 328.9 million, ss 317.7 and tt 304.5.
+     - The block-work check of the lane bench at each corner in CI; ``tests/test_merge.py``.
+   * - D2
+     - The drawn wiring puts 186 fF on ``seg`` against the schematic's 20 fF estimate (568 fF in all), which slows the pad's 10 to 90% edge from 165.7 to 172.9 ps at tt and from 207.8 to 219.2 ps at ss (driver bench).
+     - minor
+     - None needed: at ss the eyes fall from 170.7 / 172.4 / 168.6 to 168.0 / 168.2 / 165.0 mV and the width from 0.692 to 0.678 UI (lane bench, schematic against extracted), against 90 mV and 0.45 UI, and the energy rises about 4%.
+     - The eye, width and energy rows in CI, on the extracted driver.
+   * - D3
+     - The planted open leg cannot be caught through the joined netlist: the sign-off tool refuses a project netlist that does not match the schematic, so the row gives no value.
+     - minor
+     - ``signoff/driver.toml`` simulates Magic's own flat extraction (one transistor a finger), where the open leg drops the mid-code ratio to 0.40; both netlists come from the same GDS.
+     - The ``driver_open_leg`` fault of ``signoff/driver.toml``.
+   * - D4
+     - Capacitance alone is extracted, so the DC figures (levels, output resistance, the trims' decisions) are the schematic's to the last digit, and the wires' resistance is not simulated. By sheet resistance, the ``seg`` bus (met3 and met4, 4.3 um wide, 300 um long) is about 1.7 ohm from end to end, beside 27 to 49 ohm of output resistance.
+     - minor
+     - Stated with every extracted figure; the extraction stays capacitance only, the sign-off tool's default for a drawn block.
+     - Not covered by a run.

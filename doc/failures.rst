@@ -243,3 +243,29 @@ Eyes moved by the run boundaries
 
 Spine delaying the sampling
    The fifteen clock receivers of the spine put about 250 fF on each clock pad, which delays the slicer clocks by 15 to 21 ps at a given code, and at the previous CI's codes the eyes moved by up to 4.2 mV as the kick moved within the symbol. The spine is in every clock path run as well, so the model's D and the codes it trains include it.
+
+Driver layout
+-------------
+
+Each failure met while the driver was drawn (``layout/driver.tcl``) and brought into the benches, with its cause and fix. DRC and LVS figures are from ``signoff run signoff/driver.toml``; the block work from the lane bench at ss (``signoff sim signoff/lane.toml lane --corner ss``).
+
+Fixed-width resistor with m
+   The kit's fixed-width ``res_high_po_1p41`` is a wrapper that passes ``mult`` but not ``m`` to the base model, so a leg written as one instance with ``m = 12`` simulated as one finger's resistance: 98 ohm of output resistance at tt instead of 34 (driver bench). Each finger's resistor is now its own instance in the schematic, as it is drawn.
+
+Generator's shortest resistor refused by Magic's own rule
+   The kit's generator draws the 1.41 um resistor at l = 0.5 um (the kit's minimum) with a 0.34 um body between its contacts, which Magic's own rule flags (``xhrpoly resistor width < 0.35``), once for each of the 264 resistors. At 0.52 um it is clean; the schematic's fingers went to 0.52 um, which moved the levels by less than 0.1 mV and the output resistance by 0.05 ohm at tt.
+
+Magic contacts drawn as cuts
+   The first script drew via1 and via2 at the cut's size (0.15 and 0.2 um); Magic draws a contact with its metal enclosure (at least 0.26 and 0.28 um), so Magic refused them in 890 and 40 places. The via columns are now drawn at the enclosed size.
+
+Resistor implant narrower than its rule
+   With the legs 1 um apart and the pull-up and pull-down resistor rows 0.6 um apart, Magic joined their high-resistance implants (RPM) across the gaps, which are narrower than the implant's 0.84 um spacing, and left strips 0.6 um wide that the kit's KLayout deck refused (``rpm.1a``, 1.27 um minimum, 78 places). Legs and rows now stand 2 um apart.
+
+Resistors read back as generic poly
+   After Magic loads its full DRC style, its GDS writer left out the RPM layer, so every resistor came back from the GDS as ``res_generic_po`` and LVS failed on all 37 resistor groups. The script now writes the GDS before it runs the DRC.
+
+Extracted driver over the block-run budget
+   Magic extracts a leg of n fingers as n transistors, so the extracted driver had 258 transistors with their body networks where the schematic has 36 instances. With it, the model's block runs at ss took 357 million equation iterations against the 330 million allowed a corner. ``layout/merge.py`` joins the fingers that share nets, sizes and junctions into one instance with ``m`` and ``mult`` equal to their count (64 instances, because the fingers at the ends of a diffusion have larger outer junctions); the lane's benches simulate that netlist (317.7 million at ss), and ``signoff/lane.toml`` holds it to the schematic.
+
+The layout fault hidden by the joined netlist
+   With the joined netlist as the driver's own extraction in ``signoff/driver.toml``, the planted open leg could not be caught by its row: the sign-off tool refuses to simulate a netlist of the project's that does not match the schematic. The driver's configuration simulates Magic's flat extraction instead (one transistor a finger), which catches it (mid-code ratio 0.40 against 0.90).

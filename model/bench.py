@@ -8,7 +8,7 @@ import numpy as np
 
 from pam4lane import eye, rawfile
 from pam4lane import lane as transistor_lane
-from pam4lane.lane import (AGGRESSOR_SEEDS, LANE_MAX_STEP, LANE_OPTIONS, T0, TX_START, LaneError, phase_sources,
+from pam4lane.lane import (AGGRESSOR_SEEDS, LANE_MAX_STEP, LANE_OPTIONS, T0, TX_START, LaneError, cell_view, phase_sources,
                            read_setup, rising_edges, run_ngspice, static_bits, supplies)
 from pam4lane.usage import print_bench_cpu
 
@@ -18,8 +18,9 @@ from .parameters import PHASE_CODES, RESPONSE_STEP, TRIM_CODES, UI
 
 PARAMETER_FILE = "model_parameters.json"
 # Work of the block runs at a corner, in circuit equations times Newton iterations. ff takes the
-# most, 313 million, with dD/dVDD, the kick, the clock spine and the calibration comparator's load
-# now in the runs. Ten percent over it would pass the earlier limit, which is kept.
+# most: 313 million on the driver's schematic, with dD/dVDD, the kick, the clock spine and the
+# calibration comparator's load in the runs, and 328.9 million on its extracted netlist with each
+# leg's fingers joined (357 million at ss with one transistor a finger). The limit is kept.
 BLOCK_WORK_LIMIT = 330e6
 
 # The transistor lane stands for lane 3 of the model: two data neighbours, no clock line beside it,
@@ -507,6 +508,8 @@ def bench(argv=None):
         setup = read_setup(args)
         print(f"# corner {setup['corner']}: vdd {setup['vdd']} V, vddq {setup['vddq']} V, {setup['temp']} C",
               flush=True)
+        print(f"# the driver is its {cell_view(setup['netlist'].read_text(errors='replace'), 'driver')} netlist, "
+              "in the block runs and the lane", flush=True)
         runs = blocks.run_all(setup)
         aggressor = run_aggressor(setup)
         parameters = blocks.parameters_from_runs(setup, runs)

@@ -86,12 +86,19 @@ def report(table, before_s, after_s):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--runs", required=True, help="the sign-off run's output folder")
+    parser.add_argument("--runs", required=True, action="append",
+                        help="a sign-off run's output folder (once for each configuration)")
     parser.add_argument("--before", required=True, help="`times` before the tests")
     parser.add_argument("--after", required=True, help="`times` after the tests")
     args = parser.parse_args(argv)
     try:
-        lines = report(bench_table(args.runs), read_times(args.before), read_times(args.after))
+        table = {}
+        for runs in args.runs:
+            for name, entry in bench_table(runs).items():
+                if name in table:
+                    raise UsageError(f"bench {name} ran in two configurations")
+                table[name] = entry
+        lines = report(table, read_times(args.before), read_times(args.after))
     except UsageError as error:
         print(f"cpu: {error}", file=sys.stderr)
         return 1

@@ -93,6 +93,21 @@ def corner_of_header(header_text, name):
     return vdd, vddq, temp
 
 
+def cell_view(netlist_text, cell):
+    """'extracted' or 'schematic': how the sign-off tool's netlist gives CELL.
+
+    The tool heads each cell with a comment line, '* CELL' for its schematic and
+    '* CELL, extracted by ...' for an extraction.
+    """
+    for line in netlist_text.splitlines():
+        line = line.strip().lower()
+        if line == f"* {cell}":
+            return "schematic"
+        if line.startswith(f"* {cell}, extracted"):
+            return "extracted"
+    raise LaneError(f"the netlist names no view of {cell}")
+
+
 def read_setup(args):
     header = Path(args.header or os.environ.get("SIGNOFF_HEADER", ""))
     netlist = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))

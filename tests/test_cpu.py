@@ -100,3 +100,25 @@ def test_main_fails_on_a_missing_input(tmp_path, capsys):
     before = write_times(tmp_path / "before", "0m10.000s", "0m0.000s")
     assert cpu.main(["--runs", str(tmp_path), "--before", str(before), "--after", str(tmp_path / "none")]) == 1
     assert "cpu:" in capsys.readouterr().err
+
+
+def test_main_joins_two_configurations(tmp_path, capsys):
+    lane, driver = tmp_path / "lane", tmp_path / "driver"
+    command_run(lane, "trim", "tt", "bench_cpu_s = 120.0")
+    deck_run(driver, "driver_levels", "tt")
+    before = write_times(tmp_path / "before", "0m10.000s", "0m0.000s")
+    after = write_times(tmp_path / "after", "5m10.000s", "0m0.000s")
+    assert cpu.main(["--runs", str(driver), "--runs", str(lane), "--before", str(before), "--after", str(after)]) == 0
+    out = capsys.readouterr().out
+    assert "| trim | 1 | 2.0 |" in out
+    assert "| driver_levels (1 runs), pytest, the sign-off tool, by difference | | 3.0 |" in out
+
+
+def test_main_refuses_a_bench_in_two_configurations(tmp_path, capsys):
+    for name in ("lane", "driver"):
+        command_run(tmp_path / name, "trim", "tt", "bench_cpu_s = 1.0")
+    before = write_times(tmp_path / "before", "0m10.000s", "0m0.000s")
+    after = write_times(tmp_path / "after", "5m10.000s", "0m0.000s")
+    argv = ["--runs", str(tmp_path / "lane"), "--runs", str(tmp_path / "driver"), "--before", str(before), "--after", str(after)]
+    assert cpu.main(argv) == 1
+    assert "two configurations" in capsys.readouterr().err

@@ -411,3 +411,16 @@ def test_setup_needs_the_clock_spine(tmp_path, monkeypatch):
     monkeypatch.chdir(root)
     with pytest.raises(lane.LaneError, match="clock_spine.sp is missing"):
         lane.read_setup(arguments(tmp_path, GOOD_HEADER, GOOD_NETLIST))
+
+
+def test_cell_view_reads_the_tools_heading():
+    extracted = "* The cells of bench trim\n* driver, extracted by the project\n* driver\n.subckt driver a b\n.ends\n"
+    schematic = "* The cells of bench trim\n* pad\n.subckt pad a\n.ends\n* driver\n.subckt driver a b\n.ends\n"
+    assert lane.cell_view(extracted, "driver") == "extracted"
+    assert lane.cell_view(schematic, "driver") == "schematic"
+    assert lane.cell_view(extracted.upper(), "driver") == "extracted"
+
+
+def test_cell_view_of_a_missing_cell_fails():
+    with pytest.raises(lane.LaneError, match="driver"):
+        lane.cell_view("* pad\n.subckt pad a\n.ends\n", "driver")

@@ -7,6 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from pam4lane.lane import LaneError, cell_view
 from pam4lane.usage import bench_cpu_seconds, print_bench_cpu
 from verification.library import STATUS, LibraryError, build
 from verification.run import BenchError, build_logic, run_case
@@ -153,7 +154,12 @@ def main(argv=None):
     print("# one transistor lane (predriver, driver, pad, tap ladder, calibration comparator) answers "
           "every decision, and all 16 lanes of the logic take it")
     print("# each distinct decision is one window from the operating point, and its repeats take its answer")
-    print("# the driver is the schematic, because its layout is not drawn yet")
+    try:
+        view = cell_view(setup["netlist"].read_text(errors="replace"), "driver")
+    except LaneError as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        return 1
+    print(f"# the driver is its {view} netlist")
     print("# flip codes of lane 0, plain and swapped: trim_down {flip_down_plain:.0f} and {flip_down_swapped:.0f}, "
           "trim_up {flip_up_plain:.0f} and {flip_up_swapped:.0f}".format(**figures))
     print(f"# the first window repeated at the end: the same decision, latency within "
