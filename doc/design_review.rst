@@ -412,7 +412,7 @@ The driver was drawn (``layout/driver.tcl``) and brought back into every bench t
    * - D1
      - Magic extracts a leg drawn as n fingers on one diffusion as n transistors, so the extracted driver has 258 where the schematic has 36 instances, and the model's block runs at ss took 357 million equation iterations against the 330 million allowed a corner.
      - serious
-     - ``layout/merge.py`` joins the fingers alike in nets, sizes and junctions into one instance with ``m`` and ``mult`` equal to their count (64 instances); the lane's benches simulate that netlist, which ``signoff/lane.toml`` holds to the schematic. ff now takes 328.9 million, ss 317.7 and tt 304.5.
+     - ``layout/merge.py`` joins each leg's fingers into one instance with ``m`` and ``mult`` equal to their count and their mean junctions (36 instances), in an order fixed by the nets, because Magic's order changes from run to run and moved ff's count between 328.9 and 330.0 million; the lane's benches simulate that netlist, which ``signoff/lane.toml`` holds to the schematic. ff now takes 321.6 million.
      - The block-work check of the lane bench at each corner in CI; ``tests/test_merge.py``.
    * - D2
      - The drawn wiring puts 186 fF on ``seg`` against the schematic's 20 fF estimate (568 fF in all), which slows the pad's 10 to 90% edge from 165.7 to 172.9 ps at tt and from 207.8 to 219.2 ps at ss (driver bench).

@@ -265,7 +265,7 @@ Resistors read back as generic poly
    After Magic loads its full DRC style, its GDS writer left out the RPM layer, so every resistor came back from the GDS as ``res_generic_po`` and LVS failed on all 37 resistor groups. The script now writes the GDS before it runs the DRC.
 
 Extracted driver over the block-run budget
-   Magic extracts a leg of n fingers as n transistors, so the extracted driver had 258 transistors with their body networks where the schematic has 36 instances. With it, the model's block runs at ss took 357 million equation iterations against the 330 million allowed a corner. ``layout/merge.py`` joins the fingers that share nets, sizes and junctions into one instance with ``m`` and ``mult`` equal to their count (64 instances, because the fingers at the ends of a diffusion have larger outer junctions); the lane's benches simulate that netlist (317.7 million at ss), and ``signoff/lane.toml`` holds it to the schematic.
+   Magic extracts a leg of n fingers as n transistors, so the extracted driver had 258 transistors with their body networks where the schematic has 36 instances. With it, the model's block runs at ss took 357 million equation iterations against the 330 million allowed a corner. ``layout/merge.py`` joins each leg's fingers into one instance with ``m`` and ``mult`` equal to their count and the fingers' mean junction areas and perimeters (the model takes junction charge and current in proportion to them). A first version kept the end fingers, with their larger outer junctions, apart (64 instances) and left Magic's order of elements as it came: ff then took 328.9 and 330.0 million in two runs of the same layout, because Magic writes its elements, and a capacitor's two nets, in an order that changes from run to run, and the order moves the iteration count. The netlist is now written sorted, and ff takes 321.6 million.
 
 The layout fault hidden by the joined netlist
    With the joined netlist as the driver's own extraction in ``signoff/driver.toml``, the planted open leg could not be caught by its row: the sign-off tool refuses to simulate a netlist of the project's that does not match the schematic. The driver's configuration simulates Magic's flat extraction instead (one transistor a finger), which catches it (mid-code ratio 0.40 against 0.90).

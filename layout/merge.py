@@ -1,12 +1,16 @@
 """The driver's extracted netlist with the parallel fingers of each leg as one instance.
 
 Magic extracts a leg of n fingers on one diffusion as n transistors with the same drain, gate,
-source and body; the fingers at the ends of the diffusion have larger outer junctions. Fingers
-alike in nets, sizes and junctions are parallel, so one instance with m = k carries the current
-and charge of k of them; mult = k gives it the threshold mismatch of k fingers (the kit scales
-it by 1/sqrt(l w mult)), as the schematic's legs have. Resistors and capacitors pass unchanged:
-the kit's fixed-width resistor passes mult but not m to its model, so each stays one instance.
-The ports are written in the schematic's order; Magic names each port's net by its label.
+source and body; the fingers at the ends of the diffusion have larger outer junctions. The
+fingers are parallel, so one instance with m = n carries their current and charge; its junction
+areas and perimeters are the fingers' means, which is exact because the device model takes
+junction charge and current in proportion to area and perimeter. mult = n gives it the
+threshold mismatch of n fingers (the kit scales it by 1/sqrt(l w mult)), as the schematic's
+legs have. Resistors and capacitors pass unchanged: the kit's fixed-width resistor passes mult
+but not m to its model, so each stays one instance. Magic writes the elements in an order that
+changes from run to run, which moves the simulator's iteration counts; the lines are written
+sorted by their nets and numbered afresh, so one layout gives one netlist. The ports are written
+in the schematic's order; Magic names each port's net by its label.
 
     python3 layout/merge.py EXTRACTED.spice SCHEMATIC.sp MERGED.spice
 """
@@ -17,7 +21,7 @@ from pathlib import Path
 
 TRANSISTOR = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet_\S+)((?: \w+=\S+)+)$")
 RESISTOR = re.compile(r"^X\S+ (\S+) (\S+) (\S+) sky130_fd_pr__res_\S+(?: \w+=\S+)+$")
-CAPACITOR = re.compile(r"^C\S+ (\S+) (\S+) ([0-9.eE+-]+)f?$")
+CAPACITOR = re.compile(r"^C\S+ (\S+) (\S+) ([0-9.eE+-]+)(f?)$")   # femtofarads; a bare 0 is none
 SUBCKT = re.compile(r"^\.subckt (\S+)((?: \S+)*)$")
 
 
@@ -34,9 +38,12 @@ def ports_of(schematic, cell):
     raise MergeError(f"the schematic has no .subckt {cell}")
 
 
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
 def merge(lines, ports):
     """Merged netlist lines from extracted ones; a line of any other form is an error."""
-    body, groups, nets = [], {}, set()
+    groups, resistors, capacitors, nets = {}, [], [], set()
     cell = None
     for number, line in enumerate(lines, 1):
         line = line.split(" $ ", 1)[0].rstrip()   # Magic's trailing notes, such as **FLOATING
@@ -54,33 +61,43 @@ def merge(lines, ports):
             break
         match = TRANSISTOR.match(line)
         if match:
-            name, drain, gate, source, bulk, model, parameters = match.groups()
+            _, drain, gate, source, bulk, model, parameters = match.groups()
             values = dict(item.split("=", 1) for item in parameters.split())
             if "m" in values or "mult" in values:
                 raise MergeError(f"line {number} already has a multiplier: {line}")
+            if any(key not in values for key in JUNCTIONS):
+                raise MergeError(f"line {number} lacks a junction area or perimeter: {line}")
+            try:
+                junctions = {key: float(values.pop(key)) for key in JUNCTIONS}
+            except ValueError:
+                raise MergeError(f"line {number} has a junction that is no number: {line}") from None
             # a symmetric device may be written either way round: the drain is taken as the
             # first of the two nets by name, and its junction goes with it
             if source < drain:
                 drain, source = source, drain
-                for a, b in (("ad", "as"), ("pd", "ps")):
-                    if (a in values) != (b in values):
-                        raise MergeError(f"line {number} gives {a} or {b} without the other: {line}")
-                    if a in values:
-                        values[a], values[b] = values[b], values[a]
-            key = (drain, source, gate, bulk, model, tuple(sorted(values.items())))
-            if key not in groups:
-                groups[key] = [name, values, 0]
-                body.append(key)
-            groups[key][2] += 1
+                junctions = {"ad": junctions["as"], "as": junctions["ad"],
+                             "pd": junctions["ps"], "ps": junctions["pd"]}
+            key = (gate, drain, source, bulk, model, tuple(sorted(values.items())))
+            group = groups.setdefault(key, {"count": 0, **{k: 0.0 for k in JUNCTIONS}})
+            group["count"] += 1
+            for k in JUNCTIONS:
+                group[k] += junctions[k]
             nets.update((drain, gate, source, bulk))
             continue
-        match = RESISTOR.match(line) or CAPACITOR.match(line)
+        match = RESISTOR.match(line)
+        if match:
+            resistors.append(line.split(" ", 1)[1])
+            nets.update(match.groups()[:2])
+            continue
+        match = CAPACITOR.match(line)
         if not match:
             raise MergeError(f"line {number} is no transistor, resistor or capacitor: {line}")
-        if line.startswith("C") and float(match.group(3)) == 0:
-            continue
-        nets.update(match.groups()[:2])
-        body.append(line)
+        first, second, value, femto = match.groups()
+        if not femto and float(value) != 0:
+            raise MergeError(f"line {number} gives a capacitance with no unit: {line}")
+        if float(value) != 0:
+            capacitors.append(" ".join(sorted((first, second))) + f" {value}f")
+            nets.update((first, second))
     else:
         raise MergeError("the netlist has no .ends")
     if not groups:
@@ -89,14 +106,15 @@ def merge(lines, ports):
     if missing:
         raise MergeError(f"no net of the layout carries the ports {', '.join(missing)}")
     result = [f".subckt {cell} {' '.join(ports)}"]
-    for item in body:
-        if isinstance(item, tuple):
-            drain, source, gate, bulk, model, _ = item
-            name, values, count = groups[item]
-            parameters = " ".join(f"{k}={v}" for k, v in values.items())
-            result.append(f"{name} {drain} {gate} {source} {bulk} {model} {parameters} mult={count} m={count}")
-        else:
-            result.append(item)
+    for index, key in enumerate(sorted(groups), 1):
+        gate, drain, source, bulk, model, values = key
+        group = groups[key]
+        count = group["count"]
+        means = " ".join(f"{k}={group[k] / count:.6g}" for k in JUNCTIONS)
+        sizes = " ".join(f"{k}={v}" for k, v in values)
+        result.append(f"XM{index} {drain} {gate} {source} {bulk} {model} {means} {sizes} mult={count} m={count}")
+    result += [f"XR{index} {line}" for index, line in enumerate(sorted(resistors), 1)]
+    result += [f"C{index} {line}" for index, line in enumerate(sorted(capacitors), 1)]
     result.append(f".ends {cell}")
     return result
 

@@ -19,7 +19,7 @@ from .parameters import PHASE_CODES, RESPONSE_STEP, TRIM_CODES, UI
 PARAMETER_FILE = "model_parameters.json"
 # Work of the block runs at a corner, in circuit equations times Newton iterations. ff takes the
 # most: 313 million on the driver's schematic, with dD/dVDD, the kick, the clock spine and the
-# calibration comparator's load in the runs, and 328.9 million on its extracted netlist with each
+# calibration comparator's load in the runs, and 321.6 million on its extracted netlist with each
 # leg's fingers joined (357 million at ss with one transistor a finger). The limit is kept.
 BLOCK_WORK_LIMIT = 330e6
 
