@@ -389,7 +389,7 @@ The landing with the logic, the library, the model and the lane on trained codes
      - The CPU cuts first listed did not reach the budget.
      - serious
      - Windows in one session for the trim bench, one lane run a corner, block runs cut, and a CPU table printed by CI.
-     - CI run: 35.6 CPU minutes, against 150 planned with the layout and the flow.
+     - CI run of 5b8c143: 35.6 CPU minutes; CI run of de08a0b, with the drawn driver extracted into the lane and trim benches: 42.5 CPU minutes, against 150 planned with the layout and the flow.
 
 Model agreement
    The model's eyes stood 15 to 16% above the lane's at ff. At the codes of that time the slicer clock edge sat within about 20 ps of the eye centre at every corner, where the kick was within 2 mV, so the kick did not explain it. The lane bench's aggressors are bench sources that start each symbol about two UI ahead of the victim, and their far-end crosstalk lands about 90 ps before the eye centre at ff, where the model's transistor neighbours, launched with the victim, put theirs on the victim's own transitions. The model now takes that bench's aggressor response from a short run of its sources and loads (``aggressor`` run, 4 to 6 CPU s). In the CI run the model is within 2.25, 4.28 and 1.76% of the transistor lane at tt, ss and ff.
@@ -415,7 +415,7 @@ The driver was drawn (``layout/driver.tcl``) and brought back into every bench t
      - ``layout/merge.py`` joins each leg's fingers into one instance with ``m`` and ``mult`` equal to their count and their mean junctions (36 instances), in an order fixed by the nets, because Magic's order changes from run to run and moved ff's count between 328.9 and 330.0 million; the lane's benches simulate that netlist, which ``signoff/lane.toml`` holds to the schematic. ff now takes 321.6 million.
      - The block-work check of the lane bench at each corner in CI; ``tests/test_merge.py``.
    * - D2
-     - The drawn wiring puts 186 fF on ``seg`` against the schematic's 20 fF estimate (568 fF in all), which slows the pad's 10 to 90% edge from 165.7 to 172.9 ps at tt and from 207.8 to 219.2 ps at ss (driver bench).
+     - The drawn wiring puts 186 fF on ``seg`` against the schematic's 20 fF estimate (568 fF in all), which slows the pad's 10 to 90% rising edge from 165.7 to 172.8 ps at tt and from 207.8 to 219.0 ps at ss (driver bench).
      - minor
      - None needed: at ss the eyes fall from 170.7 / 172.4 / 168.6 to 168.0 / 168.2 / 165.0 mV and the width from 0.692 to 0.678 UI (lane bench, schematic against extracted), against 90 mV and 0.45 UI, and the energy rises about 4%.
      - The eye, width and energy rows in CI, on the extracted driver.

@@ -1,6 +1,6 @@
 # moulin-four: PAM4 die-to-die data slice in SKY130
 
-moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, with a poly resistor in every finger (at the pull-up sources and the pull-down drains) and a shared 18 ohm poly resistor to the pad, which hold the output resistance at 33 to 36 ohm in every level at tt and at most 49 ohm at ss. Two independent trims place the middle levels. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
+moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, with a poly resistor in every finger (at the pull-up sources and the pull-down drains) and a shared 18 ohm poly resistor to the pad, which hold the output resistance at 33 to 36 ohm in every level at tt and at most 49 ohm at ss. Two independent trims place the middle levels. The driver and its trim legs are drawn in Magic from the kit's device generators (`layout/driver.tcl`), DRC and LVS clean, and every bench that includes the driver simulates its extracted netlist. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
 The logic for 16 lanes (SystemVerilog at 125 MHz) and a C library trim the levels, train the phase and align the words through registers alone. A Python peak-distortion model of the 16 lanes, with its parameters from block runs at each corner, stands in for the transistors in the logic's cocotb bench.
 
@@ -70,66 +70,94 @@ At its design values (typed from the block figures below, `Parameters.design()`)
 
 ## Results
 
-Every figure below comes from simulation in ngspice of the schematics (no block is extracted yet), or from the model with parameters from schematic block runs, and each table says which. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/lane.toml` on a clean clone of commit 5b8c143, unless a row names another run.
+Every figure below comes from simulation in ngspice, and each table says of what: the driver's extracted layout with the other blocks as schematics (marked "extracted driver"), the schematics alone, or the model with parameters from block runs that include the extracted driver. The extraction is of capacitance only, so DC figures (levels, output resistance, the trims' decisions) are the schematic's and the wiring shows in the edges, eyes and energy. The lane runs on the codes that the logic and the C library found on the model at the same corner. The figures are those of the CI run of `signoff run signoff/driver.toml` and `signoff run signoff/lane.toml` on a clean clone of commit de08a0b with an empty HOME ("the CI run"), unless a row names another run.
+
+### Driver, drawn and extracted
+
+![Driver layout](doc/driver_layout.png)
+
+`layout/driver.tcl` places the kit's generators (`nfet_01v8_lvt` for every leg, `res_high_po_1p41` for every finger's resistor, `res_high_po_5p73` for the series resistor) and wires them by hand-chosen paths; `make layout` writes `build/layout/driver.gds`, and `make layout-png` draws the picture above from it (314 x 23 um, 7,262 um2 of bounding box). Along the row the legs stand bit by bit, H M L and then L M H, with each leg's resistors straight under it onto the `seg` bus between the pull-up and pull-down rows, and the series resistor and the pad wire at the right end. Each leg is one diffusion of n fingers with its strips carried up to the rail or down to the leg's strap on met2; the straps, rails and `seg` (met3 and met4) are sized for the 8.2 to 11.7 mA that flows between pull-up and pull-down at levels 1 and 2, against the current densities of the kit's technology LEF. One p-tap ring of the kit's tap layers surrounds the block, about 1.6 um from every transistor; the generators' per-device guard rings are off, because each would have cut the strap paths.
+
+`signoff run signoff/driver.toml` (kind analog) passes: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `design/driver.sp` in Netgen (300 devices and 39 ports), a capacitance-only extraction (568 fF of wiring, 186 fF of it on `seg`), the driver's own row, and its planted layout fault. The row is the level-mismatch ratio at mid code on the driver alone (`benches/driver_levels.sp`, at least 0.90: untrimmed levels within a fifth of the trims' reach): 0.9547 / 0.9707 / 0.9245 at tt / ss / ff, extracted. The fault (`tests/faults/driver_open_leg.patch`, a trim leg whose strap vias are left out) drops it to 0.40 at every corner.
+
+Magic extracts each finger as its own transistor (258). The lane's benches take the same extraction with each leg's fingers joined into one instance with `m` and `mult` equal to their count and their mean junctions (`layout/merge.py`, made by `make layout`; 36 instances), which `signoff/lane.toml` holds to the schematic; the driver's own configuration simulates the flat one, where the layout fault shows (`doc/failures.rst`, Driver layout).
+
+| Driver figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+| --- | --- | --- | --- | --- | --- | --- |
+| Output resistance, levels 0 / 1 / 2 / 3 (ohm) | 33.6 / 35.0 / 35.8 / 36.2 | 33.6 / 35.0 / 35.8 / 36.2 | 43.4 / 45.4 / 46.8 / 48.8 | 43.4 / 45.4 / 46.8 / 48.8 | 27.0 / 28.1 / 28.4 / 28.0 | 27.0 / 28.1 / 28.4 / 28.0 |
+| Pad edge 10 to 90%, rise / fall (ps) | 165.7 / 165.4 | 172.8 / 172.1 | 207.8 / 204.4 | 219.0 / 215.0 | 145.1 / 145.6 | 149.2 / 149.8 |
+| Far-end edge, rise / fall (ps) | 105.2 / 106.4 | 110.6 / 112.4 | 160.3 / 159.1 | 173.1 / 171.7 | 77.2 / 80.1 | 80.1 / 83.5 |
+| Level-mismatch ratio before / after trim, nominal | 0.9547 / 0.9783 | 0.9547 / 0.9783 | 0.9707 / 0.9796 | 0.9707 / 0.9796 | 0.9245 / 0.9971 | 0.9245 / 0.9971 |
+| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9731 | 0.9731 | 0.9796 | 0.9796 | 0.9697 | 0.9697 |
+| Eyes at the slicer input, lower / middle / upper (mV) | | | 170.7 / 172.4 / 168.6 | 168.1 / 168.2 / 165.1 | | |
+| Eye width, worst (UI), and energy (pJ/bit) | | | 0.692, 4.489 | 0.678, 4.673 | | |
+
+- Output resistance from the driver-alone bench (`driver_levels`), edges from the driver bench (`signoff sim signoff/lane.toml driver --corner C`, with `--schematic` for the schematic), both at commit de08a0b's layout. The trim figures come from the trim bench and the eyes from the lane bench: extracted from the CI run, schematic from `signoff sim ... --schematic` of the same commit's schematic at each corner. The eye rows at ss and the trim rows are judged on the extracted driver.
+- The schematic's fingers use the kit's fixed-width resistor, one instance a finger (its wrapper passes `mult` but not `m` to the model), at l = 0.52 um because Magic refuses the generator's 0.5 um body; that moved the levels by less than 0.1 mV and the output resistance by 0.05 ohm at tt against the earlier base resistor. The schematic carries no wire estimate now; the drawn wiring is in the extraction.
+- Wire resistance is not extracted. By sheet resistance `seg` is about 1.7 ohm from end to end, beside 27 to 49 ohm of output resistance.
 
 ### Lane
 
 The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of 16 lanes on the model, and then runs the whole transistor lane with the phase code and the two trim codes that the logic found for lane 3 (two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
 
-| Lane figure | tt schematic | tt model | ss schematic | ss model | ff schematic | ff model |
+| Lane figure | tt extracted driver | tt model | ss extracted driver | ss model | ff extracted driver | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
-| Eye height, lower (mV) | 189.9 | 189.5 | 170.7 | 174.7 | 176.6 | 173.5 |
-| Eye height, middle (mV) | 184.9 | 188.3 | 172.5 | 179.5 | 175.4 | 178.0 |
-| Eye height, upper (mV) | 187.5 | 191.7 | 168.3 | 175.5 | 175.9 | 177.0 |
-| Worst eye height difference, in % of the transistors' (limit 20) | 2.25 | | 4.28 | | 1.76 | |
-| Eye width, worst of the three (UI) | 0.812 | 0.836 | 0.692 | 0.736 | 0.868 | 0.892 |
-| Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -151.8 | -138.6 | -142.5 | -142.6 | -112.7 | -99.2 |
-| Energy per bit (pJ) | 5.05 | | 4.49 | | 5.76 | |
+| Eye height, lower (mV) | 190.0 | 189.9 | 168.1 | 172.5 | 179.1 | 176.2 |
+| Eye height, middle (mV) | 184.8 | 188.7 | 168.2 | 176.9 | 178.2 | 180.3 |
+| Eye height, upper (mV) | 187.2 | 191.8 | 165.1 | 173.1 | 179.1 | 180.1 |
+| Worst eye height difference, in % of the transistors' (limit 20) | 2.32 | | 5.12 | | 1.62 | |
+| Eye width, worst of the three (UI) | 0.806 | 0.832 | 0.678 | 0.718 | 0.860 | 0.892 |
+| Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -149.1 | -136.6 | -139.1 | -142.3 | -112.3 | -98.3 |
+| Energy per bit (pJ) | 5.254 | | 4.673 | | 5.973 | |
 | Phase code, trim codes down / up, trained on the model | 68, 15 / 15 | | 44, 17 / 15 | | 83, 16 / 13 | |
-| Power-up calibration on the model (word clocks) | | 2,959 | | 3,007 | | 3,002 |
-| Rotation trained on the model / position found by correlation | 6 / 4 | | 7 / 3 | | 5 / 7 | |
-| Time points, Newton iterations of the lane run | 15,802, 60,765 | | 13,290, 49,918 | | 19,608, 76,303 | |
-| CPU time of the bench, and of its lane run (min) | 6.1, 4.7 | | 5.6, 4.1 | | 7.7, 6.2 | |
+| Power-up calibration on the model (word clocks) | | 2,959 | | 2,997 | | 3,002 |
+| Rotation trained on the model / position found by correlation | 6 / 4 | | 8 / 3 | | 5 / 7 | |
+| Time points, Newton iterations of the lane run | 14,547, 56,575 | | 12,890, 48,393 | | 17,103, 67,431 | |
+| CPU time of the bench, and of its lane run (min) | 6.9, 5.5 | | 6.7, 5.0 | | 8.9, 7.3 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-- Figures from the CI run of 5b8c143 (clean clone, empty HOME). The model's eyes lie within 4.3% of the transistor lane's at every corner.
+- The eyes are drawn by `scripts/plot_eye.py` from the lane runs of the CI run of de08a0b (126 of the compared symbols, two UI a trace).
+- Figures from the CI run of de08a0b: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.2% of the transistor lane's at every corner.
+- Against the CI run of 5b8c143, on the driver's schematic with its 20 fF wire estimate: eyes 189.9 / 184.9 / 187.5, 170.7 / 172.5 / 168.3 and 176.6 / 175.4 / 175.9 mV, widths 0.812, 0.692 and 0.868 UI, and 5.05, 4.49 and 5.76 pJ/bit at tt, ss and ff, on the same trained codes at every corner. The drawn wiring (186 fF on `seg` and the legs' straps) slows the driver's edges by 3 to 8% and costs about 4% of energy; at ss the eyes lost 2.6 to 4.3 mV and 0.014 UI, at tt they moved by 0.3 mV at most, and at ff they rose by 2.5 to 3.2 mV (not analysed further).
 - The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so it now lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`).
 - The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
-- The run sends 8 symbols of lead ahead of the 127 compared ones and stops 9.3 ns after the last of them (80.3 simulated ns, 16,577 equations). In the runs made to set that tail, the `rx_ck250` edge that carries the last compared word came at most 8.70 ns after that symbol's slot (ss, phase code 56), and in the CI run 0.76 ns of the tail was left at ss. A run that ends before its last word is captured fails. At ff with the codes of the previous CI run, a lead of 16 or 32 symbols moved no eye by more than 0.2 mV, and the 127 symbols split over two runs moved none by more than 0.7 mV, once the aggressor streams were placed by compared symbol rather than by run.
+- The run sends 8 symbols of lead ahead of the 127 compared ones and stops 9.3 ns after the last of them (80.3 simulated ns, 17,243 equations, of which 666 are the internal nodes of the three drivers' one-a-finger resistors). In the runs made to set that tail, the `rx_ck250` edge that carries the last compared word came at most 8.70 ns after that symbol's slot (ss, phase code 56), and in the CI run 0.74 ns of the tail was left at ss. A run that ends before its last word is captured fails. At ff with the codes of the previous CI run, a lead of 16 or 32 symbols moved no eye by more than 0.2 mV, and the 127 symbols split over two runs moved none by more than 0.7 mV, once the aggressor streams were placed by compared symbol rather than by run.
 - The loads moved the eyes by up to 4.2 mV at the old codes, because the spine's 250 fF on each clock pad delays sampling by 15 to 21 ps at a given code and moves the kick within the symbol (at ff, a code that restores the old sampling point moves no eye by more than 1.7 mV). One run instead of two moved no eye by more than 1.9 mV.
 - Against the CI run of 6e54985 (two runs a corner, no calibration or spine load, codes 82, 56 and 36): eyes 192.3 / 193.5 / 192.3, 178.4 / 177.7 / 174.4 and 177.8 / 180.6 / 180.1 mV, widths 0.812, 0.690 and 0.868 UI, 5.02, 4.46 and 5.58 pJ/bit, and offsets -12.4, -9.3 and -19.4 ps at tt, ss and ff. The eyes fell by up to 8.6 mV (tt middle), mostly because the kick lands on the eye centre at the new codes, and the energy rose by about 1% with the spine's load on the forwarded clock.
 - A short run proves no low error rate. The lane compares 254 bits at each corner, and ngspice's devices add no noise in a transient.
 
 ### CPU time
 
-The CI run of 5b8c143 on a clean clone with an empty HOME took 7.6 minutes of wall time on eight cores of this machine and 35.6 CPU minutes, against 120 allowed and 150 planned once the layout and the flow are in. Pinned to two cores (`taskset -c 0,1 bash .ci/run`, where the sign-off tool runs two benches at a time), a clean clone of 6f063b2 took 18.3 minutes and 36.0 CPU minutes, with every figure the same. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
+The CI run of de08a0b on a clean clone with an empty HOME took 9.1 minutes of wall time on eight cores of this machine and 42.5 CPU minutes, against 120 allowed. It builds the driver's layout and extraction (Magic, a few seconds), runs `signoff run signoff/driver.toml` (DRC, LVS, extraction, the driver's row at three corners and its fault, 17 CPU seconds in a run by hand) and then `signoff run signoff/lane.toml`. The earlier run pinned to two cores (`taskset -c 0,1 bash .ci/run`, where the sign-off tool runs two benches at a time), a clean clone of 6f063b2 on the driver's schematic, took 18.3 minutes and 36.0 CPU minutes; it was not repeated with the drawn driver. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
 
 | Bench | Runs | CPU minutes |
 | --- | --- | --- |
-| lane | 3 | 19.3 |
-| trim | 23 | 6.3 |
-| model | 3 | 5.7 |
-| logic | 1 | 0.5 |
-| offset (30 runs), pytest and the sign-off tool, by difference | | 3.7 |
-| whole CI run | | 35.6 |
+| lane | 3 | 22.5 |
+| trim | 23 | 7.6 |
+| model | 3 | 7.3 |
+| logic | 1 | 0.7 |
+| driver_levels (3 runs), offset (30 runs), pytest, Magic and the sign-off tool, by difference | | 4.4 |
+| whole CI run | | 42.5 |
+
+Against the CI run of 5b8c143 (35.6 CPU minutes on the driver's schematic), the lane bench took 3.2 CPU minutes more, mostly in the lane runs (5.5, 5.0 and 7.3 minutes against 4.7, 4.1 and 6.2), whose three drivers now carry one resistor instance a finger and the drawn wiring's capacitors.
 
 ### Trim, offset and calibration comparator
 
-The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from the transistor predriver, driver, pad, tap ladder and calibration comparator in one ngspice session. Each distinct decision (codes, held level, tap and swap) is one short transient from the operating point at the present codes, run until valid rises, and its repeats take its answer, so a run simulates 28 windows for the logic's 84 decisions. The logic gets valid and the decision after the window's own latency, and valid falls after the measured release. The pad levels before and after trim are operating points in the same session. At tt nominal the bench also runs the search against one continuous session in step with the logic, as the bench did before, and prints the codes by which the two differ (`trim_history_codes_moved`, 0 in the CI run). All 16 lanes of the logic take the one transistor lane's decision. The driver is its schematic, because it is not drawn yet.
+The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from the transistor predriver, driver, pad, tap ladder and calibration comparator in one ngspice session. Each distinct decision (codes, held level, tap and swap) is one short transient from the operating point at the present codes, run until valid rises, and its repeats take its answer, so a run simulates 28 windows for the logic's 84 decisions. The logic gets valid and the decision after the window's own latency, and valid falls after the measured release. The pad levels before and after trim are operating points in the same session. At tt nominal the bench also runs the search against one continuous session in step with the logic, as the bench did before, and prints the codes by which the two differ (`trim_history_codes_moved`, 0 in the CI run). All 16 lanes of the logic take the one transistor lane's decision. The driver is its extracted layout, and the bench prints which netlist it was given.
 
-| Trim figure (schematic) | tt | ss | ff |
+| Trim figure (extracted driver) | tt | ss | ff |
 | --- | --- | --- | --- |
-| Level-mismatch ratio before / after trim, nominal (limit 0.92 after) | 0.954 / 0.978 | 0.970 / 0.980 | 0.924 / 0.996 |
-| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9724 | 0.9793 | 0.9696 |
-| Ratio before trim, worst over the same points | 0.9279 | 0.8646 | 0.8911 |
-| Ratio after trim, 8 mismatch samples | 0.9608 to 0.9973 (before 0.9499 to 0.9567) | | |
+| Level-mismatch ratio before / after trim, nominal (limit 0.92 after) | 0.955 / 0.978 | 0.971 / 0.980 | 0.925 / 0.997 |
+| Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9731 | 0.9796 | 0.9697 |
+| Ratio before trim, worst over the same points | 0.9284 | 0.8642 | 0.8919 |
+| Ratio after trim, 8 mismatch samples | 0.9647 to 0.9968 (before 0.9510 to 0.9596) | | |
 | Decisions of a search, windows simulated, word clocks | 84, 28, about 1,190 | 84, 28, about 1,190 | 84, 28, about 1,190 |
-| CPU time a run (s) | 14.3 to 17.9, 47.2 with the history check | 13.3 to 17.3 | 13.2 to 17.4 |
+| CPU time a run (s) | 16.7 to 20.6, 56.8 with the history check | 16.3 to 20.2 | 15.6 to 20.8 |
 
-- Figures from the CI run of 5b8c143. The windows run at `reltol=1e-5`, because at `1e-4` decisions within about 0.6 mV of the trip point came out wrong either way. The continuous session of the earlier bench, at `1e-4`, decided -0.235 mV high at ss, 125 C and VDDQ 0.63 V, so the worst ss at-point moved from 0.9686 to 0.9793 (trim_down 14 instead of 15).
-- The driver's finger transistors now carry `mult` equal to `m`, so each leg draws the mismatch of its fingers rather than one finger's. The mismatch samples moved from 0.9656 to 0.9913 after trim (before 0.9392 to 0.9643) to the figures above.
+- Figures from the CI run of de08a0b. The nominal and at-point figures are those of the driver's schematic to the last digit (capacitance-only extraction, decisions from operating points and short windows; `signoff sim ... trim --schematic` at each corner). The mismatch samples draw other numbers on the extracted netlist, whose instances differ from the schematic's: on the schematic the same seeds give 0.9715 to 0.9951 after trim (before 0.9508 to 0.9578).
+- Against the CI run of 5b8c143 (the driver's schematic with the base resistor and a 20 fF wire estimate): worst after at the points 0.9724 / 0.9793 / 0.9696, before 0.9279 / 0.8646 / 0.8911, mismatch samples 0.9608 to 0.9973. The windows run at `reltol=1e-5`, because at `1e-4` decisions within about 0.6 mV of the trip point came out wrong either way.
 - The first window of every run is repeated at the end of the session and must give the same decision and latency, which shows that no alter or new transient redrew the mismatch. By hand, samples 2, 4, 5, 7 and 8 flipped at the same codes in the window session and in the continuous session of the same seed, and samples 1, 3 and 6 one code apart, where the continuous session's `reltol=1e-4` decided within a few tenths of a mV of the trip point.
 
 The offset bench (`benches/offset.sp`) ramps the slicer's differential input slowly across its trip point from both sides, one mismatch sample a run. Over 30 samples at tt the sigma is 7.06 mV at the VDDQ/6 common mode (the figure judged), 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, over the 6 mV limit at the low threshold (`signoff/pending`). A resized slicer reached 4.68 mV but made the lane err at ss, so it was not kept (`doc/attempts`).
@@ -149,27 +177,28 @@ The comparator samples the pad and the selected tap onto two 0.35 pF hold capaci
 
 The logic bench (`make logic`, bench `logic`) runs 17 cases in Icarus around the model at its design values, and all pass in the CI run: power-up calibration of 16 lanes with data delivered error-free (2,953 word clocks), VDDQ beyond the trim range, VDDQ just out of range with 10 mV of comparator offset, a stuck comparator, a comparator that never answers, an all-zero stream, one bit error counted once, a stopped receive clock, the framing matcher at all 16 rotations, `tx_idle` withdrawn during a re-trim, `rx_word` at four phases of `rx_ck250`, one live lane holding the phase code, 20 re-trims with both neighbours carrying PRBS, an unmapped address, the reset values against the SystemRDL, and the reset test with the receive clock running and stopped. Each failure case ends flagged in the lane's calibration result with no hang.
 
-The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite on the model with those parameters. Figures from the same CI run (model, with parameters from schematic block runs):
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite on the model with those parameters. Figures from the same CI run (model, with parameters from block runs with the extracted driver):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,959 | 3,007 | 3,002 |
-| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 953 | 951 | 953 |
-| Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.951 | 0.918 | 0.961 |
-| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 24.9 | 22.9 | 21.6 |
-| Estimated BER at that worst point (log10) | -327 | -121 | -233 |
-| Eye height, lower / middle / upper, worst lane (mV) | 183.0 / 189.5 / 192.5 | 164.8 / 166.8 / 167.9 | 189.5 / 197.3 / 200.0 |
-| Eye width, worst (UI) | 0.832 | 0.712 | 0.866 |
-| Phase code of the model's own centring, clock edge from the eye centre / with the aperture (ps) | 70, -115.9 / -3.8 | 82, -134.1 / +4.4 | 84, -90.4 / -2.3 |
+| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,959 | 2,997 | 3,002 |
+| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 957 | 947 | 951 |
+| Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.944 | 0.928 | 0.957 |
+| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 27.5 | 20.9 | 21.0 |
+| Estimated BER at that worst point (log10) | -280 | -103 | -250 |
+| Eye height, lower / middle / upper, worst lane (mV) | 181.7 / 187.9 / 191.1 | 161.1 / 162.7 / 164.4 | 190.8 / 198.0 / 200.9 |
+| Eye width, worst (UI) | 0.824 | 0.694 | 0.862 |
+| Phase code of the model's own centring, clock edge from the eye centre / with the aperture (ps) | 70, -114.4 / -2.6 | 82, -133.3 / +3.6 | 84, -89.5 / -1.6 |
 | dD/dVDD at that code (ps a mV), and the 18 mV supply term on timing (ps) | -2.66, 48.0 | -3.67, 66.0 | -1.95, 35.1 |
-| Kick on the worst eye at the sampling instant (mV) | -10.4 | -7.9 | -11.9 |
-| Timing left (ps) / voltage left (mV) after the bounded terms, worst eye | 117.9 / 49.8 | 74.3 / 34.0 | 139.2 / 54.3 |
-| Estimated BER at that code (log10) | -351 | -160 | -269 |
-| Work of the block runs (million equation iterations, at most 330) | 290.4 | 304.1 | 312.5 |
-| CPU time of the bench, block runs (s) | 119, 74 | 115, 76 | 111, 71 |
+| Kick on the worst eye at the sampling instant (mV) | -10.2 | -8.0 | -11.6 |
+| Timing left (ps) / voltage left (mV) after the bounded terms, worst eye | 115.0 / 48.8 | 70.6 / 30.6 | 136.4 / 54.9 |
+| Estimated BER at that code (log10) | -322 | -129 | -246 |
+| Work of the block runs (million equation iterations, at most 330) | 298.6 | 312.1 | 321.6 |
+| CPU time of the bench, block runs (s) | 142, 94 | 151, 109 | 147, 98 |
 
 - The estimated rates assume 1 mV of Gaussian noise and 2.86 ps of random jitter, after the bounded terms have been taken off as peaks. No transient run carries device noise, so they are estimates, not measurements.
 - The model's own codes (centred phase, trims nearest the taps) give the eyes above. The lane bench compares the model with the transistors on the codes that the logic trained on the model (see Lane).
+- Against the CI run of 5b8c143, on the driver's schematic: power-up 2,959 / 3,007 / 3,002 word clocks, re-trim 953 / 951 / 953, drift ratio 0.951 / 0.918 / 0.961, drift offset 24.9 / 22.9 / 21.6 ps, eyes 183.0-192.5 / 164.8-167.9 / 189.5-200.0 mV, block work 290.4 / 304.1 / 312.5 million.
 - Against the CI run of 6e54985, at tt / ss / ff: power-up 2,989 / 2,987 / 3,059 word clocks, re-trim 955 / 1,012 / 949 (now within the stretch aim at every corner), drift offset 13.2 / 17.1 / 12.2 ps, its BER estimate -533 / -361 / -533, centred phase codes 82 / 56 / 37 with offsets +6.7 / -6.0 / +7.4 ps, and eyes 198.8-200.1 / 175.6-177.7 / 206.3-207.2 mV. The codes and offsets moved because each threshold is now sampled at its aperture, so training places the clock edge ahead of the eye centre. The eyes moved mostly by the kick, which lands on the eye centre at the aperture-centred codes. The drift offset is now taken at the aperture's sampling instant, and the BER estimates moved because the 10 mV of supply noise is a bounded peak instead of a Gaussian term and the 18 mV core supply term through dD/dVDD was added.
 
 ### Blocks
@@ -183,7 +212,8 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 | driver | static current at level 1 / level 2 (mA) | 8.2 / 7.7 | 5.4 / 5.0 | 11.7 / 11.2 |
 | driver | level 1 at trim codes 0 / 16 / 31 (mV) | 247.7 / 199.3 / 168.3 | 236.4 / 190.8 / 161.5 | 261.6 / 209.8 / 176.6 |
 | driver | level 2 at trim codes 0 / 16 / 31 (mV) | 356.5 / 404.4 / 434.9 | 338.5 / 383.3 / 412.0 | 377.5 / 428.3 / 460.5 |
-| driver | pad 10-90% rise / fall into the line and receiver (ps) | 166 / 166 | 208 / 205 | 145 / 146 |
+| driver | pad 10-90% rise / fall into the line and receiver, schematic (ps) | 166 / 165 | 208 / 204 | 145 / 146 |
+| driver | the same, extracted driver (ps) | 173 / 172 | 219 / 215 | 149 / 150 |
 | predriver | supply power, every leg switching every UI (mW) | 5.63 | | |
 | pad | capacitance at 0.3 V (fF) | 200 | 214 | 188 |
 | channel | loss at 1 GHz, 50 ohm ports (dB) | 2.01 | | |
@@ -205,7 +235,7 @@ Block figures, each from its own bench in `benches/` (`signoff sim signoff/lane.
 | cal_comparator | wrong decisions at 1 mV around both taps, both swaps; valid delay (ns) | 0; 2.41 | 0; 2.84 | 0; 1.96 |
 | tx_ladder | tap errors at the sampling instants, VDDQ/3 / 2 VDDQ/3 (mV) | 0.10 / 0.10 | 0.14 / 0.19 | 0.08 / 0.07 |
 
-Each figure comes from the last run of its bench at that corner with the blocks as committed; the pad, channel, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs, and the clock_path figures from `make drift` with 20 fF on the delayed clock, as in the lane. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
+Each figure comes from the last run of its bench at that corner with the blocks as committed (the driver's DC rows are the same on its schematic and its capacitance-only extraction); the pad, channel, reset_retimer and iq_divider figures are from the runs that closed those blocks' repairs, and the clock_path figures from `make drift` with 20 fF on the delayed clock, as in the lane. The demux errors are low and middle thresholds approached from below and decided high, because the slicers' kick lifts the pad by up to 31 mV against the stiff ladder taps, which is still open (see `doc/failures.rst`). Every transient block bench prints its highest and lowest node voltage (`node_high_v`, `node_low_v`, `beyond_rail_mv`). The delay line, the demux, the retimer and the benches that carry the delay line still go more than 100 mV beyond a rail (`signoff/pending`).
 
 ### Definitions
 
@@ -222,6 +252,7 @@ The project needs these on the machine:
 
 - `signoff`, the sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failed item stands in `signoff/pending`.
 - ngspice 45 and the SKY130 PDK under `$PDK_ROOT`.
+- Magic 8.3 with the kit's `sky130A.magicrc`, which draws, checks and extracts the driver (`make layout`); the sign-off tool runs Magic, Netgen and KLayout for the drawn block's DRC and LVS. `make layout-png` needs KLayout's Python module at `$PYTHON_EXE`.
 - Python 3.11 with numpy, pytest, matplotlib, cocotb with cocotbext-apb, and PeakRDL with systemrdl-compiler (`requirements.txt`).
 - Icarus Verilog 13 for the logic bench, gcc and make for the calibration library, and Yosys for `make rtl-synth`.
 
@@ -241,10 +272,12 @@ python3 -m pip install -r requirements.txt && make test
 
 `make lane` runs the lane bench at tt through the sign-off tool, whose budget is 60 minutes a corner so that a two-core machine, where two corners share the cores, can finish it; `make lane-ss` and `make lane-ff` run the other corners. `make lane-long` runs the transistor lane at tt outside the tool, with codes from its own DC trim sweep and clock path run instead of the model's.
 
-`make test` runs the measurement tests, then `signoff run signoff/lane.toml`, then prints `signoff/pending`. `.ci/run` then prints the CPU time of each bench and of the whole run (`python3 -m pam4lane.cpu`). Other targets:
+`make test` runs the measurement tests, builds the driver's layout and extraction (`make layout`), runs `signoff run signoff/driver.toml` and then `signoff run signoff/lane.toml`, and prints `signoff/pending`. In the CI run of de08a0b the driver's configuration ends `SIGNOFF PASS` and the lane's `SIGNOFF OPEN`: 17 of its 23 rows met, and every failed item on the pending list. `.ci/run` then prints the CPU time of each bench and of the whole run (`python3 -m pam4lane.cpu`). Other targets:
 
 | Target | What it runs |
 | --- | --- |
+| `make layout` | the driver's GDS (`build/layout/driver.gds`) from `layout/driver.tcl` with Magic's DRC count, and its extraction joined leg by leg (`build/layout/driver.spice`) |
+| `make layout-png` | `doc/driver_layout.png`, drawn from the GDS by the same script |
 | `make blocks` | every block bench at tt |
 | `make lane-options` | a 30-symbol lane run with the lane's solver options (KLU, device bypass, trapezoidal, 20 ps largest step) and one with the options as the lane first landed (Sparse, Gear, 5 ps); both must give the same bits and every eye within 2 mV (last run on the lane before its calibration and spine loads) |
 | `make drift` | the clock path delay at codes 0, 64 and 127 at -40, 27 and 125 C, at each process corner |
@@ -262,12 +295,13 @@ python3 -m pip install -r requirements.txt && make test
 | --- | --- |
 | `design/` | one SPICE subcircuit a block, and the levels above them (`tx_lane.sp`, `clock_forward.sp`, `rx_lane.sp`, `clock_spine.sp`, `lane.sp`) |
 | `benches/` | ngspice decks for each block |
+| `layout/` | the driver's Magic script, its extraction script, the joining of each leg's fingers (`merge.py`) and the picture's renderer |
 | `pam4lane/` | the transistor lane's deck and runs (`lane.py`), its measurement code, and the CI run's CPU table (`cpu.py`) |
 | `rtl/` | the logic in SystemVerilog and its register description in SystemRDL |
 | `calibration/` | the C calibration library and its generated register header |
 | `verification/` | the cocotb bench of the logic and the library around the model, and the trim bench around the transistor comparator |
 | `model/` | the peak-distortion model of 16 lanes, its block runs, and the command bench of the model and of the lane |
 | `scripts/` | generators of committed files |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`driver.toml` for the drawn driver, `lane.toml` for the slice), the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
-| `tests/` | pytest tests of the measurement code, the model and the library's bench |
+| `tests/` | pytest tests of the measurement code, the model, the library's bench and the layout's netlist joining; `tests/faults/` holds the planted fault |
