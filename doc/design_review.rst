@@ -425,7 +425,7 @@ The driver was drawn (``layout/driver.tcl``) and brought back into every bench t
      - ``signoff/driver.toml`` simulates Magic's own flat extraction (one transistor a finger), where the open leg drops the mid-code ratio to 0.40; both netlists come from the same GDS.
      - The ``driver_open_leg`` fault of ``signoff/driver.toml``.
    * - D4
-     - Capacitance alone is extracted, so the DC figures (levels, output resistance, the trims' decisions) are the schematic's to the last digit, and the wires' resistance is not simulated. By sheet resistance, the ``seg`` bus (met3 and met4, 4.3 um wide, 300 um long) is about 1.7 ohm from end to end, beside 27 to 49 ohm of output resistance.
+     - Capacitance alone is extracted, so the DC figures (levels, output resistance, the trims' decisions) are the schematic's to the last digit, and the wires' resistance is not simulated. By sheet resistance, the ``seg`` bus (met3 and met4, 5 um wide, 300 um long) is about 1.4 ohm from end to end, beside 27 to 49 ohm of output resistance.
      - minor
      - Stated with every extracted figure; the extraction stays capacitance only, the sign-off tool's default for a drawn block.
      - Not covered by a run.

@@ -61,7 +61,7 @@ set L 0.2                 ;# every finger: l = 0.2 um
 set W(p) 1.53             ;# pull-up finger width
 set W(n) 1.06             ;# pull-down finger width
 set FINGERS {0 12 1 1 2 2 3 4 4 8 5 16}   ;# leg: fingers (main leg 0, trim bits 1 to 5 as b0..b4)
-set ORDER {0 5 4 3 2 1}   ;# legs from left to right, the large ones first
+set ORDER {0 5 4 3 2 1}   ;# legs from left to right: the main leg, then the trim bits from the largest
 set PITCH 0.49            ;# the generator's finger pitch at l = 0.2
 set RPITCH 1.89           ;# the generator's resistor pitch at w = 1.41
 set RL 0.52               ;# finger resistor body: Magic's own rule refuses the generator's l = 0.5
@@ -69,8 +69,10 @@ set RHH 2.34              ;# half height of a 1.41 x 0.52 um resistor with its h
 set GAP 2.0               ;# between legs: the resistors' implants stay apart (rpm.1a, rpm.2)
 
 # the generator's own extents, from its parameters
-proc fet_hw {nf} { return [expr {$nf * 0.245 + 0.145}] }
-proc res_hw {nx} { return [expr {($nx * 1.89 - 0.48) / 2.0}] }
+# (a transistor: its fingers and 0.145 um of end strip each side; a resistor row: the pitch
+# less its 0.48 um spacing)
+proc fet_hw {nf} { global PITCH; return [expr {$nf * $PITCH / 2.0 + 0.145}] }
+proc res_hw {nx} { global RPITCH; return [expr {($nx * $RPITCH - 0.48) / 2.0}] }
 
 # LEG ORDER: bit by bit, H M L then L M H
 set legs {}
@@ -93,9 +95,9 @@ foreach leg $legs {
 set xrow [expr {$x - $GAP}]
 
 # VERTICAL PLACES (s = +1 pull-up row, -1 pull-down row, mirrored about seg at y = 0)
-# resistor centre: 1 um off the bus's middle, for the implants as between legs; transistor
-# centre: resistor top, 0.55 um gap
-# past the inner gate bar, the bar, and half the finger
+# resistor centre: 1 um off the bus's middle, which keeps the implants of the two rows apart as
+# between legs; transistor centre: past the resistor's top, a 0.55 um gap, the inner gate bar
+# and half the finger
 set YR [expr {1.0 + $RHH}]
 foreach side {p n} s {1 -1} {
     set S($side) $s
@@ -175,7 +177,7 @@ set ydn [expr {$yf(n) - $wh(n)}]
 # rails: 3 um of met3 and met4 carry the 11.7 mA of level 1 along the row
 bus vddq [expr {$ydp + 0.55}] [expr {$ydp + 3.55}] -1.0 [expr {$xrow + 1.0}]
 bus vss  [expr {$ydn - 3.55}] [expr {$ydn - 0.55}] -1.0 [expr {$xrow + 1.0}]
-# seg: 3.56 um of met3 and met4 between the resistor rows
+# seg: 5 um of met3 and met4 between the resistor rows
 set ysg [expr {$YR - 0.85}]
 
 # SERIES RESISTOR: six 5.73 x 0.65 um units in parallel, seg at the top, out at the bottom

@@ -76,7 +76,7 @@ Every figure below comes from simulation in ngspice, and each table says of what
 
 ![Driver layout](doc/driver_layout.png)
 
-`layout/driver.tcl` places the kit's generators (`nfet_01v8_lvt` for every leg, `res_high_po_1p41` for every finger's resistor, `res_high_po_5p73` for the series resistor) and wires them by hand-chosen paths; `make layout` writes `build/layout/driver.gds`, and `make layout-png` draws the picture above from it (314 x 23 um, 7,262 um2 of bounding box). Along the row the legs stand bit by bit, H M L and then L M H, with each leg's resistors straight under it onto the `seg` bus between the pull-up and pull-down rows, and the series resistor and the pad wire at the right end. Each leg is one diffusion of n fingers with its strips carried up to the rail or down to the leg's strap on met2; the straps, rails and `seg` (met3 and met4) are sized for the 8.2 to 11.7 mA that flows between pull-up and pull-down at levels 1 and 2, against the current densities of the kit's technology LEF. One p-tap ring of the kit's tap layers surrounds the block, about 1.6 um from every transistor; the generators' per-device guard rings are off, because each would have cut the strap paths.
+`layout/driver.tcl` places the kit's generators (`nfet_01v8_lvt` for every leg, `res_high_po_1p41` for every finger's resistor, `res_high_po_5p73` for the series resistor) and wires them by hand-chosen paths; `make layout` writes `build/layout/driver.gds`, and `make layout-png` draws the picture above from it (317 x 23 um; 7,262 um2 by the sign-off tool's area figure). Along the row the legs stand bit by bit, H M L and then L M H, with each leg's resistors straight under it onto the `seg` bus between the pull-up and pull-down rows, and the series resistor and the pad wire at the right end. Each leg is one diffusion of n fingers with its strips carried up to the rail or down to the leg's strap on met2; the straps, rails and `seg` (met3 and met4) are sized for the 8.2 to 11.7 mA that flows between pull-up and pull-down at levels 1 and 2, against the current densities of the kit's technology LEF. One p-tap ring of the kit's tap layers surrounds the block, about 1.6 um from every transistor; the generators' per-device guard rings are off, because each would have cut the strap paths.
 
 `signoff run signoff/driver.toml` (kind analog) passes: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match against `design/driver.sp` in Netgen (300 devices and 39 ports), a capacitance-only extraction (568 fF of wiring, 186 fF of it on `seg`), the driver's own row, and its planted layout fault. The row is the level-mismatch ratio at mid code on the driver alone (`benches/driver_levels.sp`, at least 0.90: untrimmed levels within a fifth of the trims' reach): 0.9547 / 0.9707 / 0.9245 at tt / ss / ff, extracted. The fault (`tests/faults/driver_open_leg.patch`, a trim leg whose strap vias are left out) drops it to 0.40 at every corner.
 
@@ -94,7 +94,7 @@ Magic extracts each finger as its own transistor (258). The lane's benches take 
 
 - Output resistance from the driver-alone bench (`driver_levels`), edges from the driver bench (`signoff sim signoff/lane.toml driver --corner C`, with `--schematic` for the schematic), both at commit de08a0b's layout. The trim figures come from the trim bench and the eyes from the lane bench: extracted from the CI run, schematic from `signoff sim ... --schematic` of the same commit's schematic at each corner. The eye rows at ss and the trim rows are judged on the extracted driver.
 - The schematic's fingers use the kit's fixed-width resistor, one instance a finger (its wrapper passes `mult` but not `m` to the model), at l = 0.52 um because Magic refuses the generator's 0.5 um body; that moved the levels by less than 0.1 mV and the output resistance by 0.05 ohm at tt against the earlier base resistor. The schematic carries no wire estimate now; the drawn wiring is in the extraction.
-- Wire resistance is not extracted. By sheet resistance `seg` is about 1.7 ohm from end to end, beside 27 to 49 ohm of output resistance.
+- Wire resistance is not extracted. By sheet resistance `seg` (5 um of met3 and met4 over 300 um) is about 1.4 ohm from end to end, beside 27 to 49 ohm of output resistance.
 
 ### Lane
 
