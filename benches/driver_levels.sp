@@ -31,7 +31,6 @@ foreach level 0 1 2 3
   reset
   op
   let lv = v(out)*1000
-  set vq = "$&v(vddq)"
   echo "level{$level}_mv = $&lv"
   set lv{$level} = "$&lv"
   ac lin 1 1k 1k
