@@ -144,6 +144,7 @@ rtl-synth:
 	mkdir -p build/rtl-synth
 	set -o pipefail; TMPDIR=/tmp yosys -q -p "read_slang $(wildcard rtl/*.sv) --top d2d_logic; synth -top d2d_logic; \
 	  select -assert-none t:\$$dlatch t:\$$_DLATCH_*; tee -o build/rtl-synth/stat.txt stat" | tee build/rtl-synth/yosys.log
+	@awk '/^ *[0-9]+ +cells$$/ {print "rtl_synth_cells = " $$1; found = 1; exit} END {if (!found) {print "rtl-synth: no cell count in the statistics" > "/dev/stderr"; exit 1}}' build/rtl-synth/stat.txt
 
 clean:
 	rm -rf build calibration/build

@@ -4,10 +4,19 @@
 
 static const int held_level[2] = {1, 2};
 
+/*
+ * The flip code is the first code past the transition, so these two lie 3 to 4 codes on either
+ * side of it. A decision at the flip itself sees less than a step of overdrive and would fail about
+ * half of healthy lanes at 1 mV of comparator noise.
+ */
+#define CONFIRM_ABOVE 3
+#define CONFIRM_BELOW 4
+
 struct polarity {
     uint32_t answered;    /* every decision of the lane arrived */
     uint32_t flipped;     /* the decision differs between the rail codes */
     uint32_t at_zero;     /* decisions at code 0 */
+    uint32_t confirmed;   /* unanimous on the expected side at both confirmation codes */
     uint8_t flip[D2D_LANES];
 };
 
@@ -24,13 +33,13 @@ static int search_polarity(struct session *session, int kind, int swap, uint32_t
     memset(out, 0, sizeof *out);
     memset(codes, 0, sizeof codes);
     write_trims(session, kind, codes);
-    if ((status = engine_step(session, lanes, kind, swap, votes, &out->at_zero, &valid)))
+    if ((status = engine_step(session, lanes, kind, swap, votes, &out->at_zero, &valid, NULL)))
         return status;
     out->answered = valid;
 
     memset(codes, D2D_TRIM_MAX, sizeof codes);
     write_trims(session, kind, codes);
-    if ((status = engine_step(session, lanes & out->answered, kind, swap, votes, &at_max, &valid)))
+    if ((status = engine_step(session, lanes & out->answered, kind, swap, votes, &at_max, &valid, NULL)))
         return status;
     out->answered &= valid;
     out->flipped = (out->at_zero ^ at_max) & out->answered;
@@ -50,7 +59,7 @@ static int search_polarity(struct session *session, int kind, int swap, uint32_t
         if (!searching)
             break;
         write_trims(session, kind, codes);
-        if ((status = engine_step(session, searching, kind, swap, votes, &decision, &valid)))
+        if ((status = engine_step(session, searching, kind, swap, votes, &decision, &valid, NULL)))
             return status;
         out->answered &= valid | ~searching;
         out->flipped &= out->answered;
@@ -68,28 +77,117 @@ static int search_polarity(struct session *session, int kind, int swap, uint32_t
     return D2D_OK;
 }
 
-static int classify(const struct polarity *plain, const struct polarity *swapped, int lane)
+/*
+ * Each polarity's flip is decided again above and below it, clamped to the rails, and every vote
+ * must fall on the side that the rails gave.
+ */
+static int confirm_polarity(struct session *session, int kind, int swap, uint32_t lanes, struct polarity *polarity)
+{
+    uint8_t codes[D2D_LANES];
+    uint32_t decision, valid, unanimous;
+    int status;
+
+    polarity->confirmed = lanes;
+    if (!lanes)
+        return D2D_OK;
+    for (int above = 1; above >= 0; above--) {
+        memcpy(codes, session->trim_written[kind], sizeof codes);
+        for (int lane = 0; lane < D2D_LANES; lane++) {
+            if (!BIT(lanes, lane))
+                continue;
+            int code = above ? polarity->flip[lane] + CONFIRM_ABOVE : polarity->flip[lane] - CONFIRM_BELOW;
+            codes[lane] = (uint8_t)(code < 0 ? 0 : code > D2D_TRIM_MAX ? D2D_TRIM_MAX : code);
+        }
+        write_trims(session, kind, codes);
+        if ((status = engine_step(session, lanes, kind, swap, session->options->votes_confirm, &decision, &valid,
+                                  &unanimous)))
+            return status;
+        uint32_t expected = above ? ~polarity->at_zero : polarity->at_zero;
+        polarity->answered &= valid | ~lanes;
+        polarity->confirmed &= valid & unanimous & ~(decision ^ expected);
+    }
+    return D2D_OK;
+}
+
+static int classify(const struct session *session, const struct polarity *plain, const struct polarity *swapped,
+                    int lane)
 {
     if (!BIT(plain->answered & swapped->answered, lane))
         return D2D_LANE_NO_DECISION;
-    if (BIT(plain->flipped & swapped->flipped, lane))
+    if (BIT(plain->flipped & swapped->flipped, lane)) {
+        /* a working comparator inverts with the swap */
+        if (BIT(plain->at_zero, lane) == BIT(swapped->at_zero, lane))
+            return D2D_LANE_COMPARATOR_FAULT;
+        if (!BIT(plain->confirmed & swapped->confirmed, lane))
+            return D2D_LANE_COMPARATOR_FAULT;
+        int separation = plain->flip[lane] - swapped->flip[lane];
+        if ((uint32_t)(separation < 0 ? -separation : separation) > session->options->separation_limit)
+            return D2D_LANE_COMPARATOR_FAULT;
         return D2D_LANE_TRIMMED;
-    /* a working comparator inverts with the swap, so equal outputs at every code mean it is stuck */
+    }
     if (!BIT(plain->flipped | swapped->flipped, lane) && BIT(plain->at_zero, lane) == BIT(swapped->at_zero, lane))
         return D2D_LANE_STUCK;
     return D2D_LANE_OUT_OF_RANGE;
 }
 
+/* the worse of a lane's two trims is reported */
 static int severity(int result)
 {
     switch (result) {
-    case D2D_LANE_NO_DECISION: return 3;
-    case D2D_LANE_STUCK: return 2;
+    case D2D_LANE_NO_DECISION: return 4;
+    case D2D_LANE_STUCK: return 3;
+    case D2D_LANE_COMPARATOR_FAULT: return 2;
     case D2D_LANE_OUT_OF_RANGE: return 1;
     default: return 0;
     }
 }
 
+static int search_kind(struct session *session, int kind, int verdict[D2D_LANES], uint8_t found[D2D_LANES])
+{
+    struct d2d_state *state = session->state;
+    struct polarity polarity[2];
+    int status;
+
+    update_lane_controls(session, ALL_LANES, TX_FIELDS, lane_control_value(MODE_HOLD, held_level[kind], 0, 0, 0));
+    for (int swap = 0; swap < 2; swap++)
+        if ((status = search_polarity(session, kind, swap, ALL_LANES, &polarity[swap])))
+            return status;
+
+    uint32_t candidates = polarity[0].flipped & polarity[1].flipped & (polarity[0].at_zero ^ polarity[1].at_zero);
+    for (int swap = 0; swap < 2; swap++)
+        if ((status = confirm_polarity(session, kind, swap, candidates, &polarity[swap])))
+            return status;
+
+    for (int lane = 0; lane < D2D_LANES; lane++) {
+        int result = classify(session, &polarity[0], &polarity[1], lane);
+        if (severity(result) > severity(verdict[lane]))
+            verdict[lane] = result;
+        for (int swap = 0; swap < 2; swap++) {
+            state->flip[kind][swap][lane] = polarity[swap].flip[lane];
+            state->sense[kind][swap][lane] = (uint8_t)BIT(polarity[swap].at_zero, lane);
+        }
+        found[lane] = (uint8_t)((polarity[0].flip[lane] + polarity[1].flip[lane]) / 2);
+        state->estimate[kind][lane] = (uint16_t)((polarity[0].flip[lane] + polarity[1].flip[lane]) * 8);
+    }
+    return D2D_OK;
+}
+
+/* Drops the local window after a bus error too, because a claim left standing would lock the far die out. */
+static int release(struct session *session, int status)
+{
+    int error = session->error;
+
+    session->error = 0;
+    int released = claim_transmitter(session, 0);
+    if (error)
+        return error;
+    return status ? status : released;
+}
+
+/*
+ * The whole search runs in a local window, in which no far request may switch a transmitter while
+ * its comparator decides. A failed lane keeps the codes it had and holds level 0.
+ */
 int search_levels(struct session *session)
 {
     struct d2d_state *state = session->state;
@@ -108,38 +206,26 @@ int search_levels(struct session *session)
     reg_write(session, ADDRESS(cal_timeout), PUT(session->options->decision_timeout, D2D_REGS__CAL_TIMEOUT__LIMIT));
     read_trims(session, TRIM_DOWN, before[TRIM_DOWN]);
     read_trims(session, TRIM_UP, before[TRIM_UP]);
+    if (session->error)
+        return session->error;
+    if ((status = claim_transmitter(session, 1)))
+        return status;
+
     for (int lane = 0; lane < D2D_LANES; lane++)
         verdict[lane] = D2D_LANE_TRIMMED;
+    for (int kind = TRIM_DOWN; kind <= TRIM_UP && !status; kind++)
+        status = search_kind(session, kind, verdict, found[kind]);
 
-    for (int kind = TRIM_DOWN; kind <= TRIM_UP; kind++) {
-        struct polarity polarity[2];
-
-        write_lane_controls(session, ALL_LANES, lane_control_value(MODE_HOLD, held_level[kind], 0, 0, 0));
-        for (int swap = 0; swap < 2; swap++) {
-            if ((status = search_polarity(session, kind, swap, ALL_LANES, &polarity[swap]))) {
-                if (status == D2D_ENGINE_TIMEOUT)
-                    fail_lanes(session, ALL_LANES, D2D_LANE_NO_DECISION);
-                return status;
-            }
-        }
-
-        for (int lane = 0; lane < D2D_LANES; lane++) {
-            int result = classify(&polarity[0], &polarity[1], lane);
-            if (severity(result) > severity(verdict[lane]))
-                verdict[lane] = result;
-            for (int swap = 0; swap < 2; swap++) {
-                state->flip[kind][swap][lane] = polarity[swap].flip[lane];
-                state->sense[kind][swap][lane] = (uint8_t)BIT(polarity[swap].at_zero, lane);
-            }
-            found[kind][lane] = (uint8_t)((polarity[0].flip[lane] + polarity[1].flip[lane]) / 2);
-            state->estimate[kind][lane] = (uint16_t)((polarity[0].flip[lane] + polarity[1].flip[lane]) * 8);
-        }
+    /* after a module failure every lane fails, as undecided when the engine timed out */
+    if (status) {
+        session->error = 0;
+        for (int lane = 0; lane < D2D_LANES; lane++)
+            verdict[lane] = status == D2D_ENGINE_TIMEOUT ? D2D_LANE_NO_DECISION : D2D_LANE_NOT_RUN;
     }
 
-    /* a failed lane keeps the codes it had and holds level 0 */
     uint32_t failed = 0;
     for (int lane = 0; lane < D2D_LANES; lane++) {
-        state->result[lane] = (uint8_t)verdict[lane];
+        state->tx_result[lane] = (uint8_t)verdict[lane];
         if (verdict[lane] != D2D_LANE_TRIMMED) {
             failed |= 1u << lane;
             found[TRIM_DOWN][lane] = before[TRIM_DOWN][lane];
@@ -150,8 +236,9 @@ int search_levels(struct session *session)
     write_trims(session, TRIM_UP, found[TRIM_UP]);
     memcpy(state->trim_down, found[TRIM_DOWN], D2D_LANES);
     memcpy(state->trim_up, found[TRIM_UP], D2D_LANES);
-    write_lane_controls(session, failed, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
-    return session->error;
+    update_lane_controls(session, ALL_LANES & ~failed, TX_FIELDS, lane_control_value(MODE_FABRIC, 0, 0, 0, 0));
+    update_lane_controls(session, failed, TX_FIELDS, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
+    return release(session, status);
 }
 
 int d2d_search_levels(const struct d2d_bus *bus, const struct d2d_options *options, struct d2d_state *state)
@@ -200,21 +287,29 @@ static uint8_t follow(uint16_t *estimate, int midpoint, int code)
 struct retrim {
     uint32_t lanes;                     /* lanes still in their idle window */
     uint32_t withdrawn;
-    uint32_t control[D2D_LANES];        /* data path before the re-trim */
+    uint32_t failed;                    /* lanes whose walk lost a decision or ran to its limit */
+    uint32_t source[D2D_LANES];         /* transmit fields of lane_control before the re-trim */
     uint8_t before[2][D2D_LANES];
     uint8_t codes[2][D2D_LANES];        /* codes on the pins during the re-trim */
 };
 
-/* At a step boundary a lane whose idle window ended gets its codes and data path back. */
-static void release_withdrawn(struct session *session, struct retrim *retrim)
+/* The valid lane marks the words of every data lane, so it is free only while all of them are idle. */
+static uint32_t idle_lanes(struct session *session)
 {
-    uint32_t idle = GET(reg_read(session, ADDRESS(idle_status)), D2D_REGS__IDLE_STATUS__TX_IDLE);
-    uint32_t ended = retrim->lanes & ~idle;
+    uint32_t idle = GET(reg_read(session, ADDRESS(idle_status)), D2D_REGS__IDLE_STATUS__TX_IDLE) & DATA_LANES;
 
-    if (!ended || session->error)
+    if (idle == DATA_LANES)
+        idle |= 1u << D2D_VALID_LANE;
+    return idle;
+}
+
+/* Old codes and transmit source back; the receive fields of lane_control are never touched here. */
+static void give_back(struct session *session, struct retrim *retrim, uint32_t lanes)
+{
+    if (!lanes)
         return;
     for (int lane = 0; lane < D2D_LANES; lane++) {
-        if (!BIT(ended, lane))
+        if (!BIT(lanes, lane))
             continue;
         retrim->codes[TRIM_DOWN][lane] = retrim->before[TRIM_DOWN][lane];
         retrim->codes[TRIM_UP][lane] = retrim->before[TRIM_UP][lane];
@@ -222,16 +317,28 @@ static void release_withdrawn(struct session *session, struct retrim *retrim)
     write_trims(session, TRIM_DOWN, retrim->codes[TRIM_DOWN]);
     write_trims(session, TRIM_UP, retrim->codes[TRIM_UP]);
     for (int lane = 0; lane < D2D_LANES; lane++)
-        if (BIT(ended, lane))
-            reg_write(session, lane_control_address(lane), retrim->control[lane]);
-    retrim->lanes &= ~ended;
+        if (BIT(lanes, lane))
+            update_lane_controls(session, 1u << lane, TX_FIELDS, retrim->source[lane]);
+    retrim->lanes &= ~lanes;
+}
+
+/* At a step boundary a lane whose idle window ended gets its codes and data path back. */
+static void release_withdrawn(struct session *session, struct retrim *retrim)
+{
+    uint32_t idle = idle_lanes(session);
+    uint32_t ended = retrim->lanes & ~idle;
+
+    if (session->error)
+        return;
+    give_back(session, retrim, ended);
     retrim->withdrawn |= ended;
 }
 
 /*
  * Walk each lane's flip from where the last search left it. The flip code is the first code past the
  * transition, so the lane is settled when the code below it decides as the low side and the flip code
- * as the high side.
+ * as the high side. A lane that loses a decision or is still walking at the limit fails and gets its
+ * old codes back at once, since stale codes would walk it anywhere.
  */
 static int walk_polarity(struct session *session, struct retrim *retrim, int kind, int swap, uint32_t *out_of_range)
 {
@@ -263,16 +370,14 @@ static int walk_polarity(struct session *session, struct retrim *retrim, int kin
             }
         }
         write_trims(session, kind, retrim->codes[kind]);
-        if ((status = engine_step(session, walking, kind, swap, votes, &decision, &valid)))
+        if ((status = engine_step(session, walking, kind, swap, votes, &decision, &valid, NULL)))
             return status;
 
+        uint32_t silent = walking & ~valid;
+        walking &= ~silent;
         for (int lane = 0; lane < D2D_LANES; lane++) {
             if (!BIT(walking, lane))
                 continue;
-            if (!BIT(valid, lane)) {
-                walking &= ~(1u << lane);
-                continue;
-            }
             int low_side = BIT(decision, lane) == state->sense[kind][swap][lane];
             if (BIT(asked_below, lane))
                 below[lane] = low_side;
@@ -297,17 +402,35 @@ static int walk_polarity(struct session *session, struct retrim *retrim, int kin
                 walking &= ~(1u << lane);
             }
         }
+        retrim->failed |= silent;
+        give_back(session, retrim, silent);
 
         release_withdrawn(session, retrim);
         walking &= retrim->lanes;
         if (session->error)
             return session->error;
     }
+    retrim->failed |= walking;
+    give_back(session, retrim, walking);
 
     for (int lane = 0; lane < D2D_LANES; lane++)
         if (BIT(retrim->lanes & ~*out_of_range, lane))
             state->flip[kind][swap][lane] = (uint8_t)flip[lane];
-    return D2D_OK;
+    return session->error;
+}
+
+static int walk_levels(struct session *session, struct retrim *retrim, uint32_t *out_of_range)
+{
+    int status = D2D_OK;
+
+    for (int kind = TRIM_DOWN; kind <= TRIM_UP && !status; kind++) {
+        /* only the transmit source changes, so words already on their way are still delivered */
+        update_lane_controls(session, retrim->lanes, TX_FIELDS,
+                             lane_control_value(MODE_HOLD, held_level[kind], 0, 0, 0));
+        for (int swap = 0; swap < 2 && !status; swap++)
+            status = walk_polarity(session, retrim, kind, swap, out_of_range);
+    }
+    return status;
 }
 
 int d2d_retrim_levels(const struct d2d_bus *bus, const struct d2d_options *options, struct d2d_state *state)
@@ -323,9 +446,8 @@ int d2d_retrim_levels(const struct d2d_bus *bus, const struct d2d_options *optio
         return D2D_NOT_CALIBRATED;
 
     memset(&retrim, 0, sizeof retrim);
-    uint32_t idle = GET(reg_read(&session, ADDRESS(idle_status)), D2D_REGS__IDLE_STATUS__TX_IDLE);
-    retrim.lanes = idle & working_lanes(state);
-    state->idle_lanes = (uint16_t)retrim.lanes;
+    retrim.lanes = idle_lanes(&session) & working_lanes(state, SIDE_TX);
+    state->idle_lanes = retrim.lanes;
     state->withdrawn_lanes = 0;
     if (session.error)
         return session.error;
@@ -337,39 +459,30 @@ int d2d_retrim_levels(const struct d2d_bus *bus, const struct d2d_options *optio
     memcpy(retrim.codes, retrim.before, sizeof retrim.codes);
     for (int lane = 0; lane < D2D_LANES; lane++)
         if (BIT(retrim.lanes, lane))
-            retrim.control[lane] = reg_read(&session, lane_control_address(lane));
+            retrim.source[lane] = read_lane_control(&session, lane) & TX_FIELDS;
     reg_write(&session, ADDRESS(cal_timeout), PUT(options->decision_timeout, D2D_REGS__CAL_TIMEOUT__LIMIT));
-
-    /* only the transmit source changes, so words already on their way are still delivered */
-    for (int kind = TRIM_DOWN; kind <= TRIM_UP && !status; kind++) {
-        for (int lane = 0; lane < D2D_LANES; lane++)
-            if (BIT(retrim.lanes, lane))
-                reg_write(&session, lane_control_address(lane),
-                          (retrim.control[lane] & ~(D2D_REGS__LANE_CONTROL__MODE_bm | D2D_REGS__LANE_CONTROL__HOLD_LEVEL_bm)) |
-                              lane_control_value(MODE_HOLD, held_level[kind], 0, 0, 0));
-        for (int swap = 0; swap < 2 && !status; swap++)
-            status = walk_polarity(&session, &retrim, kind, swap, &out_of_range);
-    }
-    if (status) {
-        /* put every lane back as it was before handing the failure up */
-        memcpy(retrim.codes, retrim.before, sizeof retrim.codes);
-        session.error = 0;
-        write_trims(&session, TRIM_DOWN, retrim.codes[TRIM_DOWN]);
-        write_trims(&session, TRIM_UP, retrim.codes[TRIM_UP]);
-        for (int lane = 0; lane < D2D_LANES; lane++)
-            if (BIT(retrim.lanes, lane))
-                reg_write(&session, lane_control_address(lane), retrim.control[lane]);
+    if (session.error)
+        return session.error;
+    if ((status = claim_transmitter(&session, 1)))
         return status;
+
+    if ((status = walk_levels(&session, &retrim, &out_of_range))) {
+        /* put every lane back as it was before handing the failure up */
+        session.error = 0;
+        give_back(&session, &retrim, retrim.lanes);
+        return release(&session, status);
     }
 
     /* new codes from the flips, old codes where a level left the trim range */
     for (int lane = 0; lane < D2D_LANES; lane++) {
+        if (BIT(retrim.failed, lane))
+            state->tx_result[lane] = D2D_LANE_NO_DECISION;
         if (!BIT(retrim.lanes, lane))
             continue;
         if (BIT(out_of_range, lane)) {
             retrim.codes[TRIM_DOWN][lane] = retrim.before[TRIM_DOWN][lane];
             retrim.codes[TRIM_UP][lane] = retrim.before[TRIM_UP][lane];
-            state->result[lane] = D2D_LANE_OUT_OF_RANGE;
+            state->tx_result[lane] = D2D_LANE_OUT_OF_RANGE;
             continue;
         }
         for (int kind = TRIM_DOWN; kind <= TRIM_UP; kind++)
@@ -383,13 +496,16 @@ int d2d_retrim_levels(const struct d2d_bus *bus, const struct d2d_options *optio
     write_trims(&session, TRIM_UP, retrim.codes[TRIM_UP]);
     for (int lane = 0; lane < D2D_LANES; lane++)
         if (BIT(retrim.lanes, lane))
-            reg_write(&session, lane_control_address(lane), retrim.control[lane]);
-    state->withdrawn_lanes = (uint16_t)retrim.withdrawn;
-    if (out_of_range)
+            update_lane_controls(&session, 1u << lane, TX_FIELDS, retrim.source[lane]);
+    state->withdrawn_lanes = retrim.withdrawn;
+    uint32_t failed = retrim.failed | out_of_range;
+    if (failed)
         write_results(&session);
-    if (session.error)
-        return session.error;
-    if (out_of_range)
-        return D2D_OUT_OF_RANGE;
+    status = release(&session, D2D_OK);
+    if (status)
+        return status;
+    for (int lane = 0; lane < D2D_LANES; lane++)
+        if (BIT(failed, lane))
+            return state->tx_result[lane];
     return retrim.withdrawn ? D2D_IDLE_WITHDRAWN : D2D_OK;
 }

@@ -4,7 +4,7 @@
 
 #define MAX_POINTS (D2D_PHASE_MAX + 2)
 
-/* PRBS on every working lane at one code; pass is the lanes that saw no error, no loss of signal and a live clock */
+/* PRBS on every lane at one code; pass is the lanes that saw no error, no loss of signal and a live clock */
 static int measure(struct session *session, int code, uint32_t lanes, uint32_t *pass, uint32_t *active)
 {
     int status = move_phase(session, code);
@@ -34,20 +34,30 @@ static int bisect_edge(struct session *session, int fail_code, int pass_code, ui
     return D2D_OK;
 }
 
+static void checkers(struct session *session, uint32_t lanes, int on)
+{
+    update_lane_controls(session, lanes, D2D_REGS__LANE_CONTROL__CHECK_bm | D2D_REGS__LANE_CONTROL__DELIVER_bm,
+                         PUT(on, D2D_REGS__LANE_CONTROL__CHECK));
+}
+
 /* PHASE TRAINING */
 
-int train_phase(struct session *session)
+/*
+ * The far transmitter sends PRBS7 on every lane for the whole sweep, inside a window that its logic
+ * grants. At power-up every lane is a candidate, since this die does not know which of the far drivers
+ * trimmed, and a lane that never passes is reported as no eye. A later training keeps to the lanes
+ * that trained before.
+ */
+static int sweep_phase(struct session *session)
 {
     struct d2d_state *state = session->state;
     const struct d2d_options *options = session->options;
-    uint32_t lanes = working_lanes(state);
+    uint32_t lanes = working_lanes(state, SIDE_RX) ? working_lanes(state, SIDE_RX) : ALL_LANES;
     uint32_t pass[MAX_POINTS], active, seen_active = ALL_LANES, ever_passed = 0;
     int codes[MAX_POINTS], count = 0;
     int status;
 
-    if (!lanes)
-        return D2D_OK;
-    write_lane_controls(session, lanes, lane_control_value(MODE_PRBS, 0, 0, 1, 0));
+    checkers(session, lanes, 1);
     wait_clocks(session, FLUSH_CLOCKS);
 
     /* coarse sweep */
@@ -60,16 +70,14 @@ int train_phase(struct session *session)
         if (!status && !active)
             status = D2D_RX_CLOCK_STOPPED;
         if (status) {
-            fail_lanes(session, lanes, D2D_LANE_NO_EYE);
-            write_lane_controls(session, lanes, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
+            fail_lanes(session, SIDE_RX, lanes, D2D_LANE_NO_EYE);
             return status;
         }
         seen_active &= active;
         ever_passed |= pass[point];
     }
     uint32_t blind = lanes & ~(seen_active & ever_passed);
-    fail_lanes(session, blind, D2D_LANE_NO_EYE);
-    write_lane_controls(session, blind, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
+    fail_lanes(session, SIDE_RX, blind, D2D_LANE_NO_EYE);
     lanes &= ~blind;
     if (!lanes)
         return D2D_OK;
@@ -96,41 +104,62 @@ int train_phase(struct session *session)
         first = last;
     }
     if (best_first < 0) {
-        fail_lanes(session, lanes, D2D_LANE_NO_EYE);
-        write_lane_controls(session, lanes, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
+        fail_lanes(session, SIDE_RX, lanes, D2D_LANE_NO_EYE);
         return D2D_NO_COMMON_EYE;
     }
 
-    /* fine search of both edges between a failing and a passing point */
+    /* fine search of both edges, the right one first because the sweep ended at the top code */
     int left, right;
-    if ((status = bisect_edge(session, codes[best_first - 1], codes[best_first], lanes, &active, &left)) ||
-        (status = bisect_edge(session, codes[best_last + 1], codes[best_last], lanes, &active, &right))) {
-        fail_lanes(session, lanes, D2D_LANE_NO_EYE);
+    if ((status = bisect_edge(session, codes[best_last + 1], codes[best_last], lanes, &active, &right)) ||
+        (status = bisect_edge(session, codes[best_first - 1], codes[best_first], lanes, &active, &left))) {
+        fail_lanes(session, SIDE_RX, lanes, D2D_LANE_NO_EYE);
         return status;
     }
-
     state->eye_left = (uint8_t)left;
     state->eye_right = (uint8_t)right;
-    return move_phase(session, (left + right) / 2);
+
+    /* the centre is checked here, while the far die still sends PRBS7, which needs no word boundary */
+    uint32_t passed;
+    if ((status = measure(session, (left + right) / 2, lanes, &passed, &active))) {
+        fail_lanes(session, SIDE_RX, lanes, D2D_LANE_NO_EYE);
+        return status;
+    }
+    fail_lanes(session, SIDE_RX, lanes & ~passed, D2D_LANE_NO_EYE);
+    fail_lanes(session, SIDE_RX, lanes & passed, D2D_LANE_TRIMMED);
+    return D2D_OK;
 }
 
-/* ALIGNMENT AND FINAL CHECK */
+int train_phase(struct session *session)
+{
+    /* the code walks to the sweep's first point while the far die answers, which the link in
+       training allows */
+    uint32_t step_wait = session->options->step_wait ? session->options->step_wait : 1;
+    reg_write(session, ADDRESS(phase), PUT(0, D2D_REGS__PHASE__TARGET) | PUT(step_wait, D2D_REGS__PHASE__STEP_WAIT));
+    int status = request_far(session, MODE_PRBS, 0);
 
-/* base holds each lane's control bits to keep, or is NULL */
-static int find_rotations(struct session *session, uint32_t lanes, const uint32_t *base, uint32_t *found)
+    if (status) {
+        fail_lanes(session, SIDE_RX, ALL_LANES, D2D_LANE_NO_EYE);
+        return status;
+    }
+    status = sweep_phase(session);
+    checkers(session, ALL_LANES, 0);
+    if (!status)
+        set_link_state(session, D2D_LINK_TRAINED);
+    return status;
+}
+
+/* ALIGNMENT */
+
+static int find_rotations(struct session *session, uint32_t lanes, uint32_t *found)
 {
     struct d2d_state *state = session->state;
     int status;
 
-    for (int lane = 0; lane < D2D_LANES; lane++)
-        if (BIT(lanes, lane))
-            reg_write(session, lane_control_address(lane),
-                      (base ? base[lane] & ~(D2D_REGS__LANE_CONTROL__MODE_bm | D2D_REGS__LANE_CONTROL__CHECK_bm) : 0) |
-                          lane_control_value(MODE_FRAMING, 0, 0, 0, 0));
+    update_lane_controls(session, lanes, RX_FIELDS, 0);
     reg_write(session, ADDRESS(check_control), PUT(1, D2D_REGS__CHECK_CONTROL__CLEAR));
     if ((status = wait_snapshots(session, session->options->snapshots)))
         return status;
-    *found = GET(reg_read(session, ADDRESS(rx_summary)), D2D_REGS__RX_SUMMARY__FRAME_FOUND) & lanes;
+    *found = GET(reg_read(session, ADDRESS(frame_summary)), D2D_REGS__FRAME_SUMMARY__FRAME_FOUND) & lanes;
     for (int lane = 0; lane < D2D_LANES; lane++)
         if (BIT(*found, lane))
             state->rotation[lane] =
@@ -138,38 +167,49 @@ static int find_rotations(struct session *session, uint32_t lanes, const uint32_
     return session->error;
 }
 
-int align_lanes(struct session *session)
+/* Rotations from the far die's framing word, then fabric words delivered on the lanes that found it. */
+static int realign(struct session *session, uint32_t lanes)
 {
     struct d2d_state *state = session->state;
-    uint32_t lanes = working_lanes(state), found, pass, active;
+    uint32_t found;
     int status;
 
     if (!lanes)
         return D2D_OK;
-    if ((status = find_rotations(session, lanes, NULL, &found))) {
-        fail_lanes(session, lanes, D2D_LANE_NO_FRAME);
+    if ((status = request_far(session, MODE_FRAMING, 0)) || (status = find_rotations(session, lanes, &found))) {
+        fail_lanes(session, SIDE_RX, lanes, D2D_LANE_NO_FRAME);
         return status;
     }
-    fail_lanes(session, lanes & ~found, D2D_LANE_NO_FRAME);
-    write_lane_controls(session, lanes & ~found, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
-    lanes &= found;
-
+    fail_lanes(session, SIDE_RX, lanes & ~found, D2D_LANE_NO_FRAME);
     for (int lane = 0; lane < D2D_LANES; lane++)
-        if (BIT(lanes, lane))
-            reg_write(session, lane_control_address(lane), lane_control_value(MODE_PRBS, 0, state->rotation[lane], 1, 0));
-    wait_clocks(session, FLUSH_CLOCKS);
-    if ((status = check_errors(session, lanes, &pass, &active))) {
-        fail_lanes(session, lanes, D2D_LANE_NO_EYE);
-        return status;
-    }
-    fail_lanes(session, lanes & ~pass, D2D_LANE_NO_EYE);
-    write_lane_controls(session, lanes & ~pass, lane_control_value(MODE_HOLD, 0, 0, 0, 0));
-    lanes &= pass;
-
-    for (int lane = 0; lane < D2D_LANES; lane++)
-        if (BIT(lanes, lane))
-            reg_write(session, lane_control_address(lane), lane_control_value(MODE_FABRIC, 0, state->rotation[lane], 0, 1));
+        if (BIT(found, lane))
+            update_lane_controls(session, 1u << lane, RX_FIELDS,
+                                 PUT(state->rotation[lane], D2D_REGS__LANE_CONTROL__ROTATION) |
+                                     PUT(1, D2D_REGS__LANE_CONTROL__DELIVER));
     return session->error;
+}
+
+/*
+ * The resume request goes out after the link is announced aligned, so the message that ends the far
+ * die's window also tells it that this receiver takes fabric data.
+ */
+static int open_link(struct session *session)
+{
+    uint32_t lanes = working_lanes(session->state, SIDE_RX);
+
+    if (!BIT(lanes, D2D_VALID_LANE) || !(lanes & DATA_LANES))
+        return resume_far(session, D2D_OK);
+    set_link_state(session, D2D_LINK_ALIGNED);
+    return resume_far(session, D2D_OK);
+}
+
+int align_lanes(struct session *session)
+{
+    int status = realign(session, working_lanes(session->state, SIDE_RX));
+
+    if (status)
+        return resume_far(session, status);
+    return open_link(session);
 }
 
 /* ENTRY POINTS */
@@ -192,11 +232,14 @@ int d2d_power_up(const struct d2d_bus *bus, const struct d2d_options *options, s
     if (status)
         return status;
     memset(state, 0, sizeof *state);
+    set_link_state(&session, D2D_LINK_TRAINING);
     status = search_levels(&session);
     if (!status)
         status = train_phase(&session);
     if (!status)
         status = align_lanes(&session);
+    else
+        status = resume_far(&session, status);
     state->calibrated = !status && !session.error;
     return finish(&session, status);
 }
@@ -208,7 +251,9 @@ int d2d_train_phase(const struct d2d_bus *bus, const struct d2d_options *options
 
     if (status)
         return status;
-    return finish(&session, train_phase(&session));
+    set_link_state(&session, D2D_LINK_TRAINING);
+    status = resume_far(&session, train_phase(&session));
+    return finish(&session, status);
 }
 
 int d2d_align(const struct d2d_bus *bus, const struct d2d_options *options, struct d2d_state *state)
@@ -218,6 +263,7 @@ int d2d_align(const struct d2d_bus *bus, const struct d2d_options *options, stru
 
     if (status)
         return status;
+    set_link_state(&session, D2D_LINK_TRAINED);
     return finish(&session, align_lanes(&session));
 }
 
@@ -225,8 +271,6 @@ int d2d_align(const struct d2d_bus *bus, const struct d2d_options *options, stru
 
 struct phase_retrim {
     uint32_t lanes;
-    uint32_t idle;                   /* tx_idle at the start */
-    int withdrawn;
 };
 
 static int probe(struct session *session, struct phase_retrim *retrim, int code, int *passed)
@@ -237,9 +281,6 @@ static int probe(struct session *session, struct phase_retrim *retrim, int code,
     if (status)
         return status;
     *passed = (pass & retrim->lanes) == retrim->lanes;
-    uint32_t idle = GET(reg_read(session, ADDRESS(idle_status)), D2D_REGS__IDLE_STATUS__TX_IDLE);
-    if (retrim->idle & ~idle)
-        retrim->withdrawn = 1;
     return session->error;
 }
 
@@ -251,14 +292,14 @@ static int find_edge(struct session *session, struct phase_retrim *retrim, int *
     int passed, status;
 
     *seen = 0;
-    if ((status = probe(session, retrim, *edge, &passed)) || retrim->withdrawn)
+    if ((status = probe(session, retrim, *edge, &passed)))
         return status;
     if (passed) {
         for (uint32_t step = 0; step < limit; step++) {
             int beyond = *edge + direction;
             if (beyond < 0 || beyond > D2D_PHASE_MAX)
                 return D2D_OK;
-            if ((status = probe(session, retrim, beyond, &passed)) || retrim->withdrawn)
+            if ((status = probe(session, retrim, beyond, &passed)))
                 return status;
             if (!passed) {
                 *seen = 1;
@@ -270,7 +311,7 @@ static int find_edge(struct session *session, struct phase_retrim *retrim, int *
     }
     for (uint32_t step = 0; step < limit && *edge != inner; step++) {
         *edge -= direction;
-        if ((status = probe(session, retrim, *edge, &passed)) || retrim->withdrawn)
+        if ((status = probe(session, retrim, *edge, &passed)))
             return status;
         if (passed) {
             *seen = 1;
@@ -280,86 +321,102 @@ static int find_edge(struct session *session, struct phase_retrim *retrim, int *
     return D2D_OK;
 }
 
+/*
+ * The far die holds its fabric words in a PRBS7 window while both eye edges are probed, so the code
+ * never moves under live data. Every path ends with the window resumed.
+ */
 int d2d_retrim_phase(const struct d2d_bus *bus, const struct d2d_options *options, struct d2d_state *state)
 {
     struct session session;
     struct phase_retrim retrim;
-    uint32_t control[D2D_LANES];
     int status = session_open(&session, bus, options, state);
 
     if (status)
         return status;
     if (!state->calibrated)
         return D2D_NOT_CALIBRATED;
-
     memset(&retrim, 0, sizeof retrim);
-    uint32_t idle_status = reg_read(&session, ADDRESS(idle_status));
-    uint32_t idle = GET(idle_status, D2D_REGS__IDLE_STATUS__TX_IDLE);
-    uint32_t ready = GET(idle_status, D2D_REGS__IDLE_STATUS__TX_READY);
-    if (session.error)
-        return session.error;
-    if (((idle | ~ready) & ALL_LANES) != ALL_LANES)
-        return D2D_NOT_IDLE;
-    retrim.lanes = working_lanes(state);
-    retrim.idle = idle;
+    retrim.lanes = working_lanes(state, SIDE_RX);
     if (!retrim.lanes)
-        return D2D_NOT_IDLE;
+        return D2D_NOT_CALIBRATED;
 
     int original = (int)GET(reg_read(&session, ADDRESS(phase_status)), D2D_REGS__PHASE_STATUS__CODE);
-    for (int lane = 0; lane < D2D_LANES; lane++) {
-        if (!BIT(retrim.lanes, lane))
-            continue;
-        control[lane] = reg_read(&session, lane_control_address(lane));
-        reg_write(&session, lane_control_address(lane),
-                  (control[lane] & ~D2D_REGS__LANE_CONTROL__MODE_bm) | lane_control_value(MODE_PRBS, 0, 0, 1, 0));
-    }
+    if ((status = request_far(&session, MODE_PRBS, 0)))
+        return resume_far(&session, status);
+    checkers(&session, retrim.lanes, 1);
     wait_clocks(&session, FLUSH_CLOCKS);
 
     int left = state->eye_left, right = state->eye_right, seen_left = 0, seen_right = 0;
     int centre = (left + right) / 2;
     status = find_edge(&session, &retrim, &left, -1, centre, &seen_left);
-    if (!status && !retrim.withdrawn)
+    if (!status)
         status = find_edge(&session, &retrim, &right, +1, centre, &seen_right);
 
-    /* an edge lost or an idle window ended: back to the old code and data path */
-    if (status || retrim.withdrawn || !seen_left || !seen_right || left > right) {
+    /* an edge lost: back to the old code */
+    if (status || !seen_left || !seen_right || left > right) {
         session.error = 0;
         int back = move_phase(&session, original);
-        for (int lane = 0; lane < D2D_LANES; lane++)
-            if (BIT(retrim.lanes, lane))
-                reg_write(&session, lane_control_address(lane), control[lane]);
-        if (session.error)
-            return session.error;
-        if (status)
-            return status;
-        if (back)
-            return back;
-        return retrim.withdrawn ? D2D_IDLE_WITHDRAWN : D2D_NO_EYE;
+        checkers(&session, retrim.lanes, 0);
+        update_lane_controls(&session, retrim.lanes, D2D_REGS__LANE_CONTROL__DELIVER_bm,
+                             PUT(1, D2D_REGS__LANE_CONTROL__DELIVER));
+        status = resume_far(&session, status ? status : back ? back : D2D_NO_EYE);
+        return session.error ? session.error : status;
     }
 
     centre = (left + right) / 2;
     if ((status = move_phase(&session, centre)))
-        return status;
+        return resume_far(&session, status);
     state->eye_left = (uint8_t)left;
     state->eye_right = (uint8_t)right;
+    checkers(&session, retrim.lanes, 0);
 
     /* a move can shift the word boundary, so the framing word is looked for again */
-    uint32_t aligned = retrim.lanes;
-    if (centre != original) {
-        if ((status = find_rotations(&session, retrim.lanes, control, &aligned)))
-            return status;
-        fail_lanes(&session, retrim.lanes & ~aligned, D2D_LANE_NO_FRAME);
+    if (centre != original)
+        status = realign(&session, retrim.lanes);
+    else
+        update_lane_controls(&session, retrim.lanes, D2D_REGS__LANE_CONTROL__DELIVER_bm,
+                             PUT(1, D2D_REGS__LANE_CONTROL__DELIVER));
+    return finish(&session, resume_far(&session, status));
+}
+
+/* LINK SERVICE */
+
+/*
+ * Called now and then by the system. A far die that went silent or restarted may have moved its word
+ * boundary, and a receive clock that stopped leaves the dividers in any state, so both rerun the
+ * alignment (the latter after a divider reset). The logic keeps the link announced below aligned
+ * until its sticky flag is cleared here.
+ */
+int d2d_service(const struct d2d_bus *bus, const struct d2d_options *options, struct d2d_state *state)
+{
+    struct session session;
+    int status = session_open(&session, bus, options, state);
+
+    if (status)
+        return status;
+    if (!state->calibrated)
+        return D2D_NOT_CALIBRATED;
+    uint32_t link = reg_read(&session, ADDRESS(link_status));
+    if (session.error)
+        return session.error;
+    int rx_lost = (int)GET(link, D2D_REGS__LINK_STATUS__RX_LOST);
+    int far_restart = (int)GET(link, D2D_REGS__LINK_STATUS__FAR_RESTART);
+    if (!rx_lost && !far_restart)
+        return D2D_OK;
+
+    set_link_state(&session, D2D_LINK_TRAINED);
+    if (rx_lost) {
+        reg_write(&session, ADDRESS(control), PUT(1, D2D_REGS__CONTROL__DIVIDER_RESET));
+        wait_clocks(&session, 4);
+        reg_write(&session, ADDRESS(control), PUT(0, D2D_REGS__CONTROL__DIVIDER_RESET));
     }
-    for (int lane = 0; lane < D2D_LANES; lane++) {
-        if (!BIT(retrim.lanes, lane))
-            continue;
-        uint32_t value = BIT(aligned, lane)
-                             ? (control[lane] & ~D2D_REGS__LANE_CONTROL__ROTATION_bm) |
-                                   PUT(state->rotation[lane], D2D_REGS__LANE_CONTROL__ROTATION)
-                             : lane_control_value(MODE_HOLD, 0, 0, 0, 0);
-        reg_write(&session, lane_control_address(lane), value);
-    }
-    return finish(&session, D2D_OK);
+    reg_write(&session, ADDRESS(link_clear), PUT(rx_lost, D2D_REGS__LINK_CLEAR__RX_LOST) |
+                                                 PUT(far_restart, D2D_REGS__LINK_CLEAR__FAR_RESTART));
+    state->realignments++;
+    status = realign(&session, working_lanes(state, SIDE_RX));
+    if (status)
+        return finish(&session, resume_far(&session, status));
+    return finish(&session, open_link(&session));
 }
 
 /* OPTIONS AND NAMES */
@@ -373,10 +430,13 @@ void d2d_default_options(struct d2d_options *options)
     options->step_wait = 1;
     options->coarse_step = 8;
     options->snapshots = 2;
-    options->window = 24;
+    options->window = 12;
     options->poll_interval = 2;
     options->poll_limit = 64;
     options->walk_limit = 6;
+    options->votes_confirm = 3;
+    options->separation_limit = D2D_SEPARATION_LIMIT;
+    options->answer_timeout = 4000;
 }
 
 uint32_t d2d_state_size(void)
@@ -398,6 +458,7 @@ const char *d2d_status_name(int status)
     case D2D_NO_DECISION: return "no decision";
     case D2D_NO_EYE: return "no eye found";
     case D2D_NO_FRAME: return "no framing word";
+    case D2D_COMPARATOR_FAULT: return "comparator faulty";
     case D2D_BAD_ARGUMENT: return "bad argument";
     case D2D_BUS_ERROR: return "bus error";
     case D2D_BAD_IDENTITY: return "identity register does not match";
@@ -409,6 +470,8 @@ const char *d2d_status_name(int status)
     case D2D_NOT_IDLE: return "lanes not idle";
     case D2D_IDLE_WITHDRAWN: return "idle window withdrawn";
     case D2D_NOT_CALIBRATED: return "not calibrated";
+    case D2D_NO_ANSWER: return "far die did not acknowledge";
+    case D2D_NOT_CLAIMED: return "local window not granted";
     default: return "unknown status";
     }
 }

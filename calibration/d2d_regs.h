@@ -15,7 +15,7 @@ extern "C" {
 #define D2D_REGS__ID__LANES_bm 0xff
 #define D2D_REGS__ID__LANES_bp 0
 #define D2D_REGS__ID__LANES_bw 8
-#define D2D_REGS__ID__LANES_reset 0x10
+#define D2D_REGS__ID__LANES_reset 0x11
 #define D2D_REGS__ID__PHASE_BITS_bm 0xf00
 #define D2D_REGS__ID__PHASE_BITS_bp 8
 #define D2D_REGS__ID__PHASE_BITS_bw 4
@@ -27,7 +27,10 @@ extern "C" {
 #define D2D_REGS__ID__REVISION_bm 0xff0000
 #define D2D_REGS__ID__REVISION_bp 16
 #define D2D_REGS__ID__REVISION_bw 8
-#define D2D_REGS__ID__REVISION_reset 0x1
+#define D2D_REGS__ID__REVISION_reset 0x2
+#define D2D_REGS__ID__DIE_bm 0x1000000
+#define D2D_REGS__ID__DIE_bp 24
+#define D2D_REGS__ID__DIE_bw 1
 
 // reg - d2d_regs::control
 #define D2D_REGS__CONTROL__DIVIDER_RESET_bm 0x1
@@ -82,6 +85,12 @@ extern "C" {
 #define D2D_REGS__TRIM_REG__LANE3_bw 5
 #define D2D_REGS__TRIM_REG__LANE3_reset 0x10
 
+// reg - d2d_regs::trim_valid_reg
+#define D2D_REGS__TRIM_VALID_REG__LANE0_bm 0x1f
+#define D2D_REGS__TRIM_VALID_REG__LANE0_bp 0
+#define D2D_REGS__TRIM_VALID_REG__LANE0_bw 5
+#define D2D_REGS__TRIM_VALID_REG__LANE0_reset 0x10
+
 // reg - d2d_regs::cal_control
 #define D2D_REGS__CAL_CONTROL__START_bm 0x1
 #define D2D_REGS__CAL_CONTROL__START_bp 0
@@ -105,10 +114,10 @@ extern "C" {
 #define D2D_REGS__CAL_CONTROL__SETTLE_reset 0x8
 
 // reg - d2d_regs::cal_lanes
-#define D2D_REGS__CAL_LANES__MASK_bm 0xffff
+#define D2D_REGS__CAL_LANES__MASK_bm 0x1ffff
 #define D2D_REGS__CAL_LANES__MASK_bp 0
-#define D2D_REGS__CAL_LANES__MASK_bw 16
-#define D2D_REGS__CAL_LANES__MASK_reset 0xffff
+#define D2D_REGS__CAL_LANES__MASK_bw 17
+#define D2D_REGS__CAL_LANES__MASK_reset 0x1ffff
 
 // reg - d2d_regs::cal_timeout
 #define D2D_REGS__CAL_TIMEOUT__LIMIT_bm 0xffff
@@ -126,14 +135,24 @@ extern "C" {
 #define D2D_REGS__CAL_STATUS__TIMEOUT_bm 0x4
 #define D2D_REGS__CAL_STATUS__TIMEOUT_bp 2
 #define D2D_REGS__CAL_STATUS__TIMEOUT_bw 1
+#define D2D_REGS__CAL_STATUS__SPLIT_bm 0x8
+#define D2D_REGS__CAL_STATUS__SPLIT_bp 3
+#define D2D_REGS__CAL_STATUS__SPLIT_bw 1
 
-// reg - d2d_regs::cal_summary
-#define D2D_REGS__CAL_SUMMARY__DECISION_bm 0xffff
-#define D2D_REGS__CAL_SUMMARY__DECISION_bp 0
-#define D2D_REGS__CAL_SUMMARY__DECISION_bw 16
-#define D2D_REGS__CAL_SUMMARY__VALID_bm 0xffff0000
-#define D2D_REGS__CAL_SUMMARY__VALID_bp 16
-#define D2D_REGS__CAL_SUMMARY__VALID_bw 16
+// reg - d2d_regs::cal_decision
+#define D2D_REGS__CAL_DECISION__DECISION_bm 0x1ffff
+#define D2D_REGS__CAL_DECISION__DECISION_bp 0
+#define D2D_REGS__CAL_DECISION__DECISION_bw 17
+
+// reg - d2d_regs::cal_valid
+#define D2D_REGS__CAL_VALID__VALID_bm 0x1ffff
+#define D2D_REGS__CAL_VALID__VALID_bp 0
+#define D2D_REGS__CAL_VALID__VALID_bw 17
+
+// reg - d2d_regs::cal_unanimous
+#define D2D_REGS__CAL_UNANIMOUS__UNANIMOUS_bm 0x1ffff
+#define D2D_REGS__CAL_UNANIMOUS__UNANIMOUS_bp 0
+#define D2D_REGS__CAL_UNANIMOUS__UNANIMOUS_bw 17
 
 // reg - d2d_regs::check_control
 #define D2D_REGS__CHECK_CONTROL__CLEAR_bm 0x1
@@ -150,54 +169,145 @@ extern "C" {
 #define D2D_REGS__SNAPSHOT_STATUS__SINCE_CLEAR_bw 8
 
 // reg - d2d_regs::error_summary
-#define D2D_REGS__ERROR_SUMMARY__ERRORS_bm 0xffff
+#define D2D_REGS__ERROR_SUMMARY__ERRORS_bm 0x1ffff
 #define D2D_REGS__ERROR_SUMMARY__ERRORS_bp 0
-#define D2D_REGS__ERROR_SUMMARY__ERRORS_bw 16
-#define D2D_REGS__ERROR_SUMMARY__LOS_bm 0xffff0000
-#define D2D_REGS__ERROR_SUMMARY__LOS_bp 16
-#define D2D_REGS__ERROR_SUMMARY__LOS_bw 16
+#define D2D_REGS__ERROR_SUMMARY__ERRORS_bw 17
 
-// reg - d2d_regs::rx_summary
-#define D2D_REGS__RX_SUMMARY__FRAME_FOUND_bm 0xffff
-#define D2D_REGS__RX_SUMMARY__FRAME_FOUND_bp 0
-#define D2D_REGS__RX_SUMMARY__FRAME_FOUND_bw 16
-#define D2D_REGS__RX_SUMMARY__ACTIVE_bm 0xffff0000
-#define D2D_REGS__RX_SUMMARY__ACTIVE_bp 16
-#define D2D_REGS__RX_SUMMARY__ACTIVE_bw 16
+// reg - d2d_regs::los_summary
+#define D2D_REGS__LOS_SUMMARY__LOS_bm 0x1ffff
+#define D2D_REGS__LOS_SUMMARY__LOS_bp 0
+#define D2D_REGS__LOS_SUMMARY__LOS_bw 17
 
-// reg - d2d_regs::cal_result
-#define D2D_REGS__CAL_RESULT__LANE0_bm 0xf
-#define D2D_REGS__CAL_RESULT__LANE0_bp 0
-#define D2D_REGS__CAL_RESULT__LANE0_bw 4
-#define D2D_REGS__CAL_RESULT__LANE0_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE1_bm 0xf0
-#define D2D_REGS__CAL_RESULT__LANE1_bp 4
-#define D2D_REGS__CAL_RESULT__LANE1_bw 4
-#define D2D_REGS__CAL_RESULT__LANE1_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE2_bm 0xf00
-#define D2D_REGS__CAL_RESULT__LANE2_bp 8
-#define D2D_REGS__CAL_RESULT__LANE2_bw 4
-#define D2D_REGS__CAL_RESULT__LANE2_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE3_bm 0xf000
-#define D2D_REGS__CAL_RESULT__LANE3_bp 12
-#define D2D_REGS__CAL_RESULT__LANE3_bw 4
-#define D2D_REGS__CAL_RESULT__LANE3_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE4_bm 0xf0000
-#define D2D_REGS__CAL_RESULT__LANE4_bp 16
-#define D2D_REGS__CAL_RESULT__LANE4_bw 4
-#define D2D_REGS__CAL_RESULT__LANE4_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE5_bm 0xf00000
-#define D2D_REGS__CAL_RESULT__LANE5_bp 20
-#define D2D_REGS__CAL_RESULT__LANE5_bw 4
-#define D2D_REGS__CAL_RESULT__LANE5_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE6_bm 0xf000000
-#define D2D_REGS__CAL_RESULT__LANE6_bp 24
-#define D2D_REGS__CAL_RESULT__LANE6_bw 4
-#define D2D_REGS__CAL_RESULT__LANE6_reset 0x0
-#define D2D_REGS__CAL_RESULT__LANE7_bm 0xf0000000
-#define D2D_REGS__CAL_RESULT__LANE7_bp 28
-#define D2D_REGS__CAL_RESULT__LANE7_bw 4
-#define D2D_REGS__CAL_RESULT__LANE7_reset 0x0
+// reg - d2d_regs::frame_summary
+#define D2D_REGS__FRAME_SUMMARY__FRAME_FOUND_bm 0x1ffff
+#define D2D_REGS__FRAME_SUMMARY__FRAME_FOUND_bp 0
+#define D2D_REGS__FRAME_SUMMARY__FRAME_FOUND_bw 17
+
+// reg - d2d_regs::active_summary
+#define D2D_REGS__ACTIVE_SUMMARY__ACTIVE_bm 0x1ffff
+#define D2D_REGS__ACTIVE_SUMMARY__ACTIVE_bp 0
+#define D2D_REGS__ACTIVE_SUMMARY__ACTIVE_bw 17
+
+// reg - d2d_regs::result_reg
+#define D2D_REGS__RESULT_REG__LANE0_bm 0xf
+#define D2D_REGS__RESULT_REG__LANE0_bp 0
+#define D2D_REGS__RESULT_REG__LANE0_bw 4
+#define D2D_REGS__RESULT_REG__LANE0_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE1_bm 0xf0
+#define D2D_REGS__RESULT_REG__LANE1_bp 4
+#define D2D_REGS__RESULT_REG__LANE1_bw 4
+#define D2D_REGS__RESULT_REG__LANE1_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE2_bm 0xf00
+#define D2D_REGS__RESULT_REG__LANE2_bp 8
+#define D2D_REGS__RESULT_REG__LANE2_bw 4
+#define D2D_REGS__RESULT_REG__LANE2_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE3_bm 0xf000
+#define D2D_REGS__RESULT_REG__LANE3_bp 12
+#define D2D_REGS__RESULT_REG__LANE3_bw 4
+#define D2D_REGS__RESULT_REG__LANE3_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE4_bm 0xf0000
+#define D2D_REGS__RESULT_REG__LANE4_bp 16
+#define D2D_REGS__RESULT_REG__LANE4_bw 4
+#define D2D_REGS__RESULT_REG__LANE4_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE5_bm 0xf00000
+#define D2D_REGS__RESULT_REG__LANE5_bp 20
+#define D2D_REGS__RESULT_REG__LANE5_bw 4
+#define D2D_REGS__RESULT_REG__LANE5_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE6_bm 0xf000000
+#define D2D_REGS__RESULT_REG__LANE6_bp 24
+#define D2D_REGS__RESULT_REG__LANE6_bw 4
+#define D2D_REGS__RESULT_REG__LANE6_reset 0x0
+#define D2D_REGS__RESULT_REG__LANE7_bm 0xf0000000
+#define D2D_REGS__RESULT_REG__LANE7_bp 28
+#define D2D_REGS__RESULT_REG__LANE7_bw 4
+#define D2D_REGS__RESULT_REG__LANE7_reset 0x0
+
+// reg - d2d_regs::link_control
+#define D2D_REGS__LINK_CONTROL__STATE_bm 0x3
+#define D2D_REGS__LINK_CONTROL__STATE_bp 0
+#define D2D_REGS__LINK_CONTROL__STATE_bw 2
+#define D2D_REGS__LINK_CONTROL__STATE_reset 0x0
+#define D2D_REGS__LINK_CONTROL__CLAIM_bm 0x10
+#define D2D_REGS__LINK_CONTROL__CLAIM_bp 4
+#define D2D_REGS__LINK_CONTROL__CLAIM_bw 1
+#define D2D_REGS__LINK_CONTROL__CLAIM_reset 0x0
+
+// reg - d2d_regs::link_status
+#define D2D_REGS__LINK_STATUS__FAR_STATE_bm 0x3
+#define D2D_REGS__LINK_STATUS__FAR_STATE_bp 0
+#define D2D_REGS__LINK_STATUS__FAR_STATE_bw 2
+#define D2D_REGS__LINK_STATUS__FAR_ALIVE_bm 0x4
+#define D2D_REGS__LINK_STATUS__FAR_ALIVE_bp 2
+#define D2D_REGS__LINK_STATUS__FAR_ALIVE_bw 1
+#define D2D_REGS__LINK_STATUS__ANNOUNCED_bm 0x30
+#define D2D_REGS__LINK_STATUS__ANNOUNCED_bp 4
+#define D2D_REGS__LINK_STATUS__ANNOUNCED_bw 2
+#define D2D_REGS__LINK_STATUS__CLAIMED_bm 0x100
+#define D2D_REGS__LINK_STATUS__CLAIMED_bp 8
+#define D2D_REGS__LINK_STATUS__CLAIMED_bw 1
+#define D2D_REGS__LINK_STATUS__LEASE_bm 0x200
+#define D2D_REGS__LINK_STATUS__LEASE_bp 9
+#define D2D_REGS__LINK_STATUS__LEASE_bw 1
+#define D2D_REGS__LINK_STATUS__LEASE_SOURCE_bm 0xc00
+#define D2D_REGS__LINK_STATUS__LEASE_SOURCE_bp 10
+#define D2D_REGS__LINK_STATUS__LEASE_SOURCE_bw 2
+#define D2D_REGS__LINK_STATUS__RX_LOST_bm 0x1000
+#define D2D_REGS__LINK_STATUS__RX_LOST_bp 12
+#define D2D_REGS__LINK_STATUS__RX_LOST_bw 1
+#define D2D_REGS__LINK_STATUS__FAR_RESTART_bm 0x2000
+#define D2D_REGS__LINK_STATUS__FAR_RESTART_bp 13
+#define D2D_REGS__LINK_STATUS__FAR_RESTART_bw 1
+
+// reg - d2d_regs::link_clear
+#define D2D_REGS__LINK_CLEAR__RX_LOST_bm 0x1000
+#define D2D_REGS__LINK_CLEAR__RX_LOST_bp 12
+#define D2D_REGS__LINK_CLEAR__RX_LOST_bw 1
+#define D2D_REGS__LINK_CLEAR__RX_LOST_reset 0x0
+#define D2D_REGS__LINK_CLEAR__FAR_RESTART_bm 0x2000
+#define D2D_REGS__LINK_CLEAR__FAR_RESTART_bp 13
+#define D2D_REGS__LINK_CLEAR__FAR_RESTART_bw 1
+#define D2D_REGS__LINK_CLEAR__FAR_RESTART_reset 0x0
+
+// reg - d2d_regs::request
+#define D2D_REGS__REQUEST__SOURCE_bm 0x3
+#define D2D_REGS__REQUEST__SOURCE_bp 0
+#define D2D_REGS__REQUEST__SOURCE_bw 2
+#define D2D_REGS__REQUEST__SOURCE_reset 0x0
+#define D2D_REGS__REQUEST__HOLD_LEVEL_bm 0xc
+#define D2D_REGS__REQUEST__HOLD_LEVEL_bp 2
+#define D2D_REGS__REQUEST__HOLD_LEVEL_bw 2
+#define D2D_REGS__REQUEST__HOLD_LEVEL_reset 0x0
+#define D2D_REGS__REQUEST__SEND_bm 0x100
+#define D2D_REGS__REQUEST__SEND_bp 8
+#define D2D_REGS__REQUEST__SEND_bw 1
+#define D2D_REGS__REQUEST__SEND_reset 0x0
+
+// reg - d2d_regs::request_status
+#define D2D_REGS__REQUEST_STATUS__SEQUENCE_bm 0xf
+#define D2D_REGS__REQUEST_STATUS__SEQUENCE_bp 0
+#define D2D_REGS__REQUEST_STATUS__SEQUENCE_bw 4
+#define D2D_REGS__REQUEST_STATUS__ACKED_bm 0x10
+#define D2D_REGS__REQUEST_STATUS__ACKED_bp 4
+#define D2D_REGS__REQUEST_STATUS__ACKED_bw 1
+#define D2D_REGS__REQUEST_STATUS__WINDOW_bm 0x20
+#define D2D_REGS__REQUEST_STATUS__WINDOW_bp 5
+#define D2D_REGS__REQUEST_STATUS__WINDOW_bw 1
+
+// reg - d2d_regs::sideband_count
+#define D2D_REGS__SIDEBAND_COUNT__RECEIVED_bm 0xff
+#define D2D_REGS__SIDEBAND_COUNT__RECEIVED_bp 0
+#define D2D_REGS__SIDEBAND_COUNT__RECEIVED_bw 8
+#define D2D_REGS__SIDEBAND_COUNT__DROPPED_bm 0xff00
+#define D2D_REGS__SIDEBAND_COUNT__DROPPED_bp 8
+#define D2D_REGS__SIDEBAND_COUNT__DROPPED_bw 8
+#define D2D_REGS__SIDEBAND_COUNT__SENT_bm 0xff0000
+#define D2D_REGS__SIDEBAND_COUNT__SENT_bp 16
+#define D2D_REGS__SIDEBAND_COUNT__SENT_bw 8
+
+// reg - d2d_regs::valid_status
+#define D2D_REGS__VALID_STATUS__CHECK_FAILURES_bm 0xffff
+#define D2D_REGS__VALID_STATUS__CHECK_FAILURES_bp 0
+#define D2D_REGS__VALID_STATUS__CHECK_FAILURES_bw 16
 
 // reg - d2d_regs::lane_control
 #define D2D_REGS__LANE_CONTROL__MODE_bm 0x3
@@ -250,28 +360,47 @@ typedef struct __attribute__ ((__packed__)) {
     uint32_t idle_status;
     uint8_t RESERVED_14_1f[0xc];
     uint32_t trim_up[4];
+    uint32_t trim_up_valid;
+    uint8_t RESERVED_34_3f[0xc];
     uint32_t trim_down[4];
+    uint32_t trim_down_valid;
+    uint8_t RESERVED_54_5f[0xc];
     uint32_t trim_fixed[4];
-    uint8_t RESERVED_50_5f[0x10];
+    uint32_t trim_fixed_valid;
+    uint8_t RESERVED_74_7f[0xc];
     uint32_t cal_control;
     uint32_t cal_lanes;
     uint32_t cal_timeout;
     uint32_t cal_status;
-    uint32_t cal_summary;
-    uint8_t RESERVED_74_77[0x4];
+    uint32_t cal_decision;
+    uint32_t cal_valid;
+    uint32_t cal_unanimous;
     uint32_t check_control;
     uint32_t snapshot_status;
     uint32_t error_summary;
-    uint32_t rx_summary;
-    uint8_t RESERVED_88_8f[0x8];
-    uint32_t cal_result[2];
-    uint8_t RESERVED_98_ff[0x68];
-    uint32_t lane_control[16];
-    uint32_t lane_status[16];
+    uint32_t los_summary;
+    uint32_t frame_summary;
+    uint32_t active_summary;
+    uint8_t RESERVED_b4_bf[0xc];
+    uint32_t tx_result[3];
+    uint8_t RESERVED_cc_cf[0x4];
+    uint32_t rx_result[3];
+    uint8_t RESERVED_dc_ff[0x24];
+    uint32_t link_control;
+    uint32_t link_status;
+    uint32_t link_clear;
+    uint32_t request;
+    uint32_t request_status;
+    uint32_t sideband_count;
+    uint32_t valid_status;
+    uint8_t RESERVED_11c_1ff[0xe4];
+    uint32_t lane_control[17];
+    uint8_t RESERVED_244_27f[0x3c];
+    uint32_t lane_status[17];
 } d2d_regs_t;
 
 
-static_assert(sizeof(d2d_regs_t) == 0x180, "Packing error");
+static_assert(sizeof(d2d_regs_t) == 0x2c4, "Packing error");
 
 #ifdef __cplusplus
 }

@@ -313,18 +313,18 @@ The landing with the logic, the library, the model and the lane on trained codes
    * - C2
      - The library reports trimmed lanes whose comparator is broken (swap-blind, noisy, muted).
      - serious
-     - Flips confirmed away from the tap and a separation limit from the comparator's measured offset sigma (with U1).
-     - Not built yet: carried by the link between two dies, with the logic bench cases for a swap-blind, a noisy and a muted comparator.
+     - A lane is trimmed only when its two polarities flip in opposite senses, each flip is confirmed 3 codes above and 4 below it by unanimous votes (``cal_unanimous``), and the flips lie within the separation limit (with U1). A decision missing in a re-trim, or a walk at its limit, fails the lane as ``no_decision`` with its old codes. Results 7 (comparator faulty) and 4 in ``tx_result``.
+     - Logic bench: ``broken_comparators_flagged`` (a swap input that does nothing with 10 mV of offset and 20 mV rms of noise end 7, stuck low and stuck high end 3, the other 13 lanes trim), ``comparator_muted_in_retrim`` (lane 5 ends 4 with its codes kept), ``comparator_never_answers``; rows ``healthy_lanes_failed`` and ``broken_comparators_passed`` over 1,000 power-ups.
    * - C3
      - Non-fabric words reach the fabric marked valid.
      - serious
-     - A forwarded valid lane for the module.
-     - Not built yet (``rx_valid_windows`` in ``signoff/pending``).
+     - A seventeenth lane, built and trained like a data lane, carries for every word the transmitter's marks of the words that it took, checked by a constant that no held level, framing rotation or PRBS7 window meets. ``rx_valid`` is the mark of the word's own valid-lane word AND the receiver's state (aligned, no window held on the far transmitter). ``tx_ready`` needs the valid lane in fabric mode.
+     - Logic bench: ``retrim_both_dies_with_traffic`` (a level re-trim on one die and a phase re-trim on the other at once, both ways round: 0 non-fabric words delivered and 0 fabric words lost of 34,034 and 33,736 delivered), ``retrim_idle_withdrawn``, ``power_up_two_dies`` (no word lost or repeated from the start). The planted ``valid_lane_late`` fault (marks one word late) fails ``power_up_two_dies``.
    * - C4
      - Phase training works only in loopback.
      - fatal for a link
-     - A sideband between the dies' logic, with a responder and the far side's state in the idle rule.
-     - Not built yet: the two-die logic and model benches.
+     - A sideband between the dies' logic with framed messages (link state, requests and acknowledgements). The library asks the far transmitter for PRBS7, framing or a held level; a responder in the far logic switches it and acknowledges. The phase code moves only inside a window that the far die granted, or before this die announces its link trained.
+     - Logic and model benches run two dies, A to B and B to A, each through the model: ``power_up_two_dies`` (3,641 word clocks at the design values with the resets 64 word clocks apart, then 128 words a lane both ways), ``phase_held_by_far_traffic``, the corner suite's power-up, re-trims and phase drift at each corner (``cal_word_clocks``, ``rlm_drift_model``, ``phase_drift_offset``).
    * - C5
      - The timing budget left out the clock path's supply sensitivity, measured at 2.2 to 2.4 times the model's formula.
      - serious
@@ -368,23 +368,23 @@ The landing with the logic, the library, the model and the lane on trained codes
    * - U1
      - Confirming a flip at the flip itself fails about half of healthy lanes at 1 mV of comparator noise.
      - fatal
-     - Confirm at the flip plus 3 and minus 4 codes by unanimous votes, fail a separation only beyond 6 sigma of the comparator's measured offset.
-     - Not built yet, with C2.
+     - Confirmation at the flip plus 3 and minus 4 codes by 3 unanimous votes. The separation limit is the separation of a comparator with 6 sigma of offset at the smallest step (7 mV sigma, 1.55 mV a code), 55 codes, so it fails no lane whose flips both lie in range. The calibration comparator's offset is measured on its own bench: 5.99 mV at the VDDQ/3 tap and 3.21 mV at 2 VDDQ/3 over 30 samples at tt, rows ``cal_offset_sigma_low_mv`` and ``cal_offset_sigma_high_mv`` at most 7 mV.
+     - ``power_ups_1000_at_register_level`` in the logic bench (library against the model at register level, 1 mV of noise, the model's 6 mV offset spread, two broken comparators planted in each power-up): 0 of 15,000 healthy lanes failed, 0 of 2,000 broken comparators passed. With the old confirmation at the flip and the code below, 1,690 of 1,700 healthy lanes failed.
    * - U2
      - Two dies deadlock at power-up, each library waiting on the other.
      - fatal
-     - A responder in the logic answers requests, both directions train at once, a die ID breaks ties.
-     - Not built yet, with C4.
+     - As planned. A far request does not enter the responder's local window (the level search and re-trim) and is served when it ends; one that meets it in the same clock goes first on die 1.
+     - ``power_up_two_dies`` (both libraries start at their own release and ask at once), ``both_dies_ask_at_once`` (two rounds of phase re-trims started in the same clock), ``retrim_both_dies_with_traffic``.
    * - U3
      - A die reset alone loses the partner's words.
      - serious
-     - A link state on the sideband, ``tx_ready`` dropped while the partner is not trained and aligned, a stopped receive clock reruns the divider reset.
-     - Not built yet, with C4.
+     - As planned, with the far sideband clock watched as well (a die in reset stops it), so the partner holds its words after 16 word clocks instead of 640. A receiver whose clock stops or whose far die restarts announces trained and not aligned until ``d2d_service`` has realigned it (after a divider reset for the stopped clock).
+     - ``one_die_reset_in_traffic``: die A reset for 200 word clocks in mid-traffic powers up again in 3,636 word clocks, die B realigns once; no word delivered out of order or unsent, die A's 32 words in its own pipeline lost in its reset, and 400 of die B's (25 a lane) lost before its ``tx_ready`` fell, flagged in ``far_restart``. ``stopped_receive_clock``.
    * - U4
      - A lost or cut sideband message stalls or garbles the link.
      - serious
-     - Framed messages with a sequence number and a CRC, retries, resume on every exit path, a lease on every window.
-     - Not built yet, with C4.
+     - As planned: start marker, 4-bit groups behind a marker bit, CRC-8, 6 zeros that clear a cut frame, retries every 256 word clocks until acknowledged, then renewals, a 1,024-clock lease.
+     - ``sideband_messages_dropped`` (a request, an acknowledgement and a heartbeat each dropped once, and the phase re-trims end resumed), ``sideband_message_cut_and_flipped`` (a request with a flipped bit and three cut ones dropped by the far receiver, every later message decoded).
    * - U5
      - The CPU cuts first listed did not reach the budget.
      - serious
@@ -429,3 +429,38 @@ The driver was drawn (``layout/driver.tcl``) and brought back into every bench t
      - minor
      - Stated with every extracted figure; the extraction stays capacitance only, the sign-off tool's default for a drawn block.
      - Not covered by a run.
+
+The link between two dies
+-------------------------
+
+The logic, the library and the benches became a link between two dies, with a sideband, a valid lane and the library's failure checks. These faults were found on the way, in the two-die logic bench on the model at its design values.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The receiver's window was read from the request register's new source with the old acknowledgement, so a PRBS7 request closed the receiver for a clock before the far die had switched, and four fabric words a lane were lost at the start of every far window.
+     - serious
+     - The window comes from the source latched with the request.
+     - ``retrim_both_dies_with_traffic``: 0 fabric words lost.
+   * - K2
+     - The library's first claim of a local window wrote ``link_control`` with no link state, so a level re-trim announced its die in reset and both dies held their fabric words for good.
+     - serious
+     - The first change of the state or the claim reads the register.
+     - ``retrim_both_dies_with_traffic`` and ``retrim_idle_withdrawn`` (``tx_ready`` back on every lane).
+   * - K3
+     - The two-die power-up took 4,377 word clocks against 4,000.
+     - serious
+     - Snapshots every 16 word clocks, a 12-clock error window, the code walked to the sweep's start while the far die answers, the upper edge bisected first, a shorter sideband gap and a slower heartbeat.
+     - ``power_up_two_dies``: 3,641 word clocks; ``cal_word_clocks`` at every corner in the model bench.
+   * - K4
+     - A partner in reset was seen silent only after 640 word clocks of missed heartbeats, and every word sent to it meanwhile was lost.
+     - serious
+     - The sideband receiver watches the far sideband clock, which stops in reset: silent after 16 word clocks.
+     - ``one_die_reset_in_traffic``: 25 words a lane lost towards the reset die, all flagged.

@@ -269,3 +269,29 @@ Extracted driver over the block-run budget
 
 The layout fault hidden by the joined netlist
    With the joined netlist as the driver's own extraction in ``signoff/driver.toml``, the planted open leg could not be caught by its row: the sign-off tool refuses to simulate a netlist of the project's that does not match the schematic. The driver's configuration simulates Magic's flat extraction instead (one transistor a finger), which catches it (mid-code ratio 0.40 against 0.90).
+
+Link between two dies
+---------------------
+
+Each failure met while the logic, the library and the benches became a link between two dies, with its cause and fix. Figures come from the logic bench (``python3 -m verification.run --suite logic``) on the model at its design values, and from the calibration comparator's offset bench (``signoff sim signoff/lane.toml cal_offset --corner tt --samples 30``).
+
+Receiver closed for a clock by its own request
+   The window that gates ``rx_valid`` was taken from the request register's new source and the old acknowledgement, so for one clock after the library wrote a PRBS7 request the receiver read a window that the far die had not granted. The closing crossed to the receive clock and back open again through the settings handshake, and four fabric words were lost on every lane at the start of each far window (``retrim_both_dies_with_traffic``). The window now comes from the source that the link layer latched with the request.
+
+Local window that announced a reset
+   The library's first claim of a local window wrote ``link_control`` from its own copy, which held no link state yet, so a level re-trim announced its die in reset in mid-traffic. The far die saw its partner restart, held its fabric words and waited for a realignment that never came: ``tx_ready`` stayed low on both dies. The first change of the state or the claim now reads the register.
+
+Two-die power-up over its limit
+   The first two-die power-up, resets 200 word clocks apart, took 4,377 word clocks against 4,000: the level search with its confirmations takes about 1,726, the PRBS7 request waits for the far die's own search, and each point of the phase sweep took 60 word clocks, set by the 32-clock snapshot rather than by the error window. A snapshot every 16 word clocks and a 12-clock window (the first snapshot after it still holds at least 16 words), the code walking to the sweep's first point while the far die answers, the upper edge bisected first because the sweep ends at the top code, a 6-bit gap and a 200-clock heartbeat bring it to 3,639 with resets 64 word clocks apart. The points now take 44 word clocks.
+
+Partner silence found by heartbeats alone
+   A die in reset sends no heartbeat, so its partner saw it silent only after 640 word clocks, and every fabric word it sent meanwhile was lost in the reset die's receiver. The sideband receiver now watches the far sideband clock itself, which stops in reset, and calls the far die silent after 16 word clocks without an edge. In ``one_die_reset_in_traffic`` the partner lost 25 words a lane, all before its ``tx_ready`` fell and all flagged in ``far_restart``.
+
+Generate blocks in Icarus
+   Icarus 13 lost the constant value of a ``genvar`` inside a ``for`` generate block that declared a net named like a port of the instance it held (``mode``, ``hold_level``, ``word_next``), or that nested a generate ``if``, and then refused every part-select of that genvar in the block. The nets were renamed and the conditional assignments moved out of the loops.
+
+Comparator offset bench at the trim bench's tolerance only
+   At ``reltol=1e-4`` decisions of the calibration comparator came out wrong up to 1 mV beyond its trip point, so 7 of 30 mismatch samples flipped more than once on a monotone ramp and one trip point moved by 0.9 mV. The bench runs at ``1e-5``, as the trim bench's windows do, where its figures agree with ``1e-6`` within 0.06 mV. A 20 ps step limit stopped every run with "Timestep too small" at the clock edge that starts a ramp, for a cause not found; limits of 0.1 to 4 ns run clean and give the same decisions, so the bench takes 4 ns. ``trtol=20`` was faster but moved a trip point by 0.55 mV and was not kept.
+
+Flips confirmed at the tap
+   Confirming each flip at the flip code and the code below gives at most one step of overdrive, and at 1 mV of comparator noise 1,690 of 1,700 healthy lanes failed their unanimous confirmations (library against the model at register level). Confirmation 3 codes above and 4 codes below the flip failed none of 170,000.

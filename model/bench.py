@@ -14,7 +14,7 @@ from pam4lane.usage import print_bench_cpu
 
 from . import blocks, budget
 from .lane import LaneModel
-from .parameters import PHASE_CODES, RESPONSE_STEP, TRIM_CODES, UI
+from .parameters import PHASE_CODES, RESPONSE_STEP, TRIM_CODES, UI, VALID_LANE
 
 PARAMETER_FILE = "model_parameters.json"
 # Work of the block runs at a corner, in circuit equations times Newton iterations. ff takes the
@@ -26,6 +26,7 @@ BLOCK_WORK_LIMIT = 330e6
 # The transistor lane stands for lane 3 of the model: two data neighbours, no clock line beside it,
 # as the lane deck's two aggressors.
 TRANSISTOR_LANE = 3
+VDDQ_DIFFERENCE = 0.010  # between the two dies' rails, of either sign
 LANE_FIGURES = ("bit_errors", "bits_compared", "eye_lower_mv", "eye_middle_mv", "eye_upper_mv", "eye_width_ui",
                 "energy_pj_per_bit", "sampling_offset_ps", "alignment_symbols")
 
@@ -185,7 +186,7 @@ def prbs_eyes(model, lane, aggressor=None, runs=None):
     v = np.concatenate(values)
     compared = np.asarray(compared)
 
-    thresholds = model.vddq * np.asarray(parameters.slicer_fractions)
+    thresholds = budget.receive_vddq(model.vddq, model.rx_vddq_offset) * np.asarray(parameters.slicer_fractions)
     metrics = eye.eye_metrics(t, v, compared, 0.0, UI, thresholds)
     starts = np.arange(len(compared)) * UI
     for e, name in enumerate(budget.EYE_NAMES):
@@ -315,16 +316,18 @@ def print_model_figures(parameters, aggressor=None):
     apertures = " / ".join(f"{value * 1e12:.0f}" for value in parameters.slicer_aperture_s)
     print(f"# slicer aperture low / middle / high {apertures} ps after the clock edge")
     print_budget_terms(parameters, results, model.phase_code)
+    print_vddq_difference(model)
 
-    # budgets of the lane next to the clock and of an inner lane
-    for lane in (budget.CLOCK_SIDE[0], 3):
+    # budgets of the lane next to the clock, of an inner lane and of the valid lane
+    for lane in (budget.CLOCK_SIDE[0], 3, VALID_LANE):
         for name in budget.EYE_NAMES:
             items = results[lane]["budget"][name]
             print(f"# lane {lane} {name} eye (mV): ideal {items['ideal'] * 1e3:.1f}, level error "
                   f"{items['level_error'] * 1e3:+.1f}, ISI {items['isi'] * 1e3:+.1f}, crosstalk "
                   f"{items['crosstalk'] * 1e3:+.1f}, kick {items['kick'] * 1e3:+.1f}, height "
                   f"{items['height'] * 1e3:.1f}; at the sampling instant {items['voltage_left'] * 1e3:.1f} left "
-                  f"after VDDQ noise {items['vddq_noise'] * 1e3:.1f} and noise 7 sigma {items['noise'] * 1e3:.1f}; "
+                  f"after VDDQ noise {items['vddq_noise'] * 1e3:.1f}, noise 7 sigma {items['noise'] * 1e3:.1f} and "
+                  f"the receiving die's threshold shift {items['threshold_shift'] * 1e3:+.1f}; "
                   f"width {items['width'] / UI:.3f} UI, sampling {items['sample_offset'] * 1e12:+.1f} ps from "
                   f"its centre, timing left {items['timing_left'] * 1e12:.1f} ps after supply "
                   f"{items['timing_supply'] * 1e12:.1f} and jitter 7 sigma {items['timing_jitter'] * 1e12:.1f}")
@@ -374,6 +377,32 @@ def print_budget_terms(parameters, results, phase_code):
           "Gaussian slicer noise and random jitter of the sigmas above, both assumed")
 
 
+def print_vddq_difference(model, difference=VDDQ_DIFFERENCE):
+    """The voltage budget with the receiving die's VDDQ above and below the transmitting die's."""
+    saved = model.rx_vddq_offset
+    analysed = []
+    try:
+        for offset in (difference, -difference):
+            model.rx_vddq_offset = offset
+            analysed.append((offset, model.analyse()))
+    finally:
+        model.rx_vddq_offset = saved
+
+    print(f"model_rx_vddq_difference_mv = {difference * 1e3:.1f}")
+    for name in budget.EYE_NAMES:
+        shift = analysed[0][1][0]["budget"][name]["threshold_shift"]
+        print(f"model_threshold_shift_{name}_mv = {shift * 1e3:.1f}")
+    margins = []
+    for offset, results in analysed:
+        lane, left = budget.worst([min(result["budget"][name]["voltage_left"] for name in budget.EYE_NAMES)
+                                   for result in results])
+        margins.append((left, offset, lane))
+    left, offset, lane = min(margins)
+    print(f"model_voltage_left_vddq_difference_mv = {left * 1e3:.1f}")
+    print(f"# least voltage margin with the receiving die's VDDQ {offset * 1e3:+.0f} mV from the transmitting "
+          f"die's, in lane {lane}; each threshold moves by its fraction of the difference")
+
+
 # MODEL AGAINST TRANSISTORS
 
 def model_error_pct(model_heights, lane_heights):
@@ -403,20 +432,25 @@ def block_work(runs):
 
 
 def trained_codes(calibration_file, lane=TRANSISTOR_LANE):
-    """Phase, trims and rotation of one lane from the state that the cocotb power-up left."""
-    from verification.cases import read_calibration
+    """Trims of one lane of die A's drivers and the phase and rotation of die B's receiver, which
+    the transistor lane stands for, from the states that the two-die cocotb power-up left."""
+    from verification.cases import read_link_calibration
     from verification.library import TRIMMED
 
-    state = read_calibration(calibration_file)
-    if not state.calibrated:
-        raise LaneError(f"the calibration state in {calibration_file} is not marked calibrated")
-    if state.result[lane] != TRIMMED:
-        raise LaneError(f"lane {lane} ended the power-up with cal_result {state.result[lane]}, not trimmed")
+    states = read_link_calibration(calibration_file)
+    sender, receiver = states["a"], states["b"]
+    for name, state in states.items():
+        if not state.calibrated:
+            raise LaneError(f"the calibration state of die {name} in {calibration_file} is not marked calibrated")
+    for name, state, side in (("A", sender, "tx_result"), ("B", receiver, "rx_result")):
+        result = getattr(state, side)[lane]
+        if result != TRIMMED:
+            raise LaneError(f"lane {lane} of die {name} ended the power-up with {side} {result}, not trimmed")
     return {
-        "trim_up": int(state.trim_up[lane]), "trim_down": int(state.trim_down[lane]),
-        "phase_code": int(state.phase), "rotation": int(state.rotation[lane]),
-        "all_trim_up": [int(code) for code in state.trim_up],
-        "all_trim_down": [int(code) for code in state.trim_down],
+        "trim_up": int(sender.trim_up[lane]), "trim_down": int(sender.trim_down[lane]),
+        "phase_code": int(receiver.phase), "rotation": int(receiver.rotation[lane]),
+        "all_trim_up": [int(code) for code in sender.trim_up],
+        "all_trim_down": [int(code) for code in sender.trim_down],
     }
 
 

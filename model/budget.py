@@ -14,7 +14,8 @@ Q_TARGET = 7.03  # Q of a 1e-12 error ratio
 # LANE PLACEMENT
 
 def neighbours(lane):
-    """Data lanes beside a lane. The clock pair sits between lanes 7 and 8."""
+    """Lanes beside a lane. The clock pair sits between lanes 7 and 8, and the valid lane 16 beside
+    lane 15 at the bundle's far end."""
     if not 0 <= lane < LANES:
         raise ValueError(f"lane {lane} is not one of 0..{LANES - 1}")
     found = []
@@ -217,13 +218,14 @@ def supply_timing(parameters, phase_code=None):
 
 
 def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, vddq, sample_time,
-                 slicer_offsets=None, grid_step=1e-12, phase_code=None):
+                 slicer_offsets=None, grid_step=1e-12, phase_code=None, rx_vddq_offset=0.0):
     """Peak-distortion eyes, budgets, sampling offsets and BER estimate of one lane.
 
-    sample_time: the slicer clock edge at the slicers' clock pins after the launch edge of the
-    symbol it samples, taken modulo UI. Each threshold is decided slicer_aperture_s after it.
-    slicer_offsets: (phases, 3) offsets, averaged in the estimate. phase_code: the code whose
-    dD/dVDD sets the supply term, the steepest when None.
+    vddq: the transmitting die's VDDQ, which sets the levels. sample_time: the slicer clock edge at
+    the slicers' clock pins after the launch edge of the symbol it samples, taken modulo UI. Each
+    threshold is decided slicer_aperture_s after it. slicer_offsets: (phases, 3) offsets, averaged
+    in the estimate. phase_code: the code whose dD/dVDD sets the supply term, the steepest when
+    None. rx_vddq_offset: the receiving die's VDDQ less vddq, which moves the slicer thresholds.
     """
     ui = responses.ui
     centre_guess = responses.pulse_centre()
@@ -232,7 +234,9 @@ def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, v
     top, bottom, parts = eye_bounds(responses, levels, aggressor_levels, clock_swing, times)
     top_fall, bottom_fall, _ = eye_bounds(responses, levels, aggressor_levels, clock_swing, times, falling=True)
     top, bottom = np.minimum(top, top_fall), np.maximum(bottom, bottom_fall)
-    thresholds = vddq * np.asarray(parameters.slicer_fractions, float)
+    fractions = np.asarray(parameters.slicer_fractions, float)
+    thresholds = receive_vddq(vddq, rx_vddq_offset) * fractions
+    threshold_shifts = thresholds - vddq * fractions
     edge = times[0] + (sample_time - times[0]) % ui
     kick_top, kick_bottom = kick_bounds(parameters, times, edge)
     quiet = eyes(top, bottom, thresholds, times)
@@ -281,7 +285,7 @@ def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, v
             "kick": found[name]["height"] - quiet[name]["height"],
             "height": found[name]["height"], "width": found[name]["width"],
             "offset_3_sigma": 3 * parameters.slicer_sigma_v,
-            "vddq_noise": parameters.vddq_noise_v,
+            "vddq_noise": parameters.vddq_noise_v, "threshold_shift": float(threshold_shifts[e]),
             "noise": Q_TARGET * parameters.noise_v,
             "top_at_sample": high, "bottom_at_sample": low, "threshold": threshold,
             "voltage_left": min(high - threshold, threshold - low) - parameters.vddq_noise_v
@@ -296,6 +300,17 @@ def analyse_lane(parameters, responses, levels, aggressor_levels, clock_swing, v
     }
 
 
+def receive_vddq(vddq, rx_vddq_offset):
+    """The receiving die's VDDQ, which sets the slicer thresholds."""
+    try:
+        offset = float(rx_vddq_offset)
+    except (TypeError, ValueError):
+        raise ValueError(f"rx_vddq_offset must be a number of volts, got {rx_vddq_offset!r}") from None
+    if not math.isfinite(offset) or abs(offset) >= vddq:
+        raise ValueError(f"rx_vddq_offset of {offset!r} V is not a difference between two VDDQ rails of {vddq} V")
+    return vddq + offset
+
+
 def analyse(model):
     """Every lane of a LaneModel at its present codes and conditions."""
     levels = model.levels()
@@ -306,5 +321,6 @@ def analyse(model):
         aggressors = [levels[other] for other in neighbours(lane)]
         swing = model.vddq if beside_clock(lane) else 0.0
         results.append(analyse_lane(model.parameters, responses, levels[lane], aggressors, swing,
-                                    model.vddq, sample_time, model.slicer_offset[lane], phase_code=model.phase_code))
+                                    model.vddq, sample_time, model.slicer_offset[lane], phase_code=model.phase_code,
+                                    rx_vddq_offset=model.rx_vddq_offset))
     return results

@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import budget, driver
-from .parameters import LANES, PHASE_CODES, TRIM_CODES, Parameters
+from .parameters import LANES, PHASE_CODES, TRIM_CODES, VALID_LANE, Parameters
 
 SYMBOLS_PER_CYCLE = 8
 PHASES = 4
@@ -19,7 +19,12 @@ def _lane_array(value, name, dtype=int):
 
 
 class LaneModel:
-    """Sixteen lanes in the time domain: levels, comparator decisions and slicer bits."""
+    """The sixteen data lanes and the valid lane in the time domain: levels, comparator decisions and
+    slicer bits.
+
+    vddq is the rail that both dies share. rx_vddq_offset is the receiving die's VDDQ less vddq:
+    it moves the slicer thresholds, while vddq alone sets the levels and the comparator's taps.
+    """
 
     def __init__(self, parameters, seed=1):
         if not isinstance(parameters, Parameters):
@@ -31,9 +36,17 @@ class LaneModel:
         self.vddq = parameters.vddq
         self.temp = parameters.temp
         self.vdd = parameters.vdd
-        self.comparator_offset = self.random.normal(0.0, parameters.comparator_sigma_v, LANES)
+        self.rx_vddq_offset = 0.0
+
+        # The valid lane's offsets are drawn after the data lanes', so that a seed gives the data
+        # lanes the same offsets as in a bundle of sixteen.
+        comparator = self.random.normal(0.0, parameters.comparator_sigma_v, VALID_LANE)
+        slicer = self.random.normal(0.0, parameters.slicer_sigma_v, (VALID_LANE, PHASES, 3))
+        valid_comparator = self.random.normal(0.0, parameters.comparator_sigma_v, 1)
+        valid_slicer = self.random.normal(0.0, parameters.slicer_sigma_v, (1, PHASES, 3))
+        self.comparator_offset = np.concatenate([comparator, valid_comparator])
         self.slicer_offset = (np.asarray(parameters.slicer_offset_v, float)[None, None, :]
-                              + self.random.normal(0.0, parameters.slicer_sigma_v, (LANES, PHASES, 3)))
+                              + np.concatenate([slicer, valid_slicer]))
         self.trim_up = np.full(LANES, 16)
         self.trim_down = np.full(LANES, 16)
         self.trim_fixed = np.full(LANES, parameters.trim_fixed)
@@ -77,7 +90,7 @@ class LaneModel:
     # LEVELS
 
     def levels(self):
-        """(16, 4) pad levels in volts.
+        """(17, 4) pad levels in volts.
 
         The tables hold H and L at trim_fixed. Another fixed code is mapped onto the equivalent
         middle code, because a middle level depends on the ratio of the trimmed segment to the
@@ -180,7 +193,8 @@ class LaneModel:
 
         signal += self.random.normal(0.0, self.parameters.noise_v, signal.shape)
         phases = (slots % PHASES).astype(int)
-        thresholds = (self.vddq * np.asarray(self.parameters.slicer_fractions)[None, None, :]
+        receive = budget.receive_vddq(self.vddq, self.rx_vddq_offset)
+        thresholds = (receive * np.asarray(self.parameters.slicer_fractions)[None, None, :]
                       + self.slicer_offset[:, phases, :])
         decided = signal > thresholds
         return decided.reshape(LANES, 3 * SYMBOLS_PER_CYCLE).astype(np.uint8)

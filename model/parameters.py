@@ -8,7 +8,8 @@ import numpy as np
 from . import driver
 
 UI = 500e-12
-LANES = 16
+LANES = 17  # sixteen data lanes and the valid lane
+VALID_LANE = 16
 TRIM_CODES = 32
 PHASE_CODES = 128
 RESPONSE_STEP = 1e-12
@@ -332,7 +333,8 @@ def design_parameters():
         # StrongARM design target (PAM4 data slice: architecture, Blocks)
         slicer_sigma_v=4.8e-3,
         tap_fractions=[1 / 3, 2 / 3],
-        comparator_sigma_v=4.8e-3,
+        # calibration comparator, 30 mismatch samples of its own bench at tt: 5.99 mV at the VDDQ/3 tap
+        comparator_sigma_v=6.0e-3,
         # assumed input-referred noise of a StrongARM of this size
         comparator_noise_v=1.0e-3,
         # The transient runs carry no device noise, so both Gaussian terms are assumed: 1 mV of

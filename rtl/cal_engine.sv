@@ -1,7 +1,9 @@
 // Sequencer that clocks the calibration comparators and keeps the majority of their decisions.
 `timescale 1ns / 1ps
 
-module cal_engine (
+module cal_engine #(
+    parameter int LANES = 17
+) (
     input  logic        pclk,
     input  logic        presetn,
 
@@ -10,26 +12,28 @@ module cal_engine (
     input  logic        swap,
     input  logic [3:0]  votes,
     input  logic [7:0]  settle,
-    input  logic [15:0] mask,
+    input  logic [LANES-1:0] mask,
     input  logic [15:0] limit,
 
-    output logic [15:0] cal_clock,
-    output logic [15:0] cal_swap,
-    output logic [15:0] cal_select,
-    input  logic [15:0] cal_decision,    // asynchronous, stable while cal_valid is high
-    input  logic [15:0] cal_valid,       // asynchronous
+    output logic [LANES-1:0] cal_clock,
+    output logic [LANES-1:0] cal_swap,
+    output logic [LANES-1:0] cal_select,
+    input  logic [LANES-1:0] cal_decision,    // asynchronous, stable while cal_valid is high
+    input  logic [LANES-1:0] cal_valid,       // asynchronous
 
     output logic        busy,
     output logic        done,
     output logic        timeout,
-    output logic [15:0] summary_decision,
-    output logic [15:0] summary_valid
+    output logic [LANES-1:0] summary_decision,
+    output logic [LANES-1:0] summary_valid,
+    output logic [LANES-1:0] summary_unanimous,
+    output logic        split               // a lane's votes were not all equal
 );
 
     // VALID SYNCHRONISER
-    logic [15:0] valid_sync;
+    logic [LANES-1:0] valid_sync;
 
-    sync_bits #(.WIDTH(16)) valid_synchroniser (
+    sync_bits #(.WIDTH(LANES)) valid_synchroniser (
         .clock   (pclk),
         .reset_n (presetn),
         .d       (cal_valid),
@@ -46,16 +50,16 @@ module cal_engine (
     } state_t;
 
     state_t      state;
-    logic [15:0] lanes;          // lanes of the running step
+    logic [LANES-1:0] lanes;     // lanes of the running step
     logic [3:0]  votes_total;
     logic [3:0]  votes_taken;
     logic [15:0] wait_count;
-    logic [15:0] sampled;        // decision of this vote taken
-    logic [15:0] missed;
-    logic [3:0]  ones [0:15];
+    logic [LANES-1:0] sampled;   // decision of this vote taken
+    logic [LANES-1:0] missed;
+    logic [3:0]  ones [0:LANES-1];
 
-    logic [15:0] arriving;
-    logic [15:0] settled_low;
+    logic [LANES-1:0] arriving;
+    logic [LANES-1:0] settled_low;
     logic        wait_over;
 
     assign arriving    = lanes & valid_sync & ~sampled;
@@ -66,6 +70,13 @@ module cal_engine (
     function automatic logic majority(input logic [3:0] count, input logic [3:0] total);
         majority = {count, 1'b0} > {1'b0, total};
     endfunction
+
+    logic [LANES-1:0] unanimous;
+
+    always_comb begin
+        for (int lane = 0; lane < LANES; lane++)
+            unanimous[lane] = ones[lane] == 4'd0 || ones[lane] == votes_total;
+    end
 
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
@@ -84,7 +95,9 @@ module cal_engine (
             timeout          <= 1'b0;
             summary_decision <= '0;
             summary_valid    <= '0;
-            for (int lane = 0; lane < 16; lane++)
+            summary_unanimous <= '0;
+            split            <= 1'b0;
+            for (int lane = 0; lane < LANES; lane++)
                 ones[lane] <= 4'd0;
         end else begin
             case (state)
@@ -97,12 +110,12 @@ module cal_engine (
                         votes_taken <= 4'd0;
                         wait_count  <= {8'd0, settle};
                         missed      <= '0;
-                        cal_swap    <= {16{swap}};
-                        cal_select  <= {16{select}};
+                        cal_swap    <= {LANES{swap}};
+                        cal_select  <= {LANES{select}};
                         busy        <= 1'b1;
                         done        <= 1'b0;
                         timeout     <= 1'b0;
-                        for (int lane = 0; lane < 16; lane++)
+                        for (int lane = 0; lane < LANES; lane++)
                             ones[lane] <= 4'd0;
                     end
                 end
@@ -119,7 +132,7 @@ module cal_engine (
 
                 // clock high, wait for each lane's decision
                 RISE: begin
-                    for (int lane = 0; lane < 16; lane++) begin
+                    for (int lane = 0; lane < LANES; lane++) begin
                         if (arriving[lane]) begin
                             ones[lane]      <= ones[lane] + {3'd0, cal_decision[lane]};
                             cal_clock[lane] <= 1'b0;
@@ -160,8 +173,11 @@ module cal_engine (
                 end
 
                 FINISH: begin
-                    for (int lane = 0; lane < 16; lane++)
-                        summary_decision[lane] <= lanes[lane] & majority(ones[lane], votes_total);
+                    for (int lane = 0; lane < LANES; lane++) begin
+                        summary_decision[lane]  <= lanes[lane] & majority(ones[lane], votes_total);
+                        summary_unanimous[lane] <= lanes[lane] & !missed[lane] & unanimous[lane];
+                    end
+                    split         <= |(lanes & ~missed & ~unanimous);
                     summary_valid <= lanes & ~missed;
                     timeout       <= |missed;
                     busy          <= 1'b0;

@@ -8,7 +8,9 @@ module rx_gearbox (
     input  logic [23:0] rx_d24,           // symbol j in bits (3j, 3j+1, 3j+2) = (low, mid, high)
     input  logic [3:0]  rotation,
     input  logic        deliver,
+    input  logic        mark,             // the valid lane's mark for the word now assembled
 
+    output logic [31:0] word_next,        // the word that the next word edge loads
     output logic [31:0] rx_word,          // Gray pairs, bit 31 first
     output logic        rx_valid,
     output logic        word_strobe,      // rx_word was loaded at the last edge
@@ -50,6 +52,7 @@ module rx_gearbox (
     logic [3:0]  match_rotation;
 
     assign levels_word = window[63 - 2 * rotation -: 32];
+    assign word_next   = gray_word;
 
     for (genvar symbol = 0; symbol < 16; symbol++) begin : gray
         assign gray_word[31 - 2 * symbol -: 2] = {levels_word[31 - 2 * symbol],
@@ -80,7 +83,7 @@ module rx_gearbox (
             frame_hit   <= word_edge & (|frame_match);
             if (word_edge) begin
                 rx_word  <= gray_word;
-                rx_valid <= deliver;
+                rx_valid <= deliver & mark;
                 if (|frame_match)
                     frame_rotation <= match_rotation;
             end

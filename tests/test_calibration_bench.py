@@ -9,13 +9,15 @@ from verification.run import main, parse_results, read_figures
 # LINE CODING
 
 def test_tx_d16_symbol_order():
-    # lane 0: symbols 0..7 at levels 0, 1, 2, 3, 3, 2, 1, 0; lane 15: symbol 7 alone at level 2
+    # lane 0: symbols 0..7 at levels 0, 1, 2, 3, 3, 2, 1, 0; lane 15: symbol 7 alone at level 2;
+    # the valid lane (16): symbol 0 alone at level 1
     lane0 = sum(level << (2 * symbol) for symbol, level in enumerate([0, 1, 2, 3, 3, 2, 1, 0]))
-    value = lane0 | (2 << (16 * 15 + 14))
+    value = lane0 | (2 << (16 * 15 + 14)) | (1 << (16 * 16))
     levels = decode_tx_d16(value)
-    assert levels.shape == (16, 8)
+    assert levels.shape == (17, 8)
     assert levels[0].tolist() == [0, 1, 2, 3, 3, 2, 1, 0]
     assert levels[15].tolist() == [0] * 7 + [2]
+    assert levels[16].tolist() == [1] + [0] * 7
     assert not levels[1:15].any()
 
 

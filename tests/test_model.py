@@ -6,7 +6,7 @@ import pytest
 
 from model import budget, driver
 from model.lane import LaneModel
-from model.parameters import LANES, ParameterError, Parameters
+from model.parameters import LANES, VALID_LANE, ParameterError, Parameters
 from pam4lane import symbols
 
 UI = 500e-12
@@ -130,12 +130,35 @@ def test_log10_q_known_values():
 
 
 def test_lane_placement():
+    assert LANES == 17 and VALID_LANE == 16
     assert budget.neighbours(0) == [1]
     assert budget.neighbours(3) == [2, 4]
     assert budget.neighbours(7) == [6] and budget.neighbours(8) == [9]
     assert budget.beside_clock(7) and budget.beside_clock(8) and not budget.beside_clock(6)
-    with pytest.raises(ValueError):
-        budget.neighbours(16)
+    assert budget.neighbours(15) == [14, 16] and budget.neighbours(16) == [15]
+    assert not budget.beside_clock(16)
+    for lane in (-1, 17):
+        with pytest.raises(ValueError, match="0..16"):
+            budget.neighbours(lane)
+
+
+def test_valid_lane_couples_only_with_lane_15(design):
+    lanes = LaneModel(design)
+    assert np.flatnonzero(lanes.adjacent[VALID_LANE]).tolist() == [15]
+    assert np.flatnonzero(lanes.adjacent[:, VALID_LANE]).tolist() == [15]
+    assert np.flatnonzero(lanes.adjacent[15]).tolist() == [14, 16]
+
+
+def test_valid_lane_closes_lane_15_like_an_inner_lane(design):
+    lanes = LaneModel(design)
+    lanes.set_trims(14, 16, 16)
+    results = lanes.analyse()
+    assert len(results) == LANES
+    for name in budget.EYE_NAMES:
+        heights = {lane: results[lane]["eyes"][name]["height"] for lane in (0, 3, 15, VALID_LANE)}
+        assert heights[15] == pytest.approx(heights[3], abs=1e-9)
+        assert heights[VALID_LANE] == pytest.approx(heights[0], abs=1e-9)
+        assert heights[15] < heights[VALID_LANE]
 
 
 # LEVELS
@@ -294,6 +317,20 @@ def test_near_end_crosstalk_of_live_neighbours_spreads_decisions(design):
     assert 0 < sum(moving) < 200
 
 
+@pytest.mark.parametrize("seed", [1, 7])
+def test_data_lanes_keep_their_offsets_beside_the_valid_lane(design, seed):
+    # the sixteen data lanes draw first, as a bundle without the valid lane did
+    random = np.random.default_rng(seed)
+    comparator = random.normal(0.0, design.comparator_sigma_v, 16)
+    slicer = random.normal(0.0, design.slicer_sigma_v, (16, 4, 3))
+    lanes = LaneModel(design, seed=seed)
+    assert lanes.comparator_offset.shape == (LANES,) and lanes.slicer_offset.shape == (LANES, 4, 3)
+    assert np.array_equal(lanes.comparator_offset[:16], comparator)
+    assert np.array_equal(lanes.slicer_offset[:16], slicer + np.asarray(design.slicer_offset_v))
+    assert lanes.comparator_offset[VALID_LANE] not in comparator
+    assert np.isfinite(lanes.slicer_offset[VALID_LANE]).all()
+
+
 def test_compare_refuses_bad_input(design):
     lanes = LaneModel(design)
     with pytest.raises(ValueError):
@@ -385,10 +422,13 @@ def test_transfer_latency_follows_the_sampling_instant(design):
 
 def test_transfer_refuses_bad_input(design):
     lanes = LaneModel(design)
+    with pytest.raises(ValueError, match=r"\(17, 8\) levels, got \(16, 8\)"):
+        lanes.transfer(np.zeros((16, 8), int))
     with pytest.raises(ValueError):
-        lanes.transfer(np.zeros((16, 7), int))
+        lanes.transfer(np.zeros((LANES, 7), int))
     with pytest.raises(ValueError):
-        lanes.transfer(np.full((16, 8), 4))
+        lanes.transfer(np.full((LANES, 8), 4))
+    assert lanes.transfer(np.zeros((LANES, 8), int)).shape == (LANES, 24)
 
 
 # BOUNDED AND GAUSSIAN TERMS
@@ -649,3 +689,83 @@ def test_design_values_of_the_budget_terms(design):
     assert design.noise_v == 1.0e-3 and design.jitter_s == pytest.approx(20e-12 / 7)
     assert design.slicer_aperture_s == [150e-12] * 3 and design.kick_v == []
     assert design.delay_vdd_s_per_v == [-2.0e-9, -3.9e-9]
+
+
+# VDDQ DIFFERENCE BETWEEN THE DIES
+
+def held_decisions(design, held, slicer_offsets, rx_vddq_offset):
+    """Bits of every lane holding one level long enough to fill the history, noise and jitter off."""
+    parameters = flat_parameters(design, slicer_offset_v=slicer_offsets, clock_crosstalk_response=[0.0] * 4000)
+    lanes = LaneModel(parameters, seed=5)
+    lanes.slicer_offset[:] = np.asarray(slicer_offsets)
+    lanes.set_trims(14, 16, 16)
+    lanes.rx_vddq_offset = rx_vddq_offset
+    for _ in range(lanes.depth // 8 + 2):
+        bits = lanes.transfer(np.full((LANES, 8), held))
+    return bits.reshape(LANES, 8, 3)
+
+
+# Each slicer's threshold is put 6 mV from a rail level, so it crosses that level where the receiving
+# die's VDDQ is 6 mV over the slicer's fraction away: 7.2, 12 and 36 mV for the high, middle and low
+# slicers. The offsets either side tell a threshold moved by the fraction from one moved by the whole
+# difference, by twice it or the wrong way.
+@pytest.mark.parametrize("slicer, held, offsets, cases", [
+    (2, 3, [0.0, 0.0, 0.6 - 0.5 - 0.006], [(0.0, 1), (0.0066, 1), (0.0078, 0), (-0.0078, 1)]),
+    (1, 3, [0.0, 0.6 - 0.3 - 0.006, 0.0], [(0.0, 1), (0.011, 1), (0.013, 0), (-0.013, 1)]),
+    (0, 0, [-0.1 + 0.006, 0.0, 0.0], [(0.0, 0), (-0.033, 0), (-0.039, 1), (0.039, 0)]),
+])
+def test_receiving_vddq_moves_each_threshold_by_its_fraction(design, slicer, held, offsets, cases):
+    for rx_vddq_offset, expected in cases:
+        bits = held_decisions(design, held, offsets, rx_vddq_offset)
+        assert (bits[:, :, slicer] == expected).all(), f"rx_vddq_offset {rx_vddq_offset * 1e3:+.1f} mV"
+
+
+def test_receiving_vddq_leaves_the_levels_and_the_taps(design):
+    lanes = LaneModel(quiet(design))
+    lanes.set_trims(16, 16, 16)
+    lanes.comparator_offset = np.zeros(LANES)
+    held = np.full(LANES, 2)
+    idle = np.zeros(LANES, bool)
+    levels = lanes.levels()
+    plain = lanes.compare(held, 1, 0, idle)
+    lanes.rx_vddq_offset = 0.010
+    assert np.array_equal(lanes.levels(), levels)
+    assert np.array_equal(lanes.compare(held, 1, 0, idle), plain)
+
+
+@pytest.mark.parametrize("offset", [0.010, -0.010])
+def test_budget_carries_the_threshold_shift_of_the_receiving_vddq(design, offset):
+    responses = ramp_responses()
+    parameters = flat_parameters(design)
+    edge = middle_edge(parameters, responses)
+    same = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge)
+    moved = budget.analyse_lane(parameters, responses, LEVELS, [], 0.0, 0.6, edge, rx_vddq_offset=offset)
+    for name, fraction in zip(budget.EYE_NAMES, (1 / 6, 1 / 2, 5 / 6)):
+        shift = moved["budget"][name]["threshold_shift"]
+        assert shift == pytest.approx(offset * fraction, abs=1e-12)
+        assert same["budget"][name]["threshold_shift"] == 0.0
+        assert moved["budget"][name]["threshold"] - same["budget"][name]["threshold"] == pytest.approx(shift)
+        # the thresholds stand in the middles of flat 200 mV eyes, so every margin loses the shift
+        assert same["budget"][name]["voltage_left"] - moved["budget"][name]["voltage_left"] == pytest.approx(
+            abs(shift), abs=1e-9)
+        # the ideal eye is the transmitting die's
+        assert moved["budget"][name]["ideal"] == same["budget"][name]["ideal"] == pytest.approx(0.2)
+    assert moved["budget"]["upper"]["threshold_shift"] == pytest.approx(offset * 5 / 6)
+
+
+def test_analyse_takes_the_models_receiving_vddq(design):
+    lanes = LaneModel(design)
+    lanes.set_trims(14, 16, 16)
+    lanes.rx_vddq_offset = -0.010
+    for result in lanes.analyse():
+        assert result["budget"]["upper"]["threshold_shift"] == pytest.approx(-0.010 * 5 / 6)
+
+
+@pytest.mark.parametrize("offset", [float("nan"), "10 mV", None, 0.7])
+def test_a_garbled_receiving_vddq_fails(design, offset):
+    lanes = LaneModel(design)
+    lanes.rx_vddq_offset = offset
+    with pytest.raises(ValueError, match="rx_vddq_offset"):
+        lanes.transfer(np.zeros((LANES, 8), int))
+    with pytest.raises(ValueError, match="rx_vddq_offset"):
+        lanes.analyse()

@@ -5,7 +5,7 @@ import pytest
 
 from model import bench, budget
 from model.lane import LaneModel
-from model.parameters import Parameters
+from model.parameters import LANES, VALID_LANE, Parameters
 from pam4lane import lane as transistor_lane
 from pam4lane import symbols
 from pam4lane.lane import AGGRESSOR_SEEDS, T0
@@ -97,45 +97,64 @@ def test_model_error_refuses_a_missing_or_closed_eye(model, lane):
         bench.model_error_pct(model, lane)
 
 
-def calibration_file(path, **fields):
+def die_state(phase, offset, **fields):
     from verification.library import TRIMMED, State
 
     state = State()
     state.calibrated = 1
-    state.phase = 77
-    for lane in range(16):
-        state.result[lane] = TRIMMED
-        state.trim_up[lane] = 10 + lane % 3
-        state.trim_down[lane] = 20 - lane % 5
-        state.rotation[lane] = lane
+    state.phase = phase
+    for lane in range(len(state.tx_result)):
+        state.tx_result[lane] = TRIMMED
+        state.rx_result[lane] = TRIMMED
+        state.trim_up[lane] = 10 + offset + lane % 3
+        state.trim_down[lane] = 20 - offset - lane % 5
+        state.rotation[lane] = (lane + offset) % 16
     for name, value in fields.items():
-        if name == "result3":
-            state.result[3] = value
+        if name in ("tx_result3", "rx_result3"):
+            getattr(state, name[:-1])[3] = value
         else:
             setattr(state, name, value)
+    return state
+
+
+def calibration_file(path, a=None, b=None):
+    """Die A's drivers and die B's receiver carry different codes, so a swapped die shows."""
     import json
-    path.write_text(json.dumps({"state": bytes(state).hex()}))
+
+    states = {"a": die_state(77, 0, **(a or {})), "b": die_state(41, 5, **(b or {}))}
+    path.write_text(json.dumps({name: bytes(state).hex() for name, state in states.items()}))
     return path
 
 
-def test_trained_codes_take_the_transistor_lanes_own_codes(tmp_path):
+def test_trained_codes_take_die_a_trims_and_die_b_phase(tmp_path):
     codes = bench.trained_codes(calibration_file(tmp_path / "calibration.json"))
     assert bench.TRANSISTOR_LANE == 3
-    assert (codes["trim_up"], codes["trim_down"], codes["phase_code"], codes["rotation"]) == (10, 17, 77, 3)
+    assert (codes["trim_up"], codes["trim_down"], codes["phase_code"], codes["rotation"]) == (10, 17, 41, 8)
     assert codes["all_trim_up"][4] == 11 and codes["all_trim_down"][4] == 16
 
 
-@pytest.mark.parametrize("fields", [{"calibrated": 0}, {"result3": 2}])
-def test_trained_codes_refuse_a_lane_that_did_not_trim(tmp_path, fields):
-    with pytest.raises(RuntimeError):
-        bench.trained_codes(calibration_file(tmp_path / "calibration.json", **fields))
+@pytest.mark.parametrize("dies", [{"a": {"calibrated": 0}}, {"b": {"calibrated": 0}}, {"a": {"tx_result3": 2}},
+                                  {"b": {"rx_result3": 5}}])
+def test_trained_codes_refuse_a_lane_that_did_not_trim(tmp_path, dies):
+    with pytest.raises(RuntimeError, match="calibrated|tx_result 2|rx_result 5"):
+        bench.trained_codes(calibration_file(tmp_path / "calibration.json", **dies))
+
+
+def test_trained_codes_ignore_the_other_sides(tmp_path):
+    """Die B's drivers and die A's receiver do not carry the transistor lane."""
+    codes = bench.trained_codes(calibration_file(tmp_path / "calibration.json", a={"rx_result3": 5},
+                                                 b={"tx_result3": 2}))
+    assert codes["phase_code"] == 41
 
 
 def test_trained_codes_refuse_a_missing_or_garbled_state(tmp_path):
     with pytest.raises(FileNotFoundError):
         bench.trained_codes(tmp_path / "none.json")
     garbled = tmp_path / "garbled.json"
-    garbled.write_text('{"state": "0102"}')
+    garbled.write_text('{"a": "0102", "b": "0102"}')
+    with pytest.raises(ValueError):
+        bench.trained_codes(garbled)
+    garbled.write_text('{"state": "00"}')
     with pytest.raises(ValueError):
         bench.trained_codes(garbled)
     garbled.write_text("not json")
@@ -143,12 +162,20 @@ def test_trained_codes_refuse_a_missing_or_garbled_state(tmp_path):
         bench.trained_codes(garbled)
 
 
-def test_model_with_codes_takes_every_lanes_trims_and_the_phase(design, tmp_path):
-    codes = bench.trained_codes(calibration_file(tmp_path / "calibration.json"))
+def test_model_with_codes_takes_every_lanes_trims_and_the_phase(design):
+    codes = {"phase_code": 77, "all_trim_up": [10 + lane % 3 for lane in range(LANES)],
+             "all_trim_down": [20 - lane % 5 for lane in range(LANES)]}
     model = bench.model_with_codes(design, codes)
     assert model.phase_code == 77
     assert list(model.trim_up) == codes["all_trim_up"]
     assert list(model.trim_down) == codes["all_trim_down"]
+    assert model.trim_up[VALID_LANE] == 11 and model.trim_down[VALID_LANE] == 19
+
+
+def test_model_with_codes_refuses_codes_of_the_data_lanes_alone(design):
+    codes = {"phase_code": 77, "all_trim_up": [10] * 16, "all_trim_down": [20] * 16}
+    with pytest.raises(ValueError, match="array of 17"):
+        bench.model_with_codes(design, codes)
 
 
 def test_block_work_sums_every_run():
@@ -237,6 +264,51 @@ def test_budget_terms_print_the_supply_term_at_the_code(design, capsys):
     assert float(figures["model_timing_supply_ps"]) == pytest.approx(4.0 * 18, abs=0.05)
     assert float(figures["model_vddq_noise_mv"]) == 10.0
     assert float(figures["model_noise_mv"]) == 1.0 and float(figures["model_kick_mv"]) == 0.0
+
+
+def printed_figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines()
+                                                   if " = " in line and not line.startswith("#"))}
+
+
+@pytest.mark.parametrize("slicer_offset, worse", [(0.005, 10), (-0.005, -10)])
+def test_vddq_difference_takes_the_worse_sign(design, capsys, slicer_offset, worse):
+    # thresholds put above the eyes' middles lose more when the receiving die's VDDQ is higher
+    model = clean_model(clean_edge(design))
+    model.slicer_offset[:] = slicer_offset
+    bench.print_vddq_difference(model)
+    out = capsys.readouterr().out
+    figures = printed_figures(out)
+    assert figures["model_rx_vddq_difference_mv"] == 10.0
+    for name, shift in zip(budget.EYE_NAMES, (1.7, 5.0, 8.3)):
+        assert figures[f"model_threshold_shift_{name}_mv"] == shift
+    assert model.rx_vddq_offset == 0.0
+    lefts = {}
+    for offset in (0.010, -0.010):
+        model.rx_vddq_offset = offset
+        lefts[round(offset * 1e3)] = min(result["budget"][name]["voltage_left"] for result in model.analyse()
+                                         for name in budget.EYE_NAMES)
+    assert lefts[worse] < lefts[-worse] - 0.005
+    assert figures["model_voltage_left_vddq_difference_mv"] == pytest.approx(lefts[worse] * 1e3, abs=0.05)
+    assert f"VDDQ {worse:+d} mV" in out
+
+
+@pytest.mark.parametrize("lane", [VALID_LANE, 2])
+def test_least_voltage_margin_is_found_in_any_lane(design, capsys, lane):
+    model = clean_model(clean_edge(design))
+    model.slicer_offset[:] = 0.0
+    model.slicer_offset[lane] = 0.020
+    bench.print_budget_terms(model.parameters, model.analyse(), model.phase_code)
+    assert f"# least voltage margin from a threshold in lane {lane}\n" in capsys.readouterr().out
+
+
+def test_model_figures_cover_the_valid_lane(design, capsys):
+    bench.print_model_figures(design)
+    out = capsys.readouterr().out
+    assert "# lane 16 upper eye" in out and "# lane 3 upper eye" in out and "# lane 7 upper eye" in out
+    figures = printed_figures(out)
+    assert figures["model_threshold_shift_upper_mv"] == 8.3
+    assert figures["model_voltage_left_vddq_difference_mv"] < figures["model_voltage_left_mv"]
 
 
 # LANE BENCH AGGRESSORS

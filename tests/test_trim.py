@@ -337,7 +337,7 @@ class CountingSession:
 
 
 def lanes(value):
-    return np.full(16, value)
+    return np.full(transistor.LANES, value)
 
 
 def test_window_key_and_its_repeat():

@@ -14,7 +14,8 @@ from pam4lane.symbols import FRAMING, levels_to_bits, prbs7
 from verification.library import STATUS, BusAdapter, Library, State
 from verification.registers import RegisterMap
 
-LANES = 16
+LANES = 17              # data lanes and the valid lane, as driven and received
+DATA_LANES = 16
 WORD_NS = 8
 MASK32 = 0xFFFFFFFF
 
@@ -32,8 +33,8 @@ def join_words(words, width):
 
 
 def decode_tx_d16(value):
-    """(16, 8) binary levels from tx_d16, symbol s of lane i in bits 16i + 2s + 1 .. 16i + 2s."""
-    raw = np.frombuffer(value.to_bytes(32, "little"), dtype=np.uint8)
+    """(17, 8) binary levels from tx_d16, symbol s of lane i in bits 16i + 2s + 1 .. 16i + 2s."""
+    raw = np.frombuffer(value.to_bytes(2 * LANES, "little"), dtype=np.uint8)
     return ((raw[:, None] >> np.array([0, 2, 4, 6], dtype=np.uint8)) & 3).reshape(LANES, 8).astype(np.int64)
 
 
@@ -43,7 +44,7 @@ def held_levels(levels):
 
 
 def encode_rx_d24(bits):
-    """rx_d24 as an integer from (16, 24) slicer bits, bit j of lane i at 24i + j."""
+    """rx_d24 as an integer from (17, 24) slicer bits, bit j of lane i at 24i + j."""
     flat = np.asarray(bits, dtype=np.uint8).reshape(-1)
     return int.from_bytes(np.packbits(flat, bitorder="little").tobytes(), "little")
 
@@ -75,17 +76,18 @@ class Fabric:
 
     def __init__(self, seed=1):
         self.reserved = reserved_words()
-        self.salt = [((seed * 0x2545F491 + lane * 0x85EBCA77) & MASK32) for lane in range(LANES)]
-        self.sent = [[] for _ in range(LANES)]
-        self.lookup = [{} for _ in range(LANES)]
-        self.counter = [0] * LANES
-        self.index = [0] * LANES          # word on tx_word
-        self.expected = [0] * LANES       # next word due at the receiver
-        self.received = [0] * LANES
-        self.foreign = [0] * LANES
+        self.salt = [((seed * 0x2545F491 + lane * 0x85EBCA77) & MASK32) for lane in range(DATA_LANES)]
+        self.sent = [[] for _ in range(DATA_LANES)]
+        self.lookup = [{} for _ in range(DATA_LANES)]
+        self.counter = [0] * DATA_LANES
+        self.index = [0] * DATA_LANES          # word on tx_word
+        self.expected = [0] * DATA_LANES       # next word due at the receiver
+        self.received = [0] * DATA_LANES
+        self.foreign = [0] * DATA_LANES
         self.errors = []
-        self.strict = np.zeros(LANES, dtype=bool)
-        for lane in range(LANES):
+        self.lost = [0] * DATA_LANES      # words skipped at the receiver
+        self.strict = np.zeros(DATA_LANES, dtype=bool)
+        for lane in range(DATA_LANES):
             self._extend(lane)
 
     def _extend(self, lane):
@@ -101,7 +103,7 @@ class Fabric:
         return self.sent[lane][self.index[lane]]
 
     def advance(self, lanes):
-        for lane in range(LANES):
+        for lane in range(DATA_LANES):
             if lanes >> lane & 1:
                 self.index[lane] += 1
                 if self.index[lane] + 16 >= len(self.sent[lane]):
@@ -117,6 +119,8 @@ class Fabric:
         self.received[lane] += 1
         if position != self.expected[lane]:
             kind = "lost" if position > self.expected[lane] else "repeated"
+            if position > self.expected[lane]:
+                self.lost[lane] += position - self.expected[lane]
             self.errors.append(f"{time_ns:.0f} ns lane {lane}: word {position} arrived where {self.expected[lane]} "
                                f"was due ({kind})")
         self.expected[lane] = position + 1
@@ -138,7 +142,7 @@ class Bench:
 
         self.receive = receive            # False leaves rx_d24 at zero, LaneModel.transfer uncalled
         self.held = np.full(LANES, -1)
-        self.delivered = [deque(maxlen=8) for _ in range(LANES)]
+        self.delivered = [deque(maxlen=8) for _ in range(DATA_LANES)]
         self.rx_queue = deque()
         self.rx_clock = None
         self.rx_offset_ps = rx_offset_ps
@@ -162,9 +166,9 @@ class Bench:
     async def start(self):
         dut = self.dut
         for name in ("presetn", "paddr", "psel", "penable", "pwrite", "pwdata", "tx_idle", "cal_decision",
-                     "cal_valid", "rx_d24", "rx_ck250"):
+                     "cal_valid", "rx_d24", "rx_ck250", "sb_in", "die_id"):
             getattr(dut, name).value = 0
-        dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(LANES)], 32)
+        dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(DATA_LANES)], 32)
 
         # The simulator toggles the clocks itself, which is several times faster than Python timers in Icarus.
         Clock(dut.pclk, WORD_NS, unit="ns", impl="gpi").start(start_high=True)
@@ -256,7 +260,7 @@ class Bench:
             await FallingEdge(dut.pclk)
             if ready_before:
                 self.fabric.advance(ready_before)
-                dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(LANES)], 32)
+                dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(DATA_LANES)], 32)
             ready_before = dut.tx_ready.value.to_unsigned()
 
     async def _deliver(self):
@@ -266,9 +270,9 @@ class Bench:
             valid = dut.rx_valid.value.to_unsigned()
             if not valid:
                 continue
-            words = words_of(dut.rx_word.value.to_unsigned(), 32, LANES)
+            words = words_of(dut.rx_word.value.to_unsigned(), 32, DATA_LANES)
             now = self.now_ns()
-            for lane in range(LANES):
+            for lane in range(DATA_LANES):
                 if valid >> lane & 1:
                     self.delivered[lane].append(words[lane])
                     self.fabric.receive(lane, words[lane], now)
@@ -341,12 +345,12 @@ class Bench:
     async def write_address(self, address, value, error_expected=False):
         await self.apb.write(address, value, error_expected=error_expected)
 
-    async def lane_results(self):
+    async def lane_results(self, name="tx_result"):
         results = []
-        for index in range(2):
-            value = await self.read("cal_result", index)
+        for index in range(3):
+            value = await self.read(name, index)
             results += words_of(value, 4, 8)
-        return results
+        return results[:LANES]
 
     async def wait_snapshots(self, count=2, limit=64):
         first = self.registers.get("snapshot_status", "sequence", await self.read("snapshot_status"))

@@ -5,7 +5,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "calibration"
-LANES = 16
+LANES = 17
+DATA_LANES = 16
+VALID_LANE = 16
 
 STATUS = {
     0: "ok",
@@ -25,11 +27,14 @@ STATUS = {
     24: "not_idle",
     25: "idle_withdrawn",
     26: "not_calibrated",
+    7: "comparator_fault",
+    27: "no_answer",
+    28: "not_claimed",
 }
 CODES = {name: code for code, name in STATUS.items()}
 
-# cal_result values
-NOT_RUN, TRIMMED, OUT_OF_RANGE, STUCK, NO_DECISION, NO_EYE, NO_FRAME = range(7)
+# tx_result and rx_result values
+NOT_RUN, TRIMMED, OUT_OF_RANGE, STUCK, NO_DECISION, NO_EYE, NO_FRAME, COMPARATOR_FAULT = range(8)
 
 READ = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.POINTER(ctypes.c_uint32))
 WRITE = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_void_p, ctypes.c_uint32, ctypes.c_uint32)
@@ -43,13 +48,15 @@ class Bus(ctypes.Structure):
 class Options(ctypes.Structure):
     _fields_ = [(name, ctypes.c_uint32) for name in (
         "settle", "votes_power_up", "votes_retrim", "decision_timeout", "step_wait",
-        "coarse_step", "snapshots", "window", "poll_interval", "poll_limit", "walk_limit")]
+        "coarse_step", "snapshots", "window", "poll_interval", "poll_limit", "walk_limit",
+        "votes_confirm", "separation_limit", "answer_timeout")]
 
 
 class State(ctypes.Structure):
     _fields_ = [
         ("calibrated", ctypes.c_uint32),
-        ("result", ctypes.c_uint8 * LANES),
+        ("tx_result", ctypes.c_uint8 * LANES),
+        ("rx_result", ctypes.c_uint8 * LANES),
         ("trim_down", ctypes.c_uint8 * LANES),
         ("trim_up", ctypes.c_uint8 * LANES),
         ("flip", ctypes.c_uint8 * LANES * 2 * 2),
@@ -59,8 +66,9 @@ class State(ctypes.Structure):
         ("phase", ctypes.c_uint8),
         ("eye_left", ctypes.c_uint8),
         ("eye_right", ctypes.c_uint8),
-        ("idle_lanes", ctypes.c_uint16),
-        ("withdrawn_lanes", ctypes.c_uint16),
+        ("idle_lanes", ctypes.c_uint32),
+        ("withdrawn_lanes", ctypes.c_uint32),
+        ("realignments", ctypes.c_uint32),
     ]
 
 
@@ -78,7 +86,7 @@ def build(build_dir):
 
 class Library:
     ENTRY_POINTS = ("d2d_power_up", "d2d_search_levels", "d2d_train_phase", "d2d_align",
-                    "d2d_retrim_levels", "d2d_retrim_phase")
+                    "d2d_retrim_levels", "d2d_retrim_phase", "d2d_service")
 
     def __init__(self, path=None):
         path = Path(path or os.environ.get("D2D_CAL_LIBRARY") or SOURCE / "build" / "libd2dcal.so")

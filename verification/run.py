@@ -20,19 +20,27 @@ CASE_JOBS = 4
 SUITES = {
     "logic": [
         ("verification.test_logic", [
-            "power_up_16_lanes",
+            "power_up_two_dies",
             "vddq_beyond_trim_range",
             "vddq_just_out_with_offset",
-            "comparator_stuck",
+            "broken_comparators_flagged",
             "comparator_never_answers",
+            "comparator_muted_in_retrim",
             "all_zero_stream_loss_of_signal",
             "one_bit_error_counted_once",
             "stopped_receive_clock",
+            "rx_word_at_rx_clock_phases",
             "framing_all_16_rotations",
             "retrim_idle_withdrawn",
-            "rx_word_at_rx_clock_phases",
-            "phase_held_by_live_lane",
+            "phase_held_by_far_traffic",
             "retrim_20_without_drift",
+            "retrim_20_with_drift",
+            "retrim_both_dies_with_traffic",
+            "one_die_reset_in_traffic",
+            "sideband_messages_dropped",
+            "sideband_message_cut_and_flipped",
+            "both_dies_ask_at_once",
+            "vddq_difference_10mv",
             "unmapped_address_pslverr",
             "register_reset_values",
         ]),
@@ -48,8 +56,12 @@ SUITES = {
     ],
 }
 
+# many power-ups of the library against the model at register level, with no RTL
+STATISTICS_CASE = "power_ups_1000_at_register_level"
+STATISTICS_RUNS = 1000
+
 FIGURES = {
-    "logic": (),
+    "logic": ("healthy_lanes_failed", "healthy_lanes", "broken_comparators_passed", "broken_comparators"),
     "corner": ("cal_word_clocks", "retrim_word_clocks", "rlm_drift_min", "drift_offset_ps", "drift_error_estimate_log10"),
 }
 
@@ -84,15 +96,19 @@ def read_figures(path):
     return figures
 
 
-def build_logic(work):
+def build_logic(work, top="d2d_logic"):
+    """The RTL in Icarus, packages first; top two_dies adds the bench's two-die wrapper."""
     from cocotb_tools.runner import get_runner
 
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources = sorted((ROOT / "rtl").glob("*.sv"), key=lambda path: (not path.stem.endswith("_pkg"), path.name))
     if not sources:
         raise BenchError("no RTL sources in rtl/")
+    if top == "two_dies":
+        sources.append(ROOT / "verification" / "two_dies.sv")
     runner = get_runner("icarus")
+    runner.top = top
     try:
-        runner.build(sources=sources, hdl_toplevel="d2d_logic", build_dir=work / "sim", timescale=("1ns", "1ps"),
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=work / "sim", timescale=("1ns", "1ps"),
                      always=True, log_file=work / "build.log")
     except (SystemExit, Exception) as error:  # noqa: BLE001
         raise BenchError(f"RTL build failed ({error}), see {work / 'build.log'}") from None
@@ -108,7 +124,7 @@ def run_case(runner, work, module, batch, environment):
     results.unlink(missing_ok=True)
     try:
         # each run takes its own copy, because the runner keeps the settings of its last test
-        copy.copy(runner).test(test_module=module, testcase=batch, hdl_toplevel="d2d_logic", build_dir=work / "sim",
+        copy.copy(runner).test(test_module=module, testcase=batch, hdl_toplevel=getattr(runner, "top", "d2d_logic"), build_dir=work / "sim",
                                test_dir=test_dir, results_xml=str(results), seed=1, extra_env=environment,
                                timescale=("1ns", "1ps"), log_file=test_dir / "sim.log")
     except (SystemExit, Exception) as error:  # noqa: BLE001
@@ -131,6 +147,25 @@ def run_module(runner, work, module, cases, environment, jobs=CASE_JOBS):
     return {case: outcomes[case] for case in cases}
 
 
+def run_statistics(library, figures_path):
+    """The statistics case in this process; its counts go to the figures, a failure of its own fails it."""
+    from verification.library import Library
+    from verification.statistics import StatisticsError, count_failures, passed
+
+    try:
+        counts = count_failures(Library(library), runs=STATISTICS_RUNS, seed=1)
+    except (StatisticsError, LibraryError, ValueError) as error:
+        print(f"# {STATISTICS_CASE}: {error}", flush=True)
+        return False
+    with open(figures_path, "a") as stream:
+        for name, value in counts.items():
+            stream.write(json.dumps({"name": name, "value": float(value)}) + "\n")
+    print(f"# {STATISTICS_CASE}: {counts['power_ups']} power-ups of {counts['lanes'] // counts['power_ups']} lanes, "
+          f"{counts['healthy_lanes_failed']} of {counts['healthy_lanes']} healthy lanes failed, "
+          f"{counts['broken_comparators_passed']} of {counts['broken_comparators']} broken comparators passed", flush=True)
+    return passed(counts)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m verification.run")
     parser.add_argument("--suite", choices=sorted(SUITES), required=True)
@@ -138,10 +173,13 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder, $SIGNOFF_DIR by default")
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when a case fails, for a fault's own test")
     args = parser.parse_args(argv)
 
     if args.dir is None:
         parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    if args.strict:
+        args.dir.mkdir(parents=True, exist_ok=True)
     if not args.dir.is_dir():
         parser.error(f"run folder {args.dir} does not exist")
     if args.suite == "corner" and args.parameters is None:
@@ -160,7 +198,7 @@ def main(argv=None):
     (work / "calibration.json").unlink(missing_ok=True)
     try:
         library = build(work / "calibration")
-        runner = build_logic(work)
+        runner = build_logic(work, top="two_dies")
     except (BenchError, LibraryError) as error:
         print(f"bench error: {error}", file=sys.stderr)
         return 2
@@ -189,6 +227,8 @@ def main(argv=None):
             if not cases:
                 continue
         outcomes.update(run_module(runner, work, module, cases, environment))
+    if args.suite == "logic" and (not args.case or STATISTICS_CASE in args.case):
+        outcomes[STATISTICS_CASE] = run_statistics(library, figures_path)
     unknown = set(args.case or []) - set(outcomes)
     if unknown:
         print(f"bench error: no case named {', '.join(sorted(unknown))}", file=sys.stderr)
@@ -203,7 +243,7 @@ def main(argv=None):
     figures = read_figures(figures_path)
     if args.suite == "logic":
         if "cal_word_clocks" in figures:
-            print(f"# power-up of 16 lanes at the design values: {figures['cal_word_clocks']:.0f} word clocks")
+            print(f"# two-die power-up at the design values, resets 64 word clocks apart: {figures['cal_word_clocks']:.0f} word clocks")
         print(f"failures = {len(misses)}")
         print(f"cases = {len(outcomes)}")
     for name in FIGURES[args.suite]:
@@ -215,7 +255,7 @@ def main(argv=None):
     # the corner suite runs inside the model and lane benches, which print their own total
     if args.suite == "logic":
         print_bench_cpu()
-    return 0
+    return 1 if args.strict and misses else 0
 
 
 if __name__ == "__main__":

@@ -10,13 +10,15 @@ CLOCKS = ("pclk", "tx_ck250", "rx_ck250")
 OUTPUTS = (
     "prdata", "pready", "pslverr", "tx_ready", "tx_d16",
     "trim_up", "trim_down", "trim_fixed", "cal_clock", "cal_swap", "cal_select",
-    "rx_ck125", "rx_word", "rx_valid", "phase", "divider_reset",
+    "rx_ck125", "rx_word", "rx_valid", "sb_out", "phase", "divider_reset",
 )
+DIES = ("a", "b")
+TAMPER = ("cut_ab", "flip_ab", "cut_ba", "flip_ba")
 
 
 def unknown_bits(dut):
     found = []
-    for name in OUTPUTS:
+    for name in (f"{die}_{port}" for die in DIES for port in OUTPUTS):
         text = str(getattr(dut, name).value).lower()
         width = len(text)
         for position, bit in enumerate(text):
@@ -26,19 +28,21 @@ def unknown_bits(dut):
 
 
 async def reset_and_check(dut, rx_clock_running):
-    for name in INPUTS + CLOCKS:
+    for name in [f"{die}_{port}" for die in DIES for port in INPUTS + CLOCKS] + list(TAMPER):
         getattr(dut, name).value = 0
 
-    # pclk and tx_ck250 share rising edges
-    cocotb.start_soon(Clock(dut.pclk, 8, unit="ns").start())
-    cocotb.start_soon(Clock(dut.tx_ck250, 4, unit="ns").start())
-    if rx_clock_running:
-        cocotb.start_soon(Clock(dut.rx_ck250, 4, unit="ns").start())
+    # pclk and tx_ck250 share rising edges; each die's sideband clock runs from its pclk
+    for die in DIES:
+        cocotb.start_soon(Clock(getattr(dut, f"{die}_pclk"), 8, unit="ns").start())
+        cocotb.start_soon(Clock(getattr(dut, f"{die}_tx_ck250"), 4, unit="ns").start())
+        if rx_clock_running:
+            cocotb.start_soon(Clock(getattr(dut, f"{die}_rx_ck250"), 4, unit="ns").start())
 
-    await ClockCycles(dut.pclk, 4)
+    await ClockCycles(dut.a_pclk, 4)
     await Timer(1, unit="ns")
-    dut.presetn.value = 1
-    await ClockCycles(dut.pclk, 8)
+    for die in DIES:
+        getattr(dut, f"{die}_presetn").value = 1
+    await ClockCycles(dut.a_pclk, 8)
     await Timer(1, unit="ns")
 
     found = unknown_bits(dut)

@@ -8,7 +8,7 @@ import numpy as np
 from pam4lane.lane import LaneError, corner_of_header, inverter
 from pam4lane.usage import end_session, exchange, start_session
 
-LANES = 16
+LANES = 17          # data lanes and the valid lane, all taking the one transistor lane's decision
 TRIM_BITS = 5
 TRIM_MID = 16
 CELLS = ("predriver", "driver", "pad", "tx_ladder", "cal_comparator")

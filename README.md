@@ -2,7 +2,7 @@
 
 moulin-four is the data slice of a die-to-die PHY for an interposer, designed at transistor level in SKY130. Each lane sends single-ended PAM4 at 2 GBd (4 Gb/s) over a 3 mm interposer line to an unterminated receiver, with a forwarded 1 GHz differential clock. The transmitter is an N-over-N driver: three pull-up and three pull-down LVT NMOS segments from one VDDQ of 0.6 V make the levels 0, 1/3, 2/3 and VDDQ, with a poly resistor in every finger (at the pull-up sources and the pull-down drains) and a shared 18 ohm poly resistor to the pad, which hold the output resistance at 33 to 36 ohm in every level at tt and at most 49 ohm at ss. Two independent trims place the middle levels. The driver and its trim legs are drawn in Magic from the kit's device generators (`layout/driver.tcl`), DRC and LVS clean, and every bench that includes the driver simulates its extracted netlist. The receiver samples the pad with twelve StrongARM slicers on four 500 MHz phases and hands 24 bits at 250 MHz to the logic.
 
-The logic for 16 lanes (SystemVerilog at 125 MHz) and a C library trim the levels, train the phase and align the words through registers alone. A Python peak-distortion model of the 16 lanes, with its parameters from block runs at each corner, stands in for the transistors in the logic's cocotb bench.
+The logic (SystemVerilog at 125 MHz) for a module of 16 data lanes and a valid lane, and a C library, trim the levels, train the phase and align the words through registers alone, and the two dies of a link coordinate their training over a sideband. A Python peak-distortion model of the 17 lanes, with its parameters from block runs at each corner, stands in for the transistors in the logic's cocotb bench of two dies.
 
 ```
  tx_d16 (250 MHz)                          VDDQ 0.6 V                      3 mm bundle, 2 dB at 1 GHz
@@ -21,7 +21,7 @@ The logic for 16 lanes (SystemVerilog at 125 MHz) and a C library trim the level
 
 ### Logic
 
-The logic (`rtl/`) serves 16 lanes and one forwarded clock. Its ports are those of `d2d_logic`, and its registers are described once, in SystemRDL (`rtl/registers.rdl`). PeakRDL generates the C header (`calibration/d2d_regs.h`) and the register table (`doc/registers.md`) from it with `make registers`. The APB block is written by hand from the same description, because Icarus 13 cannot read the block that PeakRDL-regblock generates (it stops at its unpacked structs). The logic bench checks the hand-written block against the SystemRDL, register by register.
+The logic (`rtl/`) serves a module of 16 data lanes, one valid lane (lane 16) and one forwarded clock, and each of the two dies of a link carries one copy. Its ports are those of `d2d_logic`, and its registers are described once, in SystemRDL (`rtl/registers.rdl`, revision 2). PeakRDL generates the C header (`calibration/d2d_regs.h`) and the register table (`doc/registers.md`) from it with `make registers`. The APB block is written by hand from the same description, because Icarus 13 cannot read the block that PeakRDL-regblock generates (it stops at its unpacked structs). The logic bench checks the hand-written block against the SystemRDL, register by register.
 
 | Module | Function |
 | --- | --- |
@@ -30,23 +30,84 @@ The logic (`rtl/`) serves 16 lanes and one forwarded clock. Its ports are those 
 | `prbs7_gen` | PRBS7 (x^7 + x^6 + 1), 32 bits a clock, first bit in bit 31 |
 | `rx_gearbox` | thermometer decode, word boundary by rotation, framing matcher over the 16 rotations, `rx_word` on `rx_ck125` |
 | `prbs7_check` | seeds from the stream and then runs its own sequence, so a flipped bit counts once; loss of signal on an all-zero word |
-| `cal_engine` | clocks the calibration comparators of the selected lanes, a time-out on every decision, majority of the votes |
-| `d2d_logic` | the top: phase walker, `tx_ready`, reset synchronisers, the crossings to and from the receive clock |
+| `cal_engine` | clocks the calibration comparators of the selected lanes, a time-out on every decision, majority and unanimity of the votes |
+| `sideband_tx`, `sideband_rx` | framed sideband messages, out at `pclk`/2 and in on the far die's sideband clock |
+| `link_layer` | link state and heartbeat, far requests with their retries, the responder and its leases, the local window |
+| `d2d_logic` | the top: transmit sources, `tx_ready` and the valid lane's marks, phase walker, the crossings to and from the receive clock |
 | `sync_bits`, `reset_sync` | the two-flop synchroniser of every crossing, and the reset of each clock domain |
 
-- `tx_ready` of a lane is high only while it sends fabric words, so it is low from the start of a calibration until codes and data path are restored.
-- The phase code walks to its target one LSB at a time, and only while every lane is idle (`tx_idle`) or held (`tx_ready` low).
-- Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 32 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
-- `make rtl-synth` runs the logic through Yosys with its generic cells and fails on any latch: 25,075 cells, 5,424 of them flip-flops.
+Ports that the link between two dies added or widened:
+
+| Port | Dir | Width | Notes |
+| --- | --- | --- | --- |
+| `die_id` | in | 1 | strapped 0 on one die and 1 on the other |
+| `tx_d16`, `rx_d24` | out, in | 17x16, 17x24 | lane 16 is the valid lane |
+| `trim_up`, `trim_down`, `trim_fixed` | out | 17x5 each | the valid lane has its own trims |
+| `cal_clock`, `cal_swap`, `cal_select`, `cal_decision`, `cal_valid` | out, in | 17 each | and its own calibration comparator |
+| `sb_out`, `sb_in` | out, in | 2, 2 | bit 0 the sideband clock, bit 1 its data |
+| `tx_word`, `tx_idle`, `tx_ready`, `rx_word`, `rx_valid` | | 16x32, 16, 16, 16x32, 16 | fabric ports, data lanes only |
+
+- A die's transmitter takes its source from its own lane settings, except while it serves a window that the far die asked for (a lease). Every lane set to fabric words then sends the far die's source instead.
+- `tx_ready` of a data lane is high only while the lane and the valid lane send fabric words, no lease is served, and the far die has reported its receiver aligned within the silence limit. A die whose partner is in reset, training, silent or realigning therefore holds every lane's fabric words at once.
+- The phase code walks to its target one LSB at a time, and only while the far transmitter is out of fabric traffic: inside a window that the far die granted, or while this die announces its link in reset or training.
+- Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 16 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
+- `make rtl-synth` runs the logic through Yosys with its generic cells, fails on any latch, and prints the cell count (28,321 cells).
+
+#### Valid lane
+
+The valid lane is built like a data lane (own driver trim, calibration comparator, slicers and gearboxes) and is trained, rotated and aligned with the data lanes. In fabric mode its word carries, for each data lane, whether the transmitter took a fabric word in that word clock: 16 marks, then the marks XOR a check constant (`0x6C35`) that no held level, framing rotation or PRBS7 window satisfies.
+
+| Receiver rule | Reason |
+| --- | --- |
+| The marks come from the valid lane's word as it is assembled, at the same word edge as the data words | each mark reaches its own word |
+| A word that fails the check marks nothing | the valid lane then carries a held level, PRBS7 or framing |
+| `rx_valid` is the mark AND the lane's deliver bit AND the receiver's own state: announced aligned, no `rx_lost` or `far_restart`, no window held on the far transmitter | the valid lane itself carries PRBS7 and framing while this receiver trains |
+| The receiver closes when the far die acknowledges a window, and opens when the library asks for the resume | fabric words sent before the far die switched are still delivered, and none sent after the resume is missed |
+
+A lane's transmit and receive results are kept apart (`tx_result`, `rx_result`), so a lane whose own drivers failed trim does not hide the far die's receive result on the same lane.
+
+#### Sideband
+
+Each direction carries framed messages on one data line beside its own clock. The clock toggles at `pclk`/2 and the data moves when it falls. The receiver runs on the far die's sideband clock and hands each good message to `pclk` through a toggle and a held register.
+
+| Frame part | Bits | Use |
+| --- | --- | --- |
+| Groups | 5 x (marker 1, then 4 bits) | the first marker is the start, and a frame holds at most 4 zeros in a row |
+| Kind | 2 | heartbeat, request or acknowledgement |
+| Sequence number | 4 | of the request, echoed by its acknowledgement |
+| Source, held level | 2, 2 | fabric words (resume), PRBS7, framing word or a held level |
+| Link state | 2 | in reset, training, trained or aligned, on every message |
+| CRC | 8 | x^8 + x^2 + x + 1 over the 12 content bits |
+| Gap | 6 zeros | after every frame; 6 zeros in a row clear the receiver's bit count |
+
+| Message | Sent | Answer |
+| --- | --- | --- |
+| Heartbeat | when the line has been quiet for 200 word clocks, and at once when the announced state changes | none; a die not heard for 640 word clocks, or whose sideband clock stops for 16, is silent |
+| Request (send PRBS7, send framing, hold a level, resume) | on a write to `request`, repeated every 256 word clocks until acknowledged, then renewed at that rate while it holds a window | an acknowledgement once the responder has switched its transmitter |
+| Acknowledgement | by the responder, for each request it serves and again for each repeat | none |
+
+| Latency | Word clocks |
+| --- | --- |
+| One message on the line (25 bits at `pclk`/2) | 50, then 12 of gap |
+| Receive crossing to `pclk` | 3 to 4 |
+| Request to acknowledgement, both lines idle | about 110 |
+| Request to acknowledgement, each end finishing a message first | at most about 240 |
+| Lease after its last renewal | 1,024 |
+
+- The responder lives in the logic, so neither library waits on the other and both directions train at once. A far request does not enter this die's local window (`link_control.claim`, held by the level search and the level re-trim), and is served as soon as that window ends. A request that meets a local window in the same clock goes first on die 1 and second on die 0.
+- A repeated sequence number is acknowledged again without a second switch, and the numbering of a far die seen in reset starts over.
+- The receiver drops a frame with a bad CRC or a missing marker (counted in `sideband_count.dropped`), and 6 zeros in a row clear a frame cut short, so a cut message garbles nothing after it.
+- A die announces its link trained instead of aligned while `rx_lost` (its receive clock stopped) or `far_restart` (the far die went silent or back to training) is set. The far die then holds its fabric words until the library has realigned (`d2d_service`).
 
 ### Calibration library
 
 The library (`calibration/`, built with gcc by `make -C calibration`) works through the registers alone, by one bus interface of three functions, so the cocotb bench drives it through ctypes and cocotb's bridge between threads and coroutines. Every poll has a time-out. `calibration/README.md` lists its functions, options and status codes.
 
-- Levels: `trim_down` places level +1 against the VDDQ/3 tap and `trim_up` places level +2 against the 2 VDDQ/3 tap, on all 16 lanes at once. Each search finds the flip code with the comparator's inputs plain and swapped, tests the rail codes themselves, and takes the midpoint of the two flips. A lane fails when either polarity ends at a rail without a flip, when both give one output at every code, or when a decision does not arrive.
-- Phase: a coarse sweep of the code on the PRBS checkers, then a bisection of both edges of the widest window that has a failing point on each side. The code is the centre of the window that every working lane passes.
-- Alignment: the framing word, the rotation that the matcher found, and a PRBS check at the final code.
-- Re-trim: levels of the lanes that ask for an idle window, from their present flips, 7 decisions a step, and phase one LSB a step while every lane is idle, with alignment checked after a move.
+- Levels: `trim_down` places level +1 against the VDDQ/3 tap and `trim_up` places level +2 against the 2 VDDQ/3 tap, on all 17 lanes at once and inside a local window. Each search finds the flip code with the comparator's inputs plain and swapped, tests the rail codes themselves, and takes the midpoint of the two flips. A lane is trimmed only when its two polarities flip in opposite senses, each flip is confirmed by unanimous votes 3 codes above and 4 codes below it, and the two flips lie within the separation limit. Otherwise it fails as out of range, stuck, without a decision or with a faulty comparator.
+- Phase: the far die is asked for PRBS7, then the code is swept coarsely on the PRBS checkers, both edges of the widest window that has a failing point on each side are bisected, and the centre is checked. The code is the centre of the window that every receiving lane passes.
+- Alignment: the far die is asked for the framing word, each lane takes the rotation that the matcher found, and the link is announced aligned before the resume goes out.
+- Re-trim: levels of the lanes that ask for an idle window, inside a local window, from their present flips, 7 decisions a step, and the valid lane only while every data lane is idle. Phase inside a PRBS7 window of the far die, with alignment checked after a move.
+- Service: `d2d_service` realigns a receiver whose clock stopped (after a divider reset) or whose far die restarted.
 
 ### Model
 
