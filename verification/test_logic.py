@@ -1,17 +1,16 @@
 import cocotb
 import numpy as np
-from cocotb.triggers import ClockCycles, ValueChange
+from cocotb.triggers import ValueChange
 
 from verification.cases import (
     link_bench, power_up_link, record, restore_link, save_link, wait_link_ready,
 )
-from verification.harness import DATA_LANES, LANES, gray_word
+from verification.harness import DATA_LANES, LANES
 from verification.library import COMPARATOR_FAULT, NO_DECISION, NO_EYE, OUT_OF_RANGE, STUCK, TRIMMED
 from verification.registers import RegisterMap
 
 ALL = (1 << LANES) - 1
 DATA = (1 << DATA_LANES) - 1
-FRAMING_GRAY = gray_word([0] * 8 + [3] * 8)
 
 
 # TRAFFIC
