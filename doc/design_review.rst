@@ -31,7 +31,7 @@ First review
      - A calibration that cannot succeed ends as done (stuck comparator, VDDQ beyond trim range).
      - serious
      - Decision-valid with a time-out, failure when a polarity ends at a rail.
-     - Logic bench cases ``vddq_beyond_trim_range``, ``vddq_just_out_with_offset``, ``comparator_stuck`` and ``comparator_never_answers`` (the model at its design values, ``make logic``): each ends flagged in ``cal_result`` with its own status and no hang. The transistor calibration comparator (``cal_comparator``: track and hold ahead of a PMOS StrongARM, SR latch and valid) makes no wrong decision at 1 mV around either tap in either swap at tt, ss and ff, with valid 2.0 to 2.8 ns after the clock (``cal_comparator`` bench), and the trim bench runs the engine's time-out path against its real valid.
+     - Logic bench cases ``vddq_beyond_trim_range``, ``vddq_just_out_with_offset``, ``broken_comparators_flagged`` (stuck low and stuck high among others) and ``comparator_never_answers`` (the model at its design values, ``make logic``): each ends flagged in ``tx_result`` with its own status and no hang. The transistor calibration comparator (``cal_comparator``: track and hold ahead of a PMOS StrongARM, SR latch and valid) makes no wrong decision at 1 mV around either tap in either swap at tt, ss and ff, with valid 2.0 to 2.8 ns after the clock (``cal_comparator`` bench), and the trim bench runs the engine's time-out path against its real valid.
    * - R4
      - The PRBS checker passes a dead lane and counts one error three times.
      - serious
@@ -41,7 +41,7 @@ First review
      - A binary code change in a tap-select line can cut a runt pulse and rotate the divider.
      - serious
      - Shunt-capacitor delay line with no tap multiplexer. The code moves one LSB a step, when every lane is idle.
-     - ``delay_step`` bench: the code walks 0 to 127 and back one LSB at a time, across the 63 to 64 carry, while the clock runs. 282 of 282 divider edges were counted and no pulse was shorter than 300 ps, at tt, ss and ff (``make delay``). The idle rule is in the logic's phase walker, and logic bench case ``phase_held_by_live_lane`` shows one live lane holding the code.
+     - ``delay_step`` bench: the code walks 0 to 127 and back one LSB at a time, across the 63 to 64 carry, while the clock runs. 282 of 282 divider edges were counted and no pulse was shorter than 300 ps, at tt, ss and ff (``make delay``). The idle rule is in the logic's phase walker, which since the link between two dies takes the far transmitter's state: logic bench case ``phase_held_by_far_traffic`` shows the far die's fabric traffic holding the code and its window freeing it.
    * - R6
      - The TX half-cycle handover from RTL fails setup at ss.
      - serious
@@ -379,7 +379,7 @@ The landing with the logic, the library, the model and the lane on trained codes
      - A die reset alone loses the partner's words.
      - serious
      - As planned, with the far sideband clock watched as well (a die in reset stops it), so the partner holds its words after 16 word clocks instead of 640. A receiver whose clock stops or whose far die restarts announces trained and not aligned until ``d2d_service`` has realigned it (after a divider reset for the stopped clock).
-     - ``one_die_reset_in_traffic``: die A reset for 200 word clocks in mid-traffic powers up again in 3,636 word clocks, die B realigns once; no word delivered out of order or unsent, die A's 32 words in its own pipeline lost in its reset, and 400 of die B's (25 a lane) lost before its ``tx_ready`` fell, flagged in ``far_restart``. ``stopped_receive_clock``.
+     - ``one_die_reset_in_traffic``: die A reset for 200 word clocks in mid-traffic powers up again in 3,636 word clocks, die B realigns once; no word delivered out of order or unsent, die A's 32 words in its own pipeline lost in its reset, and 400 of die B's (25 a lane) lost before its ``tx_ready`` fell, flagged in ``far_restart``. ``receive_clock_stops_in_traffic``: die B's receive clock stopped for 200 word clocks, ``rx_lost`` raised, die A's ``tx_ready`` low 133 word clocks after the stop, die B realigned once after a divider reset, 136 words a lane lost and flagged, none delivered wrong. ``stopped_receive_clock`` at power-up.
    * - U4
      - A lost or cut sideband message stalls or garbles the link.
      - serious
@@ -464,3 +464,8 @@ The logic, the library and the benches became a link between two dies, with a si
      - serious
      - The sideband receiver watches the far sideband clock, which stops in reset: silent after 16 word clocks.
      - ``one_die_reset_in_traffic``: 25 words a lane lost towards the reset die, all flagged.
+   * - K5
+     - The valid lane's first check word (marks, then marks XOR a constant) was met by a word boundary off by 8 symbols in steady traffic, so a receiver that lost its boundary delivered shifted words marked valid (2,736 in one run).
+     - serious
+     - The second half carries the marks rotated by one bit before the XOR, which no boundary off by 1 to 15 symbols meets; a receive clock that stops raises ``rx_lost`` within 16 word clocks and closes the receiver until it is realigned.
+     - ``receive_clock_stops_in_traffic``: no word delivered wrong.

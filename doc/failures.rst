@@ -287,6 +287,12 @@ Two-die power-up over its limit
 Partner silence found by heartbeats alone
    A die in reset sends no heartbeat, so its partner saw it silent only after 640 word clocks, and every fabric word it sent meanwhile was lost in the reset die's receiver. The sideband receiver now watches the far sideband clock itself, which stops in reset, and calls the far die silent after 16 word clocks without an edge. In ``one_die_reset_in_traffic`` the partner lost 25 words a lane, all before its ``tx_ready`` fell and all flagged in ``far_restart``.
 
+Receive clock watch that saw a stopped clock
+   The first watch of the receive clock synchronised a flop that toggled on every ``rx_ck250`` edge, twice as often as ``pclk`` samples it, so ``pclk`` always read the same value and the clock looked stopped from the start: ``rx_lost`` could never be raised. It now watches the third bit of a count of the receive clock, which changes every 16 ns.
+
+Valid-lane check met by a shifted word
+   The check word first carried the marks XOR a constant. A word boundary off by 8 symbols then swaps the two halves, and while the marks stay the same from word to word the swapped word meets the check again, with marks of ``0x93CA``. With the receive clock stopped and started again (and the watch above not yet working), die B delivered 2,736 shifted words marked valid (``receive_clock_stops_in_traffic``). The second half now carries the marks rotated by one bit before the XOR, which no boundary off by 1 to 15 symbols meets for any marks (checked for all shifts of 2,202 streams), and no held level, framing rotation or PRBS7 window either.
+
 Generate blocks in Icarus
    Icarus 13 lost the constant value of a ``genvar`` inside a ``for`` generate block that declared a net named like a port of the instance it held (``mode``, ``hold_level``, ``word_next``), or that nested a generate ``if``, and then refused every part-select of that genvar in the block. The nets were renamed and the conditional assignments moved out of the loops.
 

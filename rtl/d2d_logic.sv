@@ -50,8 +50,9 @@ module d2d_logic (
     localparam int LANES      = 17;
     localparam int VALID_LANE = 16;
 
-    // Check word of the valid lane: a fabric word carries the 16 marks and the marks XOR this
-    // constant, which no held level, framing rotation or PRBS7 window satisfies.
+    // Check word of the valid lane: a fabric word carries the 16 marks, then the marks rotated by
+    // one bit and XORed with this constant. No held level, framing rotation or PRBS7 window meets
+    // the check, and neither does a word boundary off by 1 to 15 symbols, whatever the marks.
     localparam logic [15:0] VALID_CHECK = 16'h6C35;
 
     // REGISTER FIELDS
@@ -225,6 +226,7 @@ module d2d_logic (
     logic [CONTENT_BITS-1:0] message;
     logic                    drop_strobe;
     logic                    clock_alive;
+    logic                    rx_clock_alive;   // the receive clock toggled within 16 word clocks
 
     sideband_tx sideband_transmit (
         .pclk     (pclk),
@@ -258,7 +260,7 @@ module d2d_logic (
         .request_level     (request_level),
         .clear_rx_lost     (clear_rx_lost),
         .clear_far_restart (clear_far_restart),
-        .rx_active         (active_pclk[VALID_LANE]),
+        .rx_active         (active_pclk[VALID_LANE] && rx_clock_alive),
         .far_state         (far_state),
         .far_alive         (far_alive),
         .announced         (announced),
@@ -334,7 +336,7 @@ module d2d_logic (
 
     assign partner_ready = far_alive && far_state == LINK_ALIGNED;
     assign marks_tx      = tx_ready;
-    assign valid_word_tx = {marks_tx, marks_tx ^ VALID_CHECK};
+    assign valid_word_tx = {marks_tx, {marks_tx[14:0], marks_tx[15]} ^ VALID_CHECK};
 
     for (genvar lane = 0; lane < DATA_LANES; lane++) begin : ready
         assign tx_ready[lane] = lane_mode[2 * lane +: 2] == SOURCE_FABRIC
@@ -378,6 +380,44 @@ module d2d_logic (
             rx_ck125 <= 1'b0;
         else
             rx_ck125 <= ~rx_ck125;
+    end
+
+    // RECEIVE CLOCK WATCH
+    // A count of the receive clock seen from pclk: its third bit changes every 16 ns, slower than
+    // pclk samples it, and 16 word clocks without a change mean that the clock stopped, well
+    // before a snapshot without an answer shows it.
+    logic [2:0] rx_count;
+    logic       rx_toggle_pclk;
+    logic       rx_toggle_seen;
+    logic [3:0] rx_quiet;
+
+    always_ff @(posedge rx_ck250 or negedge reset_rx_n) begin
+        if (!reset_rx_n)
+            rx_count <= '0;
+        else
+            rx_count <= rx_count + 3'd1;
+    end
+
+    sync_bits rx_toggle_synchroniser (
+        .clock   (pclk),
+        .reset_n (presetn),
+        .d       (rx_count[2]),
+        .q       (rx_toggle_pclk)
+    );
+
+    always_ff @(posedge pclk or negedge presetn) begin
+        if (!presetn) begin
+            rx_toggle_seen <= 1'b0;
+            rx_quiet       <= 4'hF;
+            rx_clock_alive <= 1'b0;
+        end else begin
+            rx_toggle_seen <= rx_toggle_pclk;
+            if (rx_toggle_pclk != rx_toggle_seen)
+                rx_quiet <= '0;
+            else if (rx_quiet != 4'hF)
+                rx_quiet <= rx_quiet + 4'd1;
+            rx_clock_alive <= rx_quiet != 4'hF;
+        end
     end
 
     // LANE SETTINGS, PCLK TO RECEIVE CLOCK
@@ -470,7 +510,7 @@ module d2d_logic (
 
     // The valid lane's word is checked as it is assembled, so each mark reaches its data word
     // at the same word edge.
-    assign valid_word_good = (valid_word_rx[31:16] ^ valid_word_rx[15:0]) == VALID_CHECK;
+    assign valid_word_good = ({valid_word_rx[30:16], valid_word_rx[31]} ^ VALID_CHECK) == valid_word_rx[15:0];
     assign marks_rx        = (valid_word_good && rx_open) ? valid_word_rx[31:16] : 16'd0;
 
     logic [LANES-1:0] marks_all;    // the valid lane delivers nothing itself

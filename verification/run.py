@@ -37,6 +37,8 @@ SUITES = {
             "retrim_20_with_drift",
             "retrim_both_dies_with_traffic",
             "one_die_reset_in_traffic",
+            "receive_clock_stops_in_traffic",
+            "far_hold_level_request",
             "sideband_messages_dropped",
             "sideband_message_cut_and_flipped",
             "both_dies_ask_at_once",

@@ -643,7 +643,86 @@ async def one_die_reset_in_traffic(dut):
     assert all(sent_before[die.name] != die.fabric.index for die in link.dies), "traffic did not resume"
 
 
+@cocotb.test(timeout_time=1500, timeout_unit="us")
+async def receive_clock_stops_in_traffic(dut):
+    """Die B's receive clock stops for 100 word clocks in mid-traffic: die B announces its link trained,
+    die A holds its words, and die B's library service resets the dividers and realigns."""
+    link = await link_bench(dut)
+    await restore_link(link)
+    before = watch(link, DATA)
+    await link.a.clock(100)
+    falls = []
+
+    async def watch_ready():
+        while True:
+            await ValueChange(link.a.signal("tx_ready"))
+            if link.a.signal("tx_ready").value.to_unsigned() == 0:
+                falls.append(link.now_ns())
+                return
+
+    watcher = cocotb.start_soon(watch_ready())
+    done = {"flag": False}
+    await link.b.stop_rx_clock()
+    stopped = link.now_ns()
+    await link.a.clock(40)
+    lost_flag = await field(link.b, "link_status", "rx_lost")
+    servicer = cocotb.start_soon(service(link, link.b, every=100, stop=lambda: done["flag"]))
+    await link.a.clock(160)
+    held = link.a.signal("tx_ready").value.to_unsigned()
+    await link.b.restart_rx_clock()
+    await link.a.clock(100)
+    await wait_link_ready(link, limit=4000)
+    done["flag"] = True
+    await servicer
+    await link.a.clock(200)
+    report = traffic_report(link, before)
+    unwatch(link)
+    watcher.cancel()
+    dut._log.info("die B's receive clock stopped: rx_lost %d, die A's tx_ready low %.0f word clocks after the stop, "
+                  "die B realigned %d times; from each die %s", lost_flag,
+                  (falls[0] - stopped) / 8 if falls else float("nan"), link.b.state.realignments,
+                  {name: {key: value for key, value in counts.items() if key != "errors"}
+                   for name, counts in report.items()})
+    assert lost_flag, "rx_lost not set with die B's receive clock stopped"
+    assert held == 0, f"die A's tx_ready {held:04x} while die B's receive clock was stopped"
+    assert falls and falls[0] - stopped < 160 * 8, "die A's tx_ready fell more than 160 word clocks after the stop"
+    assert link.b.state.realignments >= 1, "die B never realigned after its receive clock came back"
+    for name, counts in report.items():
+        assert counts["foreign"] == 0, f"from die {name}: {counts['foreign']} non-fabric words delivered valid"
+        corrupted = [error for error in counts["errors"] if "lost" not in error]
+        assert not corrupted, f"from die {name}: " + "; ".join(corrupted[:5])
+    await deliver_clean(link, words=64)
+
+
 # SIDEBAND
+
+@cocotb.test(timeout_time=600, timeout_unit="us")
+async def far_hold_level_request(dut):
+    """Die B asks die A to hold level 2: every lane of die A holds it, its fabric words wait, and the
+    resume gives them back."""
+    link = await link_bench(dut)
+    await restore_link(link)
+    registers = link.registers
+    before = watch(link, DATA)
+    await link.b.write("request", registers.put("request", source=3, hold_level=2, send=1))
+    await wait_acked(link.b)
+    await link.a.clock(16)
+    held = list(link.a.held)
+    ready = link.a.signal("tx_ready").value.to_unsigned()
+    lease = await link.a.read("link_status")
+    await link.b.write("request", registers.put("request", source=0, send=1))
+    await wait_acked(link.b)
+    await wait_link_ready(link)
+    await link.a.clock(64)
+    report = traffic_report(link, before)
+    unwatch(link)
+    assert held == [2] * LANES, f"die A's lanes held {held}"
+    assert ready == 0, f"die A's tx_ready {ready:04x} in the window"
+    assert registers.get("link_status", "lease", lease) and registers.get("link_status", "lease_source", lease) == 3
+    for name, counts in report.items():
+        assert counts["foreign"] == 0 and counts["lost"] == 0, f"from die {name}: {counts}"
+        assert not counts["errors"], f"from die {name}: " + "; ".join(counts["errors"][:5])
+
 
 @cocotb.test(timeout_time=1500, timeout_unit="us")
 async def sideband_messages_dropped(dut):

@@ -55,13 +55,13 @@ Ports that the link between two dies added or widened:
 
 #### Valid lane
 
-The valid lane is built like a data lane (own driver trim, calibration comparator, slicers and gearboxes) and is trained, rotated and aligned with the data lanes. In fabric mode its word carries, for each data lane, whether the transmitter took a fabric word in that word clock: 16 marks, then the marks XOR a check constant (`0x6C35`) that no held level, framing rotation or PRBS7 window satisfies.
+The valid lane is built like a data lane (own driver trim, calibration comparator, slicers and gearboxes) and is trained, rotated and aligned with the data lanes. In fabric mode its word carries, for each data lane, whether the transmitter took a fabric word in that word clock: 16 marks, then the marks rotated by one bit and XORed with a constant (`0x6C35`). No held level, framing rotation or PRBS7 window meets this check, and neither does a word boundary off by 1 to 15 symbols, whatever the marks.
 
 | Receiver rule | Reason |
 | --- | --- |
 | The marks come from the valid lane's word as it is assembled, at the same word edge as the data words | each mark reaches its own word |
 | A word that fails the check marks nothing | the valid lane then carries a held level, PRBS7 or framing |
-| `rx_valid` is the mark AND the lane's deliver bit AND the receiver's own state: announced aligned, no `rx_lost` or `far_restart`, no window held on the far transmitter | the valid lane itself carries PRBS7 and framing while this receiver trains |
+| `rx_valid` is the mark AND the lane's deliver bit AND the receiver's own state: announced aligned, no `rx_lost` or `far_restart`, no window held on the far transmitter | the valid lane itself carries PRBS7 and framing while this receiver trains, and a receiver whose clock stopped may have lost its word boundary |
 | The receiver closes when the far die acknowledges a window, and opens when the library asks for the resume | fabric words sent before the far die switched are still delivered, and none sent after the resume is missed |
 
 A lane's transmit and receive results are kept apart (`tx_result`, `rx_result`), so a lane whose own drivers failed trim does not hide the far die's receive result on the same lane.
@@ -97,7 +97,7 @@ Each direction carries framed messages on one data line beside its own clock. Th
 - The responder lives in the logic, so neither library waits on the other and both directions train at once. A far request does not enter this die's local window (`link_control.claim`, held by the level search and the level re-trim), and is served as soon as that window ends. A request that meets a local window in the same clock goes first on die 1 and second on die 0.
 - A repeated sequence number is acknowledged again without a second switch, and the numbering of a far die seen in reset starts over.
 - The receiver drops a frame with a bad CRC or a missing marker (counted in `sideband_count.dropped`), and 6 zeros in a row clear a frame cut short, so a cut message garbles nothing after it.
-- A die announces its link trained instead of aligned while `rx_lost` (its receive clock stopped) or `far_restart` (the far die went silent or back to training) is set. The far die then holds its fabric words until the library has realigned (`d2d_service`).
+- A die announces its link trained instead of aligned while `rx_lost` (its receive clock made no edge for 16 word clocks) or `far_restart` (the far die went silent or back to training) is set. The far die then holds its fabric words until the library has realigned (`d2d_service`).
 
 ### Calibration library
 
@@ -111,7 +111,7 @@ The library (`calibration/`, built with gcc by `make -C calibration`) works thro
 
 ### Model
 
-The model (`model/`) is a peak-distortion analysis of 16 lanes with two data neighbours each and the shielded clock pair between lanes 7 and 8. Its parameters come from block runs at the corner (`make model` runs them at tt through the sign-off tool, `make model-corners` at every corner):
+The model (`model/`) is a peak-distortion analysis of 17 lanes (16 data lanes and the valid lane, lane 16, at the edge of the bundle beside lane 15) with the shielded clock pair between lanes 7 and 8. Its parameters come from block runs at the corner (`make model` runs them at tt through the sign-off tool, `make model-corners` at every corner):
 
 | Block run | Gives |
 | --- | --- |
@@ -159,28 +159,29 @@ Magic extracts each finger as its own transistor (258). The lane's benches take 
 
 ### Lane
 
-The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of 16 lanes on the model, and then runs the whole transistor lane with the phase code and the two trim codes that the logic found for lane 3 (two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
+The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of two dies on the model, and then runs the whole transistor lane with the two trim codes that die A's library found for its lane 3 and the phase code that die B's library trained on die A's lanes (lane 3 has two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
 
 | Lane figure | tt extracted driver | tt model | ss extracted driver | ss model | ff extracted driver | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
-| Eye height, lower (mV) | 190.0 | 189.9 | 168.1 | 172.5 | 179.1 | 176.2 |
-| Eye height, middle (mV) | 184.8 | 188.7 | 168.2 | 176.9 | 178.2 | 180.3 |
-| Eye height, upper (mV) | 187.2 | 191.8 | 165.1 | 173.1 | 179.1 | 180.1 |
-| Worst eye height difference, in % of the transistors' (limit 20) | 2.32 | | 5.12 | | 1.62 | |
-| Eye width, worst of the three (UI) | 0.806 | 0.832 | 0.678 | 0.718 | 0.860 | 0.892 |
-| Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -149.1 | -136.6 | -139.1 | -142.3 | -112.3 | -98.3 |
-| Energy per bit (pJ) | 5.254 | | 4.673 | | 5.973 | |
-| Phase code, trim codes down / up, trained on the model | 68, 15 / 15 | | 44, 17 / 15 | | 83, 16 / 13 | |
-| Power-up calibration on the model (word clocks) | | 2,959 | | 2,997 | | 3,002 |
+| Eye height, lower (mV) | 186.9 | 187.4 | 166.6 | 172.1 | 183.0 | 178.8 |
+| Eye height, middle (mV) | 184.8 | 188.7 | 168.0 | 177.2 | 177.7 | 181.0 |
+| Eye height, upper (mV) | 189.4 | 194.3 | 165.6 | 173.7 | 180.0 | 180.8 |
+| Worst eye height difference, in % of the transistors' (limit 20) | 2.60 | | 5.45 | | 2.33 | |
+| Eye width, worst of the three (UI) | 0.802 | 0.832 | 0.680 | 0.720 | 0.860 | 0.892 |
+| Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -149.1 | -136.6 | -150.1 | -154.6 | -121.3 | -107.2 |
+| Energy per bit (pJ) | 5.248 | | 4.671 | | 5.970 | |
+| Phase code, trim codes down / up, trained on the model | 68, 16 / 14 | | 43, 17 / 15 | | 82, 16 / 13 | |
+| Two-die power-up on the model (word clocks) | | 3,578 | | 3,577 | | 3,580 |
 | Rotation trained on the model / position found by correlation | 6 / 4 | | 8 / 3 | | 5 / 7 | |
-| Time points, Newton iterations of the lane run | 14,547, 56,575 | | 12,890, 48,393 | | 17,103, 67,431 | |
-| CPU time of the bench, and of its lane run (min) | 6.9, 5.5 | | 6.7, 5.0 | | 8.9, 7.3 | |
+| Time points, Newton iterations of the lane run | 14,508, 56,486 | | 12,855, 48,417 | | 17,136, 67,554 | |
+| CPU time of the bench, and of its lane run (min) | 10.8, 7.6 | | 9.7, 6.4 | | 12.7, 9.3 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
 - The eyes are drawn by `scripts/plot_eye.py` from the lane runs of the CI run of de08a0b (126 of the compared symbols, two UI a trace).
-- Figures from the CI run of de08a0b: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.2% of the transistor lane's at every corner.
+- Figures from the CI run of 8510e64: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.5% of the transistor lane's at every corner.
+- Against the CI run of de08a0b, whose power-up trained one die in loopback on the model with 16 lanes: eyes 190.0 / 184.8 / 187.2, 168.1 / 168.2 / 165.1 and 179.1 / 178.2 / 179.1 mV, widths 0.806, 0.678 and 0.860 UI, 5.254, 4.673 and 5.973 pJ/bit, on codes 68, 15 / 15 at tt, 44, 17 / 15 at ss and 83, 16 / 13 at ff. The two-die power-up trained other codes (one trim_up step at tt, one phase code at ss and ff), which moved the eyes by up to 4 mV, and the bench's CPU rose by the two-die cocotb power-up and by a machine shared with other runs.
 - Against the CI run of 5b8c143, on the driver's schematic with its 20 fF wire estimate: eyes 189.9 / 184.9 / 187.5, 170.7 / 172.5 / 168.3 and 176.6 / 175.4 / 175.9 mV, widths 0.812, 0.692 and 0.868 UI, and 5.05, 4.49 and 5.76 pJ/bit at tt, ss and ff, on the same trained codes at every corner. The drawn wiring (186 fF on `seg` and the legs' straps) slows the driver's edges by 3 to 8% and costs about 4% of energy; at ss the eyes lost 2.6 to 4.3 mV and 0.014 UI, at tt they moved by 0.3 mV at most, and at ff they rose by 2.5 to 3.2 mV (not analysed further).
 - The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so it now lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`).
 - The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
@@ -206,7 +207,7 @@ Against the CI run of 5b8c143 (35.6 CPU minutes on the driver's schematic), the 
 
 ### Trim, offset and calibration comparator
 
-The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from the transistor predriver, driver, pad, tap ladder and calibration comparator in one ngspice session. Each distinct decision (codes, held level, tap and swap) is one short transient from the operating point at the present codes, run until valid rises, and its repeats take its answer, so a run simulates 28 windows for the logic's 84 decisions. The logic gets valid and the decision after the window's own latency, and valid falls after the measured release. The pad levels before and after trim are operating points in the same session. At tt nominal the bench also runs the search against one continuous session in step with the logic, as the bench did before, and prints the codes by which the two differ (`trim_history_codes_moved`, 0 in the CI run). All 16 lanes of the logic take the one transistor lane's decision. The driver is its extracted layout, and the bench prints which netlist it was given.
+The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with the C library's level search (`d2d_search_levels`, three decisions a step), and every decision comes from the transistor predriver, driver, pad, tap ladder and calibration comparator in one ngspice session. Each distinct decision (codes, held level, tap and swap) is one short transient from the operating point at the present codes, run until valid rises, and its repeats take its answer, so a run simulates 32 to 36 windows for the logic's 108 decisions (28 search steps and 8 confirmation steps, three decisions each). The logic gets valid and the decision after the window's own latency, and valid falls after the measured release. The pad levels before and after trim are operating points in the same session. At tt nominal the bench also runs the search against one continuous session in step with the logic, as the bench did before, and prints the codes by which the two differ (`trim_history_codes_moved`, 0 in the CI run). All 17 lanes of the logic take the one transistor lane's decision. The driver is its extracted layout, and the bench prints which netlist it was given.
 
 | Trim figure (extracted driver) | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -214,14 +215,16 @@ The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with th
 | Ratio after trim, worst at -40 and 125 C and VDDQ 0.57 and 0.63 V | 0.9731 | 0.9796 | 0.9697 |
 | Ratio before trim, worst over the same points | 0.9284 | 0.8642 | 0.8919 |
 | Ratio after trim, 8 mismatch samples | 0.9647 to 0.9968 (before 0.9510 to 0.9596) | | |
-| Decisions of a search, windows simulated, word clocks | 84, 28, about 1,190 | 84, 28, about 1,190 | 84, 28, about 1,190 |
-| CPU time a run (s) | 16.7 to 20.6, 56.8 with the history check | 16.3 to 20.2 | 15.6 to 20.8 |
+| Decisions of a search, windows simulated, word clocks | 108, 32 to 36, 1,771 | 108, 34 to 36, 1,771 | 108, 32 to 35, 1,771 |
+| CPU time a run (s) | 26.9 to 44.6, 97.6 with the history check | 27.7 to 43.0 | 28.2 to 37.0 |
 
-- Figures from the CI run of de08a0b. The nominal and at-point figures are those of the driver's schematic to the last digit (capacitance-only extraction, decisions from operating points and short windows; `signoff sim ... trim --schematic` at each corner). The mismatch samples draw other numbers on the extracted netlist, whose instances differ from the schematic's: on the schematic the same seeds give 0.9715 to 0.9951 after trim (before 0.9508 to 0.9578).
+- Figures from the CI run of 8510e64, the same ratios as the CI run of de08a0b, whose search had no confirmation steps (84 decisions, 28 windows, 15.6 to 20.8 CPU s a run). The runs' CPU time includes a machine shared with other runs. The nominal and at-point figures are those of the driver's schematic to the last digit (capacitance-only extraction, decisions from operating points and short windows; `signoff sim ... trim --schematic` at each corner). The mismatch samples draw other numbers on the extracted netlist, whose instances differ from the schematic's: on the schematic the same seeds give 0.9715 to 0.9951 after trim (before 0.9508 to 0.9578).
 - Against the CI run of 5b8c143 (the driver's schematic with the base resistor and a 20 fF wire estimate): worst after at the points 0.9724 / 0.9793 / 0.9696, before 0.9279 / 0.8646 / 0.8911, mismatch samples 0.9608 to 0.9973. The windows run at `reltol=1e-5`, because at `1e-4` decisions within about 0.6 mV of the trip point came out wrong either way.
 - The first window of every run is repeated at the end of the session and must give the same decision and latency, which shows that no alter or new transient redrew the mismatch. By hand, samples 2, 4, 5, 7 and 8 flipped at the same codes in the window session and in the continuous session of the same seed, and samples 1, 3 and 6 one code apart, where the continuous session's `reltol=1e-4` decided within a few tenths of a mV of the trip point.
 
 The offset bench (`benches/offset.sp`) ramps the slicer's differential input slowly across its trip point from both sides, one mismatch sample a run. Over 30 samples at tt the sigma is 7.06 mV at the VDDQ/6 common mode (the figure judged), 5.28 mV at VDDQ/2 and 3.24 mV at 5 VDDQ/6, over the 6 mV limit at the low threshold (`signoff/pending`). A resized slicer reached 4.68 mV but made the lane err at ss, so it was not kept (`doc/attempts`).
+
+The calibration comparator's offset bench (`benches/cal_offset.sp`) ramps the pad slowly up and down through each tap in four passes of finer steps, one mismatch sample a run, and takes each trip point as the mean of its up and down flips (resolved to about 0.05 mV). Over 30 samples at tt the sigma is 5.99 mV at the VDDQ/3 tap and 3.21 mV at 2 VDDQ/3, against 7 mV in the project's own rows, the sigma from which the library's separation limit follows. The bench runs at `reltol=1e-5`, because at `1e-4` 7 of 30 samples flipped more than once on a monotone ramp. A run takes about 29 CPU seconds.
 
 The comparator and ladder figures come from their own benches (`signoff sim signoff/lane.toml cal_comparator --corner C`, and `tx_ladder`), which no row uses, so CI does not run them. The comparator's runs are at `reltol=1e-4` and gave the same figures as its first runs at the default tolerance.
 
@@ -236,17 +239,39 @@ The comparator samples the pad and the selected tap onto two 0.35 pF hold capaci
 
 ### Logic and model
 
-The logic bench (`make logic`, bench `logic`) runs 17 cases in Icarus around the model at its design values, and all pass in the CI run: power-up calibration of 16 lanes with data delivered error-free (2,953 word clocks), VDDQ beyond the trim range, VDDQ just out of range with 10 mV of comparator offset, a stuck comparator, a comparator that never answers, an all-zero stream, one bit error counted once, a stopped receive clock, the framing matcher at all 16 rotations, `tx_idle` withdrawn during a re-trim, `rx_word` at four phases of `rx_ck250`, one live lane holding the phase code, 20 re-trims with both neighbours carrying PRBS, an unmapped address, the reset values against the SystemRDL, and the reset test with the receive clock running and stopped. Each failure case ends flagged in the lane's calibration result with no hang.
+The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with its own library, die A's drivers through the model to die B's slicers and die B's to die A's, with the sideband between their logic. The model is at its design values, and die B's clocks run at another phase than die A's: its `pclk` 3 ns later, and its `tx_ck250` 1 ns after its own `pclk` where die A's shares its edges. Every case checks each delivered word against the fabric words sent: in order, none repeated, none that was never sent. Cases that need a trained link load the states that the power-up case left and write them back through the registers. The statistics case runs the library against the model at register level, with no RTL.
 
-The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite on the model with those parameters. Figures from the same CI run (model, with parameters from block runs with the extracted driver):
+| Case | Asserts | In the CI run |
+| --- | --- | --- |
+| `power_up_two_dies` | resets 64 word clocks apart, both libraries start at their own release; all 17 lanes trimmed and trained on both dies, fabric words on all 16 lanes both ways from the first, within 4,000 word clocks | 3,641 word clocks |
+| `power_ups_1000_at_register_level` | 1,000 power-ups at 1 mV of comparator noise and the model's 6 mV offset spread, two broken comparators planted in each: healthy lanes failed and broken comparators passed, both 0 | 0 of 15,000 and 0 of 2,000 |
+| `retrim_both_dies_with_traffic` | a level re-trim on one die and a phase re-trim on the other at once, both ways round: non-fabric words delivered valid and fabric words lost both 0 | 0 and 0, of 34,034 and 33,736 delivered |
+| `broken_comparators_flagged` | a swap input that does nothing with 10 mV of offset, 20 mV rms of noise, stuck low and stuck high in one search: each flagged, every other lane trimmed | results 7, 7, 3, 3 |
+| `comparator_muted_in_retrim`, `comparator_never_answers` | a comparator that stops answering in a re-trim, or never answers: `no_decision`, codes kept | |
+| `one_die_reset_in_traffic` | die A reset alone for 200 word clocks in mid-traffic retrains while die B's library services the link; no word delivered corrupted, every lost word flagged | die A back in 3,636 word clocks, die B realigned once, 32 of A's and 400 of B's words lost |
+| `receive_clock_stops_in_traffic` | die B's receive clock stops for 200 word clocks: `rx_lost`, die A's `tx_ready` low, die B realigns after a divider reset, no word delivered corrupted | die A held 133 word clocks after the stop |
+| `sideband_messages_dropped` | a request, an acknowledgement and a heartbeat each dropped once in phase re-trims, which end resumed | |
+| `sideband_message_cut_and_flipped` | a request with a flipped bit and three cut in mid-message are dropped, and every later message decodes | |
+| `both_dies_ask_at_once`, `far_hold_level_request` | two phase re-trims started in the same clock; a far die asked to hold level 2 | |
+| `vddq_beyond_trim_range`, `vddq_just_out_with_offset` | the shared rail beyond the trim range fails every lane of both dies; a level 2.3 mV out with 10 mV of comparator offset fails too | |
+| `vddq_difference_10mv` | die B's rail 10 mV above die A's: power-up and 128 words a lane both ways | 3,577 word clocks |
+| `rx_word_at_rx_clock_phases` | die B's `rx_ck250` at four phases against its `rx_ck125` crossing and its `pclk` | |
+| `retrim_20_without_drift`, `retrim_20_with_drift` | codes within one step over 20 re-trims with live neighbours; codes that follow 27 to 125 C and 0.60 to 0.57 V within one step (a re-trim that did nothing would miss by 2 to 3) | |
+| `retrim_idle_withdrawn`, `phase_held_by_far_traffic` | a withdrawn idle window gives the codes and `tx_ready` back; the phase code holds while the far die may send fabric words and moves in its window | |
+| `one_bit_error_counted_once`, `all_zero_stream_loss_of_signal`, `stopped_receive_clock`, `framing_all_16_rotations` | the checker, loss of signal, a receive clock stopped at power-up, the matcher at 16 rotations on data lanes and the valid lane | |
+| `unmapped_address_pslverr`, `register_reset_values`, reset test | PSLVERR, reset values against the SystemRDL on both dies, no unknown output after reset with the receive clocks running or stopped | |
+
+The planted logic fault `valid_lane_late` (`tests/faults/valid_lane_late.patch`, the valid lane's marks taken one word late) fails `power_up_two_dies`: the first fabric word of every lane is lost.
+
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. Figures from the CI run of 8510e64 (model, with parameters from block runs with the extracted driver):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Power-up calibration of 16 lanes (word clocks, limit 4,000) | 2,959 | 2,997 | 3,002 |
-| Level re-trim of 16 lanes (word clocks, stretch 1,000) | 957 | 947 | 951 |
-| Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.944 | 0.928 | 0.957 |
-| Worst sampling offset, trained at 27 C and taken to -40 and 125 C with phase re-trim (ps) | 27.5 | 20.9 | 21.0 |
-| Estimated BER at that worst point (log10) | -280 | -103 | -250 |
+| Two-die power-up, resets 64 word clocks apart (word clocks, limit 4,000) | 3,578 | 3,577 | 3,580 |
+| Level re-trim of 16 lanes and the valid lane (word clocks, stretch 1,000) | 1,017 | 1,027 | 1,023 |
+| Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.944 | 0.928 | 0.962 |
+| Worst sampling offset, die B trained at 27 C and taken to -40 and 125 C with phase re-trim in die A's windows (ps) | 28.1 | 20.9 | 21.0 |
+| Estimated BER at that worst point (log10) | -280 | -103 | -251 |
 | Eye height, lower / middle / upper, worst lane (mV) | 181.7 / 187.9 / 191.1 | 161.1 / 162.7 / 164.4 | 190.8 / 198.0 / 200.9 |
 | Eye width, worst (UI) | 0.824 | 0.694 | 0.862 |
 | Phase code of the model's own centring, clock edge from the eye centre / with the aperture (ps) | 70, -114.4 / -2.6 | 82, -133.3 / +3.6 | 84, -89.5 / -1.6 |
@@ -255,10 +280,13 @@ The model bench (bench `model`) makes its block runs at the corner, prints the m
 | Timing left (ps) / voltage left (mV) after the bounded terms, worst eye | 115.0 / 48.8 | 70.6 / 30.6 | 136.4 / 54.9 |
 | Estimated BER at that code (log10) | -322 | -129 | -246 |
 | Work of the block runs (million equation iterations, at most 330) | 298.6 | 312.1 | 321.6 |
-| CPU time of the bench, block runs (s) | 142, 94 | 151, 109 | 147, 98 |
+| Least voltage margin with the receiving die's rail 10 mV from the sending die's (mV) | 47.1 | 29.0 | 53.2 |
+| CPU time of the bench, block runs (s) | 289, 124 | 293, 134 | 295, 132 |
 
 - The estimated rates assume 1 mV of Gaussian noise and 2.86 ps of random jitter, after the bounded terms have been taken off as peaks. No transient run carries device noise, so they are estimates, not measurements.
 - The model's own codes (centred phase, trims nearest the taps) give the eyes above. The lane bench compares the model with the transistors on the codes that the logic trained on the model (see Lane).
+- The model carries 17 lanes: the valid lane is lane 16, beside lane 15 on the far side from the clock pair, and no worst figure above falls on it. A receiving die's rail 10 mV from the sending die's moves each slicer threshold by its fraction of the difference (1.7, 5.0 and 8.3 mV), and costs the worst margin 1.7 mV at tt, on lane 8's lower eye. The calibration comparator's offset sigma in the model is the 6 mV that its mismatch bench measures (4.8 mV before).
+- Against the CI run of de08a0b, whose power-up trained one die in loopback with 16 lanes: power-up 2,959 / 2,997 / 3,002 word clocks, re-trim 957 / 947 / 951, drift ratio 0.944 / 0.928 / 0.957, drift offset 27.5 / 20.9 / 21.0 ps. The two-die power-up adds the sideband's requests and the flips' confirmations, and the re-trim its local window and the valid lane.
 - Against the CI run of 5b8c143, on the driver's schematic: power-up 2,959 / 3,007 / 3,002 word clocks, re-trim 953 / 951 / 953, drift ratio 0.951 / 0.918 / 0.961, drift offset 24.9 / 22.9 / 21.6 ps, eyes 183.0-192.5 / 164.8-167.9 / 189.5-200.0 mV, block work 290.4 / 304.1 / 312.5 million.
 - Against the CI run of 6e54985, at tt / ss / ff: power-up 2,989 / 2,987 / 3,059 word clocks, re-trim 955 / 1,012 / 949 (now within the stretch aim at every corner), drift offset 13.2 / 17.1 / 12.2 ps, its BER estimate -533 / -361 / -533, centred phase codes 82 / 56 / 37 with offsets +6.7 / -6.0 / +7.4 ps, and eyes 198.8-200.1 / 175.6-177.7 / 206.3-207.2 mV. The codes and offsets moved because each threshold is now sampled at its aperture, so training places the clock edge ahead of the eye centre. The eyes moved mostly by the kick, which lands on the eye centre at the aperture-centred codes. The drift offset is now taken at the aperture's sampling instant, and the BER estimates moved because the 10 mV of supply noise is a bounded peak instead of a Gaussian term and the 18 mV core supply term through dD/dVDD was added.
 
@@ -361,7 +389,7 @@ python3 -m pip install -r requirements.txt && make test
 | `rtl/` | the logic in SystemVerilog and its register description in SystemRDL |
 | `calibration/` | the C calibration library and its generated register header |
 | `verification/` | the cocotb bench of the logic and the library around the model, and the trim bench around the transistor comparator |
-| `model/` | the peak-distortion model of 16 lanes, its block runs, and the command bench of the model and of the lane |
+| `model/` | the peak-distortion model of 17 lanes, its block runs, and the command bench of the model and of the lane |
 | `scripts/` | generators of committed files |
 | `signoff/` | the sign-off configurations (`driver.toml` for the drawn driver, `lane.toml` for the slice), the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
