@@ -368,36 +368,50 @@ class Bench:
 
     async def run_library(self, name, state=None, options=None, limit_clocks=20000):
         state = state if state is not None else State()
-        options = options if options is not None else self.library.default_options()
-        timing = {"first": None}
-        self.trace = []
+        status, clocks = await call_library(self.library, self.apb, self.dut.pclk, name, state, options,
+                                            limit_clocks, self.trace)
+        self.log.info("%s: %s in %.0f word clocks", name, status, clocks)
+        return status, clocks, state
 
-        def check_deadline():
-            if timing["first"] is None:
-                timing["first"] = self.now_ns()
-            if self.now_ns() > timing["first"] + limit_clocks * WORD_NS:
-                raise TimeoutError(f"{name} ran past {limit_clocks} word clocks")
 
-        @resume
-        async def read(address):
-            check_deadline()
-            return await self.apb.read(address)
+# LIBRARY THROUGH THE BUS
 
-        @resume
-        async def write(address, value):
-            check_deadline()
-            self.trace.append((self.now_ns(), address, value))
-            await self.apb.write(address, value)
+async def call_library(library, apb, pclk, name, state, options=None, limit_clocks=20000, trace=None):
+    """Runs a library function in a thread against an APB master, each access resumed in the
+    simulation. Returns the status name and the word clocks from its first access to its return;
+    writes are appended to trace as (ns, address, value)."""
+    options = options if options is not None else library.default_options()
+    timing = {"first": None}
+    if trace is not None:
+        trace.clear()
 
-        @resume
-        async def wait(count):
-            check_deadline()
-            await ClockCycles(self.dut.pclk, count)
+    def check_deadline():
+        now = get_sim_time("ns")
+        if timing["first"] is None:
+            timing["first"] = now
+        if now > timing["first"] + limit_clocks * WORD_NS:
+            raise TimeoutError(f"{name} ran past {limit_clocks} word clocks")
 
-        adapter = BusAdapter(read, write, wait)
-        status = await bridge(self.library.call)(name, adapter.bus, options, state)
-        end = self.now_ns()
-        adapter.check()
-        clocks = 0 if timing["first"] is None else math.ceil((end - timing["first"]) / WORD_NS)
-        self.log.info("%s: %s in %.0f word clocks", name, STATUS.get(status, status), clocks)
-        return STATUS.get(status, f"unknown {status}"), clocks, state
+    @resume
+    async def read(address):
+        check_deadline()
+        return await apb.read(address)
+
+    @resume
+    async def write(address, value):
+        check_deadline()
+        if trace is not None:
+            trace.append((get_sim_time("ns"), address, value))
+        await apb.write(address, value)
+
+    @resume
+    async def wait(count):
+        check_deadline()
+        await ClockCycles(pclk, count)
+
+    adapter = BusAdapter(read, write, wait)
+    status = await bridge(library.call)(name, adapter.bus, options, state)
+    end = get_sim_time("ns")
+    adapter.check()
+    clocks = 0 if timing["first"] is None else math.ceil((end - timing["first"]) / WORD_NS)
+    return STATUS.get(status, f"unknown {status}"), clocks

@@ -1,20 +1,18 @@
 import logging
-import math
 from collections import deque
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
-from cocotb.task import bridge, resume
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
 from cocotbext.apb import ApbBus, ApbMaster
 
 from verification.harness import (
-    DATA_LANES, LANES, WORD_NS, Fabric, decode_tx_d16, encode_rx_d24, held_levels, join_words, thermometer,
-    words_of,
+    DATA_LANES, LANES, WORD_NS, Fabric, call_library, decode_tx_d16, encode_rx_d24, held_levels, join_words,
+    thermometer, words_of,
 )
-from verification.library import STATUS, BusAdapter, Library, State
+from verification.library import Library, State
 from verification.registers import RegisterMap
 
 # sideband message format, as sideband_pkg
@@ -264,40 +262,11 @@ class Die:
     async def run_library(self, name, state=None, options=None, limit_clocks=20000):
         """Runs a library function against this die's registers; (status, word clocks, state)."""
         state = state if state is not None else self.state
-        options = options if options is not None else self.library.default_options()
-        timing = {"first": None}
-        self.trace = []
-
-        def check_deadline():
-            if timing["first"] is None:
-                timing["first"] = self.now_ns()
-            if self.now_ns() > timing["first"] + limit_clocks * WORD_NS:
-                raise TimeoutError(f"die {self.name}: {name} ran past {limit_clocks} word clocks")
-
-        @resume
-        async def read(address):
-            check_deadline()
-            return await self.apb.read(address)
-
-        @resume
-        async def write(address, value):
-            check_deadline()
-            self.trace.append((self.now_ns(), address, value))
-            await self.apb.write(address, value)
-
-        @resume
-        async def wait(count):
-            check_deadline()
-            await ClockCycles(self.signal("pclk"), count)
-
-        adapter = BusAdapter(read, write, wait)
-        status = await bridge(self.library.call)(name, adapter.bus, options, state)
-        end = self.now_ns()
-        adapter.check()
-        clocks = 0 if timing["first"] is None else math.ceil((end - timing["first"]) / WORD_NS)
+        status, clocks = await call_library(self.library, self.apb, self.signal("pclk"), name, state, options,
+                                            limit_clocks, self.trace)
         self.state = state
-        self.log.info("die %s %s: %s in %.0f word clocks", self.name, name, STATUS.get(status, status), clocks)
-        return STATUS.get(status, f"unknown {status}"), clocks, state
+        self.log.info("die %s %s: %s in %.0f word clocks", self.name, name, status, clocks)
+        return status, clocks, state
 
 
 # TWO DIES
