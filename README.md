@@ -51,7 +51,7 @@ Ports that the link between two dies added or widened:
 - `tx_ready` of a data lane is high only while the lane and the valid lane send fabric words, no lease is served, and the far die has reported its receiver aligned within the silence limit. A die whose partner is in reset, training, silent or realigning therefore holds every lane's fabric words at once.
 - The phase code walks to its target one LSB at a time, and only while the far transmitter is out of fabric traffic: inside a window that the far die granted, or while this die announces its link in reset or training.
 - Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 16 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
-- `make rtl-synth` runs the logic through Yosys with its generic cells, fails on any latch, and prints the cell count (28,321 cells).
+- `make rtl-synth` runs the logic through Yosys with its generic cells, fails on any latch, and prints the cell count (28,374 cells).
 
 #### Valid lane
 
@@ -175,12 +175,12 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 | Two-die power-up on the model (word clocks) | | 3,578 | | 3,577 | | 3,580 |
 | Rotation trained on the model / position found by correlation | 6 / 4 | | 8 / 3 | | 5 / 7 | |
 | Time points, Newton iterations of the lane run | 14,508, 56,486 | | 12,855, 48,417 | | 17,136, 67,554 | |
-| CPU time of the bench, and of its lane run (min) | 10.8, 7.6 | | 9.7, 6.4 | | 12.7, 9.3 | |
+| CPU time of the bench, and of its lane run (min) | 10.5, 7.9 | | 9.6, 7.0 | | 11.8, 9.2 | |
 
 ![Eye at tt](doc/eye_tt.png) ![Eye at ss](doc/eye_ss.png)
 
-- The eyes are drawn by `scripts/plot_eye.py` from the lane runs of the CI run of de08a0b (126 of the compared symbols, two UI a trace).
-- Figures from the CI run of 8510e64: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.5% of the transistor lane's at every corner.
+- The eyes are drawn by `scripts/plot_eye.py` from the lane runs of the CI run of 25ae82b (126 of the compared symbols, two UI a trace).
+- Figures from the CI run of 25ae82b, the same to the last digit as that of 8510e64: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.5% of the transistor lane's at every corner.
 - Against the CI run of de08a0b, whose power-up trained one die in loopback on the model with 16 lanes: eyes 190.0 / 184.8 / 187.2, 168.1 / 168.2 / 165.1 and 179.1 / 178.2 / 179.1 mV, widths 0.806, 0.678 and 0.860 UI, 5.254, 4.673 and 5.973 pJ/bit, on codes 68, 15 / 15 at tt, 44, 17 / 15 at ss and 83, 16 / 13 at ff. The two-die power-up trained other codes (one trim_up step at tt, one phase code at ss and ff), which moved the eyes by up to 4 mV, and the bench's CPU rose by the two-die cocotb power-up and by a machine shared with other runs.
 - Against the CI run of 5b8c143, on the driver's schematic with its 20 fF wire estimate: eyes 189.9 / 184.9 / 187.5, 170.7 / 172.5 / 168.3 and 176.6 / 175.4 / 175.9 mV, widths 0.812, 0.692 and 0.868 UI, and 5.05, 4.49 and 5.76 pJ/bit at tt, ss and ff, on the same trained codes at every corner. The drawn wiring (186 fF on `seg` and the legs' straps) slows the driver's edges by 3 to 8% and costs about 4% of energy; at ss the eyes lost 2.6 to 4.3 mV and 0.014 UI, at tt they moved by 0.3 mV at most, and at ff they rose by 2.5 to 3.2 mV (not analysed further).
 - The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so it now lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`).
@@ -192,18 +192,20 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 
 ### CPU time
 
-The CI run of de08a0b on a clean clone with an empty HOME took 9.1 minutes of wall time on eight cores of this machine and 42.5 CPU minutes, against 120 allowed. It builds the driver's layout and extraction (Magic, a few seconds), runs `signoff run signoff/driver.toml` (DRC, LVS, extraction, the driver's row at three corners and its fault, 17 CPU seconds in a run by hand) and then `signoff run signoff/lane.toml`. The earlier run pinned to two cores (`taskset -c 0,1 bash .ci/run`, where the sign-off tool runs two benches at a time), a clean clone of 6f063b2 on the driver's schematic, took 18.3 minutes and 36.0 CPU minutes; it was not repeated with the drawn driver. `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
+The CI run of 25ae82b on a clean clone with an empty HOME took 14.1 minutes of wall time on eight cores of this machine and 84.2 CPU minutes, against 120 allowed. It builds the driver's layout and extraction (Magic, a few seconds), runs `signoff run signoff/driver.toml` (DRC, LVS, extraction, the driver's row at three corners and its fault) and then `signoff run signoff/lane.toml`, whose logic fault reruns one case of the logic bench on a patched copy (about 1 CPU minute). `.ci/run` prints this table at its end from the shell's `times` and the `bench_cpu_s` that every command bench prints from `rusage` (its own Python, ngspice and Icarus).
 
 | Bench | Runs | CPU minutes |
 | --- | --- | --- |
-| lane | 3 | 22.5 |
-| trim | 23 | 7.6 |
-| model | 3 | 7.3 |
-| logic | 1 | 0.7 |
-| driver_levels (3 runs), offset (30 runs), pytest, Magic and the sign-off tool, by difference | | 4.4 |
-| whole CI run | | 42.5 |
+| lane | 3 | 31.9 |
+| model | 3 | 13.5 |
+| trim | 23 | 10.8 |
+| logic | 1 | 6.9 |
+| driver_levels (3 runs), cal_offset (30 runs), offset (30 runs), pytest, Magic and the sign-off tool, by difference | | 21.1 |
+| whole CI run | | 84.2 |
 
-Against the CI run of 5b8c143 (35.6 CPU minutes on the driver's schematic), the lane bench took 3.2 CPU minutes more, mostly in the lane runs (5.5, 5.0 and 7.3 minutes against 4.7, 4.1 and 6.2), whose three drivers now carry one resistor instance a finger and the drawn wiring's capacitors.
+- Against the CI run of de08a0b (42.5 CPU minutes): the calibration comparator's offset bench adds about 16 CPU minutes (30 runs of about 30 CPU s at `reltol=1e-5`), the two-die logic bench 6.2, the two-die power-up and corner suite about 2 a corner in the model and lane benches, and the confirmation steps 3 in the trim bench.
+- The lane runs did the same work as in the CI run of de08a0b (14,508 against 14,547 time points at tt, and 56,486 against 56,575 Newton iterations) in 474, 420 and 553 CPU s at tt, ss and ff against 330, 300 and 438. The runs shared the machine with the 30 offset runs of the new bench, and the time a Newton iteration took rose with that load.
+- The run pinned to two cores (`taskset -c 0,1 bash .ci/run`) was last made on a clean clone of 6f063b2, on the driver's schematic: 18.3 minutes and 36.0 CPU minutes. It was not repeated. At 84 CPU minutes a two-core machine needs about 45 minutes of wall time.
 
 ### Trim, offset and calibration comparator
 
@@ -216,9 +218,9 @@ The trim bench (`python3 -m verification.trim`) runs the logic in Icarus with th
 | Ratio before trim, worst over the same points | 0.9284 | 0.8642 | 0.8919 |
 | Ratio after trim, 8 mismatch samples | 0.9647 to 0.9968 (before 0.9510 to 0.9596) | | |
 | Decisions of a search, windows simulated, word clocks | 108, 32 to 36, 1,771 | 108, 34 to 36, 1,771 | 108, 32 to 35, 1,771 |
-| CPU time a run (s) | 26.9 to 44.6, 97.6 with the history check | 27.7 to 43.0 | 28.2 to 37.0 |
+| CPU time a run (s) | 20.5 to 33.3, 79.8 with the history check at tt nominal | | |
 
-- Figures from the CI run of 8510e64, the same ratios as the CI run of de08a0b, whose search had no confirmation steps (84 decisions, 28 windows, 15.6 to 20.8 CPU s a run). The runs' CPU time includes a machine shared with other runs. The nominal and at-point figures are those of the driver's schematic to the last digit (capacitance-only extraction, decisions from operating points and short windows; `signoff sim ... trim --schematic` at each corner). The mismatch samples draw other numbers on the extracted netlist, whose instances differ from the schematic's: on the schematic the same seeds give 0.9715 to 0.9951 after trim (before 0.9508 to 0.9578).
+- Figures from the CI run of 25ae82b, the same ratios as the CI run of de08a0b, whose search had no confirmation steps (84 decisions, 28 windows, 15.6 to 20.8 CPU s a run). The nominal and at-point figures are those of the driver's schematic to the last digit (capacitance-only extraction, decisions from operating points and short windows; `signoff sim ... trim --schematic` at each corner). The mismatch samples draw other numbers on the extracted netlist, whose instances differ from the schematic's: on the schematic the same seeds give 0.9715 to 0.9951 after trim (before 0.9508 to 0.9578).
 - Against the CI run of 5b8c143 (the driver's schematic with the base resistor and a 20 fF wire estimate): worst after at the points 0.9724 / 0.9793 / 0.9696, before 0.9279 / 0.8646 / 0.8911, mismatch samples 0.9608 to 0.9973. The windows run at `reltol=1e-5`, because at `1e-4` decisions within about 0.6 mV of the trip point came out wrong either way.
 - The first window of every run is repeated at the end of the session and must give the same decision and latency, which shows that no alter or new transient redrew the mismatch. By hand, samples 2, 4, 5, 7 and 8 flipped at the same codes in the window session and in the continuous session of the same seed, and samples 1, 3 and 6 one code apart, where the continuous session's `reltol=1e-4` decided within a few tenths of a mV of the trip point.
 
@@ -263,7 +265,7 @@ The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with
 
 The planted logic fault `valid_lane_late` (`tests/faults/valid_lane_late.patch`, the valid lane's marks taken one word late) fails `power_up_two_dies`: the first fabric word of every lane is lost.
 
-The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. Figures from the CI run of 8510e64 (model, with parameters from block runs with the extracted driver):
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. Figures from the CI run of 25ae82b (model, with parameters from block runs with the extracted driver):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
@@ -281,7 +283,7 @@ The model bench (bench `model`) makes its block runs at the corner, prints the m
 | Estimated BER at that code (log10) | -322 | -129 | -246 |
 | Work of the block runs (million equation iterations, at most 330) | 298.6 | 312.1 | 321.6 |
 | Least voltage margin with the receiving die's rail 10 mV from the sending die's (mV) | 47.1 | 29.0 | 53.2 |
-| CPU time of the bench, block runs (s) | 289, 124 | 293, 134 | 295, 132 |
+| CPU time of the bench, block runs (s) | 272, 114 | 260, 118 | 278, 119 |
 
 - The estimated rates assume 1 mV of Gaussian noise and 2.86 ps of random jitter, after the bounded terms have been taken off as peaks. No transient run carries device noise, so they are estimates, not measurements.
 - The model's own codes (centred phase, trims nearest the taps) give the eyes above. The lane bench compares the model with the transistors on the codes that the logic trained on the model (see Lane).
