@@ -383,13 +383,9 @@ module d2d_logic (
     end
 
     // RECEIVE CLOCK WATCH
-    // A count of the receive clock seen from pclk: its third bit changes every 16 ns, slower than
-    // pclk samples it, and 16 word clocks without a change mean that the clock stopped, well
-    // before a snapshot without an answer shows it.
+    // The third bit of a count of the receive clock changes every 16 ns, slower than pclk samples
+    // it, so a stopped clock shows within 16 word clocks, well before a snapshot without an answer.
     logic [2:0] rx_count;
-    logic       rx_toggle_pclk;
-    logic       rx_toggle_seen;
-    logic [3:0] rx_quiet;
 
     always_ff @(posedge rx_ck250 or negedge reset_rx_n) begin
         if (!reset_rx_n)
@@ -398,27 +394,12 @@ module d2d_logic (
             rx_count <= rx_count + 3'd1;
     end
 
-    sync_bits rx_toggle_synchroniser (
-        .clock   (pclk),
-        .reset_n (presetn),
-        .d       (rx_count[2]),
-        .q       (rx_toggle_pclk)
+    clock_watch rx_clock_watch (
+        .pclk    (pclk),
+        .presetn (presetn),
+        .toggle  (rx_count[2]),
+        .alive   (rx_clock_alive)
     );
-
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
-            rx_toggle_seen <= 1'b0;
-            rx_quiet       <= 4'hF;
-            rx_clock_alive <= 1'b0;
-        end else begin
-            rx_toggle_seen <= rx_toggle_pclk;
-            if (rx_toggle_pclk != rx_toggle_seen)
-                rx_quiet <= '0;
-            else if (rx_quiet != 4'hF)
-                rx_quiet <= rx_quiet + 4'd1;
-            rx_clock_alive <= rx_quiet != 4'hF;
-        end
-    end
 
     // LANE SETTINGS, PCLK TO RECEIVE CLOCK
     // The rotation, check and deliver bits, the receiver's open state and the clear count cross

@@ -115,32 +115,16 @@ module sideband_rx
     // TO PCLK
     // held changes with message_toggle and then rests for at least a frame, so it is stable
     // when the synchronised toggle arrives.
-    logic message_sync, message_seen, drop_sync, drop_seen, clock_sync, clock_seen;
-    logic [3:0] clock_quiet;
+    logic message_sync, message_seen, drop_sync, drop_seen;
 
-    sync_bits clock_synchroniser (
-        .clock   (pclk),
-        .reset_n (presetn),
-        .d       (clock_toggle),
-        .q       (clock_sync)
+    // The far clock toggles clock_toggle every 2 pclk cycles, so 16 cycles without a change mean
+    // that the far die is in reset or gone, long before its heartbeats are missed.
+    clock_watch far_clock_watch (
+        .pclk    (pclk),
+        .presetn (presetn),
+        .toggle  (clock_toggle),
+        .alive   (clock_alive)
     );
-
-    // The far clock toggles this flop every 2 pclk cycles, so 16 cycles without a change
-    // mean that the far die is in reset or gone, long before its heartbeats are missed.
-    always_ff @(posedge pclk or negedge presetn) begin
-        if (!presetn) begin
-            clock_seen  <= 1'b0;
-            clock_quiet <= 4'hF;
-            clock_alive <= 1'b0;
-        end else begin
-            clock_seen <= clock_sync;
-            if (clock_sync != clock_seen)
-                clock_quiet <= '0;
-            else if (clock_quiet != 4'hF)
-                clock_quiet <= clock_quiet + 4'd1;
-            clock_alive <= clock_quiet != 4'hF;
-        end
-    end
 
     sync_bits message_synchroniser (
         .clock   (pclk),

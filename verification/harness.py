@@ -1,13 +1,12 @@
 import logging
 import math
-from collections import deque
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
-from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer, ValueChange
+from cocotb.triggers import ClockCycles, First, Timer, ValueChange
 from cocotbext.apb import ApbBus, ApbMaster
 
 from pam4lane.symbols import FRAMING, levels_to_bits, prbs7
@@ -132,23 +131,15 @@ class Fabric:
 # BENCH
 
 class Bench:
-    def __init__(self, dut, model, library=None, seed=1, rx_offset_ps=1000, receive=True):
+    """One die's logic with its calibration comparators, for the level search alone: the receive path
+    carries nothing, and each comparator sees its lane's held level from tx_d16."""
+
+    def __init__(self, dut, model, library=None):
         self.dut = dut
         self.model = model
         self.library = library or Library()
         self.registers = RegisterMap()
-        self.fabric = Fabric(seed)
         self.log = logging.getLogger("cocotb.bench")
-
-        self.receive = receive            # False leaves rx_d24 at zero, LaneModel.transfer uncalled
-        self.held = np.full(LANES, -1)
-        self.delivered = [deque(maxlen=8) for _ in range(DATA_LANES)]
-        self.rx_queue = deque()
-        self.rx_clock = None
-        self.rx_offset_ps = rx_offset_ps
-        self.symbol_delay = 0
-        self.history = np.zeros((LANES, 72), dtype=np.uint8)
-        self.injections = []              # lanes whose next symbol is moved by one level
 
         self.stuck = 0                    # comparator outputs held high
         self.mute = 0                     # comparators that never answer
@@ -165,10 +156,9 @@ class Bench:
 
     async def start(self):
         dut = self.dut
-        for name in ("presetn", "paddr", "psel", "penable", "pwrite", "pwdata", "tx_idle", "cal_decision",
-                     "cal_valid", "rx_d24", "rx_ck250", "sb_in", "die_id"):
+        for name in ("presetn", "paddr", "psel", "penable", "pwrite", "pwdata", "tx_word", "tx_idle",
+                     "cal_decision", "cal_valid", "rx_d24", "rx_ck250", "sb_in", "die_id"):
             getattr(dut, name).value = 0
-        dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(DATA_LANES)], 32)
 
         # The simulator toggles the clocks itself, which is several times faster than Python timers in Icarus.
         Clock(dut.pclk, WORD_NS, unit="ns", impl="gpi").start(start_high=True)
@@ -179,103 +169,15 @@ class Bench:
 
         await ClockCycles(dut.pclk, 4)
         dut.presetn.value = 1
-        cocotb.start_soon(self._rx_clock())
         await ClockCycles(dut.pclk, 4)
 
         self._apply_codes()
-        self.model.set_phase(int(dut.phase.value))
-        tasks = [self._fabric(), self._comparator(), self._codes()]
-        if self.receive:
-            tasks += [self._transmit(), self._deliver()]
-        for task in tasks:
+        for task in (self._comparator(), self._codes()):
             cocotb.start_soon(task)
         await ClockCycles(dut.pclk, 2)
 
     def now_ns(self):
         return get_sim_time("ns")
-
-    # RECEIVE CLOCK
-
-    async def _rx_clock(self):
-        await Timer(self.rx_offset_ps, unit="ps")
-        for _ in range(2):
-            self.rx_queue.append(0)
-        self.rx_clock = Clock(self.dut.rx_ck250, WORD_NS // 2, unit="ns", impl="gpi")
-        self.rx_clock.start(start_high=True)
-        if self.receive:
-            cocotb.start_soon(self._launch())
-
-    async def _launch(self):
-        """rx_d24 changes at the rising edge of rx_ck250, after the logic has sampled the old value."""
-        dut = self.dut
-        while True:
-            await RisingEdge(dut.rx_ck250)
-            dut.rx_d24.value = self.rx_queue.popleft() if self.rx_queue else 0
-
-    async def stop_rx_clock(self):
-        await RisingEdge(self.dut.rx_ck250)
-        await Timer(1, unit="ns")
-        self.rx_clock.stop()
-
-    async def restart_rx_clock(self):
-        self.rx_clock.start(start_high=True)
-
-    async def shift_rx_clock(self, picoseconds):
-        """Stretches one high phase of rx_ck250, so every later edge moves without an edge dropped or added."""
-        await self.stop_rx_clock()
-        await Timer(int(picoseconds), unit="ps")
-        await self.restart_rx_clock()
-
-    # TRANSMIT TO RECEIVE THROUGH THE MODEL
-
-    async def _transmit(self):
-        dut = self.dut
-        while True:
-            await FallingEdge(dut.tx_ck250)
-            levels = decode_tx_d16(dut.tx_d16.value.to_unsigned())
-            self.held = held_levels(levels)
-            bits = np.asarray(self.model.transfer(levels), dtype=np.uint8)
-            if bits.shape != (LANES, 24):
-                raise ValueError(f"LaneModel.transfer returned shape {bits.shape}, not (16, 24)")
-            bits = bits.copy()
-            for lane in self.injections:
-                level = int(bits[lane, 0:3].sum())
-                bits[lane, 0:3] = thermometer(level + 1 if level < 3 else level - 1)
-            self.injections = []
-            self.history = np.concatenate([self.history[:, 24:], bits], axis=1)
-            delay = 3 * self.symbol_delay
-            self.rx_queue.append(encode_rx_d24(self.history[:, 48 - delay:72 - delay]))
-            while len(self.rx_queue) > 16:
-                self.rx_queue.popleft()
-
-    def inject_symbol_error(self, lane):
-        self.injections.append(lane)
-
-    # FABRIC
-
-    async def _fabric(self):
-        dut = self.dut
-        ready_before = 0
-        while True:
-            await FallingEdge(dut.pclk)
-            if ready_before:
-                self.fabric.advance(ready_before)
-                dut.tx_word.value = join_words([self.fabric.word(lane) for lane in range(DATA_LANES)], 32)
-            ready_before = dut.tx_ready.value.to_unsigned()
-
-    async def _deliver(self):
-        dut = self.dut
-        while True:
-            await RisingEdge(dut.rx_ck125)
-            valid = dut.rx_valid.value.to_unsigned()
-            if not valid:
-                continue
-            words = words_of(dut.rx_word.value.to_unsigned(), 32, DATA_LANES)
-            now = self.now_ns()
-            for lane in range(DATA_LANES):
-                if valid >> lane & 1:
-                    self.delivered[lane].append(words[lane])
-                    self.fabric.receive(lane, words[lane], now)
 
     # CALIBRATION COMPARATOR
 
@@ -297,7 +199,7 @@ class Bench:
         await Timer(self.decision_ns, unit="ns")
         select = np.array([(dut.cal_select.value.to_unsigned() >> lane) & 1 for lane in range(LANES)])
         swap = np.array([(dut.cal_swap.value.to_unsigned() >> lane) & 1 for lane in range(LANES)])
-        held = self.held.copy() if self.receive else held_levels(decode_tx_d16(dut.tx_d16.value.to_unsigned()))
+        held = held_levels(decode_tx_d16(dut.tx_d16.value.to_unsigned()))
         outputs = np.asarray(self.model.compare(held, select, swap, held < 0), dtype=bool)
         bits = join_words([int(bit) for bit in outputs], 1) | self.stuck
         self.decisions += bin(lanes).count("1")
@@ -323,43 +225,10 @@ class Bench:
     async def _codes(self):
         dut = self.dut
         while True:
-            await First(ValueChange(dut.phase), ValueChange(dut.trim_up), ValueChange(dut.trim_down),
-                        ValueChange(dut.trim_fixed))
-            self.model.set_phase(int(dut.phase.value))
+            await First(ValueChange(dut.trim_up), ValueChange(dut.trim_down), ValueChange(dut.trim_fixed))
             self._apply_codes()
 
     # REGISTERS
-
-    def address(self, name, index=None):
-        return self.registers.address(name, index)
-
-    async def read(self, name, index=None):
-        return await self.apb.read(self.address(name, index))
-
-    async def write(self, name, value, index=None):
-        await self.apb.write(self.address(name, index), value)
-
-    async def read_address(self, address, error_expected=False):
-        return await self.apb.read(address, error_expected=error_expected)
-
-    async def write_address(self, address, value, error_expected=False):
-        await self.apb.write(address, value, error_expected=error_expected)
-
-    async def lane_results(self, name="tx_result"):
-        results = []
-        for index in range(3):
-            value = await self.read(name, index)
-            results += words_of(value, 4, 8)
-        return results[:LANES]
-
-    async def wait_snapshots(self, count=2, limit=64):
-        first = self.registers.get("snapshot_status", "sequence", await self.read("snapshot_status"))
-        for _ in range(limit):
-            await ClockCycles(self.dut.pclk, 8)
-            sequence = self.registers.get("snapshot_status", "sequence", await self.read("snapshot_status"))
-            if (sequence - first) % 256 >= count:
-                return
-        raise TimeoutError(f"snapshot sequence did not advance by {count} in {limit} polls")
 
     async def clock(self, count):
         await ClockCycles(self.dut.pclk, count)

@@ -199,7 +199,7 @@ async def search(dut, lane, bench_class, figures):
     """Levels before, the library's level search, and levels after on the codes it wrote; its status."""
     before = lane.levels(TRIM_MID, TRIM_MID, TRIM_MID)
 
-    bench = bench_class(dut, lane, receive=False)
+    bench = bench_class(dut, lane)
     await bench.start()
     status, clocks, state = await bench.run_library("d2d_search_levels")
     if bench.failure is not None:

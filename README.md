@@ -35,6 +35,7 @@ The logic (`rtl/`) serves a module of 16 data lanes, one valid lane (lane 16) an
 | `link_layer` | link state and heartbeat, far requests with their retries, the responder and its leases, the local window |
 | `d2d_logic` | the top: transmit sources, `tx_ready` and the valid lane's marks, phase walker, the crossings to and from the receive clock |
 | `sync_bits`, `reset_sync` | the two-flop synchroniser of every crossing, and the reset of each clock domain |
+| `clock_watch` | a clock seen from `pclk` through a slow flop of its domain: stopped after 16 word clocks without a change (the far sideband clock, the receive clock) |
 
 Ports that the link between two dies added or widened:
 
@@ -51,7 +52,7 @@ Ports that the link between two dies added or widened:
 - `tx_ready` of a data lane is high only while the lane and the valid lane send fabric words, no lease is served, and the far die has reported its receiver aligned within the silence limit. A die whose partner is in reset, training, silent or realigning therefore holds every lane's fabric words at once.
 - The phase code walks to its target one LSB at a time, and only while the far transmitter is out of fabric traffic: inside a window that the far die granted, or while this die announces its link in reset or training.
 - Error counts, loss of signal and the framing matcher's result reach `pclk` through a snapshot every 16 word clocks. A snapshot that gets no answer within 64 word clocks still ends, with the activity bits low, so a stopped receive clock shows and no poll hangs.
-- `make rtl-synth` runs the logic through Yosys with its generic cells, fails on any latch, and prints the cell count (28,374 cells).
+- `make rtl-synth` runs the logic through Yosys with its generic cells, fails on any latch, and prints the cell count (28,352 cells).
 
 #### Valid lane
 
