@@ -469,3 +469,21 @@ The logic, the library and the benches became a link between two dies, with a si
      - serious
      - The second half carries the marks rotated by one bit before the XOR, which no boundary off by 1 to 15 symbols meets; a receive clock that stops raises ``rx_lost`` within 16 word clocks and closes the receiver until it is realigned.
      - ``receive_clock_stops_in_traffic``: no word delivered wrong.
+
+Documents
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Four statements held under narrower conditions than stated: phase code against core supply, power-up bus timing, re-trim without drift, eye heights against transmit phase sources.
+     - minor
+     - Conditions stated where each figure stands.
+     - Not covered by a run.

@@ -105,9 +105,9 @@ Each direction carries framed messages on one data line beside its own clock. Th
 The library (`calibration/`, built with gcc by `make -C calibration`) works through the registers alone, by one bus interface of three functions, so the cocotb bench drives it through ctypes and cocotb's bridge between threads and coroutines. Every poll has a time-out. `calibration/README.md` lists its functions, options and status codes.
 
 - Levels: `trim_down` places level +1 against the VDDQ/3 tap and `trim_up` places level +2 against the 2 VDDQ/3 tap, on all 17 lanes at once and inside a local window. Each search finds the flip code with the comparator's inputs plain and swapped, tests the rail codes themselves, and takes the midpoint of the two flips. A lane is trimmed only when its two polarities flip in opposite senses, each flip is confirmed by unanimous votes 3 codes above and 4 codes below it, and the two flips lie within the separation limit. Otherwise it fails as out of range, stuck, without a decision or with a faulty comparator.
-- Phase: the far die is asked for PRBS7, then the code is swept coarsely on the PRBS checkers, both edges of the widest window that has a failing point on each side are bisected, and the centre is checked. The code is the centre of the window that every receiving lane passes.
+- Phase: the far die is asked for PRBS7, then the code is swept coarsely on the PRBS checkers, both edges of the widest window that has a failing point on each side are bisected, and the centre is checked. The code is the centre of the window that every receiving lane passes. The trained phase code holds while the core supply stays within the 18 mV (1% of VDD) of its value at training that the timing budget allows.
 - Alignment: the far die is asked for the framing word, each lane takes the rotation that the matcher found, and the link is announced aligned before the resume goes out.
-- Re-trim: levels of the lanes that ask for an idle window, inside a local window, from their present flips, 7 decisions a step, and the valid lane only while every data lane is idle. Phase inside a PRBS7 window of the far die, with alignment checked after a move.
+- Re-trim: levels of the lanes that ask for an idle window, inside a local window, from their present flips, 7 decisions a step, and the valid lane only while every data lane is idle. Phase inside a PRBS7 window of the far die, with alignment checked after a move. A core supply change larger than those 18 mV, such as 1.8 to 1.71 V with the codes held, makes the lane lose bits, so the phase must be trained again before fabric traffic, because a phase re-trim follows an eye edge by at most `walk_limit` codes.
 - Service: `d2d_service` realigns a receiver whose clock stopped (after a divider reset) or whose far die restarted.
 
 ### Model
@@ -165,15 +165,15 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 | Lane figure | tt extracted driver | tt model | ss extracted driver | ss model | ff extracted driver | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
 | Bit errors / bits compared | 0 / 254 | | 0 / 254 | | 0 / 254 | |
-| Eye height, lower (mV) | 186.9 | 187.4 | 166.6 | 172.1 | 183.0 | 178.8 |
-| Eye height, middle (mV) | 184.8 | 188.7 | 168.0 | 177.2 | 177.7 | 181.0 |
-| Eye height, upper (mV) | 189.4 | 194.3 | 165.6 | 173.7 | 180.0 | 180.8 |
+| Eye height at the slicer input, each transmit phase from a pulse through a 4/8 um inverter: lower (mV) | 186.9 | 187.4 | 166.6 | 172.1 | 183.0 | 178.8 |
+| Eye height at the slicer input: middle (mV) | 184.8 | 188.7 | 168.0 | 177.2 | 177.7 | 181.0 |
+| Eye height at the slicer input: upper (mV) | 189.4 | 194.3 | 165.6 | 173.7 | 180.0 | 180.8 |
 | Worst eye height difference, in % of the transistors' (limit 20) | 2.60 | | 5.45 | | 2.33 | |
 | Eye width, worst of the three (UI) | 0.802 | 0.832 | 0.680 | 0.720 | 0.860 | 0.892 |
 | Sampling offset of the slicer clock edge from the middle eye's centre (ps) | -149.1 | -136.6 | -150.1 | -154.6 | -121.3 | -107.2 |
 | Energy per bit (pJ) | 5.248 | | 4.671 | | 5.970 | |
 | Phase code, trim codes down / up, trained on the model | 68, 16 / 14 | | 43, 17 / 15 | | 82, 16 / 13 | |
-| Two-die power-up on the model (word clocks) | | 3,578 | | 3,577 | | 3,580 |
+| Two-die power-up on the model (word clocks; APB master back to back, see Logic and model) | | 3,578 | | 3,577 | | 3,580 |
 | Rotation trained on the model / position found by correlation | 6 / 4 | | 8 / 3 | | 5 / 7 | |
 | Time points, Newton iterations of the lane run | 14,508, 56,486 | | 12,855, 48,417 | | 17,136, 67,554 | |
 | CPU time of the bench, and of its lane run (min) | 10.5, 7.9 | | 9.6, 7.0 | | 11.8, 9.2 | |
@@ -184,7 +184,7 @@ The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at
 - Figures from the CI run of 25ae82b, the same to the last digit as that of 8510e64: the driver is its extracted layout (capacitance only) and every other block its schematic, in the transistor lane and in the model's block runs. The model's eyes lie within 5.5% of the transistor lane's at every corner.
 - Against the CI run of de08a0b, whose power-up trained one die in loopback on the model with 16 lanes: eyes 190.0 / 184.8 / 187.2, 168.1 / 168.2 / 165.1 and 179.1 / 178.2 / 179.1 mV, widths 0.806, 0.678 and 0.860 UI, 5.254, 4.673 and 5.973 pJ/bit, on codes 68, 15 / 15 at tt, 44, 17 / 15 at ss and 83, 16 / 13 at ff. The two-die power-up trained other codes (one trim_up step at tt, one phase code at ss and ff), which moved the eyes by up to 4 mV, and the bench's CPU rose by the two-die cocotb power-up and by a machine shared with other runs.
 - Against the CI run of 5b8c143, on the driver's schematic with its 20 fF wire estimate: eyes 189.9 / 184.9 / 187.5, 170.7 / 172.5 / 168.3 and 176.6 / 175.4 / 175.9 mV, widths 0.812, 0.692 and 0.868 UI, and 5.05, 4.49 and 5.76 pJ/bit at tt, ss and ff, on the same trained codes at every corner. The drawn wiring (186 fF on `seg` and the legs' straps) slows the driver's edges by 3 to 8% and costs about 4% of energy; at ss the eyes lost 2.6 to 4.3 mV and 0.014 UI, at tt they moved by 0.3 mV at most, and at ff they rose by 2.5 to 3.2 mV (not analysed further).
-- The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so it now lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`).
+- The trained clock edge sits 110 to 150 ps ahead of the middle eye's centre, because the model samples each threshold at its slicer's aperture (99 to 140 ps at tt, 123 to 160 at ss, 77 to 114 at ff), and training centres that sampling instant. With the aperture added, the model's middle slicer samples 26, 10 and 11 ps ahead of the centre at tt, ss and ff. The slicers' kick peaks 60 to 110 ps after the clock edge, so at the lane bench's phase sources and trained codes it lands on the eye centre and lowers the lower eye by 7 to 12 mV (`slicer_kickback` in `signoff/pending`); the eye heights at the slicer input depend on where the kick lands, which moves with the skew between the transmit data and clock phases.
 - The rotation is printed, not carried: the transistor lane ends at `rx_d24`, ahead of the word alignment, and the model's receive pipeline is not timed to the transistors' (`signoff/pending`). The bench places the compared symbols by correlation.
 - The run sends 8 symbols of lead ahead of the 127 compared ones and stops 9.3 ns after the last of them (80.3 simulated ns, 17,243 equations, of which 666 are the internal nodes of the three drivers' one-a-finger resistors). In the runs made to set that tail, the `rx_ck250` edge that carries the last compared word came at most 8.70 ns after that symbol's slot (ss, phase code 56), and in the CI run 0.74 ns of the tail was left at ss. A run that ends before its last word is captured fails. At ff with the codes of the previous CI run, a lead of 16 or 32 symbols moved no eye by more than 0.2 mV, and the 127 symbols split over two runs moved none by more than 0.7 mV, once the aggressor streams were placed by compared symbol rather than by run.
 - The loads moved the eyes by up to 4.2 mV at the old codes, because the spine's 250 fF on each clock pad delays sampling by 15 to 21 ps at a given code and moves the kick within the symbol (at ff, a code that restores the old sampling point moves no eye by more than 1.7 mV). One run instead of two moved no eye by more than 1.9 mV.
@@ -242,11 +242,11 @@ The comparator samples the pad and the selected tap onto two 0.35 pF hold capaci
 
 ### Logic and model
 
-The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with its own library, die A's drivers through the model to die B's slicers and die B's to die A's, with the sideband between their logic. The model is at its design values, and die B's clocks run at another phase than die A's: its `pclk` 3 ns later, and its `tx_ck250` 1 ns after its own `pclk` where die A's shares its edges. Every case checks each delivered word against the fabric words sent: in order, none repeated, none that was never sent. Cases that need a trained link load the states that the power-up case left and write them back through the registers. The statistics case runs the library against the model at register level, with no RTL.
+The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with its own library, die A's drivers through the model to die B's slicers and die B's to die A's, with the sideband between their logic. The model is at its design values, and die B's clocks run at another phase than die A's: its `pclk` 3 ns later, and its `tx_ck250` 1 ns after its own `pclk` where die A's shares its edges. Every case checks each delivered word against the fabric words sent: in order, none repeated, none that was never sent. Cases that need a trained link load the states that the power-up case left and write them back through the registers. The statistics case runs the library against the model at register level, with no RTL. The word clocks of the power-up and the re-trims are those of an APB master that completes each access in two `pclk` cycles, back to back, with no software time between accesses. A master with one idle `pclk` after each access takes longer than 4,000 word clocks to power up.
 
 | Case | Asserts | In the CI run |
 | --- | --- | --- |
-| `power_up_two_dies` | resets 64 word clocks apart, both libraries start at their own release; all 17 lanes trimmed and trained on both dies, fabric words on all 16 lanes both ways from the first, within 4,000 word clocks | 3,641 word clocks |
+| `power_up_two_dies` | resets 64 word clocks apart, both libraries start at their own release; all 17 lanes trimmed and trained on both dies, fabric words on all 16 lanes both ways from the first, within 4,000 word clocks (APB master back to back, see above) | 3,641 word clocks |
 | `power_ups_1000_at_register_level` | 1,000 power-ups at 1 mV of comparator noise and the model's 6 mV offset spread, two broken comparators planted in each: healthy lanes failed and broken comparators passed, both 0 | 0 of 15,000 and 0 of 2,000 |
 | `retrim_both_dies_with_traffic` | a level re-trim on one die and a phase re-trim on the other at once, both ways round: non-fabric words delivered valid and fabric words lost both 0 | 0 and 0, of 34,034 and 33,736 delivered |
 | `broken_comparators_flagged` | a swap input that does nothing with 10 mV of offset, 20 mV rms of noise, stuck low and stuck high in one search: each flagged, every other lane trimmed | results 7, 7, 3, 3 |
@@ -270,8 +270,8 @@ The model bench (bench `model`) makes its block runs at the corner, prints the m
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| Two-die power-up, resets 64 word clocks apart (word clocks, limit 4,000) | 3,578 | 3,577 | 3,580 |
-| Level re-trim of 16 lanes and the valid lane (word clocks, stretch 1,000) | 1,017 | 1,027 | 1,023 |
+| Two-die power-up, resets 64 word clocks apart (word clocks, limit 4,000; APB master back to back, see above) | 3,578 | 3,577 | 3,580 |
+| Level re-trim of 16 lanes and the valid lane (word clocks, stretch 1,000; started right after the search, with nothing drifted; a re-trim after drift walks the flips further and takes longer) | 1,017 | 1,027 | 1,023 |
 | Smallest level-mismatch ratio over -40 to 125 C and VDDQ 0.57 to 0.63 V, re-trim running (limit 0.90) | 0.944 | 0.928 | 0.962 |
 | Worst sampling offset, die B trained at 27 C and taken to -40 and 125 C with phase re-trim in die A's windows (ps) | 28.1 | 20.9 | 21.0 |
 | Estimated BER at that worst point (log10) | -280 | -103 | -251 |

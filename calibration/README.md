@@ -14,6 +14,8 @@ The caller fills `struct d2d_bus` with three functions and a context pointer.
 
 Addresses and fields come from `d2d_regs.h` (`offsetof(d2d_regs_t, field)` and the `_bm`/`_bp` macros). Every poll is bounded by `poll_limit` polls plus the longest time the awaited step can take, so a dead block ends in a status code, never in a hang.
 
+The word clocks of the power-up and the re-trims are those of an APB master that completes each access in two `pclk` cycles, back to back, with no software time between accesses. A master with one idle `pclk` after each access takes longer than 4,000 word clocks to power up.
+
 ## Functions
 
 Each function takes the bus, a `struct d2d_options` (from `d2d_default_options`) and a `struct d2d_state` that the caller keeps from the power-up to the re-trims.
@@ -56,6 +58,8 @@ The receiver's training needs the far transmitter's source, so the library write
 ## Phase
 
 Training sweeps the phase code in steps of `coarse_step` while the far die sends PRBS7 on every lane. The code walks to the sweep's first point while the far die answers. A point passes for the module when every receiving lane shows no error, no loss of signal and an active receive clock. At power-up every lane is a candidate, since this die does not know which far drivers trimmed, and a lane that never passes fails with no eye. Only a run of passing points with a failing point on both sides counts as an eye, and the widest one is refined at both edges by bisection, the upper edge first because the sweep ends at the top code. The code is the centre of the two edges, checked once more before the framing word is asked for. The phase re-trim probes each edge inside a PRBS7 window and walks it by at most `walk_limit` codes, and looks for the framing word again after a move.
+
+The trained phase code holds while the core supply stays within the 18 mV (1% of VDD) of its value at training that the timing budget allows. A larger change, such as 1.8 to 1.71 V with the codes held, makes the lane lose bits, so the phase must be trained again before fabric traffic, because a phase re-trim follows an eye edge by at most `walk_limit` codes.
 
 ## Link state
 
