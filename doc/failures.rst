@@ -193,6 +193,7 @@ Bench and tool
 - ngspice expands the lane's 2,600 kit devices in 35 s with ``ngbehavior=hsa`` and in 321 s without it, so the lane keeps hsa.
 - A 1 ps print step capped ngspice's internal step and made the retimer bench take 14.6 minutes. A 5 ps step and saving only the vectors needed brought it to 3.6 minutes.
 - The ngspice on this machine is built with OpenMP and runs the kit's transistors on two threads unless told otherwise, and the idle thread spins. The decks that the sign-off tool runs (``cal_offset``, ``offset``, ``driver_levels``) carried no thread setting, so eight of them at once took 330 CPU s a run of ``cal_offset`` where one thread takes 40 s, slowed every bench beside them, and doubled the CI run of 6bdb4cc to 150.9 CPU minutes. Both sign-off configurations now give every deck ``set num_threads=1``, as the project's own commands already did; the 30 ``cal_offset`` samples gave the same figures to the last digit.
+- The model and lane benches each made the model's block runs and the aggressor run at every corner, the same simulations twice (about 12 of the 150.9 CPU minutes). The first of the two to lock them now makes them and the other reads them; the parameters were the same file to the byte in both.
 
 Trim bench on decision windows
 ------------------------------

@@ -1,4 +1,8 @@
 import argparse
+import fcntl
+import hashlib
+import os
+import pickle
 import subprocess
 import sys
 import time
@@ -276,8 +280,7 @@ def print_block_figures(setup, runs, parameters):
     print("# kick: the receive pad against its settled level after a slicer clock edge, mean over the first 120 ps")
 
 
-def print_aggressor_figures(setup, aggressor):
-    usage = setup["usage"]["aggressor"]
+def print_aggressor_figures(setup, aggressor, usage):
     print(f"model_aggressor_cpu_s = {usage['cpu_s']:.1f}")
     print(f"model_aggressor_work_million = {aggressor['work'] / 1e6:.1f}")
     response = np.asarray(aggressor["response"])
@@ -509,6 +512,55 @@ def run_lane(setup, parameters, parameter_file, started, aggressor):
     return 0
 
 
+# BLOCK RUNS SHARED BY THE BENCHES OF ONE CORNER
+
+SHARED_FOLDER = "shared_block_runs"
+
+
+def block_key(setup):
+    """What the block runs depend on: the corner's header, the netlist's circuit lines (its comments
+    name the bench) and the corner's settings."""
+    digest = hashlib.sha256()
+    digest.update(Path(setup["header"]).read_bytes())
+    for line in Path(setup["netlist"]).read_text(errors="replace").splitlines():
+        if not line.lstrip().startswith("*"):
+            digest.update(line.encode() + b"\n")
+    for name in sorted(os.environ):
+        if name.startswith("SIGNOFF_") and name not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            digest.update(f"{name}={os.environ[name]}\n".encode())
+    digest.update(f"{setup['corner']} {setup['vdd']} {setup['vddq']} {setup['temp']}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_runs(setup, make):
+    """make(setup), once for every bench of one sign-off run that has the same block_key. The benches'
+    folders share a parent; the first bench to lock the key's file there runs make and stores its
+    result, and a later one waits for the lock and reads it. A make that fails stores nothing, so the
+    next bench runs it itself. Returns the result and the folder that made it."""
+    shared = Path(setup["dir"]).parent.parent / SHARED_FOLDER
+    shared.mkdir(exist_ok=True)
+    key = f"{setup['corner']}_{block_key(setup)}"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        stored = shared / f"{key}.pickle"
+        if stored.is_file():
+            with open(stored, "rb") as handle:
+                made_in, result = pickle.load(handle)
+            return result, made_in
+        result = make(setup)
+        partial = shared / f"{key}.partial"
+        with open(partial, "wb") as handle:
+            pickle.dump((str(setup["dir"]), result), handle)
+        partial.replace(stored)
+        return result, str(setup["dir"])
+
+
+def block_and_aggressor_runs(setup):
+    runs = blocks.run_all(setup)
+    aggressor = run_aggressor(setup)
+    return {"runs": runs, "aggressor": aggressor, "usage": dict(setup["usage"])}
+
+
 # MAIN
 
 def run_cocotb(parameter_file, folder, cases=()):
@@ -544,8 +596,11 @@ def bench(argv=None):
               flush=True)
         print(f"# the driver is its {cell_view(setup['netlist'].read_text(errors='replace'), 'driver')} netlist, "
               "in the block runs and the lane", flush=True)
-        runs = blocks.run_all(setup)
-        aggressor = run_aggressor(setup)
+        shared, made_in = shared_runs(setup, block_and_aggressor_runs)
+        runs, aggressor, block_usage = shared["runs"], shared["aggressor"], shared["usage"]
+        if made_in != str(setup["dir"]):
+            print(f"# block runs and aggressor run taken from {made_in}, which made them at this corner in this "
+                  "sign-off run; their CPU is counted there", flush=True)
         parameters = blocks.parameters_from_runs(setup, runs)
         parameter_file = setup["dir"] / PARAMETER_FILE
         parameters.save(parameter_file)
@@ -555,7 +610,7 @@ def bench(argv=None):
         return 1
 
     total = 0.0
-    for name, figures in setup["usage"].items():
+    for name, figures in block_usage.items():
         if name not in runs:
             continue
         total += figures["cpu_s"]
@@ -566,7 +621,7 @@ def bench(argv=None):
     work = block_work(runs)
     print(f"block_work_million = {work / 1e6:.1f}")
     print_block_figures(setup, runs, parameters)
-    print_aggressor_figures(setup, aggressor)
+    print_aggressor_figures(setup, aggressor, block_usage["aggressor"])
     print_model_figures(parameters, aggressor)
     print(f"# wall time of the block runs and the model {time.time() - started:.0f} s", flush=True)
     if work > BLOCK_WORK_LIMIT:

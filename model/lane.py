@@ -51,6 +51,8 @@ class LaneModel:
         self.trim_down = np.full(LANES, 16)
         self.trim_fixed = np.full(LANES, parameters.trim_fixed)
         self.phase_code = 0
+        self._levels_key = None  # what the levels below were worked out for
+        self._levels = None
 
         # Samples wait this many symbols behind the launch so that every symbol a sample
         # sees has been sent, up to the longest clock path (code 127, 150 C, VDD 10% low) and
@@ -96,11 +98,16 @@ class LaneModel:
         middle code, because a middle level depends on the ratio of the trimmed segment to the
         fixed ones.
         """
-        table_fixed = driver.unit_fraction(self.parameters.trim_fixed)
-        scale = table_fixed / driver.unit_fraction(self.trim_fixed)
-        up = driver.unit_fraction(self.trim_up) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
-        down = driver.unit_fraction(self.trim_down) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
-        return self.parameters.levels(up, down, self.vddq, self.temp)
+        key = (np.asarray(self.trim_up).tobytes(), np.asarray(self.trim_down).tobytes(),
+               np.asarray(self.trim_fixed).tobytes(), float(self.vddq), float(self.temp), id(self.parameters))
+        if key != self._levels_key:
+            table_fixed = driver.unit_fraction(self.parameters.trim_fixed)
+            scale = table_fixed / driver.unit_fraction(self.trim_fixed)
+            up = driver.unit_fraction(self.trim_up) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
+            down = driver.unit_fraction(self.trim_down) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
+            self._levels = self.parameters.levels(up, down, self.vddq, self.temp)
+            self._levels_key = key
+        return self._levels.copy()
 
     def rlm(self):
         eyes = np.diff(self.levels(), axis=1)
@@ -148,7 +155,7 @@ class LaneModel:
         levels = np.asarray(levels)
         if levels.shape != (LANES, SYMBOLS_PER_CYCLE):
             raise ValueError(f"transfer takes ({LANES}, {SYMBOLS_PER_CYCLE}) levels, got {levels.shape}")
-        if not np.isin(levels, (0, 1, 2, 3)).all():
+        if not np.all((levels >= 0) & (levels <= 3) & (levels % 1 == 0)):
             raise ValueError("levels lie in 0..3")
         ui = self.parameters.ui
         volts = self.levels()[np.arange(LANES)[:, None], levels.astype(int)]

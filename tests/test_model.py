@@ -769,3 +769,36 @@ def test_a_garbled_receiving_vddq_fails(design, offset):
         lanes.transfer(np.zeros((LANES, 8), int))
     with pytest.raises(ValueError, match="rx_vddq_offset"):
         lanes.analyse()
+
+
+@pytest.mark.parametrize("change", ["trim_set", "trim_in_place", "vddq", "temp", "parameters"])
+def test_levels_follow_every_change_of_their_inputs(design, change):
+    model = LaneModel(design)
+    fresh = LaneModel(design)
+    before = model.levels()
+    before[:] = 0.0  # a caller's copy, not the model's
+    if change == "trim_set":
+        model.set_trims(20, 10, design.trim_fixed)
+        fresh.set_trims(20, 10, design.trim_fixed)
+    elif change == "trim_in_place":
+        model.trim_up[5] = 25
+        fresh.trim_up = fresh.trim_up.copy()
+        fresh.trim_up[5] = 25
+    elif change == "vddq":
+        model.vddq = fresh.vddq = 0.63
+    elif change == "temp":
+        model.temp = fresh.temp = 125.0
+    else:
+        other = dataclasses.replace(design, level1=(np.asarray(design.level1) * 0.99).tolist())
+        model.parameters = fresh.parameters = other
+    assert np.array_equal(model.levels(), fresh.levels())
+    assert not np.array_equal(model.levels(), LaneModel(design).levels())
+
+
+def test_transfer_refuses_a_level_between_or_beyond_the_four(design):
+    model = LaneModel(design)
+    for bad in (1.5, 4, -1):
+        levels = np.zeros((LANES, 8))
+        levels[2, 3] = bad
+        with pytest.raises(ValueError, match="levels lie in 0..3"):
+            model.transfer(levels)

@@ -385,3 +385,52 @@ def test_prbs_rebuild_adds_the_lane_aggressors_where_they_land(design):
         expected = (levels + added)[above].min() - (levels + added)[below].max()
         assert kicked[name]["height"] == pytest.approx(expected, abs=1e-4)
         assert kicked[name]["height"] < plain[name]["height"] - 0.005
+
+
+# BLOCK RUNS SHARED BY THE BENCHES OF ONE CORNER
+
+def bench_setup(root, bench_name, corner="tt", netlist_comment="* The cells of bench {}", header="vdd 1.8"):
+    folder = root / "spec" / bench_name / corner
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text(header + "\n")
+    (folder / "cells.spice").write_text(netlist_comment.format(bench_name) + "\n.subckt pad a\n.ends\n")
+    return {"dir": folder, "header": folder / "header.spice", "netlist": folder / "cells.spice",
+            "corner": corner, "vdd": 1.8, "vddq": 0.6, "temp": 27}
+
+
+def counting_make(calls):
+    def make(setup):
+        calls.append(setup["dir"])
+        return {"figure": len(calls)}
+    return make
+
+
+def test_second_bench_of_a_corner_takes_the_first_ones_runs(tmp_path):
+    calls = []
+    first, second = bench_setup(tmp_path, "model"), bench_setup(tmp_path, "lane")
+    assert bench.shared_runs(first, counting_make(calls)) == ({"figure": 1}, str(first["dir"]))
+    assert bench.shared_runs(second, counting_make(calls)) == ({"figure": 1}, str(first["dir"]))
+    assert calls == [first["dir"]]
+
+
+@pytest.mark.parametrize("change", ["corner", "header", "netlist"])
+def test_other_corner_header_or_circuit_runs_again(tmp_path, change):
+    calls = []
+    first = bench_setup(tmp_path, "model")
+    other = {"corner": dict(corner="ss"), "header": dict(header="vdd 1.62"),
+             "netlist": dict(netlist_comment="* The cells of bench {}\nR1 a 0 1")}[change]
+    second = bench_setup(tmp_path, "lane", **other)
+    bench.shared_runs(first, counting_make(calls))
+    assert bench.shared_runs(second, counting_make(calls)) == ({"figure": 2}, str(second["dir"]))
+
+
+def test_a_failed_make_leaves_the_runs_to_the_next_bench(tmp_path):
+    first, second = bench_setup(tmp_path, "model"), bench_setup(tmp_path, "lane")
+
+    def failing(setup):
+        raise ValueError("block run failed")
+
+    with pytest.raises(ValueError):
+        bench.shared_runs(first, failing)
+    calls = []
+    assert bench.shared_runs(second, counting_make(calls)) == ({"figure": 1}, str(second["dir"]))

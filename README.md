@@ -160,7 +160,7 @@ Magic extracts each finger as its own transistor (258). The lane's benches take 
 
 ### Lane
 
-The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner, runs the cocotb power-up of two dies on the model, and then runs the whole transistor lane with the two trim codes that die A's library found for its lane 3 and the phase code that die B's library trained on die A's lanes (lane 3 has two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
+The lane bench (`python3 -m model.bench --lane`) makes the model's block runs at the corner (or takes them from the model bench, below), runs the cocotb power-up of two dies on the model, and then runs the whole transistor lane with the two trim codes that die A's library found for its lane 3 and the phase code that die B's library trained on die A's lanes (lane 3 has two data neighbours, as the transistor lane's two aggressors). The lane carries the 127 symbols of PRBS7 through the pads and the channel at each corner of the specification, in one run a corner. The transmit pad carries the calibration comparator and its tap ladder, tracking as in mission mode, and the receive clock pads carry the other fifteen clock receivers of a module on the clock spine (`design/clock_spine.sp`, supplied apart so that the lane's energy leaves them out). The model rebuilds the same 127-symbol waveform by superposition with the same codes and the lane bench's own aggressors.
 
 | Lane figure | tt extracted driver | tt model | ss extracted driver | ss model | ff extracted driver | ff model |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -266,7 +266,7 @@ The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with
 
 The planted logic fault `valid_lane_late` (`tests/faults/valid_lane_late.patch`, the valid lane's marks taken one word late) fails `power_up_two_dies`: the first fabric word of every lane is lost.
 
-The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. Figures from the CI run of 25ae82b (model, with parameters from block runs with the extracted driver):
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. The model and lane benches of one corner in one sign-off run share the block runs and the aggressor run: the first to lock them makes them, and the other reads them and says from which folder (`shared_block_runs` beside the benches' folders), so their CPU is counted once. Figures from the CI run of 25ae82b (model, with parameters from block runs with the extracted driver):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
