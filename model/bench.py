@@ -532,12 +532,22 @@ def block_key(setup):
     return digest.hexdigest()[:16]
 
 
+def shared_folder(setup):
+    """The sign-off run's own folder, which holds the benches' run folders as spec/BENCH/POINT and is
+    emptied at the start of every sign-off run; None for a bench run anywhere else."""
+    spec = Path(setup["dir"]).parent.parent
+    return spec.parent / SHARED_FOLDER if spec.name == "spec" else None
+
+
 def shared_runs(setup, make):
-    """make(setup), once for every bench of one sign-off run that has the same block_key. The benches'
-    folders share a parent; the first bench to lock the key's file there runs make and stores its
-    result, and a later one waits for the lock and reads it. A make that fails stores nothing, so the
-    next bench runs it itself. Returns the result and the folder that made it."""
-    shared = Path(setup["dir"]).parent.parent / SHARED_FOLDER
+    """make(setup), once for every bench of one sign-off run that has the same block_key. The first
+    bench to lock the key's file in the shared folder runs make and stores its result, and a later
+    one waits for the lock and reads it. A make that fails stores nothing, so the next bench runs it
+    itself. A bench run outside a sign-off run makes its own. Returns the result and the folder that
+    made it."""
+    shared = shared_folder(setup)
+    if shared is None:
+        return make(setup), str(setup["dir"])
     shared.mkdir(exist_ok=True)
     key = f"{setup['corner']}_{block_key(setup)}"
     with open(shared / f"{key}.lock", "w") as lock:

@@ -434,3 +434,18 @@ def test_a_failed_make_leaves_the_runs_to_the_next_bench(tmp_path):
         bench.shared_runs(first, failing)
     calls = []
     assert bench.shared_runs(second, counting_make(calls)) == ({"figure": 1}, str(second["dir"]))
+
+
+def test_a_bench_outside_a_sign_off_run_makes_its_own_runs(tmp_path):
+    calls = []
+    setups = []
+    for name in ("model", "lane"):
+        folder = tmp_path / name
+        folder.mkdir()
+        setup = bench_setup(tmp_path / f"{name}_root", name)
+        setup["dir"] = folder
+        setups.append(setup)
+    for setup in setups:
+        bench.shared_runs(setup, counting_make(calls))
+    assert calls == [setups[0]["dir"], setups[1]["dir"]]
+    assert not list(tmp_path.glob("**/" + bench.SHARED_FOLDER))

@@ -266,7 +266,7 @@ The logic bench (`make logic`, bench `logic`) runs two dies in Icarus, each with
 
 The planted logic fault `valid_lane_late` (`tests/faults/valid_lane_late.patch`, the valid lane's marks taken one word late) fails `power_up_two_dies`: the first fabric word of every lane is lost.
 
-The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. The model and lane benches of one corner in one sign-off run share the block runs and the aggressor run: the first to lock them makes them, and the other reads them and says from which folder (`shared_block_runs` beside the benches' folders), so their CPU is counted once. Figures from the CI run of 25ae82b (model, with parameters from block runs with the extracted driver):
+The model bench (bench `model`) makes its block runs at the corner, prints the model's figures, and runs the cocotb bench's corner suite of two dies on the model with those parameters. The model and lane benches of one corner in one sign-off run share the block runs and the aggressor run: the first to lock them makes them, and the other reads them and says from which folder (`shared_block_runs` in the sign-off run's folder), so their CPU is counted once. Figures from the CI run of 25ae82b (model, with parameters from block runs with the extracted driver):
 
 | Model figure | tt | ss | ff |
 | --- | --- | --- | --- |
