@@ -1,3 +1,4 @@
+import functools
 import math
 
 import numpy as np
@@ -56,6 +57,7 @@ class Responses:
         self.crosstalk = np.asarray(crosstalk, float)
         self.clock_crosstalk = np.asarray(clock_crosstalk, float)
         self.span = len(self.step) * RESPONSE_STEP
+        self._centre = None  # pulse_centre, worked out once
 
     def step_at(self, t, falling=False):
         return _sample(self.fall if falling else self.rise, self.start, t, 1.0)
@@ -72,10 +74,12 @@ class Responses:
 
     def pulse_centre(self):
         """Middle of the span where the pulse response stands above half its peak."""
-        t = self.start + np.arange(len(self.step)) * RESPONSE_STEP
-        pulse = self.pulse_at(t)
-        above = np.flatnonzero(pulse >= pulse.max() / 2)
-        return float((t[above[0]] + t[above[-1]]) / 2)
+        if self._centre is None:
+            t = self.start + np.arange(len(self.step)) * RESPONSE_STEP
+            pulse = self.pulse_at(t)
+            above = np.flatnonzero(pulse >= pulse.max() / 2)
+            self._centre = float((t[above[0]] + t[above[-1]]) / 2)
+        return self._centre
 
     def cursor_range(self):
         """Symbol offsets n whose pulse, shifted by n UI, reaches a window one UI wide around the peak."""
@@ -83,10 +87,14 @@ class Responses:
         return np.arange(-reach, reach + 1)
 
 
+@functools.lru_cache(maxsize=8)
+def _grid(length):
+    return np.arange(length)
+
+
 def _sample(response, start, t, after):
     index = (np.asarray(t, float) - start) / RESPONSE_STEP
-    grid = np.arange(len(response))
-    return np.interp(index, grid, response, left=0.0, right=after)
+    return np.interp(index, _grid(len(response)), response, left=0.0, right=after)
 
 
 def sample_response(response, start, t):

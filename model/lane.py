@@ -177,9 +177,11 @@ class LaneModel:
         index = self.sent - self.depth + np.arange(self.depth)
         steps = np.diff(self.history, axis=1, prepend=self.history[:, :1])
         since = times[..., None] - index * ui
-        rising = self.responses.step_at(since)
-        falling = self.responses.step_at(since, falling=True)
-        shape = np.where(steps[:, None, None, :] >= 0, rising, falling)
+        # each symbol's step response, rising or falling by the sign of its step
+        rises = np.broadcast_to(steps[:, None, None, :] >= 0, since.shape)
+        shape = np.empty(since.shape)
+        shape[rises] = self.responses.step_at(since[rises])
+        shape[~rises] = self.responses.step_at(since[~rises], falling=True)
         signal = self.history[:, :1, None] + (steps[:, None, None, :] * shape).sum(axis=3)
 
         # far-end crosstalk of the data neighbours and, beside the clock pair, of the clock
