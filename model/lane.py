@@ -51,7 +51,8 @@ class LaneModel:
         self.trim_down = np.full(LANES, 16)
         self.trim_fixed = np.full(LANES, parameters.trim_fixed)
         self.phase_code = 0
-        self._levels_key = None  # what the levels below were worked out for
+        self._levels_key = None  # codes and conditions that the levels below were worked out for
+        self._levels_parameters = None  # and the parameters, held so that no other object takes their place
         self._levels = None
 
         # Samples wait this many symbols behind the launch so that every symbol a sample
@@ -99,14 +100,15 @@ class LaneModel:
         fixed ones.
         """
         key = (np.asarray(self.trim_up).tobytes(), np.asarray(self.trim_down).tobytes(),
-               np.asarray(self.trim_fixed).tobytes(), float(self.vddq), float(self.temp), id(self.parameters))
-        if key != self._levels_key:
+               np.asarray(self.trim_fixed).tobytes(), float(self.vddq), float(self.temp))
+        if key != self._levels_key or self.parameters is not self._levels_parameters:
             table_fixed = driver.unit_fraction(self.parameters.trim_fixed)
             scale = table_fixed / driver.unit_fraction(self.trim_fixed)
             up = driver.unit_fraction(self.trim_up) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
             down = driver.unit_fraction(self.trim_down) * scale * driver.FINGERS_UNIT - driver.FINGERS_MAIN
             self._levels = self.parameters.levels(up, down, self.vddq, self.temp)
             self._levels_key = key
+            self._levels_parameters = self.parameters
         return self._levels.copy()
 
     def rlm(self):
